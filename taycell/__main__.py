@@ -1,0 +1,5 @@
+import sys
+
+from taycell.cli import main
+
+sys.exit(main())

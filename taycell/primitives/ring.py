@@ -1,0 +1,111 @@
+from dataclasses import dataclass
+
+from taycell.cell import Cell, Device, Port
+from taycell.errors import ParameterError
+from taycell.kit import device_kind
+from taycell.layout import Layout, snap_up
+
+CONTACT_NM = 170
+MIN_RING_WIDTH_NM = 410
+
+TAP = {"p": ("mvpsubdiff", "mvpsubdiffcont"), "n": ("mvnsubdiff", "mvnsubdiffcont")}
+RING_NET = {"p": "VSS", "n": "VDD"}
+
+
+def check_width(width):
+    if width < MIN_RING_WIDTH_NM or width % 10:
+        raise ParameterError("width", f"ring width {width} nm must be a multiple of 10 nm and at least "
+                             f"{MIN_RING_WIDTH_NM} nm to hold a contacted tap")
+
+
+def tap_bar(layout, kind, x1, y1, x2, y2):
+    """One straight piece of tap, contacted on li and metal1 along its length."""
+    tap, contact = TAP[kind]
+    layout.rect(tap, x1, y1, x2, y2)
+    inset = (min(x2 - x1, y2 - y1) - CONTACT_NM) // 2
+    layout.rect(contact, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+    layout.rect("locali", x1, y1, x2, y2)
+    layout.rect("viali", x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+    layout.rect("metal1", x1, y1, x2, y2)
+
+
+def draw_ring(layout, rules, kind, inner, width, content=None):
+    """Closed tap ring around `inner`; an n ring sits in an HV nwell. Returns the outer box."""
+    check_width(width)
+    x1, y1, x2, y2 = inner
+    if x2 - x1 < width or y2 - y1 < width:
+        raise ParameterError("inner", f"inner box {x2 - x1} x {y2 - y1} nm is too small for a ring")
+    if content is not None:
+        cx1, cy1, cx2, cy2 = content
+        if cx1 < x1 or cy1 < y1 or cx2 > x2 or cy2 > y2:
+            raise ParameterError("inner", f"inner box {inner} nm is smaller than its content {content} nm")
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    if kind == "n":
+        layout.rect("nwell", *well_box(rules, kind, outer))
+    tap_bar(layout, kind, outer[0], outer[1], outer[2], y1)
+    tap_bar(layout, kind, outer[0], y2, outer[2], outer[3])
+    tap_bar(layout, kind, outer[0], outer[1], x1, outer[3])
+    tap_bar(layout, kind, x2, outer[1], outer[2], outer[3])
+    return outer
+
+
+def well_box(rules, kind, outer):
+    if kind != "n":
+        return outer
+    grow = snap_up(rules["nwell_tap_surround"] + 70)
+    return (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+
+
+CONTENT_CLEAR_NM = 600
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    """A guard ring around one unit transistor of its well: p ring on VSS, or n ring in an HV nwell on VDD."""
+
+    name: str
+    kind: str
+    inner_w_um: float
+    inner_h_um: float
+    width_um: float = 0.6
+    w_um: float = 5
+    l_um: float = 1
+
+    def __post_init__(self):
+        if self.kind not in TAP:
+            raise ParameterError("kind", f"ring kind {self.kind!r} is neither 'p' nor 'n'")
+        self.cell()
+
+    @property
+    def net(self):
+        return RING_NET[self.kind]
+
+    @property
+    def device(self):
+        return "nfet_g5v0d10v5" if self.kind == "p" else "pfet_g5v0d10v5"
+
+    def cell(self):
+        content = Device("M1", self.device, self.w_um, self.l_um, d="D", g="G", s="S", b=self.net)
+        ports = [Port("D", "inout"), Port("G", "in"), Port("S", "inout"), Port(self.net, "inout")]
+        return Cell(self.name, ports, [content],
+                    about=f"{self.kind} guard ring, inner {self.inner_w_um} x {self.inner_h_um} um")
+
+    def draw(self, probe):
+        rules = probe.rules()
+        unit = probe.device(self.device, self.w_um, self.l_um)
+        width = int(round(self.width_um * 1000))
+        inner = (0, 0, snap_up(int(round(self.inner_w_um * 1000))), snap_up(int(round(self.inner_h_um * 1000))))
+        x = snap_up((inner[2] - unit.width) // 2)
+        y = snap_up((inner[3] - unit.height) // 2)
+        content = (x - CONTENT_CLEAR_NM, y - CONTENT_CLEAR_NM,
+                   x + unit.width + CONTENT_CLEAR_NM, y + unit.height + CONTENT_CLEAR_NM)
+        layout = Layout(self.name)
+        outer = draw_ring(layout, rules, self.kind, inner, width, content=content)
+        layout.unit("M1_1", device_kind(self.device).model,
+                    ("w", f"{self.w_um:g}", "l", f"{self.l_um:g}", "nf", 1, "guard", 0), x, y)
+        for net, stripe in (("S", unit.source), ("D", unit.drain), ("G", unit.gate_top)):
+            rect = (x + stripe[0], y + stripe[1], x + stripe[2], y + stripe[3])
+            layout.rect("metal1", *rect)
+            layout.pin(net, "metal1", rect)
+        layout.pin(self.net, "metal1", (outer[0], outer[1], inner[0], outer[3]))
+        return layout

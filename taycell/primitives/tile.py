@@ -1,0 +1,54 @@
+from dataclasses import dataclass, replace
+
+from taycell.cell import Cell, Device, Port
+from taycell.errors import ParameterError
+from taycell.kit import HV_NWELL_SPACE_NM
+from taycell.layout import Layout, snap_up
+from taycell.primitives.pair import InputPair
+from taycell.primitives.ring import well_box
+
+
+@dataclass(frozen=True)
+class WellTile:
+    """Two n-ring pair groups side by side at the HV nwell spacing, rings joined on metal1."""
+
+    name: str
+    pair: InputPair
+
+    def __post_init__(self):
+        if self.pair.ring_kind != "n":
+            raise ParameterError("device", f"the well tile needs a pfet pair in an n ring, not {self.pair.device}")
+
+    def sides(self):
+        return (("L_", replace(self.pair, name="L", straps="left")),
+                ("R_", replace(self.pair, name="R", straps="right")))
+
+    def cell(self):
+        devices, ports = [], []
+        rail = self.pair.rail
+        for prefix, pair in self.sides():
+            inner = pair.cell()
+            for device in inner.devices:
+                nets = {terminal: (net if net == rail else prefix + net)
+                        for terminal, net in (("d", device.d), ("g", device.g), ("s", device.s), ("b", device.b))}
+                devices.append(replace(device, name=prefix + device.name,
+                                       matched=prefix + device.matched if device.matched else "", **nets))
+            ports += [Port(prefix + port.name, port.direction) for port in inner.ports if port.name != rail]
+        ports.append(Port(rail, "inout"))
+        return Cell(self.name, ports, devices, about=f"two {self.pair.device} pair groups at the HV nwell spacing")
+
+    def draw(self, probe):
+        rules = probe.rules()
+        layout = Layout(self.name)
+        (left_prefix, left), (right_prefix, right) = self.sides()
+        left_outer = left.place(probe, layout, (0, 0), left_prefix)
+        left_well = well_box(rules, "n", left_outer)
+        ring_width = int(round(self.pair.ring_width_um * 1000))
+        grow = left_outer[0] - left_well[0]
+        gap = HV_NWELL_SPACE_NM
+        right_outer = right.place(probe, layout, (snap_up(left_well[2] + gap + grow + ring_width), 0), right_prefix)
+
+        # rings joined across the gap on metal1
+        layout.rect("metal1", left_outer[2] - ring_width, left_outer[1], right_outer[0] + ring_width,
+                    left_outer[1] + ring_width)
+        return layout
