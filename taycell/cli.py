@@ -7,6 +7,7 @@ from pathlib import Path
 
 from taycell import gallery
 from taycell.errors import ParameterError, ToolError
+from taycell.gdsfile import zero_dates
 from taycell.kit import open_kit
 from taycell.probe import Probe
 from taycell.schematic import schematic, symbol
@@ -23,7 +24,7 @@ def views(args):
     for cell in cells:
         model = cell.cell()
         written[f"{cell.name}.sym"] = symbol(model, generator)
-        written[f"{cell.name}.sch"] = schematic(model, generator)
+        written[f"{cell.name}.sch"] = schematic(model, generator, kit)
         written[f"{cell.name}.tcl"] = cell.draw(probe).tcl(generator)
     out = Path(args.out)
     for name, text in written.items():
@@ -46,6 +47,7 @@ def gds(args):
     built = run / f"{args.cell}.gds"
     if not built.is_file():
         raise ToolError(f"Magic wrote no {built}")
+    zero_dates(built)
     target = Path(args.out) / built.name
     target.parent.mkdir(parents=True, exist_ok=True)
     os.replace(built, target)

@@ -1,0 +1,203 @@
+Design review
+=============
+
+This is the project's answer to each finding of "Design review of the first
+plan" and to each case of "Cases from a second review of the plan". The fixes
+to the first review are carried in "taycell architecture". For every finding
+the table gives the failing case, its severity as the review gave it, the fix
+and the test or run that covers it. So far only the library core, the guard
+rings and the common-centroid input pairs are built. A row whose test or run
+does not exist yet says so and names the row of signoff/pending that keeps it
+open.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 6 26 8 28 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Miller capacitors from OUT to the output gates put a right-half-plane
+       zero near 9.8 MHz. With about 1.5 pF of output gate load the phase
+       margin is about 57 deg at tt, and ff at -40 C with low MIM is worse.
+     - high
+     - Cascoded Miller compensation into the low-impedance source nodes of the
+       summing cascodes, so there is no zero. The output gate capacitance is in
+       the pole budget, and sizing.py predicts UGF and phase margin at all
+       seven corners.
+     - Not built yet. The rows unity_gain_frequency and phase_margin at every
+       corner and the hand-figure test of the sizing prediction at tt come with
+       the post amplifier, which ``postamp:*`` keeps open.
+   * - DR-2
+     - At 5 uA a 20/2 um nfet gives 75 uS and a 20/2 um pfet 54 uS
+       (simulated), well short of the 170 uS planned. The UGF at ss, 125 C
+       with high MIM falls to about 1.05 MHz, with no room for extraction.
+     - high
+     - Weak-inversion pairs of 8 units of 20/2 um per nfet side and 16 per
+       pfet side. A current switch gives the tail to one pair away from the
+       transition, and 7 pF of compensation in all keeps the worst-corner UGF
+       near 1.5 MHz.
+     - Partly built. The gallery benches of tc_pair_n8 and tc_pair_p16 measure
+       the gm of one side at 5 uA from an ideal 10 uA tail on the extracted
+       netlists at all seven corners, against the gallery rows pair_n8_gm (at
+       least 70 uS) and pair_p16_gm (at least 74 uS). In the gallery sign-off
+       run (see "Gallery characterisation") the nfet pair gives 106 uS at tt
+       and 80 uS at least (ss_hot), and the pfet pair 96 uS at tt and 81 uS at
+       least (tt_hot). The rows unity_gain_frequency and gm_variation
+       (stretch) are not built yet and ``postamp:*`` keeps them open.
+   * - DR-3
+     - With the zero of DR-1 in place, halving Cc moves the phase margin by
+       only 11 to 13 deg. A design with 72 deg at tt keeps 60.4 deg at ff with
+       Cc halved, and the fault escapes.
+     - high
+     - With the zero gone and fu/p2 near 0.35, the margin is about 70 deg at
+       Cc and about 55 deg at Cc/2. sizing.py prints both at every corner. If
+       a sound design still passes with Cc halved, the fault is listed as a
+       miss in signoff/pending. Cc is never trimmed to make it fail.
+     - Not built yet. The fault halved compensation (must fail
+       spec:phase_margin) and the sizing prediction table come with the
+       compensation, which ``postamp:*`` keeps open.
+   * - DR-4
+     - At the swing edge the output pfet runs in triode with about 4 V of gate
+       drive. A device of W/L near 2 already sources the 26 uA needed at
+       4.85 V against the planned W/L near 2000, and the 5 mV edge needs only
+       about 60 dB of loop gain. A 10 or 100 times shrink therefore passes
+       swing_high.
+     - medium
+     - Headroom is computed from the triode on-resistance at full gate drive.
+       sizing.py prints the output pfet size at which swing_high reaches
+       0.15 V at its worst corner, and the fault patch shrinks the device past
+       that factor and states it. Shrinks of 10 and 100 times are kept as
+       cases and listed as misses where they pass. The stretch rows
+       gain_at_high_edge and gain_at_low_edge report the gain left at the
+       edges.
+     - Not built yet. The fault shrunk output pfet (must fail
+       spec:swing_high), the edgegain bench and the listed misses come with
+       the post amplifier, which ``postamp:*`` keeps open.
+   * - DR-5
+     - A 900 um square diode_pw2nd_05v5 leaks 5.7 uA at 125 C and has 564 pF
+       at 2.5 V (simulated). With 1.25 MOhm, PD falls to the rail when hot and
+       the R1 C pole sits at 226 Hz.
+     - high
+     - The stand-in is the N-well to substrate diode
+       (sky130_fd_pr__model__parasitic__diode_ps2nw) of 900 um by 900 um,
+       with 2.2 pA at 27 C, 0.26 uA at 125 C and 35 pF at 2.5 V (simulated).
+       The dark reference is a second one. Dark and full-scale cases run at
+       125 C.
+     - Not built yet. The receiver transfer bench at every corner is kept open
+       by ``receiver:*``, and the crossings study by ``taycell:crossings``.
+   * - DR-6
+     - Full scale is 4.75 V at tt. With res_high_po 22.8 % high at 125 C the
+       output reaches the 4.85 V edge at about 340 nA at ss, 125 C. At the
+       dark end about 32 mV of output offset sigma makes 3 sigma use the whole
+       0.10 V margin.
+     - high
+     - R1 R3/R4 is sized so that 400 nA plus the hot dark current at the high
+       resistor corner, plus 3 sigma of output offset, stays inside the swing
+       edges, and the pedestal minus 3 sigma stays above 0.15 V. That leaves
+       about 3.6 V of span at tt and 3.0 V at the low corner when cold, and the
+       fullscale stretch row (at least 4.5 V) stays unmet until a gain trim on
+       the R3 string is added.
+     - Not built yet. The transfer bench (fullscale_v, inl_pct) at every
+       corner and the offset Monte Carlo of the receiver are kept open by
+       ``receiver:*``.
+   * - DR-7
+     - One R4 unit per side cannot share a centroid with its R3, and the
+       centroid check fails by a unit pitch. The pedestal split needs 9.47
+       units, and 9 or 10 units put the dark output at 0.14 V or 0.36 V.
+     - medium
+     - R3 is 18 units and R4 is 2 units per side, with the R4 pairs at the
+       centre. The reference leg is split into 342 units to VDD and 19 units to
+       VSS, exactly 18 units in parallel, for a pedestal of 0.263 V.
+     - Not built yet. The common-centroid check on the receiver string is kept
+       open by ``taycell:centroid``, and the transfer bench at zero light by
+       ``receiver:*``.
+   * - DR-8
+     - With the 564 pF diode of DR-5, R1 and R2 give about 33 uV at the output
+       rather than 80 uV, and the noise of the three amplifiers (gain 9 in
+       each buffer, noise gain 10 in the difference amplifier) was left out.
+       The hand-figure test would miss by more than its band.
+     - medium
+     - The hand noise figure includes the diode capacitance at its bias, R1,
+       R2, the gain resistors and each amplifier's input noise from a
+       ``.noise`` run of the amplifier alone.
+     - Not built yet. The hand-figure test of vn_rms_v against the receiver's
+       sign-off report comes with the receiver, which ``receiver:*`` keeps
+       open.
+   * - DR-9
+     - Seven corners, a 21-point common-mode sweep, 40 Monte Carlo samples,
+       four faults with rebuild and re-extraction and a gallery of about 20
+       cells add up to 45 to 55 minutes on 2 cores, against 25 planned and 60
+       allowed.
+     - medium
+     - Every issue records the measured time of each sign-off run with -j 2 in
+       "CI time". The gallery holds only the sizes a block uses plus
+       one small size of each primitive. CI runs the configurations with the
+       cores it has, and the budget is 45 minutes on 2 cores.
+     - Partly built. "CI time" holds the measured times of the gallery
+       configuration, the only one that exists, and CI runs .ci/run. The time
+       of the post amplifier and receiver runs, their Monte Carlo and the three
+       faults not built yet is not measured, so the 60-minute limit is shown
+       for the gallery alone. Each configuration adds its time when it is built
+       (``postamp:*``, ``receiver:*``).
+   * - DR-10
+     - On a clean CI machine pytest ran first, the test that compares sizing
+       predictions with the post amplifier's sign-off report found no report
+       and failed, and CI could never pass.
+     - medium
+     - ``make test`` builds, runs ``signoff run`` on each configuration and
+       then runs pytest. The figure tests read the fresh reports and fail when
+       one is missing.
+     - Partly built. ``make test`` runs ``signoff run`` on every configuration
+       in signoff/ first and pytest after it, and .ci/run calls it. The figure
+       tests that read the reports are not built yet, so a missing report is
+       not yet exercised. They come with sizing.py and the receiver's noise
+       figure (``postamp:*``, ``receiver:*``).
+   * - DR-11
+     - The 6,500 um2 of MIM was the plate area alone. About 64 units of 10 um
+       with a dummy ring at 10.8 um pitch need about 12,000 um2.
+     - low
+     - The area budget counts each array with its dummy ring and spacing,
+       about 7,000 um2 for the 7 pF of DR-2 and 35,000 um2 in all.
+     - Not built yet. The stretch row area needs the MIM arrays and the post
+       amplifier layout, and ``postamp:*`` keeps it open.
+
+Second review
+-------------
+
+The post amplifier and its benches do not exist yet, so none of the three
+cases is covered. The rule for each goes into the plan of the part it tests.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Case
+     - Status
+     - Rule and pending row
+   * - 1. No binding row exercises the nfet input pair. Below about 3.5 V the
+       current switch gives the whole tail to the pfet pair, and the rows sit
+       at 2.5 V. A collapse of gain or phase margin with only the nfet pair
+       active (a follower at 4.25 V) would pass every row.
+     - not built yet
+     - The openloop bench (OUT held at 2.5 V) and the loopgain bench also run
+       with the inputs at 0.5 V, 3.5 V and 4.5 V at every corner. They are the
+       project's own rows, with the specification's limits of dc_gain,
+       unity_gain_frequency and phase_margin. Kept open by ``postamp:levels``.
+   * - 2. The start-up path is never tested, because every bench starts from a
+       solved operating point. A weak or miswired start-up device would leave
+       the amplifier dead on silicon while every DC and AC row passes.
+     - not built yet
+     - A transient start-up bench ramps VDD from 0 V with every node
+       discharged, with a fast and a slow ramp and with IBIAS arriving before
+       and after VDD. The follower output and the supply current must settle
+       at every corner. Kept open by ``postamp:startup``.
+   * - 3. The crossings study runs only the shortest bench (supply, whose only
+       limit is a maximum current), and a dead amplifier passes it.
+     - not built yet
+     - The crossings study runs openloop, loopgain, swing and supply for the
+       post amplifier, and transfer, noise and ac for the receiver, against
+       all their limits. Kept open by ``taycell:crossings``.

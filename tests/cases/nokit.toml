@@ -1,0 +1,10 @@
+# A kit name this library does not draw for
+kit = "nokit"
+
+[[cell]]
+name = "tc_case_pair"
+primitive = "pair"
+device = "nfet_g5v0d10v5"
+w = 5
+l = 1
+units = 2
