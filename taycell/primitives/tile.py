@@ -1,6 +1,6 @@
 from dataclasses import dataclass, replace
 
-from taycell.cell import Cell, Device, Port
+from taycell.cell import Cell, Port
 from taycell.errors import ParameterError
 from taycell.kit import HV_NWELL_SPACE_NM
 from taycell.layout import Layout, snap_up
