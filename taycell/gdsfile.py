@@ -6,6 +6,7 @@ from taycell.errors import ToolError
 
 BGNLIB = 0x01
 BGNSTR = 0x05
+ENDLIB = 0x04
 
 
 def zero_dates(path):
@@ -25,6 +26,6 @@ def zero_dates(path):
         if kind in (BGNLIB, BGNSTR):
             data[offset + 4:offset + length] = bytes(length - 4)
         offset += length
-        if kind == 0x04:
+        if kind == ENDLIB:
             break
     path.write_bytes(bytes(data))

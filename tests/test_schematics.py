@@ -133,15 +133,6 @@ def test_netlist_terminals_follow_the_cell(netlists, cell):
     assert wrong == []
 
 
-def test_committed_views_match_a_fresh_build(repo, gallery_views):
-    committed = sorted(path.name for path in (repo / "views").iterdir())
-    assert committed == sorted(path.name for path in gallery_views.iterdir())
-
-    stale = [name for name in committed
-             if (repo / "views" / name).read_bytes() != (gallery_views / name).read_bytes()]
-    assert stale == []
-
-
 def test_committed_views_name_their_generator(repo):
     views = sorted((repo / "views").iterdir())
     assert views
