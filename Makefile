@@ -1,4 +1,4 @@
-# taycell: views, layouts and netlists of the primitive gallery, then sign-off and tests
+# taycell: views, layouts and netlists of the primitive gallery, then sign-off, checks and tests
 
 PYTHON ?= python3
 GALLERY := gallery.toml
@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all install build views update-views test signoff pytest clean
+.PHONY: all install build views update-views check test clean
 
 all: install build
 
@@ -37,11 +37,17 @@ build/spice/%.spice: build/views/.stamp
 update-views: build/views/.stamp
 	cp build/views/*.sym build/views/*.sch build/views/*.tcl views/
 
+# our own centroid and structure checks, on Magic's extraction of every gallery cell
+check: build
+	signoff extract signoff/primitives.toml $(CELLS)
+	$(PYTHON) -m taycell check $(CELLS)
+
 test: all
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
+	$(MAKE) --no-print-directory check || status=1; \
 	$(PYTHON) -m pytest -q || status=1; \
 	exit $$status
 

@@ -2,13 +2,12 @@ Design review
 =============
 
 This is the project's answer to each finding of "Design review of the first
-plan" and to each case of "Cases from a second review of the plan". The fixes
-to the first review are carried in "taycell architecture". For every finding
-the table gives the failing case, its severity as the review gave it, the fix
-and the test or run that covers it. So far only the library core, the guard
-rings and the common-centroid input pairs are built. A row whose test or run
-does not exist yet says so and names the row of signoff/pending that keeps it
-open.
+plan" and to each of the later findings. The fixes are carried in "taycell
+architecture". For every finding the table gives the failing case, its
+severity as the review gave it, the fix and the test or run that covers it.
+So far the library core, the guard rings, the common-centroid input pairs and
+our own centroid and structure checks are built. A row whose test or run does
+not exist yet says so and names the row of signoff/pending that keeps it open.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -165,39 +164,87 @@ open.
      - Not built yet. The stretch row area needs the MIM arrays and the post
        amplifier layout, and ``postamp:*`` keeps it open.
 
-Second review
--------------
+Later findings
+--------------
 
-The post amplifier and its benches do not exist yet, so none of the three
-cases is covered. The rule for each goes into the plan of the part it tests.
+These came after the first review: three cases filed on the plan (LR-1 to
+LR-3, which an earlier version of this page called the second review), and a
+review of the first gallery cells as built (LR-4 to LR-6).
 
-.. list-table:: Cases of the second review
+.. list-table:: Later findings
    :header-rows: 1
-   :widths: 30 12 58
+   :widths: 6 26 8 28 32
 
-   * - Case
-     - Status
-     - Rule and pending row
-   * - 1. No binding row exercises the nfet input pair. Below about 3.5 V the
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - No binding row exercises the nfet input pair. Below about 3.5 V the
        current switch gives the whole tail to the pfet pair, and the rows sit
        at 2.5 V. A collapse of gain or phase margin with only the nfet pair
        active (a follower at 4.25 V) would pass every row.
-     - not built yet
+     - high
      - The openloop bench (OUT held at 2.5 V) and the loopgain bench also run
-       with the inputs at 0.5 V, 3.5 V and 4.5 V at every corner. They are the
-       project's own rows, with the specification's limits of dc_gain,
-       unity_gain_frequency and phase_margin. Kept open by ``postamp:levels``.
-   * - 2. The start-up path is never tested, because every bench starts from a
+       with the inputs at 0.5 V, 3.5 V and 4.5 V at every corner, as the
+       project's own rows with the specification's limits of dc_gain,
+       unity_gain_frequency and phase_margin.
+     - Not built yet. Kept open by ``postamp:levels``.
+   * - LR-2
+     - The start-up path is never tested, because every bench starts from a
        solved operating point. A weak or miswired start-up device would leave
        the amplifier dead on silicon while every DC and AC row passes.
-     - not built yet
+     - high
      - A transient start-up bench ramps VDD from 0 V with every node
        discharged, with a fast and a slow ramp and with IBIAS arriving before
        and after VDD. The follower output and the supply current must settle
-       at every corner. Kept open by ``postamp:startup``.
-   * - 3. The crossings study runs only the shortest bench (supply, whose only
+       at every corner.
+     - Not built yet. Kept open by ``postamp:startup``.
+   * - LR-3
+     - The crossings study ran only the shortest bench (supply, whose only
        limit is a maximum current), and a dead amplifier passes it.
-     - not built yet
+     - medium
      - The crossings study runs openloop, loopgain, swing and supply for the
        post amplifier, and transfer, noise and ac for the receiver, against
-       all their limits. Kept open by ``taycell:crossings``.
+       all their limits.
+     - Not built yet. Kept open by ``taycell:crossings``.
+   * - LR-4
+     - Both rows of a pair use the same track order, so D1 always runs beside
+       S and D2 beside the rail, and every A unit has a shorter gate stub than
+       every B unit. Common-centroid placement cannot cancel a difference
+       that follows the side.
+     - high
+     - A track order that is symmetric under exchanging the two sides, shared
+       straps on both sides, and a wiring balance check on the extracted
+       netlist (5 % or 0.5 fF).
+     - Not built yet. Kept open by ``taycell:wiring``.
+   * - LR-5
+     - Legal pairs with units taller than about 28 um and a ring interior
+       wider than about 29 um, and rings larger than about 30 by 29 um, put
+       diffusion more than 15 um from a tap (LU.2 and LU.3 in Magic's full
+       rules). The gallery sizes passed, so only a random-size draw showed it.
+     - high
+     - Every row of units sits between two tap bars, and where a unit is too
+       tall for the bars to reach the middle of its diffusion, tap columns
+       are placed between the units (at most 14 um from any diffusion, 1 um
+       inside the rule). W and L are limited to the kit's largest model bin,
+       and a size that cannot be tapped is refused. The guard ring cells hold
+       one matched row at the lower left of their inner box.
+     - The drc check of ``signoff run signoff/primitives.toml`` on
+       tc_pair_p12 (12 units of 27.6/2.26 um per side, past the old reach)
+       and tc_ring_n40 (inner box 40 by 40 um). The same tc_pair_p12 drawn
+       without columns fails LU.3 in 24 places, and 27.2 um units pass (runs
+       recorded in "Gallery characterisation"). The structure check of
+       ``make check`` proves every group closed in its ring. No random-size
+       score has been run since the fix.
+   * - LR-6
+     - The 16-unit 20/2 um pfet pair reports 132.2 uS at ss and -40 C where
+       its channel gm is 108.8 uS, because the kit's combined pfet model in
+       hsa mode sends about 21 % of the drain current into the well at 3.9 V
+       across an L = 2 um device, and the bench meters the drain.
+     - high
+     - Every pfet bench meters the channel and the well current, rows hold
+       the well current below 1 % of the drain current, and pfets that see
+       more than 1 V take L of 1 um or less, or 4 um or more.
+     - Not built yet. Kept open by ``taycell:wellcurrent``.

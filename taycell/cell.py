@@ -28,6 +28,12 @@ class Device:
             raise ParameterError("w", f"{self.w_um} um is below the {kind.name} minimum of {kind.min_w_um} um")
         if not self.l_um >= kind.min_l_um:
             raise ParameterError("l", f"{self.l_um} um is below the {kind.name} minimum of {kind.min_l_um} um")
+        if not self.w_um <= kind.max_w_um:
+            raise ParameterError("w", f"{self.w_um} um is above {kind.max_w_um:g} um, the edge of the largest "
+                                 f"{kind.name} model bin of the kit")
+        if not self.l_um <= kind.max_l_um:
+            raise ParameterError("l", f"{self.l_um} um is above {kind.max_l_um:g} um, the edge of the largest "
+                                 f"{kind.name} model bin of the kit")
         if self.units < 1:
             raise ParameterError("units", f"{self.name} needs at least one unit, not {self.units}")
 

@@ -25,7 +25,10 @@ def views(args):
         model = cell.cell()
         written[f"{cell.name}.sym"] = symbol(model, generator)
         written[f"{cell.name}.sch"] = schematic(model, generator, kit)
-        written[f"{cell.name}.tcl"] = cell.draw(probe).tcl(generator)
+        try:
+            written[f"{cell.name}.tcl"] = cell.draw(probe).tcl(generator)
+        except ParameterError as error:
+            raise ParameterError(error.parameter, f"cell {cell.name}: {str(error).partition(': ')[2]}") from error
     out = Path(args.out)
     for name, text in written.items():
         atomic_write(out / name, text)
@@ -85,6 +88,20 @@ def listing(args):
     print(" ".join(cell.name for cell in cells))
 
 
+def check(args):
+    _, cells = gallery.load(args.gallery)
+    names = [cell.name for cell in cells]
+    unknown = [name for name in args.cells if name not in names]
+    if unknown:
+        raise ParameterError("cell", f"{unknown[0]} is not a cell of {args.gallery}, which has {', '.join(names)}")
+    try:
+        from taycell.checks.run import Folders, check_cells
+    except ImportError as exc:
+        raise ToolError(f"the check needs KLayout's Python module klayout.db: {exc}") from exc
+    folders = Folders(Path(args.gds), Path(args.extracted), Path(args.views), Path(args.spice))
+    return check_cells(args.cells or names, folders)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="taycell")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -108,10 +125,19 @@ def main(argv=None):
         command.add_argument("--kit", default="sky130")
         command.set_defaults(run=run)
 
+    command = commands.add_parser("check", help="common-centroid and structure checks of built cells")
+    command.add_argument("cells", nargs="*", metavar="CELL")
+    command.add_argument("--gallery", default="gallery.toml")
+    command.add_argument("--gds", default="build/gds")
+    command.add_argument("--extracted", default="build/extracted")
+    command.add_argument("--views", default="build/views")
+    command.add_argument("--spice", default="build/spice")
+    command.set_defaults(run=check)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        status = args.run(args)
     except (ParameterError, ToolError) as exc:
         print(f"taycell: {exc}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0

@@ -13,6 +13,7 @@ HV_NWELL_SPACE_NM = 2000
 TAP_REACH_NM = 15000
 
 
+# largest W and L are the outer edges of the model bins (nhv_model, phv_model), past which no bin applies
 @dataclass(frozen=True)
 class DeviceKind:
     name: str
@@ -21,6 +22,8 @@ class DeviceKind:
     polarity: str
     min_w_um: float
     min_l_um: float
+    max_w_um: float
+    max_l_um: float
     diff: str
     tap: str
     tap_contact: str
@@ -35,6 +38,8 @@ DEVICES = {
         polarity="n",
         min_w_um=0.42,
         min_l_um=0.5,
+        max_w_um=1010.0,
+        max_l_um=20.2,
         diff="mvndiff",
         tap="mvpsubdiff",
         tap_contact="mvpsubdiffcont",
@@ -47,6 +52,8 @@ DEVICES = {
         polarity="p",
         min_w_um=0.42,
         min_l_um=0.5,
+        max_w_um=1010.0,
+        max_l_um=20.2,
         diff="mvpdiff",
         tap="mvnsubdiff",
         tap_contact="mvnsubdiffcont",

@@ -60,8 +60,9 @@ def scaled(rect, factor, dx=0, dy=0):
     return tuple(int(round(value * factor)) + (dx, dy)[index % 2] for index, value in enumerate(rect))
 
 
-_NAME = re.compile(r"^[A-Za-z0-9_]+$")
+_NAME = re.compile(r"[A-Za-z0-9_]+")
 
 
 def safe_name(name):
-    return bool(_NAME.match(name))
+    # fullmatch, because a `$` anchor would let a name end in a newline
+    return bool(_NAME.fullmatch(name))

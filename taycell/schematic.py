@@ -55,6 +55,8 @@ def schematic(cell, generator, kit):
                 f"name={unit}\nL={_number(device.l_um)}\nW={_number(device.w_um)}\nnf=1\nmult=1\n"
                 f"{MOS_EXTRA}\nmodel={kind.name}\nspiceprefix=X"
             )
+            if device.matched:
+                attributes += f"\nmatched={device.matched}"
             lines.append(f"C {{{kind.symbol}}} {x} {y} 0 0 {{{attributes}\n}}")
             for terminal in TERMINALS:
                 dx, dy = pins[terminal]

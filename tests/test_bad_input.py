@@ -1,4 +1,10 @@
+import re
+
 import pytest
+
+from taycell.cell import Device
+from taycell.errors import ParameterError
+from taycell.kit import DEVICES, open_kit
 
 # gallery file and the parameter its error must name
 BAD_GALLERIES = [
@@ -6,12 +12,77 @@ BAD_GALLERIES = [
     ("short_l.toml", "l"),
     ("zero_units.toml", "units"),
     ("odd_units.toml", "units"),
+    ("many_units.toml", "units"),
     ("small_pair_inner.toml", "inner"),
-    ("small_ring_inner.toml", "inner"),
+    ("small_ring_inner.toml", "inner_w"),
     ("unknown_device.toml", "device"),
     ("nokit.toml", "kit"),
     ("garbled.toml", "gallery"),
+
+    # file shape
+    ("single_table.toml", "cell"),
+    ("no_cells.toml", "cell"),
+    ("cell_not_table.toml", "cell"),
+    ("kit_list.toml", "kit"),
+    ("kit_number.toml", "kit"),
+    ("latin1.toml", "gallery"),
+    ("endless_integer.toml", "gallery"),
+
+    # names and kinds
+    ("named_twice.toml", "name"),
+    ("no_name.toml", "name"),
+    ("name_newline.toml", "name"),
+    ("no_primitive.toml", "primitive"),
+    ("primitive_list.toml", "primitive"),
+    ("no_device.toml", "device"),
+    ("device_list.toml", "device"),
+    ("ring_kind_list.toml", "kind"),
+    ("straps_number.toml", "straps"),
+    ("fractional_units.toml", "units"),
+    ("no_units.toml", "units"),
+
+    # pair inner box
+    ("one_inner_size.toml", "inner"),
+    ("text_inner.toml", "inner"),
+    ("negative_inner.toml", "inner"),
+    ("inf_pair_inner.toml", "inner"),
+
+    # numbers that are not finite
+    ("inf_ring_inner.toml", "inner_w"),
+    ("nan_ring_inner.toml", "inner_w"),
+    ("nan_ring_inner_h.toml", "inner_h"),
+    ("inf_ring_width.toml", "width"),
+    ("nan_ring_w.toml", "w"),
+    ("inf_ring_l.toml", "l"),
+    ("nan_w.toml", "w"),
+    ("inf_l.toml", "l"),
+    ("nan_ring_width.toml", "ring_width"),
+    ("huge_integer_w.toml", "w"),
+
+    # past the largest model bin
+    ("huge_l.toml", "l"),
+    ("long_l.toml", "l"),
+    ("wide_w.toml", "w"),
+
+    # ring sizes
+    ("negative_ring_width.toml", "width"),
+    ("zero_ring_width.toml", "width"),
+    ("thin_ring_width.toml", "ring_width"),
+    ("zero_ring_inner.toml", "inner_w"),
+    ("narrow_ring_inner.toml", "inner_w"),
+    ("low_ring_inner.toml", "inner_h"),
 ]
+
+# what the message must show besides the parameter
+SHOWN = {
+    "named_twice.toml": r"\btc_case_pair\b",
+    "huge_l.toml": r"\b20\.2 um\b.*largest .*model bin",
+    "long_l.toml": r"\b20\.2 um\b.*largest .*model bin",
+    "wide_w.toml": r"\b1010 um\b.*largest .*model bin",
+    "thin_ring_width.toml": r"\b0\.41 um\b",
+    "narrow_ring_inner.toml": r"\d um\b",
+    "low_ring_inner.toml": r"\d um\b",
+}
 
 
 def files_under(folder):
@@ -33,11 +104,21 @@ def test_bad_gallery_is_refused(taycell, cases, tmp_path, gallery, parameter):
     out = tmp_path / "views"
     done = taycell("views", cases / gallery, "--out", out, "--build", tmp_path / "build")
     check_refused(done, parameter, tmp_path, out)
+    if gallery in SHOWN:
+        assert re.search(SHOWN[gallery], done.stderr), done.stderr
 
 
 def test_missing_gallery_is_refused(taycell, tmp_path):
     out = tmp_path / "views"
     done = taycell("views", tmp_path / "absent.toml", "--out", out, "--build", tmp_path / "build")
+    check_refused(done, "gallery", tmp_path, out)
+
+
+def test_gallery_folder_is_refused(taycell, tmp_path):
+    folder = tmp_path / "gallery.toml"
+    folder.mkdir()
+    out = tmp_path / "views"
+    done = taycell("views", folder, "--out", out, "--build", tmp_path / "build")
     check_refused(done, "gallery", tmp_path, out)
 
 
@@ -48,3 +129,64 @@ def test_good_gallery_writes_three_views(taycell, cases, tmp_path):
     assert done.returncode == 0, done.stderr
     assert files_under(out) == ["tc_case_pair.sch", "tc_case_pair.sym", "tc_case_pair.tcl"]
     assert sorted(tmp_path.rglob("*.part")) == []
+
+
+# W and L limits, checked on the device alone because Magic takes long to draw a 1 mm unit
+
+def device(kind, w_um, l_um):
+    return Device("M1", kind, w_um, l_um, d="D", g="G", s="S", b="B")
+
+
+@pytest.mark.parametrize("kind", sorted(DEVICES))
+def test_largest_model_bin_is_accepted(kind):
+    limits = DEVICES[kind]
+    device(kind, limits.max_w_um, limits.max_l_um)
+    device(kind, limits.max_w_um, limits.min_l_um)
+    device(kind, limits.min_w_um, limits.max_l_um)
+
+
+PAST_LIMIT = [("w", 1010.01, 1.0, "1010 um"), ("l", 5.0, 20.21, "20.2 um")]
+
+
+@pytest.mark.parametrize("kind", sorted(DEVICES))
+@pytest.mark.parametrize("parameter, w_um, l_um, limit", PAST_LIMIT, ids=[case[0] for case in PAST_LIMIT])
+def test_past_largest_model_bin_is_refused(kind, parameter, w_um, l_um, limit):
+    with pytest.raises(ParameterError) as refused:
+        device(kind, w_um, l_um)
+    message = str(refused.value)
+    assert refused.value.parameter == parameter
+    assert limit in message and "largest" in message and "model bin" in message, message
+
+
+def model_bins(kind):
+    """Edges in um (lmin, lmax, wmin, wmax) of every bin of the model behind the kit's subcircuit."""
+    kit = open_kit()
+    deck = kit.root / kit.variant / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    text = deck.read_text()
+    subcircuit = re.search(rf"^\.subckt\s+{kind.model}\s.*?^M{kind.model}(?:\s+\S+){{4}}\s+(\S+)", text,
+                           re.MULTILINE | re.DOTALL)
+    assert subcircuit, f"no subcircuit {kind.model} with a transistor in {deck}"
+    model = subcircuit.group(1)
+
+    bodies = re.findall(rf"^\.model\s+{re.escape(model)}\.\d+\s.*?(?=^\.model|^\.ends|\Z)", text,
+                        re.MULTILINE | re.DOTALL)
+    assert bodies, f"no bins of {model} in {deck}"
+    bins = []
+    for body in bodies:
+        edges = {}
+        for key in ("lmin", "lmax", "wmin", "wmax"):
+            found = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", body)
+            assert found, f"a bin of {model} gives no {key}: {body[:80]!r}"
+            edges[key] = float(found.group(1)) * 1e6
+        bins.append(edges)
+    return bins
+
+
+@pytest.mark.parametrize("kind", sorted(DEVICES))
+def test_limits_are_the_model_bin_edges(kind):
+    limits = DEVICES[kind]
+    bins = model_bins(limits)
+    assert max(edges["wmax"] for edges in bins) == pytest.approx(limits.max_w_um)
+    assert max(edges["lmax"] for edges in bins) == pytest.approx(limits.max_l_um)
+    assert min(edges["wmin"] for edges in bins) == pytest.approx(limits.min_w_um)
+    assert min(edges["lmin"] for edges in bins) == pytest.approx(limits.min_l_um)

@@ -34,6 +34,13 @@ def test_rows_complement_each_other(units):
     assert all({upper, lower} == {"A", "B"} for upper, lower in zip(first, second))
 
 
+def test_largest_group_is_drawn_and_the_next_is_refused():
+    assert len(centroid_rows(64)[0]) == 64
+    with pytest.raises(ParameterError) as caught:
+        centroid_rows(66)
+    assert caught.value.parameter == "units"
+
+
 @pytest.mark.parametrize("units", [0, 1, 3, -2])
 def test_bad_unit_counts_name_units(units):
     with pytest.raises(ParameterError) as caught:

@@ -56,11 +56,11 @@ tc_paint mvpsubdiffcont 8.635 -0.385 8.805 15.145
 tc_paint locali 8.420 -0.600 9.020 15.360
 tc_paint viali 8.635 -0.385 8.805 15.145
 tc_paint metal1 8.420 -0.600 9.020 15.360
-tc_paint mvpsubdiff -0.600 7.080 9.020 7.680
-tc_paint mvpsubdiffcont -0.385 7.295 8.805 7.465
-tc_paint locali -0.600 7.080 9.020 7.680
-tc_paint viali -0.385 7.295 8.805 7.465
-tc_paint metal1 -0.600 7.080 9.020 7.680
+tc_paint mvpsubdiff 0.000 7.080 8.420 7.680
+tc_paint mvpsubdiffcont 0.215 7.295 8.205 7.465
+tc_paint locali 0.000 7.080 8.420 7.680
+tc_paint viali 0.215 7.295 8.205 7.465
+tc_paint metal1 0.000 7.080 8.420 7.680
 tc_paint metal1 0.615 1.310 0.875 1.770
 tc_paint via1 0.615 1.410 0.875 1.670
 tc_paint metal1 1.905 1.310 2.165 1.770

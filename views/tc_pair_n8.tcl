@@ -68,11 +68,11 @@ tc_paint mvpsubdiffcont 29.915 -0.385 30.085 45.145
 tc_paint locali 29.700 -0.600 30.300 45.360
 tc_paint viali 29.915 -0.385 30.085 45.145
 tc_paint metal1 29.700 -0.600 30.300 45.360
-tc_paint mvpsubdiff -0.600 22.080 30.300 22.680
-tc_paint mvpsubdiffcont -0.385 22.295 30.085 22.465
-tc_paint locali -0.600 22.080 30.300 22.680
-tc_paint viali -0.385 22.295 30.085 22.465
-tc_paint metal1 -0.600 22.080 30.300 22.680
+tc_paint mvpsubdiff 0.000 22.080 29.700 22.680
+tc_paint mvpsubdiffcont 0.215 22.295 29.485 22.465
+tc_paint locali 0.000 22.080 29.700 22.680
+tc_paint viali 0.215 22.295 29.485 22.465
+tc_paint metal1 0.000 22.080 29.700 22.680
 tc_paint metal1 0.615 8.810 0.875 9.270
 tc_paint via1 0.615 8.910 0.875 9.170
 tc_paint metal1 2.905 8.810 3.165 9.270

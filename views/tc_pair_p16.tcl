@@ -85,11 +85,11 @@ tc_paint mvnsubdiffcont 59.435 -0.385 59.605 45.385
 tc_paint locali 59.220 -0.600 59.820 45.600
 tc_paint viali 59.435 -0.385 59.605 45.385
 tc_paint metal1 59.220 -0.600 59.820 45.600
-tc_paint mvnsubdiff -0.600 22.200 59.820 22.800
-tc_paint mvnsubdiffcont -0.385 22.415 59.605 22.585
-tc_paint locali -0.600 22.200 59.820 22.800
-tc_paint viali -0.385 22.415 59.605 22.585
-tc_paint metal1 -0.600 22.200 59.820 22.800
+tc_paint mvnsubdiff 0.000 22.200 59.220 22.800
+tc_paint mvnsubdiffcont 0.215 22.415 59.005 22.585
+tc_paint locali 0.000 22.200 59.220 22.800
+tc_paint viali 0.215 22.415 59.005 22.585
+tc_paint metal1 0.000 22.200 59.220 22.800
 tc_paint metal1 0.795 8.870 1.055 9.330
 tc_paint via1 0.795 8.970 1.055 9.230
 tc_paint metal1 3.085 8.870 3.345 9.330

@@ -57,11 +57,11 @@ tc_paint mvnsubdiffcont 10.075 -0.385 10.245 15.385
 tc_paint locali 9.860 -0.600 10.460 15.600
 tc_paint viali 10.075 -0.385 10.245 15.385
 tc_paint metal1 9.860 -0.600 10.460 15.600
-tc_paint mvnsubdiff -0.600 7.200 10.460 7.800
-tc_paint mvnsubdiffcont -0.385 7.415 10.245 7.585
-tc_paint locali -0.600 7.200 10.460 7.800
-tc_paint viali -0.385 7.415 10.245 7.585
-tc_paint metal1 -0.600 7.200 10.460 7.800
+tc_paint mvnsubdiff 0.000 7.200 9.860 7.800
+tc_paint mvnsubdiffcont 0.215 7.415 9.645 7.585
+tc_paint locali 0.000 7.200 9.860 7.800
+tc_paint viali 0.215 7.415 9.645 7.585
+tc_paint metal1 0.000 7.200 9.860 7.800
 tc_paint metal1 0.795 1.370 1.055 1.830
 tc_paint via1 0.795 1.470 1.055 1.730
 tc_paint metal1 2.085 1.370 2.345 1.830

@@ -26,39 +26,110 @@ load tc_ring_n -quiet
 box 0 0 0 0
 
 # unit transistors
-tc_unit M1_1 sky130_fd_pr__pfet_g5v0d10v5 4.030 1.000 w 5 l 1 nf 1 guard 0
+tc_unit MD_1 sky130_fd_pr__pfet_g5v0d10v5 0.600 0.600 w 5 l 1 nf 1 guard 0
+tc_unit M1_1 sky130_fd_pr__pfet_g5v0d10v5 2.840 0.600 w 5 l 1 nf 1 guard 0
+tc_unit M2_1 sky130_fd_pr__pfet_g5v0d10v5 5.080 0.600 w 5 l 1 nf 1 guard 0
+tc_unit M2_2 sky130_fd_pr__pfet_g5v0d10v5 7.320 0.600 w 5 l 1 nf 1 guard 0
+tc_unit M1_2 sky130_fd_pr__pfet_g5v0d10v5 9.560 0.600 w 5 l 1 nf 1 guard 0
+tc_unit MD_2 sky130_fd_pr__pfet_g5v0d10v5 11.800 0.600 w 5 l 1 nf 1 guard 0
 
 # rings, dummies and routing
-tc_paint nwell -1.000 -1.000 11.000 9.000
-tc_paint mvnsubdiff -0.600 -0.600 10.600 0.000
-tc_paint mvnsubdiffcont -0.385 -0.385 10.385 -0.215
-tc_paint locali -0.600 -0.600 10.600 0.000
-tc_paint viali -0.385 -0.385 10.385 -0.215
-tc_paint metal1 -0.600 -0.600 10.600 0.000
-tc_paint mvnsubdiff -0.600 8.000 10.600 8.600
-tc_paint mvnsubdiffcont -0.385 8.215 10.385 8.385
-tc_paint locali -0.600 8.000 10.600 8.600
-tc_paint viali -0.385 8.215 10.385 8.385
-tc_paint metal1 -0.600 8.000 10.600 8.600
-tc_paint mvnsubdiff -0.600 -0.600 0.000 8.600
-tc_paint mvnsubdiffcont -0.385 -0.385 -0.215 8.385
-tc_paint locali -0.600 -0.600 0.000 8.600
-tc_paint viali -0.385 -0.385 -0.215 8.385
-tc_paint metal1 -0.600 -0.600 0.000 8.600
-tc_paint mvnsubdiff 10.000 -0.600 10.600 8.600
-tc_paint mvnsubdiffcont 10.215 -0.385 10.385 8.385
-tc_paint locali 10.000 -0.600 10.600 8.600
-tc_paint viali 10.215 -0.385 10.385 8.385
-tc_paint metal1 10.000 -0.600 10.600 8.600
-tc_paint metal1 4.240 1.500 4.470 6.500
-tc_paint metal1 5.530 1.500 5.760 6.500
-tc_paint metal1 4.520 6.705 5.480 6.935
+tc_paint nwell -1.000 -1.000 17.000 10.000
+tc_paint mvnsubdiff -0.600 -0.600 16.600 0.000
+tc_paint mvnsubdiffcont -0.385 -0.385 16.385 -0.215
+tc_paint locali -0.600 -0.600 16.600 0.000
+tc_paint viali -0.385 -0.385 16.385 -0.215
+tc_paint metal1 -0.600 -0.600 16.600 0.000
+tc_paint mvnsubdiff -0.600 9.000 16.600 9.600
+tc_paint mvnsubdiffcont -0.385 9.215 16.385 9.385
+tc_paint locali -0.600 9.000 16.600 9.600
+tc_paint viali -0.385 9.215 16.385 9.385
+tc_paint metal1 -0.600 9.000 16.600 9.600
+tc_paint mvnsubdiff -0.600 -0.600 0.000 9.600
+tc_paint mvnsubdiffcont -0.385 -0.385 -0.215 9.385
+tc_paint locali -0.600 -0.600 0.000 9.600
+tc_paint viali -0.385 -0.385 -0.215 9.385
+tc_paint metal1 -0.600 -0.600 0.000 9.600
+tc_paint mvnsubdiff 16.000 -0.600 16.600 9.600
+tc_paint mvnsubdiffcont 16.215 -0.385 16.385 9.385
+tc_paint locali 16.000 -0.600 16.600 9.600
+tc_paint viali 16.215 -0.385 16.385 9.385
+tc_paint metal1 16.000 -0.600 16.600 9.600
+tc_paint mvnsubdiff 0.000 7.200 16.000 7.800
+tc_paint mvnsubdiffcont 0.215 7.415 15.785 7.585
+tc_paint locali 0.000 7.200 16.000 7.800
+tc_paint viali 0.215 7.415 15.785 7.585
+tc_paint metal1 0.000 7.200 16.000 7.800
+tc_paint metal1 0.795 1.370 1.055 1.830
+tc_paint via1 0.795 1.470 1.055 1.730
+tc_paint metal1 2.085 1.370 2.345 1.830
+tc_paint via1 2.085 1.470 2.345 1.730
+tc_paint metal1 1.420 1.370 1.720 6.535
+tc_paint metal1 1.440 1.370 1.700 1.830
+tc_paint via1 1.440 1.470 1.700 1.730
+tc_paint metal1 3.035 3.770 3.295 4.230
+tc_paint via1 3.035 3.870 3.295 4.130
+tc_paint metal1 4.325 2.970 4.585 3.430
+tc_paint via1 4.325 3.070 4.585 3.330
+tc_paint metal1 3.660 5.370 3.960 6.535
+tc_paint metal1 3.680 5.370 3.940 5.830
+tc_paint via1 3.680 5.470 3.940 5.730
+tc_paint metal1 5.275 3.770 5.535 4.230
+tc_paint via1 5.275 3.870 5.535 4.130
+tc_paint metal1 6.565 2.170 6.825 2.630
+tc_paint via1 6.565 2.270 6.825 2.530
+tc_paint metal1 5.900 4.570 6.200 6.535
+tc_paint metal1 5.920 4.570 6.180 5.030
+tc_paint via1 5.920 4.670 6.180 4.930
+tc_paint metal1 7.515 3.770 7.775 4.230
+tc_paint via1 7.515 3.870 7.775 4.130
+tc_paint metal1 8.805 2.170 9.065 2.630
+tc_paint via1 8.805 2.270 9.065 2.530
+tc_paint metal1 8.140 4.570 8.440 6.535
+tc_paint metal1 8.160 4.570 8.420 5.030
+tc_paint via1 8.160 4.670 8.420 4.930
+tc_paint metal1 9.755 3.770 10.015 4.230
+tc_paint via1 9.755 3.870 10.015 4.130
+tc_paint metal1 11.045 2.970 11.305 3.430
+tc_paint via1 11.045 3.070 11.305 3.330
+tc_paint metal1 10.380 5.370 10.680 6.535
+tc_paint metal1 10.400 5.370 10.660 5.830
+tc_paint via1 10.400 5.470 10.660 5.730
+tc_paint metal1 11.995 1.370 12.255 1.830
+tc_paint via1 11.995 1.470 12.255 1.730
+tc_paint metal1 13.285 1.370 13.545 1.830
+tc_paint via1 13.285 1.470 13.545 1.730
+tc_paint metal1 12.620 1.370 12.920 6.535
+tc_paint metal1 12.640 1.370 12.900 1.830
+tc_paint via1 12.640 1.470 12.900 1.730
+tc_paint metal1 -0.430 1.370 -0.170 1.830
+tc_paint via1 -0.430 1.470 -0.170 1.730
+tc_paint metal1 16.170 1.370 16.430 1.830
+tc_paint via1 16.170 1.470 16.430 1.730
+tc_paint via2 -2.140 5.460 -1.860 5.740
+tc_paint metal2 -2.300 5.400 10.830 5.800
+tc_paint via2 17.860 4.660 18.140 4.940
+tc_paint metal2 5.750 4.600 18.300 5.000
+tc_paint via2 -4.940 3.860 -4.660 4.140
+tc_paint metal2 -5.100 3.800 10.185 4.200
+tc_paint via2 -3.540 3.060 -3.260 3.340
+tc_paint metal2 -3.700 3.000 11.475 3.400
+tc_paint via2 19.260 2.260 19.540 2.540
+tc_paint metal2 6.395 2.200 19.700 2.600
+tc_paint metal2 -0.600 1.400 16.600 1.800
+tc_paint metal3 -2.400 5.200 -1.600 6.000
+tc_paint metal3 -3.800 2.800 -3.000 3.600
+tc_paint metal3 -5.200 3.600 -4.400 4.400
+tc_paint metal3 17.600 4.400 18.400 5.200
+tc_paint metal3 19.000 2.000 19.800 2.800
 
 # ports
-tc_pin S metal1 4.240 1.500 4.470 6.500
-tc_pin D metal1 5.530 1.500 5.760 6.500
-tc_pin G metal1 4.520 6.705 5.480 6.935
-tc_pin VDD metal1 -0.600 -0.600 0.000 8.600
+tc_pin G1 metal3 -2.400 5.200 -1.600 6.000
+tc_pin D1 metal3 -3.800 2.800 -3.000 3.600
+tc_pin S metal3 -5.200 3.600 -4.400 4.400
+tc_pin G2 metal3 17.600 4.400 18.400 5.200
+tc_pin D2 metal3 19.000 2.000 19.800 2.800
+tc_pin VDD metal1 -0.600 -0.600 0.000 9.600
 
 select top cell
 gds datestamp 0

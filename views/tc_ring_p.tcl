@@ -26,38 +26,109 @@ load tc_ring_p -quiet
 box 0 0 0 0
 
 # unit transistors
-tc_unit M1_1 sky130_fd_pr__nfet_g5v0d10v5 4.210 1.060 w 5 l 1 nf 1 guard 0
+tc_unit MD_1 sky130_fd_pr__nfet_g5v0d10v5 0.600 0.600 w 5 l 1 nf 1 guard 0
+tc_unit M1_1 sky130_fd_pr__nfet_g5v0d10v5 2.480 0.600 w 5 l 1 nf 1 guard 0
+tc_unit M2_1 sky130_fd_pr__nfet_g5v0d10v5 4.360 0.600 w 5 l 1 nf 1 guard 0
+tc_unit M2_2 sky130_fd_pr__nfet_g5v0d10v5 6.240 0.600 w 5 l 1 nf 1 guard 0
+tc_unit M1_2 sky130_fd_pr__nfet_g5v0d10v5 8.120 0.600 w 5 l 1 nf 1 guard 0
+tc_unit MD_2 sky130_fd_pr__nfet_g5v0d10v5 10.000 0.600 w 5 l 1 nf 1 guard 0
 
 # rings, dummies and routing
-tc_paint mvpsubdiff -0.600 -0.600 10.600 0.000
-tc_paint mvpsubdiffcont -0.385 -0.385 10.385 -0.215
-tc_paint locali -0.600 -0.600 10.600 0.000
-tc_paint viali -0.385 -0.385 10.385 -0.215
-tc_paint metal1 -0.600 -0.600 10.600 0.000
-tc_paint mvpsubdiff -0.600 8.000 10.600 8.600
-tc_paint mvpsubdiffcont -0.385 8.215 10.385 8.385
-tc_paint locali -0.600 8.000 10.600 8.600
-tc_paint viali -0.385 8.215 10.385 8.385
-tc_paint metal1 -0.600 8.000 10.600 8.600
-tc_paint mvpsubdiff -0.600 -0.600 0.000 8.600
-tc_paint mvpsubdiffcont -0.385 -0.385 -0.215 8.385
-tc_paint locali -0.600 -0.600 0.000 8.600
-tc_paint viali -0.385 -0.385 -0.215 8.385
-tc_paint metal1 -0.600 -0.600 0.000 8.600
-tc_paint mvpsubdiff 10.000 -0.600 10.600 8.600
-tc_paint mvpsubdiffcont 10.215 -0.385 10.385 8.385
-tc_paint locali 10.000 -0.600 10.600 8.600
-tc_paint viali 10.215 -0.385 10.385 8.385
-tc_paint metal1 10.000 -0.600 10.600 8.600
-tc_paint metal1 4.240 1.500 4.470 6.500
-tc_paint metal1 5.530 1.500 5.760 6.500
-tc_paint metal1 4.520 6.660 5.480 6.890
+tc_paint mvpsubdiff -0.600 -0.600 16.600 0.000
+tc_paint mvpsubdiffcont -0.385 -0.385 16.385 -0.215
+tc_paint locali -0.600 -0.600 16.600 0.000
+tc_paint viali -0.385 -0.385 16.385 -0.215
+tc_paint metal1 -0.600 -0.600 16.600 0.000
+tc_paint mvpsubdiff -0.600 9.000 16.600 9.600
+tc_paint mvpsubdiffcont -0.385 9.215 16.385 9.385
+tc_paint locali -0.600 9.000 16.600 9.600
+tc_paint viali -0.385 9.215 16.385 9.385
+tc_paint metal1 -0.600 9.000 16.600 9.600
+tc_paint mvpsubdiff -0.600 -0.600 0.000 9.600
+tc_paint mvpsubdiffcont -0.385 -0.385 -0.215 9.385
+tc_paint locali -0.600 -0.600 0.000 9.600
+tc_paint viali -0.385 -0.385 -0.215 9.385
+tc_paint metal1 -0.600 -0.600 0.000 9.600
+tc_paint mvpsubdiff 16.000 -0.600 16.600 9.600
+tc_paint mvpsubdiffcont 16.215 -0.385 16.385 9.385
+tc_paint locali 16.000 -0.600 16.600 9.600
+tc_paint viali 16.215 -0.385 16.385 9.385
+tc_paint metal1 16.000 -0.600 16.600 9.600
+tc_paint mvpsubdiff 0.000 7.080 16.000 7.680
+tc_paint mvpsubdiffcont 0.215 7.295 15.785 7.465
+tc_paint locali 0.000 7.080 16.000 7.680
+tc_paint viali 0.215 7.295 15.785 7.465
+tc_paint metal1 0.000 7.080 16.000 7.680
+tc_paint metal1 0.615 1.310 0.875 1.770
+tc_paint via1 0.615 1.410 0.875 1.670
+tc_paint metal1 1.905 1.310 2.165 1.770
+tc_paint via1 1.905 1.410 2.165 1.670
+tc_paint metal1 1.240 1.310 1.540 6.430
+tc_paint metal1 1.260 1.310 1.520 1.770
+tc_paint via1 1.260 1.410 1.520 1.670
+tc_paint metal1 2.495 3.710 2.755 4.170
+tc_paint via1 2.495 3.810 2.755 4.070
+tc_paint metal1 3.785 2.910 4.045 3.370
+tc_paint via1 3.785 3.010 4.045 3.270
+tc_paint metal1 3.120 5.310 3.420 6.430
+tc_paint metal1 3.140 5.310 3.400 5.770
+tc_paint via1 3.140 5.410 3.400 5.670
+tc_paint metal1 4.375 3.710 4.635 4.170
+tc_paint via1 4.375 3.810 4.635 4.070
+tc_paint metal1 5.665 2.110 5.925 2.570
+tc_paint via1 5.665 2.210 5.925 2.470
+tc_paint metal1 5.000 4.510 5.300 6.430
+tc_paint metal1 5.020 4.510 5.280 4.970
+tc_paint via1 5.020 4.610 5.280 4.870
+tc_paint metal1 6.255 3.710 6.515 4.170
+tc_paint via1 6.255 3.810 6.515 4.070
+tc_paint metal1 7.545 2.110 7.805 2.570
+tc_paint via1 7.545 2.210 7.805 2.470
+tc_paint metal1 6.880 4.510 7.180 6.430
+tc_paint metal1 6.900 4.510 7.160 4.970
+tc_paint via1 6.900 4.610 7.160 4.870
+tc_paint metal1 8.135 3.710 8.395 4.170
+tc_paint via1 8.135 3.810 8.395 4.070
+tc_paint metal1 9.425 2.910 9.685 3.370
+tc_paint via1 9.425 3.010 9.685 3.270
+tc_paint metal1 8.760 5.310 9.060 6.430
+tc_paint metal1 8.780 5.310 9.040 5.770
+tc_paint via1 8.780 5.410 9.040 5.670
+tc_paint metal1 10.015 1.310 10.275 1.770
+tc_paint via1 10.015 1.410 10.275 1.670
+tc_paint metal1 11.305 1.310 11.565 1.770
+tc_paint via1 11.305 1.410 11.565 1.670
+tc_paint metal1 10.640 1.310 10.940 6.430
+tc_paint metal1 10.660 1.310 10.920 1.770
+tc_paint via1 10.660 1.410 10.920 1.670
+tc_paint metal1 -0.430 1.310 -0.170 1.770
+tc_paint via1 -0.430 1.410 -0.170 1.670
+tc_paint metal1 16.170 1.310 16.430 1.770
+tc_paint via1 16.170 1.410 16.430 1.670
+tc_paint via2 -2.140 5.400 -1.860 5.680
+tc_paint metal2 -2.300 5.340 9.210 5.740
+tc_paint via2 17.860 4.600 18.140 4.880
+tc_paint metal2 4.850 4.540 18.300 4.940
+tc_paint via2 -4.940 3.800 -4.660 4.080
+tc_paint metal2 -5.100 3.740 8.565 4.140
+tc_paint via2 -3.540 3.000 -3.260 3.280
+tc_paint metal2 -3.700 2.940 9.855 3.340
+tc_paint via2 19.260 2.200 19.540 2.480
+tc_paint metal2 5.495 2.140 19.700 2.540
+tc_paint metal2 -0.600 1.340 16.600 1.740
+tc_paint metal3 -2.400 5.140 -1.600 5.940
+tc_paint metal3 -3.800 2.740 -3.000 3.540
+tc_paint metal3 -5.200 3.540 -4.400 4.340
+tc_paint metal3 17.600 4.340 18.400 5.140
+tc_paint metal3 19.000 1.940 19.800 2.740
 
 # ports
-tc_pin S metal1 4.240 1.500 4.470 6.500
-tc_pin D metal1 5.530 1.500 5.760 6.500
-tc_pin G metal1 4.520 6.660 5.480 6.890
-tc_pin VSS metal1 -0.600 -0.600 0.000 8.600
+tc_pin G1 metal3 -2.400 5.140 -1.600 5.940
+tc_pin D1 metal3 -3.800 2.740 -3.000 3.540
+tc_pin S metal3 -5.200 3.540 -4.400 4.340
+tc_pin G2 metal3 17.600 4.340 18.400 5.140
+tc_pin D2 metal3 19.000 1.940 19.800 2.740
+tc_pin VSS metal1 -0.600 -0.600 0.000 9.600
 
 select top cell
 gds datestamp 0

@@ -1,9 +1,7 @@
 from dataclasses import dataclass
 
-from taycell.cell import Cell, Device, Port
 from taycell.errors import ParameterError
-from taycell.kit import device_kind
-from taycell.layout import Layout, snap_up
+from taycell.layout import snap_up
 
 CONTACT_NM = 170
 MIN_RING_WIDTH_NM = 410
@@ -56,12 +54,9 @@ def well_box(rules, kind, outer):
     return (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
 
 
-CONTENT_CLEAR_NM = 600
-
-
 @dataclass(frozen=True)
 class GuardRing:
-    """A guard ring around one unit transistor of its well: p ring on VSS, or n ring in an HV nwell on VDD."""
+    """A guard ring around one matched row (ABBA with end dummies): p ring on VSS, or n ring in an HV nwell on VDD."""
 
     name: str
     kind: str
@@ -74,7 +69,7 @@ class GuardRing:
     def __post_init__(self):
         if self.kind not in TAP:
             raise ParameterError("kind", f"ring kind {self.kind!r} is neither 'p' nor 'n'")
-        self.cell()
+        self.row()
 
     @property
     def net(self):
@@ -84,28 +79,17 @@ class GuardRing:
     def device(self):
         return "nfet_g5v0d10v5" if self.kind == "p" else "pfet_g5v0d10v5"
 
+    def row(self):
+        from taycell.primitives.pair import InputPair
+
+        return InputPair(name=self.name, device=self.device, w_um=self.w_um, l_um=self.l_um, units=2,
+                         ring_width_um=self.width_um, inner_um=(self.inner_w_um, self.inner_h_um), rows=1,
+                         inner_keys=("inner_w", "inner_h"))
+
     def cell(self):
-        content = Device("M1", self.device, self.w_um, self.l_um, d="D", g="G", s="S", b=self.net)
-        ports = [Port("D", "inout"), Port("G", "in"), Port("S", "inout"), Port(self.net, "inout")]
-        return Cell(self.name, ports, [content],
-                    about=f"{self.kind} guard ring, inner {self.inner_w_um} x {self.inner_h_um} um")
+        cell = self.row().cell()
+        cell.about = f"{self.kind} guard ring, inner {self.inner_w_um} x {self.inner_h_um} um, around one matched row"
+        return cell
 
     def draw(self, probe):
-        rules = probe.rules()
-        unit = probe.device(self.device, self.w_um, self.l_um)
-        width = int(round(self.width_um * 1000))
-        inner = (0, 0, snap_up(int(round(self.inner_w_um * 1000))), snap_up(int(round(self.inner_h_um * 1000))))
-        x = snap_up((inner[2] - unit.width) // 2)
-        y = snap_up((inner[3] - unit.height) // 2)
-        content = (x - CONTENT_CLEAR_NM, y - CONTENT_CLEAR_NM,
-                   x + unit.width + CONTENT_CLEAR_NM, y + unit.height + CONTENT_CLEAR_NM)
-        layout = Layout(self.name)
-        outer = draw_ring(layout, rules, self.kind, inner, width, content=content)
-        layout.unit("M1_1", device_kind(self.device).model,
-                    ("w", f"{self.w_um:g}", "l", f"{self.l_um:g}", "nf", 1, "guard", 0), x, y)
-        for net, stripe in (("S", unit.source), ("D", unit.drain), ("G", unit.gate_top)):
-            rect = (x + stripe[0], y + stripe[1], x + stripe[2], y + stripe[3])
-            layout.rect("metal1", *rect)
-            layout.pin(net, "metal1", rect)
-        layout.pin(self.net, "metal1", (outer[0], outer[1], inner[0], outer[3]))
-        return layout
+        return self.row().draw(probe)

@@ -1,0 +1,198 @@
+"""Devices, nets, taps and contact cuts read from a built GDS with KLayout."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from taycell.checks.netlists import Transistor
+from taycell.errors import ToolError
+from taycell.kit import DEVICES
+
+# sky130A layers as Magic writes them
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "hvi": (75, 20),
+    "nsdm": (93, 44), "psdm": (94, 20),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+STACK = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
+
+# thin-oxide gates are read as well, so that they show up as a difference and are never dropped
+LOW_VOLTAGE = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
+
+
+@dataclass(frozen=True)
+class Place:
+    """Area centroid of one unit's active area (gate, resistor body or capacitor plate), in nm."""
+
+    x: float
+    y: float
+    area: float
+
+
+@dataclass(frozen=True)
+class LayoutDevice:
+    transistor: Transistor
+    place: Place
+    gate: db.Region
+
+
+def area_centroid(polygon):
+    """Area and centroid of a polygon with holes, by the shoelace sums of its contours."""
+    area = cx = cy = 0.0
+    contours = [list(polygon.each_point_hull())] + [list(polygon.each_point_hole(index))
+                                                    for index in range(polygon.holes())]
+    for contour in contours:
+        for first, second in zip(contour, contour[1:] + contour[:1]):
+            cross = first.x * second.y - second.x * first.y
+            area += cross
+            cx += (first.x + second.x) * cross
+            cy += (first.y + second.y) * cross
+    if area == 0:
+        raise ToolError("a gate polygon has no area")
+    return abs(area) / 2, cx / (3 * area), cy / (3 * area)
+
+
+def region_place(region, dbu_nm):
+    area = cx = cy = 0.0
+    for polygon in region.each_merged():
+        piece, x, y = area_centroid(polygon)
+        area += piece
+        cx += piece * x
+        cy += piece * y
+    if area == 0:
+        raise ToolError("a device has no gate area")
+    return Place(cx / area * dbu_nm, cy / area * dbu_nm, area * dbu_nm * dbu_nm)
+
+
+class LayoutReading:
+    """One flattened top cell: its MOS devices with labelled nets, and its taps and contact cuts."""
+
+    def __init__(self, path):
+        if not path.is_file():
+            raise ToolError(f"no layout {path}")
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as exc:
+            raise ToolError(f"KLayout cannot read {path}: {str(exc).splitlines()[0]}") from exc
+        tops = self.layout.top_cells()
+        if len(tops) != 1:
+            raise ToolError(f"{path} has {len(tops)} top cells, not one")
+        self.top = tops[0]
+        self.top.flatten(-1, True)
+        self.dbu_nm = self.layout.dbu * 1000
+        self._extract()
+
+    def _extract(self):
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+        self.l2n = l2n
+        shapes = {name: l2n.make_polygon_layer(self.layout.layer(*pair), name) for name, pair in LAYERS.items()}
+        texts = {name: l2n.make_text_layer(self.layout.layer(*pair), name + "_label")
+                 for name, pair in LABELS.items()}
+        nwell, diff, poly = shapes["nwell"], shapes["diff"], shapes["poly"]
+
+        # implants and wells
+        gate = poly & diff
+        source_drain = diff - poly
+        outside = db.Region(self.top.bbox().enlarged(1000)) - nwell
+        l2n.register(outside, "substrate")
+        self.taps = {
+            "p": (shapes["tap"] & shapes["psdm"]) - nwell,
+            "n": (shapes["tap"] & shapes["nsdm"]) & nwell,
+        }
+        for kind, region in self.taps.items():
+            l2n.register(region, f"{kind}tap")
+        self.cuts = shapes["licon"]
+
+        # devices, thick oxide under hvi
+        classified = db.Region()
+        for polarity, implant, well in (("n", shapes["nsdm"], outside), ("p", shapes["psdm"], nwell)):
+            gates = (gate & implant) & well
+            classified += gates
+            terminals = (source_drain & implant) & well
+            l2n.register(gates, f"{polarity}gate")
+            l2n.register(terminals, f"{polarity}sd")
+            thick = gates & shapes["hvi"]
+            thin = gates - shapes["hvi"]
+            for name, region in ((self._model(polarity), thick), (LOW_VOLTAGE[polarity], thin)):
+                l2n.register(region, f"{name}_gate")
+                extractor = db.DeviceExtractorMOS4Transistor(name)
+                l2n.extract_devices(extractor, {"SD": terminals, "G": region, "P": poly, "W": well})
+            l2n.connect(terminals)
+            l2n.connect(terminals, shapes["licon"])
+
+        stray = gate - classified
+        if not stray.is_empty():
+            box = stray.bbox()
+            raise ToolError(f"poly crosses diffusion outside any nfet or pfet gate near "
+                            f"{box.center().x * self.dbu_nm / 1000:.3f}, {box.center().y * self.dbu_nm / 1000:.3f} um")
+
+        # connectivity
+        l2n.connect(nwell)
+        l2n.connect(outside)
+        l2n.connect(nwell, self.taps["n"])
+        l2n.connect(outside, self.taps["p"])
+        for region in (self.taps["p"], self.taps["n"], poly):
+            l2n.connect(region)
+            l2n.connect(region, shapes["licon"])
+        l2n.connect(shapes["licon"])
+        l2n.connect(shapes["licon"], shapes["li"])
+        for lower, upper in zip(STACK, STACK[1:]):
+            l2n.connect(shapes[lower])
+            l2n.connect(shapes[lower], shapes[upper])
+        l2n.connect(shapes["met4"])
+        for name, text in texts.items():
+            l2n.connect(shapes[name], text)
+        l2n.extract_netlist()
+
+        circuit = l2n.netlist().circuit_by_name(self.top.name)
+        self.devices = []
+        if circuit is None:
+            return
+        for device in circuit.each_device():
+            device_class = device.device_class()
+
+            def net(terminal):
+                found = device.net_for_terminal(device_class.terminal_id(terminal))
+                return found.name if found is not None and found.name else None
+
+            transistor = Transistor(device.expanded_name(), device_class.name, device.parameter("W"),
+                                    device.parameter("L"), net("D"), net("G"), net("S"), net("B"))
+            shapes_of_gate = l2n.shapes_of_terminal(device.terminal_ref(device_class.terminal_id("G")))
+            gate_region = db.Region()
+            for region in shapes_of_gate.values():
+                gate_region += region
+            self.devices.append(LayoutDevice(transistor, region_place(gate_region, self.dbu_nm), gate_region))
+
+    @staticmethod
+    def _model(polarity):
+        return next(kind.model for kind in DEVICES.values() if kind.polarity == polarity)
+
+    def labels(self):
+        """Every net name that a label gives."""
+        names = set()
+        for pair in LABELS.values():
+            for shape in self.top.shapes(self.layout.layer(*pair)).each():
+                if shape.is_text():
+                    names.add(shape.text_string)
+        return names
+
+    def tap_polygons(self, kind):
+        return list(self.taps[kind].merged().each())
+
+    def cuts_in(self, polygon):
+        return list(self.cuts.inside(db.Region(polygon)).each())
+
+    def net_of_tap(self, kind, polygon):
+        """Name of the net of one tap polygon, None when it carries no label."""
+        pieces = polygon.decompose_convex()
+        if not pieces:
+            return None
+        piece = pieces[0]
+        points = list(piece.each_point())
+        inner = db.Point(round(sum(point.x for point in points) / len(points)),
+                         round(sum(point.y for point in points) / len(points)))
+        net = self.l2n.probe_net(self.taps[kind], inner)
+        return net.name if net is not None and net.name else None

@@ -1,0 +1,172 @@
+"""Readers for the schematic, its SPICE netlist and Magic's extracted netlist."""
+
+import re
+import shlex
+from dataclasses import dataclass, field
+
+from taycell.errors import ToolError
+
+_UNIT = re.compile(r"^X(?P<device>\w+)_(?P<unit>\d+)$", re.IGNORECASE)
+_COMPONENT = re.compile(r"^C \{(?P<symbol>[^}]*)\} \S+ \S+ \S+ \S+ \{(?P<attributes>[^}]*)\}", re.MULTILINE)
+_ATTRIBUTE = re.compile(r"(?:^|\s)(?P<key>name|matched)=(?P<value>[^\s\"']+)")
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Transistor:
+    """One MOS device of a netlist, sizes in um."""
+
+    name: str
+    model: str
+    w: float
+    l: float
+    d: str
+    g: str
+    s: str
+    b: str
+
+    def signature(self, known=None):
+        """Model, size and nets, with source and drain as an unordered pair."""
+        def net(name):
+            return name if known is None or name in known else "?"
+        return (self.model, round(self.w, 3), round(self.l, 3), net(self.g),
+                tuple(sorted((net(self.s), net(self.d)))), net(self.b))
+
+
+@dataclass
+class SchematicDevice:
+    name: str
+    units: list = field(default_factory=list)
+    matched: str = ""
+
+    @property
+    def first(self):
+        return self.units[0]
+
+
+def number(text):
+    """A SPICE value in um, where a bare number is already in um."""
+    found = _NUMBER.match(text.strip("'\""))
+    if not found:
+        raise ValueError(text)
+    value = float(found.group(1))
+    suffix = (found.group(2) or "").lower()
+    return value * _SCALE[suffix] * 1e6 if suffix else value
+
+
+def cards(text):
+    """Lines of a SPICE deck with continuations joined, as (line number, card)."""
+    joined = []
+    for number_, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:].strip())
+        elif stripped and not stripped.startswith("*"):
+            joined.append((number_, stripped))
+    return joined
+
+
+def subcircuit(path, cell):
+    """The cards inside `.subckt CELL`, which must end with `.ends`."""
+    if not path.is_file():
+        raise ToolError(f"no netlist {path}")
+    inside, body = False, []
+    for line, card in cards(path.read_text(errors="replace")):
+        keyword = card.split()[0].lower()
+        if keyword == ".subckt" and len(card.split()) > 1 and card.split()[1] == cell:
+            inside = True
+        elif keyword == ".ends" and inside:
+            return body
+        elif inside:
+            body.append((line, card))
+    if not inside:
+        raise ToolError(f"{path} holds no .subckt {cell}")
+    raise ToolError(f"{path} is truncated: .subckt {cell} has no .ends")
+
+
+def transistor(path, line, card):
+    try:
+        words = shlex.split(card)
+    except ValueError as exc:
+        raise ToolError(f"line {line} of {path} cannot be read: {exc}") from exc
+    nodes = [word for word in words[1:] if "=" not in word]
+    params = {key.lower(): value for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
+    if len(nodes) != 5 or "w" not in params or "l" not in params:
+        raise ToolError(f"line {line} of {path} is not a four-terminal MOS card with w and l: {card[:80]!r}")
+    try:
+        w, l = number(params["w"]), number(params["l"])
+    except ValueError as exc:
+        raise ToolError(f"line {line} of {path} gives a size that is not a number: {exc}") from exc
+    d, g, s, b, model = nodes
+    return Transistor(words[0], model, w, l, d, g, s, b)
+
+
+def read_extracted(path, cell):
+    """MOS devices of Magic's flat extraction.
+
+    Parasitic capacitors and the resistors that tie the substrate are read past, and anything else fails.
+    """
+    devices = []
+    for line, card in subcircuit(path, cell):
+        keyword = card.split()[0].lower()
+        if keyword[0] in "xm":
+            devices.append(transistor(path, line, card))
+        elif keyword[0] in "cr" and len(card.split()) == 4:
+            try:
+                number(card.split()[3])
+            except ValueError as exc:
+                raise ToolError(f"line {line} of {path} is a parasitic element without a value: "
+                                f"{card[:80]!r}") from exc
+        else:
+            raise ToolError(f"line {line} of {path} is not understood: {card[:80]!r}")
+    if not devices:
+        raise ToolError(f"{path} holds no devices in {cell}")
+    return devices
+
+
+def read_marks(path):
+    """Matched mark of every unit instance of an xschem schematic, by instance name."""
+    if not path.is_file():
+        raise ToolError(f"no schematic {path}")
+    text = path.read_text(errors="replace")
+    if "v {xschem" not in text:
+        raise ToolError(f"{path} is not an xschem schematic")
+    marks = {}
+    for found in _COMPONENT.finditer(text):
+        if found["symbol"].endswith(("ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym")):
+            continue
+        attributes = dict((match["key"], match["value"]) for match in _ATTRIBUTE.finditer(found["attributes"]))
+        if "name" not in attributes:
+            raise ToolError(f"{path} has a {found['symbol']} without a name")
+        marks[attributes["name"]] = attributes.get("matched", "")
+    return marks
+
+
+def read_schematic(schematic_path, netlist_path, cell):
+    """Schematic devices with their units from the netlist, marked from the schematic."""
+    marks = read_marks(schematic_path)
+    devices = {}
+    for line, card in subcircuit(netlist_path, cell):
+        if card.split()[0].lower() in (".include", ".param"):
+            continue
+        unit = transistor(netlist_path, line, card)
+        found = _UNIT.match(unit.name)
+        if not found:
+            raise ToolError(f"instance {unit.name} of {netlist_path} is not named DEVICE_UNIT")
+        devices.setdefault(found["device"], SchematicDevice(found["device"])).units.append(unit)
+
+    named = {unit.name[1:] for device in devices.values() for unit in device.units}
+    if named != set(marks):
+        differ = sorted(named ^ set(marks))
+        raise ToolError(f"{schematic_path} and {netlist_path} list different units ({', '.join(differ[:4])})")
+
+    for device in devices.values():
+        device_marks = {marks[unit.name[1:]] for unit in device.units}
+        if len(device_marks) != 1:
+            raise ToolError(f"the units of {device.name} carry different matched marks {sorted(device_marks)}")
+        device.matched = device_marks.pop()
+        sizes = {unit.signature() for unit in device.units}
+        if len(sizes) != 1:
+            raise ToolError(f"the units of {device.name} differ in model, size or nets")
+    return list(devices.values())

@@ -1,0 +1,18 @@
+# The device given as a list
+kit = "sky130"
+
+[[cell]]
+name = "tc_case_pair"
+primitive = "pair"
+device = "nfet_g5v0d10v5"
+w = 5
+l = 1
+units = 2
+
+[[cell]]
+name = "tc_case_device_list"
+primitive = "pair"
+device = ["nfet_g5v0d10v5"]
+w = 5
+l = 1
+units = 2

@@ -1,0 +1,18 @@
+# Two and a half units per side
+kit = "sky130"
+
+[[cell]]
+name = "tc_case_pair"
+primitive = "pair"
+device = "nfet_g5v0d10v5"
+w = 5
+l = 1
+units = 2
+
+[[cell]]
+name = "tc_case_fractional_units"
+primitive = "pair"
+device = "nfet_g5v0d10v5"
+w = 5
+l = 1
+units = 2.5

@@ -1,0 +1,18 @@
+# A pair L of inf
+kit = "sky130"
+
+[[cell]]
+name = "tc_case_pair"
+primitive = "pair"
+device = "nfet_g5v0d10v5"
+w = 5
+l = 1
+units = 2
+
+[[cell]]
+name = "tc_case_inf_l"
+primitive = "pair"
+device = "nfet_g5v0d10v5"
+w = 5
+l = inf
+units = 2

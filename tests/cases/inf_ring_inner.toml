@@ -1,0 +1,17 @@
+# A ring inner width of inf
+kit = "sky130"
+
+[[cell]]
+name = "tc_case_pair"
+primitive = "pair"
+device = "nfet_g5v0d10v5"
+w = 5
+l = 1
+units = 2
+
+[[cell]]
+name = "tc_case_inf_ring_inner"
+primitive = "ring"
+kind = "p"
+inner_w = inf
+inner_h = 8

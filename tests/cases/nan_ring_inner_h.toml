@@ -1,0 +1,17 @@
+# A ring inner height of -nan
+kit = "sky130"
+
+[[cell]]
+name = "tc_case_pair"
+primitive = "pair"
+device = "nfet_g5v0d10v5"
+w = 5
+l = 1
+units = 2
+
+[[cell]]
+name = "tc_case_nan_ring_inner_h"
+primitive = "ring"
+kind = "p"
+inner_w = 10
+inner_h = -nan

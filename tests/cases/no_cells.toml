@@ -1,0 +1,3 @@
+# An empty cell list
+kit = "sky130"
+cell = []

@@ -1,0 +1,17 @@
+# A pair without a device
+kit = "sky130"
+
+[[cell]]
+name = "tc_case_pair"
+primitive = "pair"
+device = "nfet_g5v0d10v5"
+w = 5
+l = 1
+units = 2
+
+[[cell]]
+name = "tc_case_no_device"
+primitive = "pair"
+w = 5
+l = 1
+units = 2

@@ -1,0 +1,10 @@
+# [cell] written as one table instead of an array of [[cell]] tables
+kit = "sky130"
+
+[cell]
+name = "tc_case_pair"
+primitive = "pair"
+device = "nfet_g5v0d10v5"
+w = 5
+l = 1
+units = 2

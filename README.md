@@ -16,11 +16,13 @@ The primitives built so far:
 
 | primitive | what is drawn | gallery cells |
 |---|---|---|
-| guard ring | closed mvpsubdiff ring on VSS, or mvnsubdiff ring in an HV nwell on VDD, contacted on li and metal1 | tc_ring_p, tc_ring_n |
-| input pair | two groups in a 2D common centroid (ABBA over BAAB) in two rows, a tied-off dummy at each row end, a tap bar between the rows and a guard ring around the group | tc_pair_n8, tc_pair_p16, tc_pair_n2, tc_pair_p2 |
+| guard ring | closed mvpsubdiff ring on VSS, or mvnsubdiff ring in an HV nwell on VDD, contacted on li and metal1, around one matched row (ABBA with a tied-off dummy at each end) | tc_ring_p, tc_ring_n, tc_ring_n40 |
+| input pair | two groups in a 2D common centroid (ABBA over BAAB) in two rows, a tied-off dummy at each row end, a tap bar between the rows and a guard ring around the group | tc_pair_n8, tc_pair_p16, tc_pair_p12, tc_pair_n2, tc_pair_p2 |
 | well tile | two n-ring pair groups side by side at the 2.0 um HV nwell spacing, rings joined on metal1 | tc_tile_nwell |
 
-Inside a pair, metal2 tracks run across the device rows (G1, G2, S, D1, D2 and the rail of the dummies), metal3 straps outside the ring join the two rows, and the ports are labelled on the straps. The rail of the dummies lands on the ring. The tap bar keeps every diffusion within 15 um of a tap of its well.
+Inside a pair, metal2 tracks run across the device rows (G1, G2, S, D1, D2 and the rail of the dummies), metal3 straps outside the ring join the two rows, and the ports are labelled on the straps. The rail of the dummies lands on the ring.
+
+Every diffusion must lie within 15 um of a tap of its well (LU.2 and LU.3). Each row of units therefore sits between two tap bars, which are the ring itself or a bar across the ring. Where a unit is so tall that the middle of its diffusion is more than 14 um from both bars (W above about 25.8 um), tap columns are placed between the units so that every diffusion is within 14 um of one, and one more at the end of the row where the ring is wider than its content. doc/gallery.rst explains the 1 um kept in hand. tc_pair_p12 and tc_ring_n40 are the gallery's sizes past the reach of a plain ring. A ring whose inner box is larger than its content keeps the content at its lower left corner.
 
 Cascode mirrors, resistor strings, MIM arrays, the post amplifier and the receiver are not built yet. signoff/pending lists every open item.
 
@@ -28,8 +30,17 @@ Cascode mirrors, resistor strings, MIM arrays, the post amplifier and the receiv
 
 ```
 make         # installs the package (pip install -e .) and builds every view, GDS and netlist
-make test    # make, then signoff run on every configuration, then pytest
+make test    # make, then signoff run on every configuration, make check, then pytest
 ```
+
+`make check` runs our own layout checks on every gallery cell, after `signoff extract` has written Magic's extraction of each one to build/extracted. They read the built GDS with KLayout and take the matched groups from the schematic (the units of one device, and devices with the same `matched` mark).
+
+| check | fails when |
+|---|---|
+| centroid | the gate-area centroids of two matched devices lie more than the 5 nm layout grid apart |
+| structure | a row of a matched group does not end in a tied-off dummy of the same W and L at both ends, or the group is not enclosed by a closed tap ring of its well type, contacted along its whole length and on the group's body net |
+
+Both print a table with one row per cell, and `taycell check` exits non-zero when a cell fails or an input is missing or unreadable.
 
 CI runs `.ci/run`, which installs what the build uses, calls `make test` and prints signoff/pending.
 
@@ -74,4 +85,4 @@ l = 1
 units = 4
 ```
 
-and add the name to `cells` in signoff/primitives.toml. Then run `make update-views` to write the committed views and `signoff run signoff/primitives.toml`. The rebuilt check fails as long as a committed view differs from a fresh build, so commit the views together with the change that made them. A pair needs an even number of units per side, and a width that leaves room for its six tracks (about 4.8 um).
+and add the name to `cells` in signoff/primitives.toml. Then run `make update-views` to write the committed views, `signoff run signoff/primitives.toml` and `make check`. The rebuilt check fails as long as a committed view differs from a fresh build, so commit the views together with the change that made them. A pair needs an even number of units per side, and a width that leaves room for its six tracks (about 4.8 um).
