@@ -1,20 +1,28 @@
-* tc_pair_n8: transconductance of one side at 5 uA, tail 10 uA
+* tc_pair_n8: drain, channel and substrate current and gm of one side at 5 uA, tail 10 uA
 .param vcm=2.5
 
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 Vg1 G1 cm dc 0 ac 0.5
 Vg2 G2 cm dc 0 ac 0.5 180
+Itail T 0 10u
+
+* current meters
+Vs S T 0
 Vd1 vdd D1 0
 Vd2 vdd D2 0
-Itail S 0 10u
+Vwell W 0 0
 
-X1 G1 G2 D1 D2 S 0 tc_pair_n8
+X1 G1 G2 D1 D2 S W tc_pair_n8
 
 .control
 op
 let id_a = i(Vd1)
-print id_a
+let is_a = i(Vs)
+let iwell_a = i(Vwell)
+let ich_a = id_a - iwell_a / 2
+let well_pct = 100 * iwell_a / (i(Vd1) + i(Vd2))
+print id_a is_a iwell_a ich_a well_pct
 ac lin 1 1k 1k
 let gm_s = 2 * mag(i(Vd1))
 print gm_s

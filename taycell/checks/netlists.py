@@ -11,6 +11,8 @@ _COMPONENT = re.compile(r"^C \{(?P<symbol>[^}]*)\} \S+ \S+ \S+ \S+ \{(?P<attribu
 _ATTRIBUTE = re.compile(r"(?:^|\s)(?P<key>name|matched)=(?P<value>[^\s\"']+)")
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+# SPICE reads a trailing F after the scale (2.1fF) as a unit, and a lone F (2.1F) as femto
+_CAPACITANCE = re.compile(r"^((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?f?$", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
@@ -26,12 +28,36 @@ class Transistor:
     s: str
     b: str
 
+    def terminals(self):
+        return {"d": self.d, "g": self.g, "s": self.s, "b": self.b}
+
     def signature(self, known=None):
         """Model, size and nets, with source and drain as an unordered pair."""
         def net(name):
             return name if known is None or name in known else "?"
         return (self.model, round(self.w, 3), round(self.l, 3), net(self.g),
                 tuple(sorted((net(self.s), net(self.d)))), net(self.b))
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """One wiring capacitor of an extraction, in F."""
+
+    name: str
+    first: str
+    second: str
+    farads: float
+
+
+@dataclass
+class Extraction:
+    devices: list
+    capacitors: list
+
+    def nets(self):
+        """Every net that a device or a capacitor names."""
+        named = {net for device in self.devices for net in device.terminals().values()}
+        return named | {net for capacitor in self.capacitors for net in (capacitor.first, capacitor.second)}
 
 
 @dataclass
@@ -102,19 +128,38 @@ def transistor(path, line, card):
     return Transistor(words[0], model, w, l, d, g, s, b)
 
 
-def read_extracted(path, cell):
-    """MOS devices of Magic's flat extraction.
+def farads(text):
+    """A capacitance in F, never negative."""
+    found = _CAPACITANCE.match(text)
+    if not found:
+        raise ValueError(text)
+    suffix = (found.group(2) or "").lower()
+    return float(found.group(1)) * (_SCALE[suffix] if suffix else 1.0)
 
-    Parasitic capacitors and the resistors that tie the substrate are read past, and anything else fails.
+
+def read_extraction(path, cell):
+    """MOS devices and wiring capacitors of Magic's flat extraction.
+
+    The resistors that tie the substrate are read past, and anything else fails.
     """
-    devices = []
+    devices, capacitors = [], []
     for line, card in subcircuit(path, cell):
-        keyword = card.split()[0].lower()
+        words = card.split()
+        keyword = words[0].lower()
         if keyword[0] in "xm":
             devices.append(transistor(path, line, card))
-        elif keyword[0] in "cr" and len(card.split()) == 4:
+        elif keyword[0] == "c" and len(words) == 4:
             try:
-                number(card.split()[3])
+                value = farads(words[3])
+            except ValueError as exc:
+                raise ToolError(f"line {line} of {path} is a capacitor without a value in F: "
+                                f"{card[:80]!r}") from exc
+            if words[1] == words[2]:
+                raise ToolError(f"line {line} of {path} is a capacitor from {words[1]} to itself")
+            capacitors.append(Capacitor(words[0], words[1], words[2], value))
+        elif keyword[0] == "r" and len(words) == 4:
+            try:
+                number(words[3])
             except ValueError as exc:
                 raise ToolError(f"line {line} of {path} is a parasitic element without a value: "
                                 f"{card[:80]!r}") from exc
@@ -122,7 +167,12 @@ def read_extracted(path, cell):
             raise ToolError(f"line {line} of {path} is not understood: {card[:80]!r}")
     if not devices:
         raise ToolError(f"{path} holds no devices in {cell}")
-    return devices
+    return Extraction(devices, capacitors)
+
+
+def read_extracted(path, cell):
+    """MOS devices of Magic's flat extraction."""
+    return read_extraction(path, cell).devices
 
 
 def read_marks(path):

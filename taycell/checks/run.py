@@ -1,4 +1,4 @@
-"""The check command: read each cell's views, run both checks and print their tables."""
+"""The check command: read each cell's views, run the three checks and print their tables."""
 
 from collections import Counter
 from dataclasses import dataclass
@@ -7,10 +7,11 @@ from pathlib import Path
 import klayout.db as db
 
 from taycell.checks import Failure
+from taycell.checks.balance import worst_difference
 from taycell.checks.centroid import largest_spread
 from taycell.checks.extraction import LayoutReading
 from taycell.checks.groups import matched_groups
-from taycell.checks.netlists import read_extracted, read_schematic
+from taycell.checks.netlists import read_extracted, read_extraction, read_schematic
 from taycell.checks.structure import check_ring, check_rows, size_text
 from taycell.errors import ToolError
 from taycell.kit import DEVICES
@@ -35,9 +36,13 @@ class Result:
     rows: str = "-"
     dummies: str = "-"
     structure_reason: str = ""
+    balance: str = "-"
+    balance_percent: str = "-"
+    balance_nets: str = "-"
+    balance_reason: str = ""
 
     def passed(self):
-        return not self.centroid_reason and not self.structure_reason
+        return not self.centroid_reason and not self.structure_reason and not self.balance_reason
 
 
 def agree(reading, extracted, path):
@@ -95,8 +100,25 @@ def structure(group, reading):
     return report.rows, report.dummies, reasons
 
 
+def check_balance(cell, folders, result):
+    """Wiring balance from the schematic and Magic's extraction alone, so a missing layout leaves it running."""
+    extracted_path = folders.extracted / f"{cell}.spice"
+    try:
+        schematic = read_schematic(folders.views / f"{cell}.sch", folders.spice / f"{cell}.spice", cell)
+        worst = worst_difference(schematic, read_extraction(extracted_path, cell), extracted_path)
+    except (Failure, ToolError, OSError, UnicodeError) as exc:
+        result.balance_reason = str(exc)
+        return
+    result.balance = f"{worst.difference:.2f} fF"
+    result.balance_percent = f"{worst.percent:.1f} %"
+    result.balance_nets = worst.where()
+    if not worst.passed():
+        result.balance_reason = f"wiring differs: {worst.values()} (limit {worst.limit:.2f} fF)"
+
+
 def check_cell(cell, folders):
     result = Result(cell)
+    check_balance(cell, folders, result)
     try:
         reading = LayoutReading(folders.gds / f"{cell}.gds")
         extracted_path = folders.extracted / f"{cell}.spice"
@@ -148,12 +170,19 @@ def print_tables(results):
     print(f"{'cell':<{width}}  {'rows':>4}  {'dummies':>7}  result")
     for result in results:
         print(f"{result.cell:<{width}}  {result.rows:>4}  {result.dummies:>7}  {verdict(result.structure_reason)}")
+    print()
+    print("wiring balance")
+    nets = max([len("nets")] + [len(result.balance_nets) for result in results])
+    print(f"{'cell':<{width}}  {'worst':>10}  {'of larger':>9}  {'nets':<{nets}}  result")
+    for result in results:
+        print(f"{result.cell:<{width}}  {result.balance:>10}  {result.balance_percent:>9}  "
+              f"{result.balance_nets:<{nets}}  {verdict(result.balance_reason)}")
 
 
 def check_cells(cells, folders):
-    """Check every cell, print both tables and return the exit status."""
+    """Check every cell, print the three tables and return the exit status."""
     results = [check_cell(cell, folders) for cell in cells]
     print_tables(results)
     failed = sum(not result.passed() for result in results)
-    print(f"\ntaycell: {len(results) - failed} of {len(results)} cells pass both checks")
+    print(f"\ntaycell: {len(results) - failed} of {len(results)} cells pass all three checks")
     return 1 if failed else 0

@@ -1,0 +1,184 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "check"))
+
+from drawn_cases import Case, check, write_case  # noqa: E402
+from taycell.checks import Failure  # noqa: E402
+from taycell.checks.balance import worst_difference  # noqa: E402
+from taycell.checks.netlists import SchematicDevice, Transistor, read_extraction  # noqa: E402
+from taycell.errors import ToolError  # noqa: E402
+
+CELL = "tc_balance"
+BALANCED = Path(__file__).resolve().parent / "cases" / "check" / "balanced_pair.spice"
+MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+def device(name, units, d, g, s, matched="pair"):
+    made = [Transistor(f"X{name}_{index}", MODEL, 5, 1, d, g, s, "VSS") for index in range(1, units + 1)]
+    return SchematicDevice(name, made, matched)
+
+
+PAIR = [device("M1", 2, "D1", "G1", "S"), device("M2", 2, "D2", "G2", "S"),
+        device("MD", 2, "VSS", "VSS", "VSS", matched="")]
+
+
+def netlist(folder, changes=None, text=None):
+    """The balanced pair with some capacitors set to new values, given as {"NET NET": farads}."""
+    text = BALANCED.read_text() if text is None else text
+    for nets, value in (changes or {}).items():
+        text, count = re.subn(rf"^(C\w+ {nets}) \S+$", rf"\g<1> {value}", text, flags=re.MULTILINE)
+        assert count == 1, nets
+    path = folder / f"{CELL}.spice"
+    path.write_text(text)
+    return path
+
+
+def worst(folder, changes=None, schematic=PAIR, text=None):
+    path = netlist(folder, changes, text)
+    return worst_difference(schematic, read_extraction(path, CELL), path)
+
+
+def test_balanced_pair_passes_through_the_exchange(tmp_path):
+    # D1 to G1 is 5 fF and D2 to G1 0.2 fF, so only the exchanged comparison balances
+    found = worst(tmp_path)
+
+    assert found.passed()
+    assert found.difference == pytest.approx(0)
+
+
+# (capacitor, value, nets shown, percent shown, passes)
+SHARE_CASES = [
+    ("D1 S", "9.51e-14", "D1, D2 to S", "4.9", True),
+    ("D1 S", "9.49e-14", "D1, D2 to S", "5.1", False),
+    ("D2 S", "9.51e-14", "D1, D2 to S", "4.9", True),
+    ("D2 S", "9.49e-14", "D1, D2 to S", "5.1", False),
+]
+
+# D1 and D2 have 2.00 fF to VSS
+FLOOR_CASES = [
+    ("D1 VSS", "2.49e-15", "0.49", True),
+    ("D1 VSS", "2.51e-15", "0.51", False),
+    ("D2 VSS", "2.49e-15", "0.49", True),
+    ("D2 VSS", "2.51e-15", "0.51", False),
+]
+
+
+@pytest.mark.parametrize("capacitor, value, nets, percent, passes", SHARE_CASES,
+                         ids=[f"{case[0].split()[0]}_{case[3]}pc" for case in SHARE_CASES])
+def test_five_percent_is_the_limit(tmp_path, capacitor, value, nets, percent, passes):
+    found = worst(tmp_path, {capacitor: value})
+
+    assert found.where() == nets
+    assert f"{found.percent:.1f}" == percent
+    assert found.passed() == passes
+
+
+@pytest.mark.parametrize("capacitor, value, shown, passes", FLOOR_CASES,
+                         ids=[f"{case[0].split()[0]}_{case[2]}fF" for case in FLOOR_CASES])
+def test_half_a_femtofarad_is_the_floor(tmp_path, capacitor, value, shown, passes):
+    found = worst(tmp_path, {capacitor: value})
+
+    assert found.where() == "D1, D2 to VSS"
+    assert f"{found.difference:.2f}" == shown
+    assert found.passed() == passes
+
+
+@pytest.mark.parametrize("capacitor, values", [("D2 G1", "D1 to G2 0.20 fF, D2 to G1 0.80 fF"),
+                                               ("D1 G2", "D1 to G2 0.80 fF, D2 to G1 0.20 fF")])
+def test_crossed_terminals_are_compared_through_the_exchange(tmp_path, capacitor, values):
+    found = worst(tmp_path, {capacitor: "8e-16"})
+
+    assert found.values() == values
+    assert not found.passed()
+
+
+# 10 fF off on D against 1.5 fF off on G (scores 2 and 3), then 20 fF against 0.6 fF (4 and 1.2)
+@pytest.mark.parametrize("changes, nets", [({"D1 S": "9e-14", "G1 VSS": "4.5e-15"}, "G1, G2 to VSS"),
+                                           ({"D1 S": "8e-14", "G1 VSS": "3.6e-15"}, "D1, D2 to S")],
+                         ids=["worse_on_g", "worse_on_d"])
+def test_worst_difference_is_found_on_either_pair(tmp_path, changes, nets):
+    found = worst(tmp_path, changes)
+
+    assert found.where() == nets
+    assert not found.passed()
+
+
+def test_totals_are_compared(tmp_path):
+    # 6.37 fF more on D1, spread over four neighbours so that each stays within its own limit
+    changes = {"D1 G2": "6.9e-16", "D1 VSS": "2.49e-15", "D1 G1": "5.49e-15", "D1 S": "1.049e-13"}
+    found = worst(tmp_path, changes)
+
+    assert found.where() == "D1, D2 total"
+    assert not found.passed()
+
+
+def test_devices_with_other_unit_counts_are_not_paired(tmp_path):
+    # M3 would pair D3 with D1, which the netlist never names
+    schematic = PAIR + [device("M3", 4, "D3", "G1", "S")]
+    found = worst(tmp_path, schematic=schematic)
+
+    assert found.passed()
+
+
+@pytest.mark.parametrize("schematic, reason", [
+    ([device("M1", 2, "D1", "G1", "S"), device("M2", 4, "D2", "G2", "S")],
+     "group pair has no two devices with the same number of units (M1 2, M2 4)"),
+    ([device("M1", 2, "D1", "G1", "S", matched=""), device("M2", 2, "D2", "G2", "S", matched="")],
+     "the schematic names no matched group"),
+    ([device("M1", 2, "G1", "G1", "S"), device("M2", 2, "D2", "G1", "S")],
+     "M1 and M2 share net G1 on one terminal and pair it with D2 on d"),
+], ids=["unequal_units", "no_group", "shared_and_paired"])
+def test_group_without_a_pair_to_compare_fails(tmp_path, schematic, reason):
+    with pytest.raises(Failure, match=re.escape(reason)):
+        worst(tmp_path, schematic=schematic)
+
+
+BAD_NETLISTS = [
+    ("truncated", lambda text: text[:text.index("Cw7 D2 S") + 6], ToolError, "is truncated"),
+    ("unlabelled_nets", lambda text: text.replace("D1", "a_1200_n400#").replace("D2", "a_3600_n400#"),
+     Failure, "never names net D1 of group pair"),
+    ("no_capacitors", lambda text: re.sub(r"^Cw.*\n", "", text, flags=re.MULTILINE), Failure,
+     "lists no wiring capacitors"),
+    ("capacitance_garbled", lambda text: text.replace("Cw3 D1 S 1e-13", "Cw3 D1 S 1e-13x"), ToolError,
+     "is a capacitor without a value in F"),
+]
+
+
+@pytest.mark.parametrize("edit, error, reason", [bad[1:] for bad in BAD_NETLISTS], ids=[bad[0] for bad in BAD_NETLISTS])
+def test_bad_netlist_fails(tmp_path, edit, error, reason):
+    with pytest.raises(error, match=re.escape(reason)):
+        worst(tmp_path, text=edit(BALANCED.read_text()))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ToolError, match="no netlist "):
+        read_extraction(tmp_path / f"{CELL}.spice", CELL)
+
+
+@pytest.mark.parametrize("extracted, reason", [("missing", "no netlist "), ("truncated", "is truncated")])
+def test_cell_without_a_good_extraction_fails(tmp_path, extracted, reason):
+    result = check(Case(extracted=extracted), tmp_path)
+
+    assert result.balance == "-"
+    assert reason in result.balance_reason
+    assert not result.passed()
+
+
+def test_command_prints_the_third_table_and_fails_on_wiring(taycell, cases, tmp_path):
+    folders = write_case(Case(), tmp_path)
+    extracted = folders["extracted"] / "tc_check.spice"
+    text = extracted.read_text()
+    extracted.write_text(text.replace(".ends", "Cw1 D2 VSS 1.5e-16\nCw2 D1 S 2.83e-14\nCw3 D2 S 2.22e-14\n.ends"))
+
+    options = [option for name, path in folders.items() for option in (f"--{name}", path)]
+    done = taycell("check", "tc_check", "--gallery", cases / "check" / "gallery.toml", *options)
+
+    assert done.returncode == 1, done.stdout + done.stderr
+    rows = [line for line in done.stdout.splitlines() if line.startswith("tc_check ")]
+    assert len(rows) == 3
+    assert rows[0].endswith("pass") and rows[1].endswith("pass")
+    assert "FAIL wiring differs: D1 to S 28.30 fF, D2 to S 22.20 fF" in rows[2]
