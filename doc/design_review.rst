@@ -248,3 +248,34 @@ review of the first gallery cells as built (LR-4 to LR-6).
        the well current below 1 % of the drain current, and pfets that see
        more than 1 V take L of 1 um or less, or 4 um or more.
      - Not built yet. Kept open by ``taycell:wellcurrent``.
+
+Planted cases of our own checks
+-------------------------------
+
+The centroid and structure checks exist because LVS cannot see what they
+check. Each planted case below is a ``[[fault]]`` of the gallery
+configuration, run by ``make check`` in a patched copy. We also ran
+``signoff run signoff/primitives.toml --only drc,lvs`` on each patched copy,
+and both passed on all nine gallery cells every time.
+
+.. list-table:: Planted cases and what else sees them
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Case
+     - Patch
+     - Caught by
+     - LVS and DRC
+   * - dropped_end_dummy
+     - the first row of every pair and ring loses its right-hand dummy
+     - structure, on every cell
+     - pass, because LVS drops shorted dummies
+   * - open_guard_ring
+     - the top side of every ring has a 2 um gap
+     - structure, on every pair and the tile; the ring cells keep their row
+       closed by the tap bar above it, so they pass as they should
+     - pass, because the ring is still one net
+   * - swapped_units
+     - the first two units of the first row trade places with their wiring
+     - centroid, on every cell (1880 nm on tc_pair_n2)
+     - pass, because the connections are unchanged
