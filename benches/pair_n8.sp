@@ -7,13 +7,16 @@ Vg1 G1 cm dc 0 ac 0.5
 Vg2 G2 cm dc 0 ac 0.5 180
 Itail T 0 10u
 
+* drains 0.5 V below VDD, where the summing circuit's folding nodes hold them
+Vfold fold 0 {vdd - 0.5}
+
 * current meters
 Vs S T 0
-Vd1 vdd D1 0
-Vd2 vdd D2 0
+Vd1 fold D1 0
+Vd2 fold D2 0
 Vwell W 0 0
 
-X1 G1 G2 D1 D2 S W tc_pair_n8
+X1 D1 D2 G1 G2 S W tc_pair_n8
 
 .control
 op

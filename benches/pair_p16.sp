@@ -7,13 +7,16 @@ Vg1 G1 cm dc 0 ac 0.5
 Vg2 G2 cm dc 0 ac 0.5 180
 Itail vdd T 10u
 
+* drains 0.5 V above VSS, where the summing circuit's folding nodes hold them
+Vfold fold 0 0.5
+
 * current meters
 Vs T S 0
-Vd1 D1 0 0
-Vd2 D2 0 0
+Vd1 D1 fold 0
+Vd2 D2 fold 0
 Vwell vdd W 0
 
-X1 G1 G2 D1 D2 S W tc_pair_p16
+X1 D1 D2 G1 G2 S W tc_pair_p16
 
 .control
 op

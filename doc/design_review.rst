@@ -5,8 +5,9 @@ This is the project's answer to each finding of "Design review of the first
 plan" and to each of the later findings. The fixes are carried in "taycell
 architecture". For every finding the table gives the failing case, its
 severity as the review gave it, the fix and the test or run that covers it.
-So far the library core, the guard rings, the common-centroid input pairs and
-our own centroid and structure checks are built. A row whose test or run does
+So far the library core, the guard rings, the common-centroid input pairs with
+matched wiring, and our own centroid, structure and wiring balance checks are
+built. A row whose test or run does
 not exist yet says so and names the row of signoff/pending that keeps it open.
 
 .. list-table:: Findings of the first review
@@ -42,11 +43,12 @@ not exist yet says so and names the row of signoff/pending that keeps it open.
      - Partly built. The gallery benches of tc_pair_n8 and tc_pair_p16 measure
        the gm of one side at 5 uA from an ideal 10 uA tail on the extracted
        netlists at all seven corners, against the gallery rows pair_n8_gm (at
-       least 70 uS) and pair_p16_gm (at least 74 uS). In the gallery sign-off
-       run (see "Gallery characterisation") the nfet pair gives 106 uS at tt
-       and 80 uS at least (ss_hot), and the pfet pair 96 uS at tt and 81 uS at
-       least (tt_hot). The rows unity_gain_frequency and gm_variation
-       (stretch) are not built yet and ``postamp:*`` keeps them open.
+       least 70 uS) and pair_p16_gm (at least 74 uS). The pfet pair's units
+       are now 20/1 um (LR-6). In the gallery sign-off run (see "Gallery
+       characterisation") the nfet pair gives 105 uS at tt and 79.6 uS at
+       least (ss_hot), and the pfet pair 113 uS at tt and 88.3 uS at least
+       (ss_hot). The rows unity_gain_frequency and gm_variation (stretch) are
+       not built yet and ``postamp:*`` keeps them open.
    * - DR-3
      - With the zero of DR-1 in place, halving Cc moves the phase margin by
        only 11 to 13 deg. A design with 72 deg at tt keeps 60.4 deg at ff with
@@ -218,7 +220,12 @@ review of the first gallery cells as built (LR-4 to LR-6).
      - A track order that is symmetric under exchanging the two sides, shared
        straps on both sides, and a wiring balance check on the extracted
        netlist (5 % or 0.5 fF).
-     - Not built yet. Kept open by ``taycell:wiring``.
+     - The wiring balance check of ``make check`` on every gallery cell (all
+       within 0.04 fF on the pairs, see "Gallery characterisation"), and
+       its planted case old_track_order, which restores the first track
+       order and fails every cell. The tracks now run RAIL, D1, S, D2, RAIL
+       over the stripes with the gates on their own pads, and S is strapped
+       on both sides.
    * - LR-5
      - Legal pairs with units taller than about 28 um and a ring interior
        wider than about 29 um, and rings larger than about 30 by 29 um, put
@@ -247,16 +254,24 @@ review of the first gallery cells as built (LR-4 to LR-6).
      - Every pfet bench meters the channel and the well current, rows hold
        the well current below 1 % of the drain current, and pfets that see
        more than 1 V take L of 1 um or less, or 4 um or more.
-     - Not built yet. Kept open by ``taycell:wellcurrent``.
+     - The pair benches meter the drain, source and well currents, and the
+       rows pair_n8_well and pair_p16_well (at most 1 %) and pair_n8_ich and
+       pair_p16_ich (5 uA within 1 %) of ``signoff run
+       signoff/primitives.toml`` hold at every corner. The pfet pair is now
+       16 units of 20/1 um, chosen by the study of lengths and drain voltages
+       in "Gallery characterisation": 0.014 % of well current at ss_cold and
+       88.3 uS at ss_hot. The ``ich`` rows cannot see the well current with
+       an ideal tail, which that page explains.
 
 Planted cases of our own checks
 -------------------------------
 
-The centroid and structure checks exist because LVS cannot see what they
-check. Each planted case below is a ``[[fault]]`` of the gallery
+The centroid, structure and wiring balance checks exist because LVS cannot
+see what they check. Each planted case below is a ``[[fault]]`` of the gallery
 configuration, run by ``make check`` in a patched copy. We also ran
 ``signoff run signoff/primitives.toml --only drc,lvs`` on each patched copy,
-and both passed on all nine gallery cells every time.
+and both passed on all nine gallery cells every time (dropped_end_dummy and
+old_track_order were run again on the rewired pairs).
 
 .. list-table:: Planted cases and what else sees them
    :header-rows: 1
@@ -278,4 +293,9 @@ and both passed on all nine gallery cells every time.
    * - swapped_units
      - the first two units of the first row trade places with their wiring
      - centroid, on every cell (1880 nm on tc_pair_n2)
+     - pass, because the connections are unchanged
+   * - old_track_order
+     - the tracks over the stripes go back to S, D1, D2, rail, and S is
+       strapped on the left only
+     - wiring balance, on every cell (6.24 fF, 47 %, on tc_pair_n8)
      - pass, because the connections are unchanged

@@ -1,42 +1,169 @@
 Gallery characterisation
 ========================
 
-The two input pairs of the post amplifier are characterised in the gallery before the amplifier exists. Each bench drives one pair from an ideal 10 uA tail with the gates at a 2.5 V common mode, holds the drains at the far rail and applies a 1 V differential AC signal (0.5 V on each gate, in antiphase). The gm of one side is twice the AC drain current of side 1. The benches run on Magic's extracted netlists of tc_pair_n8 and tc_pair_p16 at the seven corners of the gallery.
+The two input pairs of the post amplifier are characterised in the gallery before the amplifier exists. Each bench drives one pair from an ideal 10 uA tail with the gates at a 2.5 V common mode and applies a 1 V differential AC signal (0.5 V on each gate, in antiphase). The drains are held 0.5 V from the far rail, which is where the folding nodes of the summing circuit will hold them. Zero-volt sources meter the drain current of side 1, the source (tail) current and the well current at the pair's rail port. The benches run on Magic's extracted netlists of tc_pair_n8 and tc_pair_p16 at the seven corners of the gallery.
 
-.. list-table:: gm of one side at 5 uA, from ``signoff run signoff/primitives.toml`` (spec/values.csv of that run)
+.. list-table:: Bench figures
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``gm_s``
+     - twice the AC drain current of side 1, the gm of one side at 5 uA
+   * - ``id_a``, ``is_a``, ``iwell_a``
+     - DC drain current of side 1, source current of both sides, well current of both sides
+   * - ``ich_a``
+     - channel current of side 1, the drain current less half the well current (the two sides are alike at balance)
+   * - ``well_pct``
+     - the well current in percent of the two drain currents
+
+Both pairs hold their rows at every corner. The figures below come from ``signoff run signoff/primitives.toml`` on the commit that rewired the pairs (spec/values.csv of that run, worst corners picked by ``python3 -m taycell corners``).
+
+.. list-table:: Pair bench figures at 5 uA a side
    :header-rows: 1
 
    * - corner
-     - tc_pair_n8 (uS)
-     - tc_pair_p16 (uS)
+     - tc_pair_n8 gm (uS)
+     - tc_pair_p16 gm (uS)
+     - tc_pair_n8 well (%)
+     - tc_pair_p16 well (%)
    * - tt
-     - 105.6
-     - 96.4
+     - 105.0
+     - 113.0
+     - 0.186
+     - 0.006
    * - tt_cold
-     - 135.3
-     - 109.0
+     - 134.5
+     - 138.2
+     - 0.244
+     - 0.009
    * - tt_hot
-     - 80.0
-     - 81.2
+     - 79.7
+     - 88.5
+     - 0.157
+     - 0.006
    * - ss_cold
-     - 135.3
-     - 132.2
+     - 134.3
+     - 137.4
+     - 0.261
+     - 0.014
    * - ss_hot
-     - 79.9
-     - 96.1
+     - 79.6
+     - 88.3
+     - 0.167
+     - 0.008
    * - ff_cold
-     - 135.5
-     - 109.2
+     - 134.6
+     - 138.9
+     - 0.227
+     - 0.006
    * - ff_hot
-     - 80.1
-     - 81.4
+     - 79.8
+     - 88.8
+     - 0.148
+     - 0.006
 
-The rows pair_n8_gm and pair_p16_gm of the gallery configuration hold each pair to the gm that the plan assumes at ss and 125 C (70 uS for the nfet pair and 74 uS for the pfet pair). The worst corners are ss_hot for the nfet pair (79.9 uS) and tt_hot for the pfet pair (81.2 uS).
+.. list-table:: Rows of the gallery configuration
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst (corner)
+   * - pair_n8_gm, pair_p16_gm
+     - at least 70 uS and 74 uS, the plan's figures at ss and 125 C
+     - 79.6 uS (ss_hot), 88.3 uS (ss_hot)
+   * - pair_n8_ich, pair_p16_ich
+     - 5 uA within 1 %
+     - 5.000 uA at every corner
+   * - pair_n8_well, pair_p16_well
+     - at most 1 % of the drain current
+     - 0.261 % (ss_cold), 0.014 % (ss_cold)
+
+Note that ``ich_a`` is tied to the ideal tail. With both sides alike, the drain currents add up to the tail plus the well current, so ``ich_a`` reads 5 uA whatever the well current is, and only ``well_pct`` can fail on it. The ``ich`` rows catch a broken meter or an unbalanced pair. The gm still includes the well current's share, which the rail port cannot split between the sides, so it is only trusted while the well row holds.
+
+Pfet pair length
+----------------
+
+With 16 units of 20/2 um, the kit's combined pfet_g5v0d10v5 model in ngspice's HSPICE compatibility mode sends current from the well into the drains at ss. The old bench, with the drains at the far rail, read 6.07 uA of drain current per side and 132.2 uS at ss_cold, and the new bench, run with the drains at the far rail, reads 17.6 % of well current there. We tried other lengths and voltages with ``studies/pair_well_current.py``, which simulates plain kit devices (16 parallel units a side, each side with its own source and body meter) at the seven corners. Each figure below is the worst of the seven corners. The offset is the pair's own sigma of the threshold difference from the kit's pfet_g5v0d10v5 matching constant (12 mV um), a rough figure.
+
+.. list-table:: Pfet pair sizes tried (plain devices, drains at the far rail unless stated)
+   :header-rows: 1
+
+   * - units x W/L (um)
+     - gate area a side (um2)
+     - worst well current (%)
+     - least gm (uS)
+     - offset sigma (mV)
+     - holds both rows
+   * - 16 x 20/2
+     - 640
+     - 17.58 (ss_cold)
+     - 81.2 (tt_hot)
+     - 0.67
+     - no
+   * - 16 x 20/2, drains 0.5 V from the rail
+     - 640
+     - 14.05 (ss_cold)
+     - 81.3 (tt_hot)
+     - 0.67
+     - no
+   * - 16 x 20/2, drains 3 V from the rail
+     - 640
+     - 0.26 (ss_cold)
+     - 82.3 (ss_hot)
+     - 0.67
+     - yes, but the folding nodes cannot sit that high
+   * - 16 x 20/1
+     - 320
+     - 0.09 (ss_cold)
+     - 88.3 (ss_hot)
+     - 0.95
+     - yes
+   * - 16 x 20/1.1
+     - 352
+     - 0.61 (ss_cold)
+     - 87.9 (ss_hot)
+     - 0.90
+     - yes
+   * - 16 x 20/1.2
+     - 384
+     - 2.79 (ss_cold)
+     - 88.2 (ss_hot)
+     - 0.87
+     - no
+   * - 16 x 20/4
+     - 1280
+     - 0.16 (ss_cold)
+     - 76.6 (ss_hot)
+     - 0.47
+     - yes
+   * - 16 x 20/8
+     - 2560
+     - 0.15 (ss_cold)
+     - 67.7 (ss_hot)
+     - 0.34
+     - no (gm)
+   * - 8 x 20/1
+     - 160
+     - 0.09 (ss_cold)
+     - 85.4 (ss_hot)
+     - 1.34
+     - yes
+   * - 4 x 10/1
+     - 40
+     - 0.10 (ss_cold)
+     - 74.9 (ss_hot)
+     - 2.68
+     - yes, with 1 % of gm margin
+
+The gallery's pfet pair is now 16 units of 20/1 um, the same units and pattern with half the length. It holds the well row with a wide margin, gives 19 % more gm than the row asks at ss_hot, and halves the gate capacitance (0.42 pF a side at tt, from 0.74 pF). Its offset sigma rises from 0.67 to 0.95 mV, while the higher gm at tt (113 against 96 uS) lowers the input-referred share of the rest of the amplifier. The post amplifier takes this size. L must stay at 1 um: the hazard returns steeply above it (0.61 % at 1.1 um, 2.79 % at 1.2 um). L = 4 um also holds the row, but at four times the area and four times the gate capacitance, with 3.5 % of gm margin.
+
+The nfet pair's substrate current is impact ionisation. With the drains at the far rail it reaches 1.02 % at ss_cold, and 0.94 % and 1.13 % at L = 1 and 4 um. With the drains 0.5 V from the rail, as in the amplifier, it is 0.26 %. The plain-device study and the extracted bench agree on the new bench conditions: 0.261 % for the nfet pair and 0.014 % for the pfet pair at ss_cold, and 105.0 and 113.0 uS at tt, in both.
 
 Hand check
 ----------
 
-In weak inversion gm = Id / (n UT). Fitting n to the tt figure of the nfet pair gives n = 1.83, and the same n predicts 79.6 uS at 125 C and 135.9 uS at -40 C against 80.0 uS and 135.3 uS simulated, so the nfet pair sits in weak inversion at every corner and the figures have the right size and temperature sense. The pfet pair does not follow the same law as closely. With n = 2.01 fitted at tt, the prediction is 72.6 uS at tt_hot (81.2 uS simulated) and 124.1 uS at tt_cold (109.0 uS simulated). We read this as the pfet pair being nearer moderate inversion, where gm/Id depends less on temperature. The calculation was run on the values of the sign-off run above.
+In weak inversion gm = Id / (n UT). Fitting n to the tt figure of the nfet pair gives n = 1.84, and the same n predicts 79.2 uS at 125 C and 135.2 uS at -40 C against 79.7 uS and 134.5 uS simulated, so the nfet pair sits in weak inversion at every corner and the figures have the right size and temperature sense. The pfet pair follows the law less closely. With n = 1.71 fitted at tt, the prediction is 85.2 uS at tt_hot (88.5 uS simulated) and 145.5 uS at tt_cold (138.2 uS simulated), which we read as the pfet pair being nearer moderate inversion, where gm/Id depends less on temperature. The calculation was run on the values of the sign-off run above.
 
 Tap reach
 ---------
@@ -73,3 +200,55 @@ tc_pair_n2 has two units per side. Its nfet units of 5/1 um are 1.58 um wide and
      - 11.22
 
 Both M1 and M2 therefore have their centroid at (4.21, 7.38) um, and the hand figure for the largest distance is 0 nm. ``make check`` reports 0.0 nm for tc_pair_n2, and the gate centres that KLayout reads from the GDS are the four above to the nanometre. The planted case swapped_units trades the first two units of the first row. By hand both M1 units then sit in column 2 and both M2 units in column 1, so the centroids lie one pitch apart, 1880 nm. The check reports 1880.0 nm for tc_pair_n2 under that patch.
+
+Wiring balance
+--------------
+
+Each row of a pair carries seven metal2 tracks. Over the stripes they run RAIL, D1, S, D2, RAIL from top to bottom, and the gates have their own tracks on the gate contact pads, G2 on the top pads and G1 on the bottom ones. The order reads the same when the two sides are exchanged and the row is turned upside down, so D1 and D2 have the same neighbours, every unit meets its gate track on its own pad with no stub, and no gate track crosses a drain stripe. Both rows use the same order, and with the ABBA over BAAB pattern a pair of 4n units per side is then the same cell turned half a turn with the sides exchanged. Metal3 straps outside the ring join the rows (G1, D1, S on the left, G2, D2, S on the right), all of one length. The dummies' stripes land on both rail tracks, and their gates reach the rail track from the top pad at the left end of the row and from the bottom pad at the right end. In a ring larger than its content, the content sits in the middle and every track spans the whole ring, so that the tracks see the same well edge on both sides.
+
+``make check`` on the commit that rewired the pairs gave the following largest differences between matched nets, each against the larger of 5 % and 0.5 fF. The first track order (G1, G2, S, D1, D2, rail in both rows) is kept as the planted case old_track_order, which fails every cell, by 6.24 fF (47 %) on tc_pair_n8 and 12.54 fF (27 %) on tc_pair_p12.
+
+.. list-table:: Largest wiring difference of each cell
+   :header-rows: 1
+
+   * - cell
+     - difference
+     - nets
+   * - tc_pair_n8
+     - 0.04 fF (0.2 %)
+     - G1 and G2 to VSS
+   * - tc_pair_p16
+     - 0.02 fF (0.1 %)
+     - G1 and G2 to S
+   * - tc_pair_p12
+     - 0.01 fF (1.3 %)
+     - D1 to G2 and D2 to G1
+   * - tc_pair_n2, tc_pair_p2
+     - 0.00 fF (0.1 % and 0.3 %)
+     - G1 and G2
+   * - tc_ring_p, tc_ring_n, tc_ring_n40
+     - 0.00 fF (at most 0.3 %)
+     - G1 and G2, D1 and D2
+   * - tc_tile_nwell
+     - 0.20 fF (21 %, under the 0.5 fF floor)
+     - T_G1 and T_G2 to the substrate outside the wells
+
+Capacitance hand check
+----------------------
+
+tc_ring_n and tc_ring_n40 hold the same pfet pair of 5/1 um units. Their tracks span the ring, so every track of tc_ring_n40 is 29.0 um longer (40 um of inner box against 11 um), two tracks per net, 58 um in all. The extra length runs over empty HV nwell. D1's track lies 0.4 um from the S track on one side and from the rail track on the other, so by Magic's sidewall rule for metal2 (50 aF um per um of length over the spacing plus 0.3 um) each neighbour adds 50 / (0.4 + 0.3) = 71.4 aF per um, and the area to the well adds 0.4 um times 17.5 aF per um2.
+
+.. list-table:: Extra capacitance of D1 in tc_ring_n40 over tc_ring_n (extracted by ``signoff extract``)
+   :header-rows: 1
+
+   * - to
+     - hand (fF)
+     - extracted (fF)
+   * - S
+     - 58 x 71.4 aF = 4.14
+     - 8.909 - 4.766 = 4.14
+   * - VDD (rail track and well)
+     - 58 x (71.4 + 7.0) aF = 4.55
+     - 9.116 - 4.011 = 5.11
+
+The coupling to the neighbouring track agrees exactly, and the capacitance to VDD is 12 % above the hand figure, which leaves out the fringe from the track's top face to the well past its neighbours.

@@ -102,6 +102,15 @@ def check(args):
     return check_cells(args.cells or names, folders)
 
 
+def corners(args):
+    from taycell.corners import TableError, table
+
+    try:
+        print(table(args.values))
+    except TableError as error:
+        raise ParameterError("values", str(error)) from error
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="taycell")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -133,6 +142,10 @@ def main(argv=None):
     command.add_argument("--views", default="build/views")
     command.add_argument("--spice", default="build/spice")
     command.set_defaults(run=check)
+
+    command = commands.add_parser("corners", help="least and greatest figure of every row of a sign-off values.csv")
+    command.add_argument("values")
+    command.set_defaults(run=corners)
 
     args = parser.parse_args(argv)
     try:

@@ -13,7 +13,7 @@ from taycell.primitives.tile import WellTile
 
 KEYS = {
     "ring": {"name", "primitive", "kind", "inner_w", "inner_h", "width", "w", "l"},
-    "pair": {"name", "primitive", "device", "w", "l", "units", "ring_width", "inner", "straps"},
+    "pair": {"name", "primitive", "device", "w", "l", "units", "ring_width", "inner"},
     "tile": {"name", "primitive", "device", "w", "l", "units", "ring_width"},
 }
 
@@ -105,7 +105,6 @@ def _pair_sizes(entry):
         units=_whole(entry, "units"),
         ring_width_um=_ring_width(entry, "ring_width"),
         inner_um=_inner(entry),
-        straps=_text(entry, "straps", "both"),
     )
 
 

@@ -68,6 +68,8 @@ def schematic(cell, generator, kit):
 
 
 def symbol(cell, generator):
+    """Inputs on the left and the other ports on the right, with the pins in the cell's port order, which
+    xschem keeps in the netlist."""
     inputs = [port for port in cell.ports if port.direction == "in"]
     others = [port for port in cell.ports if port.direction != "in"]
     height = 40 * max(len(inputs), len(others), 1)
@@ -76,16 +78,13 @@ def symbol(cell, generator):
              "V {}", "S {}", "E {}",
              "L 4 -80 -20 80 -20 {}", f"L 4 -80 {height - 20} 80 {height - 20} {{}}",
              f"L 4 -80 -20 -80 {height - 20} {{}}", f"L 4 80 -20 80 {height - 20} {{}}"]
-    for index, port in enumerate(inputs):
-        y = index * 40
-        lines.append(f"L 4 -100 {y} -80 {y} {{}}")
-        lines.append(f"B 5 -102.5 {y - 2.5} -97.5 {y + 2.5} {{name={port.name} dir={port.direction}}}")
-        lines.append(f"T {{{port.name}}} -75 {y - 4} 0 0 0.2 0.2 {{}}")
-    for index, port in enumerate(others):
-        y = index * 40
-        lines.append(f"L 4 80 {y} 100 {y} {{}}")
-        lines.append(f"B 5 97.5 {y - 2.5} 102.5 {y + 2.5} {{name={port.name} dir={port.direction}}}")
-        lines.append(f"T {{{port.name}}} 75 {y - 4} 0 1 0.2 0.2 {{}}")
+    for port in cell.ports:
+        left = port.direction == "in"
+        y = 40 * (inputs.index(port) if left else others.index(port))
+        edge, tip = (-80, -100) if left else (80, 100)
+        lines.append(f"L 4 {tip} {y} {edge} {y} {{}}" if left else f"L 4 {edge} {y} {tip} {y} {{}}")
+        lines.append(f"B 5 {tip - 2.5:g} {y - 2.5} {tip + 2.5:g} {y + 2.5} {{name={port.name} dir={port.direction}}}")
+        lines.append(f"T {{{port.name}}} {-75 if left else 75} {y - 4} 0 {0 if left else 1} 0.2 0.2 {{}}")
     lines.append(f"T {{@symname}} -75 {height - 10} 0 0 0.25 0.25 {{}}")
     lines.append("T {@name} -75 -40 0 0 0.25 0.25 {}")
     return "\n".join(lines) + "\n"

@@ -37,7 +37,6 @@ BAD_GALLERIES = [
     ("no_device.toml", "device"),
     ("device_list.toml", "device"),
     ("ring_kind_list.toml", "kind"),
-    ("straps_number.toml", "straps"),
     ("fractional_units.toml", "units"),
     ("no_units.toml", "units"),
 

@@ -46,7 +46,7 @@ def test_command_fails_a_bad_cell_and_passes_a_good_one(taycell, cases, tmp_path
     assert passed.returncode == 0, passed.stdout + passed.stderr
     assert failed.returncode == 1, failed.stdout + failed.stderr
     rows = [line for line in failed.stdout.splitlines() if line.startswith("tc_check ")]
-    assert len(rows) == 2 and all("FAIL" in row and "has no .ends" in row for row in rows)
+    assert len(rows) == 3 and all("FAIL" in row and "has no .ends" in row for row in rows)
 
 
 def test_unknown_cell_is_a_usage_error(taycell, cases):

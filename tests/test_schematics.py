@@ -11,7 +11,7 @@ PINS = {"ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym"}
 UNITS = {
     "tc_pair_n8": {"M1": 8, "M2": 8, "MD": 4},
     "tc_pair_p16": {"M1": 16, "M2": 16, "MD": 4},
-    "tc_tile_nwell": {"L_M1": 2, "L_M2": 2, "L_MD": 4, "R_M1": 2, "R_M2": 2, "R_MD": 4},
+    "tc_tile_nwell": {"B_M1": 2, "B_M2": 2, "B_MD": 4, "T_M1": 2, "T_M2": 2, "T_MD": 4},
 }
 
 RAILS = {"tc_pair_n8": "VSS", "tc_pair_p16": "VDD", "tc_tile_nwell": "VDD"}
@@ -63,7 +63,7 @@ def spice_instances(text):
 def terminals(cell):
     """Expected d, g, s, b nets of every device in one of the UNITS cells."""
     rail = RAILS[cell]
-    prefixes = ["L_", "R_"] if cell == "tc_tile_nwell" else [""]
+    prefixes = ["B_", "T_"] if cell == "tc_tile_nwell" else [""]
     expected = {}
     for prefix in prefixes:
         for side in "12":

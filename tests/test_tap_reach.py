@@ -1,7 +1,7 @@
 import pytest
 
 from taycell.errors import ParameterError
-from taycell.primitives.pair import RING_CLEAR_NM, plan_row, reach_nm, spread
+from taycell.primitives.rows import RING_CLEAR_NM, plan_row, reach_nm, spread
 from taycell.probe import Geometry
 
 RULES = {"diff_space": 300}

@@ -26,364 +26,361 @@ load tc_pair_p16 -quiet
 box 0 0 0 0
 
 # unit transistors
-tc_unit MD_1 sky130_fd_pr__pfet_g5v0d10v5 0.600 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M1_1 sky130_fd_pr__pfet_g5v0d10v5 3.840 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M2_1 sky130_fd_pr__pfet_g5v0d10v5 7.080 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M2_2 sky130_fd_pr__pfet_g5v0d10v5 10.320 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M1_2 sky130_fd_pr__pfet_g5v0d10v5 13.560 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M1_3 sky130_fd_pr__pfet_g5v0d10v5 16.800 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M2_3 sky130_fd_pr__pfet_g5v0d10v5 20.040 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M2_4 sky130_fd_pr__pfet_g5v0d10v5 23.280 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M1_4 sky130_fd_pr__pfet_g5v0d10v5 26.520 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M1_5 sky130_fd_pr__pfet_g5v0d10v5 29.760 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M2_5 sky130_fd_pr__pfet_g5v0d10v5 33.000 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M2_6 sky130_fd_pr__pfet_g5v0d10v5 36.240 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M1_6 sky130_fd_pr__pfet_g5v0d10v5 39.480 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M1_7 sky130_fd_pr__pfet_g5v0d10v5 42.720 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M2_7 sky130_fd_pr__pfet_g5v0d10v5 45.960 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M2_8 sky130_fd_pr__pfet_g5v0d10v5 49.200 0.600 w 20 l 2 nf 1 guard 0
-tc_unit M1_8 sky130_fd_pr__pfet_g5v0d10v5 52.440 0.600 w 20 l 2 nf 1 guard 0
-tc_unit MD_2 sky130_fd_pr__pfet_g5v0d10v5 55.680 0.600 w 20 l 2 nf 1 guard 0
-tc_unit MD_3 sky130_fd_pr__pfet_g5v0d10v5 0.600 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M2_9 sky130_fd_pr__pfet_g5v0d10v5 3.840 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M1_9 sky130_fd_pr__pfet_g5v0d10v5 7.080 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M1_10 sky130_fd_pr__pfet_g5v0d10v5 10.320 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M2_10 sky130_fd_pr__pfet_g5v0d10v5 13.560 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M2_11 sky130_fd_pr__pfet_g5v0d10v5 16.800 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M1_11 sky130_fd_pr__pfet_g5v0d10v5 20.040 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M1_12 sky130_fd_pr__pfet_g5v0d10v5 23.280 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M2_12 sky130_fd_pr__pfet_g5v0d10v5 26.520 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M2_13 sky130_fd_pr__pfet_g5v0d10v5 29.760 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M1_13 sky130_fd_pr__pfet_g5v0d10v5 33.000 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M1_14 sky130_fd_pr__pfet_g5v0d10v5 36.240 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M2_14 sky130_fd_pr__pfet_g5v0d10v5 39.480 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M2_15 sky130_fd_pr__pfet_g5v0d10v5 42.720 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M1_15 sky130_fd_pr__pfet_g5v0d10v5 45.960 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M1_16 sky130_fd_pr__pfet_g5v0d10v5 49.200 23.400 w 20 l 2 nf 1 guard 0
-tc_unit M2_16 sky130_fd_pr__pfet_g5v0d10v5 52.440 23.400 w 20 l 2 nf 1 guard 0
-tc_unit MD_4 sky130_fd_pr__pfet_g5v0d10v5 55.680 23.400 w 20 l 2 nf 1 guard 0
+tc_unit MD_1 sky130_fd_pr__pfet_g5v0d10v5 0.600 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M1_1 sky130_fd_pr__pfet_g5v0d10v5 2.840 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M2_1 sky130_fd_pr__pfet_g5v0d10v5 5.080 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M2_2 sky130_fd_pr__pfet_g5v0d10v5 7.320 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M1_2 sky130_fd_pr__pfet_g5v0d10v5 9.560 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M1_3 sky130_fd_pr__pfet_g5v0d10v5 11.800 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M2_3 sky130_fd_pr__pfet_g5v0d10v5 14.040 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M2_4 sky130_fd_pr__pfet_g5v0d10v5 16.280 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M1_4 sky130_fd_pr__pfet_g5v0d10v5 18.520 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M1_5 sky130_fd_pr__pfet_g5v0d10v5 20.760 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M2_5 sky130_fd_pr__pfet_g5v0d10v5 23.000 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M2_6 sky130_fd_pr__pfet_g5v0d10v5 25.240 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M1_6 sky130_fd_pr__pfet_g5v0d10v5 27.480 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M1_7 sky130_fd_pr__pfet_g5v0d10v5 29.720 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M2_7 sky130_fd_pr__pfet_g5v0d10v5 31.960 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M2_8 sky130_fd_pr__pfet_g5v0d10v5 34.200 0.600 w 20 l 1 nf 1 guard 0
+tc_unit M1_8 sky130_fd_pr__pfet_g5v0d10v5 36.440 0.600 w 20 l 1 nf 1 guard 0
+tc_unit MD_2 sky130_fd_pr__pfet_g5v0d10v5 38.680 0.600 w 20 l 1 nf 1 guard 0
+tc_unit MD_3 sky130_fd_pr__pfet_g5v0d10v5 0.600 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M2_9 sky130_fd_pr__pfet_g5v0d10v5 2.840 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M1_9 sky130_fd_pr__pfet_g5v0d10v5 5.080 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M1_10 sky130_fd_pr__pfet_g5v0d10v5 7.320 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M2_10 sky130_fd_pr__pfet_g5v0d10v5 9.560 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M2_11 sky130_fd_pr__pfet_g5v0d10v5 11.800 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M1_11 sky130_fd_pr__pfet_g5v0d10v5 14.040 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M1_12 sky130_fd_pr__pfet_g5v0d10v5 16.280 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M2_12 sky130_fd_pr__pfet_g5v0d10v5 18.520 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M2_13 sky130_fd_pr__pfet_g5v0d10v5 20.760 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M1_13 sky130_fd_pr__pfet_g5v0d10v5 23.000 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M1_14 sky130_fd_pr__pfet_g5v0d10v5 25.240 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M2_14 sky130_fd_pr__pfet_g5v0d10v5 27.480 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M2_15 sky130_fd_pr__pfet_g5v0d10v5 29.720 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M1_15 sky130_fd_pr__pfet_g5v0d10v5 31.960 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M1_16 sky130_fd_pr__pfet_g5v0d10v5 34.200 23.400 w 20 l 1 nf 1 guard 0
+tc_unit M2_16 sky130_fd_pr__pfet_g5v0d10v5 36.440 23.400 w 20 l 1 nf 1 guard 0
+tc_unit MD_4 sky130_fd_pr__pfet_g5v0d10v5 38.680 23.400 w 20 l 1 nf 1 guard 0
 
 # rings, dummies and routing
-tc_paint nwell -1.000 -1.000 60.220 46.000
-tc_paint mvnsubdiff -0.600 -0.600 59.820 0.000
-tc_paint mvnsubdiffcont -0.385 -0.385 59.605 -0.215
-tc_paint locali -0.600 -0.600 59.820 0.000
-tc_paint viali -0.385 -0.385 59.605 -0.215
-tc_paint metal1 -0.600 -0.600 59.820 0.000
-tc_paint mvnsubdiff -0.600 45.000 59.820 45.600
-tc_paint mvnsubdiffcont -0.385 45.215 59.605 45.385
-tc_paint locali -0.600 45.000 59.820 45.600
-tc_paint viali -0.385 45.215 59.605 45.385
-tc_paint metal1 -0.600 45.000 59.820 45.600
+tc_paint nwell -1.000 -1.000 42.220 46.000
+tc_paint mvnsubdiff -0.600 -0.600 41.820 0.000
+tc_paint mvnsubdiffcont -0.385 -0.385 41.605 -0.215
+tc_paint locali -0.600 -0.600 41.820 0.000
+tc_paint viali -0.385 -0.385 41.605 -0.215
+tc_paint metal1 -0.600 -0.600 41.820 0.000
+tc_paint mvnsubdiff -0.600 45.000 41.820 45.600
+tc_paint mvnsubdiffcont -0.385 45.215 41.605 45.385
+tc_paint locali -0.600 45.000 41.820 45.600
+tc_paint viali -0.385 45.215 41.605 45.385
+tc_paint metal1 -0.600 45.000 41.820 45.600
 tc_paint mvnsubdiff -0.600 -0.600 0.000 45.600
 tc_paint mvnsubdiffcont -0.385 -0.385 -0.215 45.385
 tc_paint locali -0.600 -0.600 0.000 45.600
 tc_paint viali -0.385 -0.385 -0.215 45.385
 tc_paint metal1 -0.600 -0.600 0.000 45.600
-tc_paint mvnsubdiff 59.220 -0.600 59.820 45.600
-tc_paint mvnsubdiffcont 59.435 -0.385 59.605 45.385
-tc_paint locali 59.220 -0.600 59.820 45.600
-tc_paint viali 59.435 -0.385 59.605 45.385
-tc_paint metal1 59.220 -0.600 59.820 45.600
-tc_paint mvnsubdiff 0.000 22.200 59.220 22.800
-tc_paint mvnsubdiffcont 0.215 22.415 59.005 22.585
-tc_paint locali 0.000 22.200 59.220 22.800
-tc_paint viali 0.215 22.415 59.005 22.585
-tc_paint metal1 0.000 22.200 59.220 22.800
-tc_paint metal1 0.795 8.870 1.055 9.330
-tc_paint via1 0.795 8.970 1.055 9.230
-tc_paint metal1 3.085 8.870 3.345 9.330
-tc_paint via1 3.085 8.970 3.345 9.230
-tc_paint metal1 1.920 8.870 2.220 21.535
-tc_paint metal1 1.940 8.870 2.200 9.330
-tc_paint via1 1.940 8.970 2.200 9.230
-tc_paint metal1 4.035 11.270 4.295 11.730
-tc_paint via1 4.035 11.370 4.295 11.630
-tc_paint metal1 6.325 10.470 6.585 10.930
-tc_paint via1 6.325 10.570 6.585 10.830
-tc_paint metal1 5.160 12.870 5.460 21.535
-tc_paint metal1 5.180 12.870 5.440 13.330
-tc_paint via1 5.180 12.970 5.440 13.230
-tc_paint metal1 7.275 11.270 7.535 11.730
-tc_paint via1 7.275 11.370 7.535 11.630
-tc_paint metal1 9.565 9.670 9.825 10.130
-tc_paint via1 9.565 9.770 9.825 10.030
-tc_paint metal1 8.400 12.070 8.700 21.535
-tc_paint metal1 8.420 12.070 8.680 12.530
-tc_paint via1 8.420 12.170 8.680 12.430
-tc_paint metal1 10.515 11.270 10.775 11.730
-tc_paint via1 10.515 11.370 10.775 11.630
-tc_paint metal1 12.805 9.670 13.065 10.130
-tc_paint via1 12.805 9.770 13.065 10.030
-tc_paint metal1 11.640 12.070 11.940 21.535
-tc_paint metal1 11.660 12.070 11.920 12.530
-tc_paint via1 11.660 12.170 11.920 12.430
-tc_paint metal1 13.755 11.270 14.015 11.730
-tc_paint via1 13.755 11.370 14.015 11.630
-tc_paint metal1 16.045 10.470 16.305 10.930
-tc_paint via1 16.045 10.570 16.305 10.830
-tc_paint metal1 14.880 12.870 15.180 21.535
-tc_paint metal1 14.900 12.870 15.160 13.330
-tc_paint via1 14.900 12.970 15.160 13.230
-tc_paint metal1 16.995 11.270 17.255 11.730
-tc_paint via1 16.995 11.370 17.255 11.630
-tc_paint metal1 19.285 10.470 19.545 10.930
-tc_paint via1 19.285 10.570 19.545 10.830
-tc_paint metal1 18.120 12.870 18.420 21.535
-tc_paint metal1 18.140 12.870 18.400 13.330
-tc_paint via1 18.140 12.970 18.400 13.230
-tc_paint metal1 20.235 11.270 20.495 11.730
-tc_paint via1 20.235 11.370 20.495 11.630
-tc_paint metal1 22.525 9.670 22.785 10.130
-tc_paint via1 22.525 9.770 22.785 10.030
-tc_paint metal1 21.360 12.070 21.660 21.535
-tc_paint metal1 21.380 12.070 21.640 12.530
-tc_paint via1 21.380 12.170 21.640 12.430
-tc_paint metal1 23.475 11.270 23.735 11.730
-tc_paint via1 23.475 11.370 23.735 11.630
-tc_paint metal1 25.765 9.670 26.025 10.130
-tc_paint via1 25.765 9.770 26.025 10.030
-tc_paint metal1 24.600 12.070 24.900 21.535
-tc_paint metal1 24.620 12.070 24.880 12.530
-tc_paint via1 24.620 12.170 24.880 12.430
-tc_paint metal1 26.715 11.270 26.975 11.730
-tc_paint via1 26.715 11.370 26.975 11.630
-tc_paint metal1 29.005 10.470 29.265 10.930
-tc_paint via1 29.005 10.570 29.265 10.830
-tc_paint metal1 27.840 12.870 28.140 21.535
-tc_paint metal1 27.860 12.870 28.120 13.330
-tc_paint via1 27.860 12.970 28.120 13.230
-tc_paint metal1 29.955 11.270 30.215 11.730
-tc_paint via1 29.955 11.370 30.215 11.630
-tc_paint metal1 32.245 10.470 32.505 10.930
-tc_paint via1 32.245 10.570 32.505 10.830
-tc_paint metal1 31.080 12.870 31.380 21.535
-tc_paint metal1 31.100 12.870 31.360 13.330
-tc_paint via1 31.100 12.970 31.360 13.230
-tc_paint metal1 33.195 11.270 33.455 11.730
-tc_paint via1 33.195 11.370 33.455 11.630
-tc_paint metal1 35.485 9.670 35.745 10.130
-tc_paint via1 35.485 9.770 35.745 10.030
-tc_paint metal1 34.320 12.070 34.620 21.535
-tc_paint metal1 34.340 12.070 34.600 12.530
-tc_paint via1 34.340 12.170 34.600 12.430
-tc_paint metal1 36.435 11.270 36.695 11.730
-tc_paint via1 36.435 11.370 36.695 11.630
-tc_paint metal1 38.725 9.670 38.985 10.130
-tc_paint via1 38.725 9.770 38.985 10.030
-tc_paint metal1 37.560 12.070 37.860 21.535
-tc_paint metal1 37.580 12.070 37.840 12.530
-tc_paint via1 37.580 12.170 37.840 12.430
-tc_paint metal1 39.675 11.270 39.935 11.730
-tc_paint via1 39.675 11.370 39.935 11.630
-tc_paint metal1 41.965 10.470 42.225 10.930
-tc_paint via1 41.965 10.570 42.225 10.830
-tc_paint metal1 40.800 12.870 41.100 21.535
-tc_paint metal1 40.820 12.870 41.080 13.330
-tc_paint via1 40.820 12.970 41.080 13.230
-tc_paint metal1 42.915 11.270 43.175 11.730
-tc_paint via1 42.915 11.370 43.175 11.630
-tc_paint metal1 45.205 10.470 45.465 10.930
-tc_paint via1 45.205 10.570 45.465 10.830
-tc_paint metal1 44.040 12.870 44.340 21.535
-tc_paint metal1 44.060 12.870 44.320 13.330
-tc_paint via1 44.060 12.970 44.320 13.230
-tc_paint metal1 46.155 11.270 46.415 11.730
-tc_paint via1 46.155 11.370 46.415 11.630
-tc_paint metal1 48.445 9.670 48.705 10.130
-tc_paint via1 48.445 9.770 48.705 10.030
-tc_paint metal1 47.280 12.070 47.580 21.535
-tc_paint metal1 47.300 12.070 47.560 12.530
-tc_paint via1 47.300 12.170 47.560 12.430
-tc_paint metal1 49.395 11.270 49.655 11.730
-tc_paint via1 49.395 11.370 49.655 11.630
-tc_paint metal1 51.685 9.670 51.945 10.130
-tc_paint via1 51.685 9.770 51.945 10.030
-tc_paint metal1 50.520 12.070 50.820 21.535
-tc_paint metal1 50.540 12.070 50.800 12.530
-tc_paint via1 50.540 12.170 50.800 12.430
-tc_paint metal1 52.635 11.270 52.895 11.730
-tc_paint via1 52.635 11.370 52.895 11.630
-tc_paint metal1 54.925 10.470 55.185 10.930
-tc_paint via1 54.925 10.570 55.185 10.830
-tc_paint metal1 53.760 12.870 54.060 21.535
-tc_paint metal1 53.780 12.870 54.040 13.330
-tc_paint via1 53.780 12.970 54.040 13.230
-tc_paint metal1 55.875 8.870 56.135 9.330
-tc_paint via1 55.875 8.970 56.135 9.230
-tc_paint metal1 58.165 8.870 58.425 9.330
-tc_paint via1 58.165 8.970 58.425 9.230
-tc_paint metal1 57.000 8.870 57.300 21.535
-tc_paint metal1 57.020 8.870 57.280 9.330
-tc_paint via1 57.020 8.970 57.280 9.230
-tc_paint metal1 -0.430 8.870 -0.170 9.330
-tc_paint via1 -0.430 8.970 -0.170 9.230
-tc_paint metal1 59.390 8.870 59.650 9.330
-tc_paint via1 59.390 8.970 59.650 9.230
-tc_paint via2 -2.140 12.960 -1.860 13.240
-tc_paint metal2 -2.300 12.900 54.210 13.300
-tc_paint via2 61.080 12.160 61.360 12.440
-tc_paint metal2 8.250 12.100 61.520 12.500
-tc_paint via2 -4.940 11.360 -4.660 11.640
-tc_paint metal2 -5.100 11.300 53.065 11.700
-tc_paint via2 -3.540 10.560 -3.260 10.840
-tc_paint metal2 -3.700 10.500 55.355 10.900
-tc_paint via2 62.480 9.760 62.760 10.040
-tc_paint metal2 9.395 9.700 62.920 10.100
-tc_paint metal2 -0.600 8.900 59.820 9.300
-tc_paint metal1 0.795 31.670 1.055 32.130
-tc_paint via1 0.795 31.770 1.055 32.030
-tc_paint metal1 3.085 31.670 3.345 32.130
-tc_paint via1 3.085 31.770 3.345 32.030
-tc_paint metal1 1.920 31.670 2.220 44.335
-tc_paint metal1 1.940 31.670 2.200 32.130
-tc_paint via1 1.940 31.770 2.200 32.030
-tc_paint metal1 4.035 34.070 4.295 34.530
-tc_paint via1 4.035 34.170 4.295 34.430
-tc_paint metal1 6.325 32.470 6.585 32.930
-tc_paint via1 6.325 32.570 6.585 32.830
-tc_paint metal1 5.160 34.870 5.460 44.335
-tc_paint metal1 5.180 34.870 5.440 35.330
-tc_paint via1 5.180 34.970 5.440 35.230
-tc_paint metal1 7.275 34.070 7.535 34.530
-tc_paint via1 7.275 34.170 7.535 34.430
-tc_paint metal1 9.565 33.270 9.825 33.730
-tc_paint via1 9.565 33.370 9.825 33.630
-tc_paint metal1 8.400 35.670 8.700 44.335
-tc_paint metal1 8.420 35.670 8.680 36.130
-tc_paint via1 8.420 35.770 8.680 36.030
-tc_paint metal1 10.515 34.070 10.775 34.530
-tc_paint via1 10.515 34.170 10.775 34.430
-tc_paint metal1 12.805 33.270 13.065 33.730
-tc_paint via1 12.805 33.370 13.065 33.630
-tc_paint metal1 11.640 35.670 11.940 44.335
-tc_paint metal1 11.660 35.670 11.920 36.130
-tc_paint via1 11.660 35.770 11.920 36.030
-tc_paint metal1 13.755 34.070 14.015 34.530
-tc_paint via1 13.755 34.170 14.015 34.430
-tc_paint metal1 16.045 32.470 16.305 32.930
-tc_paint via1 16.045 32.570 16.305 32.830
-tc_paint metal1 14.880 34.870 15.180 44.335
-tc_paint metal1 14.900 34.870 15.160 35.330
-tc_paint via1 14.900 34.970 15.160 35.230
-tc_paint metal1 16.995 34.070 17.255 34.530
-tc_paint via1 16.995 34.170 17.255 34.430
-tc_paint metal1 19.285 32.470 19.545 32.930
-tc_paint via1 19.285 32.570 19.545 32.830
-tc_paint metal1 18.120 34.870 18.420 44.335
-tc_paint metal1 18.140 34.870 18.400 35.330
-tc_paint via1 18.140 34.970 18.400 35.230
-tc_paint metal1 20.235 34.070 20.495 34.530
-tc_paint via1 20.235 34.170 20.495 34.430
-tc_paint metal1 22.525 33.270 22.785 33.730
-tc_paint via1 22.525 33.370 22.785 33.630
-tc_paint metal1 21.360 35.670 21.660 44.335
-tc_paint metal1 21.380 35.670 21.640 36.130
-tc_paint via1 21.380 35.770 21.640 36.030
-tc_paint metal1 23.475 34.070 23.735 34.530
-tc_paint via1 23.475 34.170 23.735 34.430
-tc_paint metal1 25.765 33.270 26.025 33.730
-tc_paint via1 25.765 33.370 26.025 33.630
-tc_paint metal1 24.600 35.670 24.900 44.335
-tc_paint metal1 24.620 35.670 24.880 36.130
-tc_paint via1 24.620 35.770 24.880 36.030
-tc_paint metal1 26.715 34.070 26.975 34.530
-tc_paint via1 26.715 34.170 26.975 34.430
-tc_paint metal1 29.005 32.470 29.265 32.930
-tc_paint via1 29.005 32.570 29.265 32.830
-tc_paint metal1 27.840 34.870 28.140 44.335
-tc_paint metal1 27.860 34.870 28.120 35.330
-tc_paint via1 27.860 34.970 28.120 35.230
-tc_paint metal1 29.955 34.070 30.215 34.530
-tc_paint via1 29.955 34.170 30.215 34.430
-tc_paint metal1 32.245 32.470 32.505 32.930
-tc_paint via1 32.245 32.570 32.505 32.830
-tc_paint metal1 31.080 34.870 31.380 44.335
-tc_paint metal1 31.100 34.870 31.360 35.330
-tc_paint via1 31.100 34.970 31.360 35.230
-tc_paint metal1 33.195 34.070 33.455 34.530
-tc_paint via1 33.195 34.170 33.455 34.430
-tc_paint metal1 35.485 33.270 35.745 33.730
-tc_paint via1 35.485 33.370 35.745 33.630
-tc_paint metal1 34.320 35.670 34.620 44.335
-tc_paint metal1 34.340 35.670 34.600 36.130
-tc_paint via1 34.340 35.770 34.600 36.030
-tc_paint metal1 36.435 34.070 36.695 34.530
-tc_paint via1 36.435 34.170 36.695 34.430
-tc_paint metal1 38.725 33.270 38.985 33.730
-tc_paint via1 38.725 33.370 38.985 33.630
-tc_paint metal1 37.560 35.670 37.860 44.335
-tc_paint metal1 37.580 35.670 37.840 36.130
-tc_paint via1 37.580 35.770 37.840 36.030
-tc_paint metal1 39.675 34.070 39.935 34.530
-tc_paint via1 39.675 34.170 39.935 34.430
-tc_paint metal1 41.965 32.470 42.225 32.930
-tc_paint via1 41.965 32.570 42.225 32.830
-tc_paint metal1 40.800 34.870 41.100 44.335
-tc_paint metal1 40.820 34.870 41.080 35.330
-tc_paint via1 40.820 34.970 41.080 35.230
-tc_paint metal1 42.915 34.070 43.175 34.530
-tc_paint via1 42.915 34.170 43.175 34.430
-tc_paint metal1 45.205 32.470 45.465 32.930
-tc_paint via1 45.205 32.570 45.465 32.830
-tc_paint metal1 44.040 34.870 44.340 44.335
-tc_paint metal1 44.060 34.870 44.320 35.330
-tc_paint via1 44.060 34.970 44.320 35.230
-tc_paint metal1 46.155 34.070 46.415 34.530
-tc_paint via1 46.155 34.170 46.415 34.430
-tc_paint metal1 48.445 33.270 48.705 33.730
-tc_paint via1 48.445 33.370 48.705 33.630
-tc_paint metal1 47.280 35.670 47.580 44.335
-tc_paint metal1 47.300 35.670 47.560 36.130
-tc_paint via1 47.300 35.770 47.560 36.030
-tc_paint metal1 49.395 34.070 49.655 34.530
-tc_paint via1 49.395 34.170 49.655 34.430
-tc_paint metal1 51.685 33.270 51.945 33.730
-tc_paint via1 51.685 33.370 51.945 33.630
-tc_paint metal1 50.520 35.670 50.820 44.335
-tc_paint metal1 50.540 35.670 50.800 36.130
-tc_paint via1 50.540 35.770 50.800 36.030
-tc_paint metal1 52.635 34.070 52.895 34.530
-tc_paint via1 52.635 34.170 52.895 34.430
-tc_paint metal1 54.925 32.470 55.185 32.930
-tc_paint via1 54.925 32.570 55.185 32.830
-tc_paint metal1 53.760 34.870 54.060 44.335
-tc_paint metal1 53.780 34.870 54.040 35.330
-tc_paint via1 53.780 34.970 54.040 35.230
-tc_paint metal1 55.875 31.670 56.135 32.130
-tc_paint via1 55.875 31.770 56.135 32.030
-tc_paint metal1 58.165 31.670 58.425 32.130
-tc_paint via1 58.165 31.770 58.425 32.030
-tc_paint metal1 57.000 31.670 57.300 44.335
-tc_paint metal1 57.020 31.670 57.280 32.130
-tc_paint via1 57.020 31.770 57.280 32.030
-tc_paint metal1 -0.430 31.670 -0.170 32.130
-tc_paint via1 -0.430 31.770 -0.170 32.030
-tc_paint metal1 59.390 31.670 59.650 32.130
-tc_paint via1 59.390 31.770 59.650 32.030
-tc_paint via2 -2.140 35.760 -1.860 36.040
-tc_paint metal2 -2.300 35.700 50.970 36.100
-tc_paint via2 61.080 34.960 61.360 35.240
-tc_paint metal2 5.010 34.900 61.520 35.300
-tc_paint via2 -4.940 34.160 -4.660 34.440
-tc_paint metal2 -5.100 34.100 53.065 34.500
-tc_paint via2 -3.540 33.360 -3.260 33.640
-tc_paint metal2 -3.700 33.300 52.115 33.700
-tc_paint via2 62.480 32.560 62.760 32.840
-tc_paint metal2 6.155 32.500 62.920 32.900
-tc_paint metal2 -0.600 31.700 59.820 32.100
-tc_paint metal3 -2.400 12.700 -1.600 36.300
-tc_paint metal3 -3.800 10.300 -3.000 33.900
-tc_paint metal3 -5.200 11.100 -4.400 34.700
-tc_paint metal3 60.820 11.900 61.620 35.500
-tc_paint metal3 62.220 9.500 63.020 33.100
+tc_paint mvnsubdiff 41.220 -0.600 41.820 45.600
+tc_paint mvnsubdiffcont 41.435 -0.385 41.605 45.385
+tc_paint locali 41.220 -0.600 41.820 45.600
+tc_paint viali 41.435 -0.385 41.605 45.385
+tc_paint metal1 41.220 -0.600 41.820 45.600
+tc_paint mvnsubdiff 0.000 22.200 41.220 22.800
+tc_paint mvnsubdiffcont 0.215 22.415 41.005 22.585
+tc_paint locali 0.000 22.200 41.220 22.800
+tc_paint viali 0.215 22.415 41.005 22.585
+tc_paint metal1 0.000 22.200 41.220 22.800
+tc_paint metal1 0.790 12.470 1.050 12.930
+tc_paint via1 0.790 12.570 1.050 12.830
+tc_paint metal1 0.790 9.270 1.050 9.730
+tc_paint via1 0.790 9.370 1.050 9.630
+tc_paint metal1 2.080 12.470 2.340 12.930
+tc_paint via1 2.080 12.570 2.340 12.830
+tc_paint metal1 2.080 9.270 2.340 9.730
+tc_paint via1 2.080 9.370 2.340 9.630
+tc_paint metal1 1.440 12.470 1.700 21.535
+tc_paint metal1 1.440 12.470 1.700 12.930
+tc_paint via1 1.440 12.570 1.700 12.830
+tc_paint metal1 3.030 10.870 3.290 11.330
+tc_paint via1 3.030 10.970 3.290 11.230
+tc_paint metal1 4.320 11.670 4.580 12.130
+tc_paint via1 4.320 11.770 4.580 12.030
+tc_paint metal1 3.680 0.550 3.940 1.010
+tc_paint via1 3.680 0.650 3.940 0.910
+tc_paint metal1 5.270 10.870 5.530 11.330
+tc_paint via1 5.270 10.970 5.530 11.230
+tc_paint metal1 6.560 10.070 6.820 10.530
+tc_paint via1 6.560 10.170 6.820 10.430
+tc_paint metal1 5.920 21.190 6.180 21.650
+tc_paint via1 5.920 21.290 6.180 21.550
+tc_paint metal1 7.510 10.870 7.770 11.330
+tc_paint via1 7.510 10.970 7.770 11.230
+tc_paint metal1 8.800 10.070 9.060 10.530
+tc_paint via1 8.800 10.170 9.060 10.430
+tc_paint metal1 8.160 21.190 8.420 21.650
+tc_paint via1 8.160 21.290 8.420 21.550
+tc_paint metal1 9.750 10.870 10.010 11.330
+tc_paint via1 9.750 10.970 10.010 11.230
+tc_paint metal1 11.040 11.670 11.300 12.130
+tc_paint via1 11.040 11.770 11.300 12.030
+tc_paint metal1 10.400 0.550 10.660 1.010
+tc_paint via1 10.400 0.650 10.660 0.910
+tc_paint metal1 11.990 10.870 12.250 11.330
+tc_paint via1 11.990 10.970 12.250 11.230
+tc_paint metal1 13.280 11.670 13.540 12.130
+tc_paint via1 13.280 11.770 13.540 12.030
+tc_paint metal1 12.640 0.550 12.900 1.010
+tc_paint via1 12.640 0.650 12.900 0.910
+tc_paint metal1 14.230 10.870 14.490 11.330
+tc_paint via1 14.230 10.970 14.490 11.230
+tc_paint metal1 15.520 10.070 15.780 10.530
+tc_paint via1 15.520 10.170 15.780 10.430
+tc_paint metal1 14.880 21.190 15.140 21.650
+tc_paint via1 14.880 21.290 15.140 21.550
+tc_paint metal1 16.470 10.870 16.730 11.330
+tc_paint via1 16.470 10.970 16.730 11.230
+tc_paint metal1 17.760 10.070 18.020 10.530
+tc_paint via1 17.760 10.170 18.020 10.430
+tc_paint metal1 17.120 21.190 17.380 21.650
+tc_paint via1 17.120 21.290 17.380 21.550
+tc_paint metal1 18.710 10.870 18.970 11.330
+tc_paint via1 18.710 10.970 18.970 11.230
+tc_paint metal1 20.000 11.670 20.260 12.130
+tc_paint via1 20.000 11.770 20.260 12.030
+tc_paint metal1 19.360 0.550 19.620 1.010
+tc_paint via1 19.360 0.650 19.620 0.910
+tc_paint metal1 20.950 10.870 21.210 11.330
+tc_paint via1 20.950 10.970 21.210 11.230
+tc_paint metal1 22.240 11.670 22.500 12.130
+tc_paint via1 22.240 11.770 22.500 12.030
+tc_paint metal1 21.600 0.550 21.860 1.010
+tc_paint via1 21.600 0.650 21.860 0.910
+tc_paint metal1 23.190 10.870 23.450 11.330
+tc_paint via1 23.190 10.970 23.450 11.230
+tc_paint metal1 24.480 10.070 24.740 10.530
+tc_paint via1 24.480 10.170 24.740 10.430
+tc_paint metal1 23.840 21.190 24.100 21.650
+tc_paint via1 23.840 21.290 24.100 21.550
+tc_paint metal1 25.430 10.870 25.690 11.330
+tc_paint via1 25.430 10.970 25.690 11.230
+tc_paint metal1 26.720 10.070 26.980 10.530
+tc_paint via1 26.720 10.170 26.980 10.430
+tc_paint metal1 26.080 21.190 26.340 21.650
+tc_paint via1 26.080 21.290 26.340 21.550
+tc_paint metal1 27.670 10.870 27.930 11.330
+tc_paint via1 27.670 10.970 27.930 11.230
+tc_paint metal1 28.960 11.670 29.220 12.130
+tc_paint via1 28.960 11.770 29.220 12.030
+tc_paint metal1 28.320 0.550 28.580 1.010
+tc_paint via1 28.320 0.650 28.580 0.910
+tc_paint metal1 29.910 10.870 30.170 11.330
+tc_paint via1 29.910 10.970 30.170 11.230
+tc_paint metal1 31.200 11.670 31.460 12.130
+tc_paint via1 31.200 11.770 31.460 12.030
+tc_paint metal1 30.560 0.550 30.820 1.010
+tc_paint via1 30.560 0.650 30.820 0.910
+tc_paint metal1 32.150 10.870 32.410 11.330
+tc_paint via1 32.150 10.970 32.410 11.230
+tc_paint metal1 33.440 10.070 33.700 10.530
+tc_paint via1 33.440 10.170 33.700 10.430
+tc_paint metal1 32.800 21.190 33.060 21.650
+tc_paint via1 32.800 21.290 33.060 21.550
+tc_paint metal1 34.390 10.870 34.650 11.330
+tc_paint via1 34.390 10.970 34.650 11.230
+tc_paint metal1 35.680 10.070 35.940 10.530
+tc_paint via1 35.680 10.170 35.940 10.430
+tc_paint metal1 35.040 21.190 35.300 21.650
+tc_paint via1 35.040 21.290 35.300 21.550
+tc_paint metal1 36.630 10.870 36.890 11.330
+tc_paint via1 36.630 10.970 36.890 11.230
+tc_paint metal1 37.920 11.670 38.180 12.130
+tc_paint via1 37.920 11.770 38.180 12.030
+tc_paint metal1 37.280 0.550 37.540 1.010
+tc_paint via1 37.280 0.650 37.540 0.910
+tc_paint metal1 38.870 12.470 39.130 12.930
+tc_paint via1 38.870 12.570 39.130 12.830
+tc_paint metal1 38.870 9.270 39.130 9.730
+tc_paint via1 38.870 9.370 39.130 9.630
+tc_paint metal1 40.160 12.470 40.420 12.930
+tc_paint via1 40.160 12.570 40.420 12.830
+tc_paint metal1 40.160 9.270 40.420 9.730
+tc_paint via1 40.160 9.370 40.420 9.630
+tc_paint metal1 39.520 0.665 39.780 9.730
+tc_paint metal1 39.520 9.270 39.780 9.730
+tc_paint via1 39.520 9.370 39.780 9.630
+tc_paint metal1 0.790 35.270 1.050 35.730
+tc_paint via1 0.790 35.370 1.050 35.630
+tc_paint metal1 0.790 32.070 1.050 32.530
+tc_paint via1 0.790 32.170 1.050 32.430
+tc_paint metal1 2.080 35.270 2.340 35.730
+tc_paint via1 2.080 35.370 2.340 35.630
+tc_paint metal1 2.080 32.070 2.340 32.530
+tc_paint via1 2.080 32.170 2.340 32.430
+tc_paint metal1 1.440 35.270 1.700 44.335
+tc_paint metal1 1.440 35.270 1.700 35.730
+tc_paint via1 1.440 35.370 1.700 35.630
+tc_paint metal1 3.030 33.670 3.290 34.130
+tc_paint via1 3.030 33.770 3.290 34.030
+tc_paint metal1 4.320 32.870 4.580 33.330
+tc_paint via1 4.320 32.970 4.580 33.230
+tc_paint metal1 3.680 43.990 3.940 44.450
+tc_paint via1 3.680 44.090 3.940 44.350
+tc_paint metal1 5.270 33.670 5.530 34.130
+tc_paint via1 5.270 33.770 5.530 34.030
+tc_paint metal1 6.560 34.470 6.820 34.930
+tc_paint via1 6.560 34.570 6.820 34.830
+tc_paint metal1 5.920 23.350 6.180 23.810
+tc_paint via1 5.920 23.450 6.180 23.710
+tc_paint metal1 7.510 33.670 7.770 34.130
+tc_paint via1 7.510 33.770 7.770 34.030
+tc_paint metal1 8.800 34.470 9.060 34.930
+tc_paint via1 8.800 34.570 9.060 34.830
+tc_paint metal1 8.160 23.350 8.420 23.810
+tc_paint via1 8.160 23.450 8.420 23.710
+tc_paint metal1 9.750 33.670 10.010 34.130
+tc_paint via1 9.750 33.770 10.010 34.030
+tc_paint metal1 11.040 32.870 11.300 33.330
+tc_paint via1 11.040 32.970 11.300 33.230
+tc_paint metal1 10.400 43.990 10.660 44.450
+tc_paint via1 10.400 44.090 10.660 44.350
+tc_paint metal1 11.990 33.670 12.250 34.130
+tc_paint via1 11.990 33.770 12.250 34.030
+tc_paint metal1 13.280 32.870 13.540 33.330
+tc_paint via1 13.280 32.970 13.540 33.230
+tc_paint metal1 12.640 43.990 12.900 44.450
+tc_paint via1 12.640 44.090 12.900 44.350
+tc_paint metal1 14.230 33.670 14.490 34.130
+tc_paint via1 14.230 33.770 14.490 34.030
+tc_paint metal1 15.520 34.470 15.780 34.930
+tc_paint via1 15.520 34.570 15.780 34.830
+tc_paint metal1 14.880 23.350 15.140 23.810
+tc_paint via1 14.880 23.450 15.140 23.710
+tc_paint metal1 16.470 33.670 16.730 34.130
+tc_paint via1 16.470 33.770 16.730 34.030
+tc_paint metal1 17.760 34.470 18.020 34.930
+tc_paint via1 17.760 34.570 18.020 34.830
+tc_paint metal1 17.120 23.350 17.380 23.810
+tc_paint via1 17.120 23.450 17.380 23.710
+tc_paint metal1 18.710 33.670 18.970 34.130
+tc_paint via1 18.710 33.770 18.970 34.030
+tc_paint metal1 20.000 32.870 20.260 33.330
+tc_paint via1 20.000 32.970 20.260 33.230
+tc_paint metal1 19.360 43.990 19.620 44.450
+tc_paint via1 19.360 44.090 19.620 44.350
+tc_paint metal1 20.950 33.670 21.210 34.130
+tc_paint via1 20.950 33.770 21.210 34.030
+tc_paint metal1 22.240 32.870 22.500 33.330
+tc_paint via1 22.240 32.970 22.500 33.230
+tc_paint metal1 21.600 43.990 21.860 44.450
+tc_paint via1 21.600 44.090 21.860 44.350
+tc_paint metal1 23.190 33.670 23.450 34.130
+tc_paint via1 23.190 33.770 23.450 34.030
+tc_paint metal1 24.480 34.470 24.740 34.930
+tc_paint via1 24.480 34.570 24.740 34.830
+tc_paint metal1 23.840 23.350 24.100 23.810
+tc_paint via1 23.840 23.450 24.100 23.710
+tc_paint metal1 25.430 33.670 25.690 34.130
+tc_paint via1 25.430 33.770 25.690 34.030
+tc_paint metal1 26.720 34.470 26.980 34.930
+tc_paint via1 26.720 34.570 26.980 34.830
+tc_paint metal1 26.080 23.350 26.340 23.810
+tc_paint via1 26.080 23.450 26.340 23.710
+tc_paint metal1 27.670 33.670 27.930 34.130
+tc_paint via1 27.670 33.770 27.930 34.030
+tc_paint metal1 28.960 32.870 29.220 33.330
+tc_paint via1 28.960 32.970 29.220 33.230
+tc_paint metal1 28.320 43.990 28.580 44.450
+tc_paint via1 28.320 44.090 28.580 44.350
+tc_paint metal1 29.910 33.670 30.170 34.130
+tc_paint via1 29.910 33.770 30.170 34.030
+tc_paint metal1 31.200 32.870 31.460 33.330
+tc_paint via1 31.200 32.970 31.460 33.230
+tc_paint metal1 30.560 43.990 30.820 44.450
+tc_paint via1 30.560 44.090 30.820 44.350
+tc_paint metal1 32.150 33.670 32.410 34.130
+tc_paint via1 32.150 33.770 32.410 34.030
+tc_paint metal1 33.440 34.470 33.700 34.930
+tc_paint via1 33.440 34.570 33.700 34.830
+tc_paint metal1 32.800 23.350 33.060 23.810
+tc_paint via1 32.800 23.450 33.060 23.710
+tc_paint metal1 34.390 33.670 34.650 34.130
+tc_paint via1 34.390 33.770 34.650 34.030
+tc_paint metal1 35.680 34.470 35.940 34.930
+tc_paint via1 35.680 34.570 35.940 34.830
+tc_paint metal1 35.040 23.350 35.300 23.810
+tc_paint via1 35.040 23.450 35.300 23.710
+tc_paint metal1 36.630 33.670 36.890 34.130
+tc_paint via1 36.630 33.770 36.890 34.030
+tc_paint metal1 37.920 32.870 38.180 33.330
+tc_paint via1 37.920 32.970 38.180 33.230
+tc_paint metal1 37.280 43.990 37.540 44.450
+tc_paint via1 37.280 44.090 37.540 44.350
+tc_paint metal1 38.870 35.270 39.130 35.730
+tc_paint via1 38.870 35.370 39.130 35.630
+tc_paint metal1 38.870 32.070 39.130 32.530
+tc_paint via1 38.870 32.170 39.130 32.430
+tc_paint metal1 40.160 35.270 40.420 35.730
+tc_paint via1 40.160 35.370 40.420 35.630
+tc_paint metal1 40.160 32.070 40.420 32.530
+tc_paint via1 40.160 32.170 40.420 32.430
+tc_paint metal1 39.520 23.465 39.780 32.530
+tc_paint metal1 39.520 32.070 39.780 32.530
+tc_paint via1 39.520 32.170 39.780 32.430
+tc_paint metal1 -0.430 12.470 -0.170 12.930
+tc_paint via1 -0.430 12.570 -0.170 12.830
+tc_paint metal1 41.390 12.470 41.650 12.930
+tc_paint via1 41.390 12.570 41.650 12.830
+tc_paint metal1 -0.430 9.270 -0.170 9.730
+tc_paint via1 -0.430 9.370 -0.170 9.630
+tc_paint metal1 41.390 9.270 41.650 9.730
+tc_paint via1 41.390 9.370 41.650 9.630
+tc_paint metal2 -0.600 12.500 41.820 12.900
+tc_paint metal2 -3.700 11.700 41.520 12.100
+tc_paint metal2 -5.100 10.900 46.320 11.300
+tc_paint metal2 -0.300 10.100 44.920 10.500
+tc_paint metal2 -0.600 9.300 41.820 9.700
+tc_paint metal2 -0.300 21.220 43.520 21.620
+tc_paint metal2 -2.300 0.580 41.520 0.980
+tc_paint metal1 -0.430 35.270 -0.170 35.730
+tc_paint via1 -0.430 35.370 -0.170 35.630
+tc_paint metal1 41.390 35.270 41.650 35.730
+tc_paint via1 41.390 35.370 41.650 35.630
+tc_paint metal1 -0.430 32.070 -0.170 32.530
+tc_paint via1 -0.430 32.170 -0.170 32.430
+tc_paint metal1 41.390 32.070 41.650 32.530
+tc_paint via1 41.390 32.170 41.650 32.430
+tc_paint metal2 -0.600 35.300 41.820 35.700
+tc_paint metal2 -3.700 34.500 41.520 34.900
+tc_paint metal2 -5.100 33.700 46.320 34.100
+tc_paint metal2 -0.300 32.900 44.920 33.300
+tc_paint metal2 -0.600 32.100 41.820 32.500
+tc_paint metal2 -0.300 44.020 43.520 44.420
+tc_paint metal2 -2.300 23.380 41.520 23.780
+tc_paint via2 -2.140 0.640 -1.860 0.920
+tc_paint via2 -2.140 23.440 -1.860 23.720
+tc_paint metal3 -2.400 0.380 -1.600 44.620
+tc_paint via2 -3.540 11.760 -3.260 12.040
+tc_paint via2 -3.540 34.560 -3.260 34.840
+tc_paint metal3 -3.800 0.380 -3.000 44.620
+tc_paint via2 -4.940 10.960 -4.660 11.240
+tc_paint via2 -4.940 33.760 -4.660 34.040
+tc_paint metal3 -5.200 0.380 -4.400 44.620
+tc_paint via2 43.080 21.280 43.360 21.560
+tc_paint via2 43.080 44.080 43.360 44.360
+tc_paint metal3 42.820 0.380 43.620 44.620
+tc_paint via2 44.480 10.160 44.760 10.440
+tc_paint via2 44.480 32.960 44.760 33.240
+tc_paint metal3 44.220 0.380 45.020 44.620
+tc_paint via2 45.880 10.960 46.160 11.240
+tc_paint via2 45.880 33.760 46.160 34.040
+tc_paint metal3 45.620 0.380 46.420 44.620
 
 # ports
-tc_pin G1 metal3 -2.400 12.700 -1.600 36.300
-tc_pin D1 metal3 -3.800 10.300 -3.000 33.900
-tc_pin S metal3 -5.200 11.100 -4.400 34.700
-tc_pin G2 metal3 60.820 11.900 61.620 35.500
-tc_pin D2 metal3 62.220 9.500 63.020 33.100
+tc_pin G1 metal3 -2.400 0.380 -1.600 44.620
+tc_pin D1 metal3 -3.800 0.380 -3.000 44.620
+tc_pin S metal3 -5.200 0.380 -4.400 44.620
+tc_pin G2 metal3 42.820 0.380 43.620 44.620
+tc_pin D2 metal3 44.220 0.380 45.020 44.620
 tc_pin VDD metal1 -0.600 -0.600 0.000 45.600
 
 select top cell

@@ -26,110 +26,168 @@ load tc_ring_n -quiet
 box 0 0 0 0
 
 # unit transistors
-tc_unit MD_1 sky130_fd_pr__pfet_g5v0d10v5 0.600 0.600 w 5 l 1 nf 1 guard 0
-tc_unit M1_1 sky130_fd_pr__pfet_g5v0d10v5 2.840 0.600 w 5 l 1 nf 1 guard 0
-tc_unit M2_1 sky130_fd_pr__pfet_g5v0d10v5 5.080 0.600 w 5 l 1 nf 1 guard 0
-tc_unit M2_2 sky130_fd_pr__pfet_g5v0d10v5 7.320 0.600 w 5 l 1 nf 1 guard 0
-tc_unit M1_2 sky130_fd_pr__pfet_g5v0d10v5 9.560 0.600 w 5 l 1 nf 1 guard 0
-tc_unit MD_2 sky130_fd_pr__pfet_g5v0d10v5 11.800 0.600 w 5 l 1 nf 1 guard 0
+tc_unit MD_1 sky130_fd_pr__pfet_g5v0d10v5 1.170 1.100 w 5 l 1 nf 1 guard 0
+tc_unit M1_1 sky130_fd_pr__pfet_g5v0d10v5 3.410 1.100 w 5 l 1 nf 1 guard 0
+tc_unit M2_1 sky130_fd_pr__pfet_g5v0d10v5 5.650 1.100 w 5 l 1 nf 1 guard 0
+tc_unit MD_2 sky130_fd_pr__pfet_g5v0d10v5 7.890 1.100 w 5 l 1 nf 1 guard 0
+tc_unit MD_3 sky130_fd_pr__pfet_g5v0d10v5 1.170 8.900 w 5 l 1 nf 1 guard 0
+tc_unit M2_2 sky130_fd_pr__pfet_g5v0d10v5 3.410 8.900 w 5 l 1 nf 1 guard 0
+tc_unit M1_2 sky130_fd_pr__pfet_g5v0d10v5 5.650 8.900 w 5 l 1 nf 1 guard 0
+tc_unit MD_4 sky130_fd_pr__pfet_g5v0d10v5 7.890 8.900 w 5 l 1 nf 1 guard 0
 
 # rings, dummies and routing
-tc_paint nwell -1.000 -1.000 17.000 10.000
-tc_paint mvnsubdiff -0.600 -0.600 16.600 0.000
-tc_paint mvnsubdiffcont -0.385 -0.385 16.385 -0.215
-tc_paint locali -0.600 -0.600 16.600 0.000
-tc_paint viali -0.385 -0.385 16.385 -0.215
-tc_paint metal1 -0.600 -0.600 16.600 0.000
-tc_paint mvnsubdiff -0.600 9.000 16.600 9.600
-tc_paint mvnsubdiffcont -0.385 9.215 16.385 9.385
-tc_paint locali -0.600 9.000 16.600 9.600
-tc_paint viali -0.385 9.215 16.385 9.385
-tc_paint metal1 -0.600 9.000 16.600 9.600
-tc_paint mvnsubdiff -0.600 -0.600 0.000 9.600
-tc_paint mvnsubdiffcont -0.385 -0.385 -0.215 9.385
-tc_paint locali -0.600 -0.600 0.000 9.600
-tc_paint viali -0.385 -0.385 -0.215 9.385
-tc_paint metal1 -0.600 -0.600 0.000 9.600
-tc_paint mvnsubdiff 16.000 -0.600 16.600 9.600
-tc_paint mvnsubdiffcont 16.215 -0.385 16.385 9.385
-tc_paint locali 16.000 -0.600 16.600 9.600
-tc_paint viali 16.215 -0.385 16.385 9.385
-tc_paint metal1 16.000 -0.600 16.600 9.600
-tc_paint mvnsubdiff 0.000 7.200 16.000 7.800
-tc_paint mvnsubdiffcont 0.215 7.415 15.785 7.585
-tc_paint locali 0.000 7.200 16.000 7.800
-tc_paint viali 0.215 7.415 15.785 7.585
-tc_paint metal1 0.000 7.200 16.000 7.800
-tc_paint metal1 0.795 1.370 1.055 1.830
-tc_paint via1 0.795 1.470 1.055 1.730
-tc_paint metal1 2.085 1.370 2.345 1.830
-tc_paint via1 2.085 1.470 2.345 1.730
-tc_paint metal1 1.420 1.370 1.720 6.535
-tc_paint metal1 1.440 1.370 1.700 1.830
-tc_paint via1 1.440 1.470 1.700 1.730
-tc_paint metal1 3.035 3.770 3.295 4.230
-tc_paint via1 3.035 3.870 3.295 4.130
-tc_paint metal1 4.325 2.970 4.585 3.430
-tc_paint via1 4.325 3.070 4.585 3.330
-tc_paint metal1 3.660 5.370 3.960 6.535
-tc_paint metal1 3.680 5.370 3.940 5.830
-tc_paint via1 3.680 5.470 3.940 5.730
-tc_paint metal1 5.275 3.770 5.535 4.230
-tc_paint via1 5.275 3.870 5.535 4.130
-tc_paint metal1 6.565 2.170 6.825 2.630
-tc_paint via1 6.565 2.270 6.825 2.530
-tc_paint metal1 5.900 4.570 6.200 6.535
-tc_paint metal1 5.920 4.570 6.180 5.030
-tc_paint via1 5.920 4.670 6.180 4.930
-tc_paint metal1 7.515 3.770 7.775 4.230
-tc_paint via1 7.515 3.870 7.775 4.130
-tc_paint metal1 8.805 2.170 9.065 2.630
-tc_paint via1 8.805 2.270 9.065 2.530
-tc_paint metal1 8.140 4.570 8.440 6.535
-tc_paint metal1 8.160 4.570 8.420 5.030
-tc_paint via1 8.160 4.670 8.420 4.930
-tc_paint metal1 9.755 3.770 10.015 4.230
-tc_paint via1 9.755 3.870 10.015 4.130
-tc_paint metal1 11.045 2.970 11.305 3.430
-tc_paint via1 11.045 3.070 11.305 3.330
-tc_paint metal1 10.380 5.370 10.680 6.535
-tc_paint metal1 10.400 5.370 10.660 5.830
-tc_paint via1 10.400 5.470 10.660 5.730
-tc_paint metal1 11.995 1.370 12.255 1.830
-tc_paint via1 11.995 1.470 12.255 1.730
-tc_paint metal1 13.285 1.370 13.545 1.830
-tc_paint via1 13.285 1.470 13.545 1.730
-tc_paint metal1 12.620 1.370 12.920 6.535
-tc_paint metal1 12.640 1.370 12.900 1.830
-tc_paint via1 12.640 1.470 12.900 1.730
-tc_paint metal1 -0.430 1.370 -0.170 1.830
-tc_paint via1 -0.430 1.470 -0.170 1.730
-tc_paint metal1 16.170 1.370 16.430 1.830
-tc_paint via1 16.170 1.470 16.430 1.730
-tc_paint via2 -2.140 5.460 -1.860 5.740
-tc_paint metal2 -2.300 5.400 10.830 5.800
-tc_paint via2 17.860 4.660 18.140 4.940
-tc_paint metal2 5.750 4.600 18.300 5.000
-tc_paint via2 -4.940 3.860 -4.660 4.140
-tc_paint metal2 -5.100 3.800 10.185 4.200
-tc_paint via2 -3.540 3.060 -3.260 3.340
-tc_paint metal2 -3.700 3.000 11.475 3.400
-tc_paint via2 19.260 2.260 19.540 2.540
-tc_paint metal2 6.395 2.200 19.700 2.600
-tc_paint metal2 -0.600 1.400 16.600 1.800
-tc_paint metal3 -2.400 5.200 -1.600 6.000
-tc_paint metal3 -3.800 2.800 -3.000 3.600
-tc_paint metal3 -5.200 3.600 -4.400 4.400
-tc_paint metal3 17.600 4.400 18.400 5.200
-tc_paint metal3 19.000 2.000 19.800 2.800
+tc_paint nwell -1.000 -1.000 12.000 17.000
+tc_paint mvnsubdiff -0.600 -0.600 11.600 0.000
+tc_paint mvnsubdiffcont -0.385 -0.385 11.385 -0.215
+tc_paint locali -0.600 -0.600 11.600 0.000
+tc_paint viali -0.385 -0.385 11.385 -0.215
+tc_paint metal1 -0.600 -0.600 11.600 0.000
+tc_paint mvnsubdiff -0.600 16.000 11.600 16.600
+tc_paint mvnsubdiffcont -0.385 16.215 11.385 16.385
+tc_paint locali -0.600 16.000 11.600 16.600
+tc_paint viali -0.385 16.215 11.385 16.385
+tc_paint metal1 -0.600 16.000 11.600 16.600
+tc_paint mvnsubdiff -0.600 -0.600 0.000 16.600
+tc_paint mvnsubdiffcont -0.385 -0.385 -0.215 16.385
+tc_paint locali -0.600 -0.600 0.000 16.600
+tc_paint viali -0.385 -0.385 -0.215 16.385
+tc_paint metal1 -0.600 -0.600 0.000 16.600
+tc_paint mvnsubdiff 11.000 -0.600 11.600 16.600
+tc_paint mvnsubdiffcont 11.215 -0.385 11.385 16.385
+tc_paint locali 11.000 -0.600 11.600 16.600
+tc_paint viali 11.215 -0.385 11.385 16.385
+tc_paint metal1 11.000 -0.600 11.600 16.600
+tc_paint mvnsubdiff 0.000 7.700 11.000 8.300
+tc_paint mvnsubdiffcont 0.215 7.915 10.785 8.085
+tc_paint locali 0.000 7.700 11.000 8.300
+tc_paint viali 0.215 7.915 10.785 8.085
+tc_paint metal1 0.000 7.700 11.000 8.300
+tc_paint mvnsubdiff 0.000 0.000 11.000 0.500
+tc_paint mvnsubdiff 0.000 15.500 11.000 16.000
+tc_paint metal1 1.360 5.470 1.620 5.930
+tc_paint via1 1.360 5.570 1.620 5.830
+tc_paint metal1 1.360 2.270 1.620 2.730
+tc_paint via1 1.360 2.370 1.620 2.630
+tc_paint metal1 2.650 5.470 2.910 5.930
+tc_paint via1 2.650 5.570 2.910 5.830
+tc_paint metal1 2.650 2.270 2.910 2.730
+tc_paint via1 2.650 2.370 2.910 2.630
+tc_paint metal1 2.010 5.470 2.270 7.035
+tc_paint metal1 2.010 5.470 2.270 5.930
+tc_paint via1 2.010 5.570 2.270 5.830
+tc_paint metal1 3.600 3.870 3.860 4.330
+tc_paint via1 3.600 3.970 3.860 4.230
+tc_paint metal1 4.890 4.670 5.150 5.130
+tc_paint via1 4.890 4.770 5.150 5.030
+tc_paint metal1 4.250 1.050 4.510 1.510
+tc_paint via1 4.250 1.150 4.510 1.410
+tc_paint metal1 5.840 3.870 6.100 4.330
+tc_paint via1 5.840 3.970 6.100 4.230
+tc_paint metal1 7.130 3.070 7.390 3.530
+tc_paint via1 7.130 3.170 7.390 3.430
+tc_paint metal1 6.490 6.690 6.750 7.150
+tc_paint via1 6.490 6.790 6.750 7.050
+tc_paint metal1 8.080 5.470 8.340 5.930
+tc_paint via1 8.080 5.570 8.340 5.830
+tc_paint metal1 8.080 2.270 8.340 2.730
+tc_paint via1 8.080 2.370 8.340 2.630
+tc_paint metal1 9.370 5.470 9.630 5.930
+tc_paint via1 9.370 5.570 9.630 5.830
+tc_paint metal1 9.370 2.270 9.630 2.730
+tc_paint via1 9.370 2.370 9.630 2.630
+tc_paint metal1 8.730 1.165 8.990 2.730
+tc_paint metal1 8.730 2.270 8.990 2.730
+tc_paint via1 8.730 2.370 8.990 2.630
+tc_paint metal1 1.360 13.270 1.620 13.730
+tc_paint via1 1.360 13.370 1.620 13.630
+tc_paint metal1 1.360 10.070 1.620 10.530
+tc_paint via1 1.360 10.170 1.620 10.430
+tc_paint metal1 2.650 13.270 2.910 13.730
+tc_paint via1 2.650 13.370 2.910 13.630
+tc_paint metal1 2.650 10.070 2.910 10.530
+tc_paint via1 2.650 10.170 2.910 10.430
+tc_paint metal1 2.010 13.270 2.270 14.835
+tc_paint metal1 2.010 13.270 2.270 13.730
+tc_paint via1 2.010 13.370 2.270 13.630
+tc_paint metal1 3.600 11.670 3.860 12.130
+tc_paint via1 3.600 11.770 3.860 12.030
+tc_paint metal1 4.890 10.870 5.150 11.330
+tc_paint via1 4.890 10.970 5.150 11.230
+tc_paint metal1 4.250 14.490 4.510 14.950
+tc_paint via1 4.250 14.590 4.510 14.850
+tc_paint metal1 5.840 11.670 6.100 12.130
+tc_paint via1 5.840 11.770 6.100 12.030
+tc_paint metal1 7.130 12.470 7.390 12.930
+tc_paint via1 7.130 12.570 7.390 12.830
+tc_paint metal1 6.490 8.850 6.750 9.310
+tc_paint via1 6.490 8.950 6.750 9.210
+tc_paint metal1 8.080 13.270 8.340 13.730
+tc_paint via1 8.080 13.370 8.340 13.630
+tc_paint metal1 8.080 10.070 8.340 10.530
+tc_paint via1 8.080 10.170 8.340 10.430
+tc_paint metal1 9.370 13.270 9.630 13.730
+tc_paint via1 9.370 13.370 9.630 13.630
+tc_paint metal1 9.370 10.070 9.630 10.530
+tc_paint via1 9.370 10.170 9.630 10.430
+tc_paint metal1 8.730 8.965 8.990 10.530
+tc_paint metal1 8.730 10.070 8.990 10.530
+tc_paint via1 8.730 10.170 8.990 10.430
+tc_paint metal1 -0.430 5.470 -0.170 5.930
+tc_paint via1 -0.430 5.570 -0.170 5.830
+tc_paint metal1 11.170 5.470 11.430 5.930
+tc_paint via1 11.170 5.570 11.430 5.830
+tc_paint metal1 -0.430 2.270 -0.170 2.730
+tc_paint via1 -0.430 2.370 -0.170 2.630
+tc_paint metal1 11.170 2.270 11.430 2.730
+tc_paint via1 11.170 2.370 11.430 2.630
+tc_paint metal2 -0.600 5.500 11.600 5.900
+tc_paint metal2 -3.700 4.700 11.300 5.100
+tc_paint metal2 -5.100 3.900 16.100 4.300
+tc_paint metal2 -0.300 3.100 14.700 3.500
+tc_paint metal2 -0.600 2.300 11.600 2.700
+tc_paint metal2 -0.300 6.720 13.300 7.120
+tc_paint metal2 -2.300 1.080 11.300 1.480
+tc_paint metal1 -0.430 13.270 -0.170 13.730
+tc_paint via1 -0.430 13.370 -0.170 13.630
+tc_paint metal1 11.170 13.270 11.430 13.730
+tc_paint via1 11.170 13.370 11.430 13.630
+tc_paint metal1 -0.430 10.070 -0.170 10.530
+tc_paint via1 -0.430 10.170 -0.170 10.430
+tc_paint metal1 11.170 10.070 11.430 10.530
+tc_paint via1 11.170 10.170 11.430 10.430
+tc_paint metal2 -0.600 13.300 11.600 13.700
+tc_paint metal2 -3.700 12.500 11.300 12.900
+tc_paint metal2 -5.100 11.700 16.100 12.100
+tc_paint metal2 -0.300 10.900 14.700 11.300
+tc_paint metal2 -0.600 10.100 11.600 10.500
+tc_paint metal2 -0.300 14.520 13.300 14.920
+tc_paint metal2 -2.300 8.880 11.300 9.280
+tc_paint via2 -2.140 1.140 -1.860 1.420
+tc_paint via2 -2.140 8.940 -1.860 9.220
+tc_paint metal3 -2.400 0.880 -1.600 15.120
+tc_paint via2 -3.540 4.760 -3.260 5.040
+tc_paint via2 -3.540 12.560 -3.260 12.840
+tc_paint metal3 -3.800 0.880 -3.000 15.120
+tc_paint via2 -4.940 3.960 -4.660 4.240
+tc_paint via2 -4.940 11.760 -4.660 12.040
+tc_paint metal3 -5.200 0.880 -4.400 15.120
+tc_paint via2 12.860 6.780 13.140 7.060
+tc_paint via2 12.860 14.580 13.140 14.860
+tc_paint metal3 12.600 0.880 13.400 15.120
+tc_paint via2 14.260 3.160 14.540 3.440
+tc_paint via2 14.260 10.960 14.540 11.240
+tc_paint metal3 14.000 0.880 14.800 15.120
+tc_paint via2 15.660 3.960 15.940 4.240
+tc_paint via2 15.660 11.760 15.940 12.040
+tc_paint metal3 15.400 0.880 16.200 15.120
 
 # ports
-tc_pin G1 metal3 -2.400 5.200 -1.600 6.000
-tc_pin D1 metal3 -3.800 2.800 -3.000 3.600
-tc_pin S metal3 -5.200 3.600 -4.400 4.400
-tc_pin G2 metal3 17.600 4.400 18.400 5.200
-tc_pin D2 metal3 19.000 2.000 19.800 2.800
-tc_pin VDD metal1 -0.600 -0.600 0.000 9.600
+tc_pin G1 metal3 -2.400 0.880 -1.600 15.120
+tc_pin D1 metal3 -3.800 0.880 -3.000 15.120
+tc_pin S metal3 -5.200 0.880 -4.400 15.120
+tc_pin G2 metal3 12.600 0.880 13.400 15.120
+tc_pin D2 metal3 14.000 0.880 14.800 15.120
+tc_pin VDD metal1 -0.600 -0.600 0.000 16.600
 
 select top cell
 gds datestamp 0

@@ -26,12 +26,14 @@ load tc_ring_n40 -quiet
 box 0 0 0 0
 
 # unit transistors
-tc_unit MD_1 sky130_fd_pr__pfet_g5v0d10v5 0.600 0.600 w 5 l 1 nf 1 guard 0
-tc_unit M1_1 sky130_fd_pr__pfet_g5v0d10v5 2.840 0.600 w 5 l 1 nf 1 guard 0
-tc_unit M2_1 sky130_fd_pr__pfet_g5v0d10v5 5.080 0.600 w 5 l 1 nf 1 guard 0
-tc_unit M2_2 sky130_fd_pr__pfet_g5v0d10v5 7.320 0.600 w 5 l 1 nf 1 guard 0
-tc_unit M1_2 sky130_fd_pr__pfet_g5v0d10v5 9.560 0.600 w 5 l 1 nf 1 guard 0
-tc_unit MD_2 sky130_fd_pr__pfet_g5v0d10v5 11.800 0.600 w 5 l 1 nf 1 guard 0
+tc_unit MD_1 sky130_fd_pr__pfet_g5v0d10v5 15.670 13.100 w 5 l 1 nf 1 guard 0
+tc_unit M1_1 sky130_fd_pr__pfet_g5v0d10v5 17.910 13.100 w 5 l 1 nf 1 guard 0
+tc_unit M2_1 sky130_fd_pr__pfet_g5v0d10v5 20.150 13.100 w 5 l 1 nf 1 guard 0
+tc_unit MD_2 sky130_fd_pr__pfet_g5v0d10v5 22.390 13.100 w 5 l 1 nf 1 guard 0
+tc_unit MD_3 sky130_fd_pr__pfet_g5v0d10v5 15.670 20.900 w 5 l 1 nf 1 guard 0
+tc_unit M2_2 sky130_fd_pr__pfet_g5v0d10v5 17.910 20.900 w 5 l 1 nf 1 guard 0
+tc_unit M1_2 sky130_fd_pr__pfet_g5v0d10v5 20.150 20.900 w 5 l 1 nf 1 guard 0
+tc_unit MD_4 sky130_fd_pr__pfet_g5v0d10v5 22.390 20.900 w 5 l 1 nf 1 guard 0
 
 # rings, dummies and routing
 tc_paint nwell -1.000 -1.000 41.000 41.000
@@ -55,80 +57,144 @@ tc_paint mvnsubdiffcont 40.215 -0.385 40.385 40.385
 tc_paint locali 40.000 -0.600 40.600 40.600
 tc_paint viali 40.215 -0.385 40.385 40.385
 tc_paint metal1 40.000 -0.600 40.600 40.600
-tc_paint mvnsubdiff 0.000 7.200 40.000 7.800
-tc_paint mvnsubdiffcont 0.215 7.415 39.785 7.585
-tc_paint locali 0.000 7.200 40.000 7.800
-tc_paint viali 0.215 7.415 39.785 7.585
-tc_paint metal1 0.000 7.200 40.000 7.800
-tc_paint metal1 0.795 1.370 1.055 1.830
-tc_paint via1 0.795 1.470 1.055 1.730
-tc_paint metal1 2.085 1.370 2.345 1.830
-tc_paint via1 2.085 1.470 2.345 1.730
-tc_paint metal1 1.420 1.370 1.720 6.535
-tc_paint metal1 1.440 1.370 1.700 1.830
-tc_paint via1 1.440 1.470 1.700 1.730
-tc_paint metal1 3.035 3.770 3.295 4.230
-tc_paint via1 3.035 3.870 3.295 4.130
-tc_paint metal1 4.325 2.970 4.585 3.430
-tc_paint via1 4.325 3.070 4.585 3.330
-tc_paint metal1 3.660 5.370 3.960 6.535
-tc_paint metal1 3.680 5.370 3.940 5.830
-tc_paint via1 3.680 5.470 3.940 5.730
-tc_paint metal1 5.275 3.770 5.535 4.230
-tc_paint via1 5.275 3.870 5.535 4.130
-tc_paint metal1 6.565 2.170 6.825 2.630
-tc_paint via1 6.565 2.270 6.825 2.530
-tc_paint metal1 5.900 4.570 6.200 6.535
-tc_paint metal1 5.920 4.570 6.180 5.030
-tc_paint via1 5.920 4.670 6.180 4.930
-tc_paint metal1 7.515 3.770 7.775 4.230
-tc_paint via1 7.515 3.870 7.775 4.130
-tc_paint metal1 8.805 2.170 9.065 2.630
-tc_paint via1 8.805 2.270 9.065 2.530
-tc_paint metal1 8.140 4.570 8.440 6.535
-tc_paint metal1 8.160 4.570 8.420 5.030
-tc_paint via1 8.160 4.670 8.420 4.930
-tc_paint metal1 9.755 3.770 10.015 4.230
-tc_paint via1 9.755 3.870 10.015 4.130
-tc_paint metal1 11.045 2.970 11.305 3.430
-tc_paint via1 11.045 3.070 11.305 3.330
-tc_paint metal1 10.380 5.370 10.680 6.535
-tc_paint metal1 10.400 5.370 10.660 5.830
-tc_paint via1 10.400 5.470 10.660 5.730
-tc_paint metal1 11.995 1.370 12.255 1.830
-tc_paint via1 11.995 1.470 12.255 1.730
-tc_paint metal1 13.285 1.370 13.545 1.830
-tc_paint via1 13.285 1.470 13.545 1.730
-tc_paint metal1 12.620 1.370 12.920 6.535
-tc_paint metal1 12.640 1.370 12.900 1.830
-tc_paint via1 12.640 1.470 12.900 1.730
-tc_paint metal1 -0.430 1.370 -0.170 1.830
-tc_paint via1 -0.430 1.470 -0.170 1.730
-tc_paint metal1 40.170 1.370 40.430 1.830
-tc_paint via1 40.170 1.470 40.430 1.730
-tc_paint via2 -2.140 5.460 -1.860 5.740
-tc_paint metal2 -2.300 5.400 10.830 5.800
-tc_paint via2 41.860 4.660 42.140 4.940
-tc_paint metal2 5.750 4.600 42.300 5.000
-tc_paint via2 -4.940 3.860 -4.660 4.140
-tc_paint metal2 -5.100 3.800 10.185 4.200
-tc_paint via2 -3.540 3.060 -3.260 3.340
-tc_paint metal2 -3.700 3.000 11.475 3.400
-tc_paint via2 43.260 2.260 43.540 2.540
-tc_paint metal2 6.395 2.200 43.700 2.600
-tc_paint metal2 -0.600 1.400 40.600 1.800
-tc_paint metal3 -2.400 5.200 -1.600 6.000
-tc_paint metal3 -3.800 2.800 -3.000 3.600
-tc_paint metal3 -5.200 3.600 -4.400 4.400
-tc_paint metal3 41.600 4.400 42.400 5.200
-tc_paint metal3 43.000 2.000 43.800 2.800
+tc_paint mvnsubdiff 0.000 19.700 40.000 20.300
+tc_paint mvnsubdiffcont 0.215 19.915 39.785 20.085
+tc_paint locali 0.000 19.700 40.000 20.300
+tc_paint viali 0.215 19.915 39.785 20.085
+tc_paint metal1 0.000 19.700 40.000 20.300
+tc_paint mvnsubdiff 0.000 11.900 40.000 12.500
+tc_paint mvnsubdiffcont 0.215 12.115 39.785 12.285
+tc_paint locali 0.000 11.900 40.000 12.500
+tc_paint viali 0.215 12.115 39.785 12.285
+tc_paint metal1 0.000 11.900 40.000 12.500
+tc_paint mvnsubdiff 0.000 27.500 40.000 28.100
+tc_paint mvnsubdiffcont 0.215 27.715 39.785 27.885
+tc_paint locali 0.000 27.500 40.000 28.100
+tc_paint viali 0.215 27.715 39.785 27.885
+tc_paint metal1 0.000 27.500 40.000 28.100
+tc_paint metal1 15.860 17.470 16.120 17.930
+tc_paint via1 15.860 17.570 16.120 17.830
+tc_paint metal1 15.860 14.270 16.120 14.730
+tc_paint via1 15.860 14.370 16.120 14.630
+tc_paint metal1 17.150 17.470 17.410 17.930
+tc_paint via1 17.150 17.570 17.410 17.830
+tc_paint metal1 17.150 14.270 17.410 14.730
+tc_paint via1 17.150 14.370 17.410 14.630
+tc_paint metal1 16.510 17.470 16.770 19.035
+tc_paint metal1 16.510 17.470 16.770 17.930
+tc_paint via1 16.510 17.570 16.770 17.830
+tc_paint metal1 18.100 15.870 18.360 16.330
+tc_paint via1 18.100 15.970 18.360 16.230
+tc_paint metal1 19.390 16.670 19.650 17.130
+tc_paint via1 19.390 16.770 19.650 17.030
+tc_paint metal1 18.750 13.050 19.010 13.510
+tc_paint via1 18.750 13.150 19.010 13.410
+tc_paint metal1 20.340 15.870 20.600 16.330
+tc_paint via1 20.340 15.970 20.600 16.230
+tc_paint metal1 21.630 15.070 21.890 15.530
+tc_paint via1 21.630 15.170 21.890 15.430
+tc_paint metal1 20.990 18.690 21.250 19.150
+tc_paint via1 20.990 18.790 21.250 19.050
+tc_paint metal1 22.580 17.470 22.840 17.930
+tc_paint via1 22.580 17.570 22.840 17.830
+tc_paint metal1 22.580 14.270 22.840 14.730
+tc_paint via1 22.580 14.370 22.840 14.630
+tc_paint metal1 23.870 17.470 24.130 17.930
+tc_paint via1 23.870 17.570 24.130 17.830
+tc_paint metal1 23.870 14.270 24.130 14.730
+tc_paint via1 23.870 14.370 24.130 14.630
+tc_paint metal1 23.230 13.165 23.490 14.730
+tc_paint metal1 23.230 14.270 23.490 14.730
+tc_paint via1 23.230 14.370 23.490 14.630
+tc_paint metal1 15.860 25.270 16.120 25.730
+tc_paint via1 15.860 25.370 16.120 25.630
+tc_paint metal1 15.860 22.070 16.120 22.530
+tc_paint via1 15.860 22.170 16.120 22.430
+tc_paint metal1 17.150 25.270 17.410 25.730
+tc_paint via1 17.150 25.370 17.410 25.630
+tc_paint metal1 17.150 22.070 17.410 22.530
+tc_paint via1 17.150 22.170 17.410 22.430
+tc_paint metal1 16.510 25.270 16.770 26.835
+tc_paint metal1 16.510 25.270 16.770 25.730
+tc_paint via1 16.510 25.370 16.770 25.630
+tc_paint metal1 18.100 23.670 18.360 24.130
+tc_paint via1 18.100 23.770 18.360 24.030
+tc_paint metal1 19.390 22.870 19.650 23.330
+tc_paint via1 19.390 22.970 19.650 23.230
+tc_paint metal1 18.750 26.490 19.010 26.950
+tc_paint via1 18.750 26.590 19.010 26.850
+tc_paint metal1 20.340 23.670 20.600 24.130
+tc_paint via1 20.340 23.770 20.600 24.030
+tc_paint metal1 21.630 24.470 21.890 24.930
+tc_paint via1 21.630 24.570 21.890 24.830
+tc_paint metal1 20.990 20.850 21.250 21.310
+tc_paint via1 20.990 20.950 21.250 21.210
+tc_paint metal1 22.580 25.270 22.840 25.730
+tc_paint via1 22.580 25.370 22.840 25.630
+tc_paint metal1 22.580 22.070 22.840 22.530
+tc_paint via1 22.580 22.170 22.840 22.430
+tc_paint metal1 23.870 25.270 24.130 25.730
+tc_paint via1 23.870 25.370 24.130 25.630
+tc_paint metal1 23.870 22.070 24.130 22.530
+tc_paint via1 23.870 22.170 24.130 22.430
+tc_paint metal1 23.230 20.965 23.490 22.530
+tc_paint metal1 23.230 22.070 23.490 22.530
+tc_paint via1 23.230 22.170 23.490 22.430
+tc_paint metal1 -0.430 17.470 -0.170 17.930
+tc_paint via1 -0.430 17.570 -0.170 17.830
+tc_paint metal1 40.170 17.470 40.430 17.930
+tc_paint via1 40.170 17.570 40.430 17.830
+tc_paint metal1 -0.430 14.270 -0.170 14.730
+tc_paint via1 -0.430 14.370 -0.170 14.630
+tc_paint metal1 40.170 14.270 40.430 14.730
+tc_paint via1 40.170 14.370 40.430 14.630
+tc_paint metal2 -0.600 17.500 40.600 17.900
+tc_paint metal2 -3.700 16.700 40.300 17.100
+tc_paint metal2 -5.100 15.900 45.100 16.300
+tc_paint metal2 -0.300 15.100 43.700 15.500
+tc_paint metal2 -0.600 14.300 40.600 14.700
+tc_paint metal2 -0.300 18.720 42.300 19.120
+tc_paint metal2 -2.300 13.080 40.300 13.480
+tc_paint metal1 -0.430 25.270 -0.170 25.730
+tc_paint via1 -0.430 25.370 -0.170 25.630
+tc_paint metal1 40.170 25.270 40.430 25.730
+tc_paint via1 40.170 25.370 40.430 25.630
+tc_paint metal1 -0.430 22.070 -0.170 22.530
+tc_paint via1 -0.430 22.170 -0.170 22.430
+tc_paint metal1 40.170 22.070 40.430 22.530
+tc_paint via1 40.170 22.170 40.430 22.430
+tc_paint metal2 -0.600 25.300 40.600 25.700
+tc_paint metal2 -3.700 24.500 40.300 24.900
+tc_paint metal2 -5.100 23.700 45.100 24.100
+tc_paint metal2 -0.300 22.900 43.700 23.300
+tc_paint metal2 -0.600 22.100 40.600 22.500
+tc_paint metal2 -0.300 26.520 42.300 26.920
+tc_paint metal2 -2.300 20.880 40.300 21.280
+tc_paint via2 -2.140 13.140 -1.860 13.420
+tc_paint via2 -2.140 20.940 -1.860 21.220
+tc_paint metal3 -2.400 12.880 -1.600 27.120
+tc_paint via2 -3.540 16.760 -3.260 17.040
+tc_paint via2 -3.540 24.560 -3.260 24.840
+tc_paint metal3 -3.800 12.880 -3.000 27.120
+tc_paint via2 -4.940 15.960 -4.660 16.240
+tc_paint via2 -4.940 23.760 -4.660 24.040
+tc_paint metal3 -5.200 12.880 -4.400 27.120
+tc_paint via2 41.860 18.780 42.140 19.060
+tc_paint via2 41.860 26.580 42.140 26.860
+tc_paint metal3 41.600 12.880 42.400 27.120
+tc_paint via2 43.260 15.160 43.540 15.440
+tc_paint via2 43.260 22.960 43.540 23.240
+tc_paint metal3 43.000 12.880 43.800 27.120
+tc_paint via2 44.660 15.960 44.940 16.240
+tc_paint via2 44.660 23.760 44.940 24.040
+tc_paint metal3 44.400 12.880 45.200 27.120
 
 # ports
-tc_pin G1 metal3 -2.400 5.200 -1.600 6.000
-tc_pin D1 metal3 -3.800 2.800 -3.000 3.600
-tc_pin S metal3 -5.200 3.600 -4.400 4.400
-tc_pin G2 metal3 41.600 4.400 42.400 5.200
-tc_pin D2 metal3 43.000 2.000 43.800 2.800
+tc_pin G1 metal3 -2.400 12.880 -1.600 27.120
+tc_pin D1 metal3 -3.800 12.880 -3.000 27.120
+tc_pin S metal3 -5.200 12.880 -4.400 27.120
+tc_pin G2 metal3 41.600 12.880 42.400 27.120
+tc_pin D2 metal3 43.000 12.880 43.800 27.120
 tc_pin VDD metal1 -0.600 -0.600 0.000 40.600
 
 select top cell

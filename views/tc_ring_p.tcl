@@ -26,109 +26,175 @@ load tc_ring_p -quiet
 box 0 0 0 0
 
 # unit transistors
-tc_unit MD_1 sky130_fd_pr__nfet_g5v0d10v5 0.600 0.600 w 5 l 1 nf 1 guard 0
-tc_unit M1_1 sky130_fd_pr__nfet_g5v0d10v5 2.480 0.600 w 5 l 1 nf 1 guard 0
-tc_unit M2_1 sky130_fd_pr__nfet_g5v0d10v5 4.360 0.600 w 5 l 1 nf 1 guard 0
-tc_unit M2_2 sky130_fd_pr__nfet_g5v0d10v5 6.240 0.600 w 5 l 1 nf 1 guard 0
-tc_unit M1_2 sky130_fd_pr__nfet_g5v0d10v5 8.120 0.600 w 5 l 1 nf 1 guard 0
-tc_unit MD_2 sky130_fd_pr__nfet_g5v0d10v5 10.000 0.600 w 5 l 1 nf 1 guard 0
+tc_unit MD_1 sky130_fd_pr__nfet_g5v0d10v5 1.890 1.220 w 5 l 1 nf 1 guard 0
+tc_unit M1_1 sky130_fd_pr__nfet_g5v0d10v5 3.770 1.220 w 5 l 1 nf 1 guard 0
+tc_unit M2_1 sky130_fd_pr__nfet_g5v0d10v5 5.650 1.220 w 5 l 1 nf 1 guard 0
+tc_unit MD_2 sky130_fd_pr__nfet_g5v0d10v5 7.530 1.220 w 5 l 1 nf 1 guard 0
+tc_unit MD_3 sky130_fd_pr__nfet_g5v0d10v5 1.890 8.900 w 5 l 1 nf 1 guard 0
+tc_unit M2_2 sky130_fd_pr__nfet_g5v0d10v5 3.770 8.900 w 5 l 1 nf 1 guard 0
+tc_unit M1_2 sky130_fd_pr__nfet_g5v0d10v5 5.650 8.900 w 5 l 1 nf 1 guard 0
+tc_unit MD_4 sky130_fd_pr__nfet_g5v0d10v5 7.530 8.900 w 5 l 1 nf 1 guard 0
 
 # rings, dummies and routing
-tc_paint mvpsubdiff -0.600 -0.600 16.600 0.000
-tc_paint mvpsubdiffcont -0.385 -0.385 16.385 -0.215
-tc_paint locali -0.600 -0.600 16.600 0.000
-tc_paint viali -0.385 -0.385 16.385 -0.215
-tc_paint metal1 -0.600 -0.600 16.600 0.000
-tc_paint mvpsubdiff -0.600 9.000 16.600 9.600
-tc_paint mvpsubdiffcont -0.385 9.215 16.385 9.385
-tc_paint locali -0.600 9.000 16.600 9.600
-tc_paint viali -0.385 9.215 16.385 9.385
-tc_paint metal1 -0.600 9.000 16.600 9.600
-tc_paint mvpsubdiff -0.600 -0.600 0.000 9.600
-tc_paint mvpsubdiffcont -0.385 -0.385 -0.215 9.385
-tc_paint locali -0.600 -0.600 0.000 9.600
-tc_paint viali -0.385 -0.385 -0.215 9.385
-tc_paint metal1 -0.600 -0.600 0.000 9.600
-tc_paint mvpsubdiff 16.000 -0.600 16.600 9.600
-tc_paint mvpsubdiffcont 16.215 -0.385 16.385 9.385
-tc_paint locali 16.000 -0.600 16.600 9.600
-tc_paint viali 16.215 -0.385 16.385 9.385
-tc_paint metal1 16.000 -0.600 16.600 9.600
-tc_paint mvpsubdiff 0.000 7.080 16.000 7.680
-tc_paint mvpsubdiffcont 0.215 7.295 15.785 7.465
-tc_paint locali 0.000 7.080 16.000 7.680
-tc_paint viali 0.215 7.295 15.785 7.465
-tc_paint metal1 0.000 7.080 16.000 7.680
-tc_paint metal1 0.615 1.310 0.875 1.770
-tc_paint via1 0.615 1.410 0.875 1.670
-tc_paint metal1 1.905 1.310 2.165 1.770
-tc_paint via1 1.905 1.410 2.165 1.670
-tc_paint metal1 1.240 1.310 1.540 6.430
-tc_paint metal1 1.260 1.310 1.520 1.770
-tc_paint via1 1.260 1.410 1.520 1.670
-tc_paint metal1 2.495 3.710 2.755 4.170
-tc_paint via1 2.495 3.810 2.755 4.070
-tc_paint metal1 3.785 2.910 4.045 3.370
-tc_paint via1 3.785 3.010 4.045 3.270
-tc_paint metal1 3.120 5.310 3.420 6.430
-tc_paint metal1 3.140 5.310 3.400 5.770
-tc_paint via1 3.140 5.410 3.400 5.670
-tc_paint metal1 4.375 3.710 4.635 4.170
-tc_paint via1 4.375 3.810 4.635 4.070
-tc_paint metal1 5.665 2.110 5.925 2.570
-tc_paint via1 5.665 2.210 5.925 2.470
-tc_paint metal1 5.000 4.510 5.300 6.430
-tc_paint metal1 5.020 4.510 5.280 4.970
-tc_paint via1 5.020 4.610 5.280 4.870
-tc_paint metal1 6.255 3.710 6.515 4.170
-tc_paint via1 6.255 3.810 6.515 4.070
-tc_paint metal1 7.545 2.110 7.805 2.570
-tc_paint via1 7.545 2.210 7.805 2.470
-tc_paint metal1 6.880 4.510 7.180 6.430
-tc_paint metal1 6.900 4.510 7.160 4.970
-tc_paint via1 6.900 4.610 7.160 4.870
-tc_paint metal1 8.135 3.710 8.395 4.170
-tc_paint via1 8.135 3.810 8.395 4.070
-tc_paint metal1 9.425 2.910 9.685 3.370
-tc_paint via1 9.425 3.010 9.685 3.270
-tc_paint metal1 8.760 5.310 9.060 6.430
-tc_paint metal1 8.780 5.310 9.040 5.770
-tc_paint via1 8.780 5.410 9.040 5.670
-tc_paint metal1 10.015 1.310 10.275 1.770
-tc_paint via1 10.015 1.410 10.275 1.670
-tc_paint metal1 11.305 1.310 11.565 1.770
-tc_paint via1 11.305 1.410 11.565 1.670
-tc_paint metal1 10.640 1.310 10.940 6.430
-tc_paint metal1 10.660 1.310 10.920 1.770
-tc_paint via1 10.660 1.410 10.920 1.670
-tc_paint metal1 -0.430 1.310 -0.170 1.770
-tc_paint via1 -0.430 1.410 -0.170 1.670
-tc_paint metal1 16.170 1.310 16.430 1.770
-tc_paint via1 16.170 1.410 16.430 1.670
-tc_paint via2 -2.140 5.400 -1.860 5.680
-tc_paint metal2 -2.300 5.340 9.210 5.740
-tc_paint via2 17.860 4.600 18.140 4.880
-tc_paint metal2 4.850 4.540 18.300 4.940
-tc_paint via2 -4.940 3.800 -4.660 4.080
-tc_paint metal2 -5.100 3.740 8.565 4.140
-tc_paint via2 -3.540 3.000 -3.260 3.280
-tc_paint metal2 -3.700 2.940 9.855 3.340
-tc_paint via2 19.260 2.200 19.540 2.480
-tc_paint metal2 5.495 2.140 19.700 2.540
-tc_paint metal2 -0.600 1.340 16.600 1.740
-tc_paint metal3 -2.400 5.140 -1.600 5.940
-tc_paint metal3 -3.800 2.740 -3.000 3.540
-tc_paint metal3 -5.200 3.540 -4.400 4.340
-tc_paint metal3 17.600 4.340 18.400 5.140
-tc_paint metal3 19.000 1.940 19.800 2.740
+tc_paint mvpsubdiff -0.600 -0.600 11.600 0.000
+tc_paint mvpsubdiffcont -0.385 -0.385 11.385 -0.215
+tc_paint locali -0.600 -0.600 11.600 0.000
+tc_paint viali -0.385 -0.385 11.385 -0.215
+tc_paint metal1 -0.600 -0.600 11.600 0.000
+tc_paint mvpsubdiff -0.600 16.000 11.600 16.600
+tc_paint mvpsubdiffcont -0.385 16.215 11.385 16.385
+tc_paint locali -0.600 16.000 11.600 16.600
+tc_paint viali -0.385 16.215 11.385 16.385
+tc_paint metal1 -0.600 16.000 11.600 16.600
+tc_paint mvpsubdiff -0.600 -0.600 0.000 16.600
+tc_paint mvpsubdiffcont -0.385 -0.385 -0.215 16.385
+tc_paint locali -0.600 -0.600 0.000 16.600
+tc_paint viali -0.385 -0.385 -0.215 16.385
+tc_paint metal1 -0.600 -0.600 0.000 16.600
+tc_paint mvpsubdiff 11.000 -0.600 11.600 16.600
+tc_paint mvpsubdiffcont 11.215 -0.385 11.385 16.385
+tc_paint locali 11.000 -0.600 11.600 16.600
+tc_paint viali 11.215 -0.385 11.385 16.385
+tc_paint metal1 11.000 -0.600 11.600 16.600
+tc_paint mvpsubdiff 0.000 7.700 11.000 8.300
+tc_paint mvpsubdiffcont 0.215 7.915 10.785 8.085
+tc_paint locali 0.000 7.700 11.000 8.300
+tc_paint viali 0.215 7.915 10.785 8.085
+tc_paint metal1 0.000 7.700 11.000 8.300
+tc_paint mvpsubdiff 0.000 0.000 11.000 0.620
+tc_paint mvpsubdiffcont 0.225 0.225 10.775 0.395
+tc_paint locali 0.000 0.000 11.000 0.620
+tc_paint viali 0.225 0.225 10.775 0.395
+tc_paint metal1 0.000 0.000 11.000 0.620
+tc_paint mvpsubdiff 0.000 15.380 11.000 16.000
+tc_paint mvpsubdiffcont 0.225 15.605 10.775 15.775
+tc_paint locali 0.000 15.380 11.000 16.000
+tc_paint viali 0.225 15.605 10.775 15.775
+tc_paint metal1 0.000 15.380 11.000 16.000
+tc_paint metal1 1.900 5.530 2.160 5.990
+tc_paint via1 1.900 5.630 2.160 5.890
+tc_paint metal1 1.900 2.330 2.160 2.790
+tc_paint via1 1.900 2.430 2.160 2.690
+tc_paint metal1 3.190 5.530 3.450 5.990
+tc_paint via1 3.190 5.630 3.450 5.890
+tc_paint metal1 3.190 2.330 3.450 2.790
+tc_paint via1 3.190 2.430 3.450 2.690
+tc_paint metal1 2.550 5.530 2.810 7.050
+tc_paint metal1 2.550 5.530 2.810 5.990
+tc_paint via1 2.550 5.630 2.810 5.890
+tc_paint metal1 3.780 3.930 4.040 4.390
+tc_paint via1 3.780 4.030 4.040 4.290
+tc_paint metal1 5.070 4.730 5.330 5.190
+tc_paint via1 5.070 4.830 5.330 5.090
+tc_paint metal1 4.430 1.150 4.690 1.610
+tc_paint via1 4.430 1.250 4.690 1.510
+tc_paint metal1 5.660 3.930 5.920 4.390
+tc_paint via1 5.660 4.030 5.920 4.290
+tc_paint metal1 6.950 3.130 7.210 3.590
+tc_paint via1 6.950 3.230 7.210 3.490
+tc_paint metal1 6.310 6.700 6.570 7.160
+tc_paint via1 6.310 6.800 6.570 7.060
+tc_paint metal1 7.540 5.530 7.800 5.990
+tc_paint via1 7.540 5.630 7.800 5.890
+tc_paint metal1 7.540 2.330 7.800 2.790
+tc_paint via1 7.540 2.430 7.800 2.690
+tc_paint metal1 8.830 5.530 9.090 5.990
+tc_paint via1 8.830 5.630 9.090 5.890
+tc_paint metal1 8.830 2.330 9.090 2.790
+tc_paint via1 8.830 2.430 9.090 2.690
+tc_paint metal1 8.190 1.270 8.450 2.790
+tc_paint metal1 8.190 2.330 8.450 2.790
+tc_paint via1 8.190 2.430 8.450 2.690
+tc_paint metal1 1.900 13.210 2.160 13.670
+tc_paint via1 1.900 13.310 2.160 13.570
+tc_paint metal1 1.900 10.010 2.160 10.470
+tc_paint via1 1.900 10.110 2.160 10.370
+tc_paint metal1 3.190 13.210 3.450 13.670
+tc_paint via1 3.190 13.310 3.450 13.570
+tc_paint metal1 3.190 10.010 3.450 10.470
+tc_paint via1 3.190 10.110 3.450 10.370
+tc_paint metal1 2.550 13.210 2.810 14.730
+tc_paint metal1 2.550 13.210 2.810 13.670
+tc_paint via1 2.550 13.310 2.810 13.570
+tc_paint metal1 3.780 11.610 4.040 12.070
+tc_paint via1 3.780 11.710 4.040 11.970
+tc_paint metal1 5.070 10.810 5.330 11.270
+tc_paint via1 5.070 10.910 5.330 11.170
+tc_paint metal1 4.430 14.380 4.690 14.840
+tc_paint via1 4.430 14.480 4.690 14.740
+tc_paint metal1 5.660 11.610 5.920 12.070
+tc_paint via1 5.660 11.710 5.920 11.970
+tc_paint metal1 6.950 12.410 7.210 12.870
+tc_paint via1 6.950 12.510 7.210 12.770
+tc_paint metal1 6.310 8.830 6.570 9.290
+tc_paint via1 6.310 8.930 6.570 9.190
+tc_paint metal1 7.540 13.210 7.800 13.670
+tc_paint via1 7.540 13.310 7.800 13.570
+tc_paint metal1 7.540 10.010 7.800 10.470
+tc_paint via1 7.540 10.110 7.800 10.370
+tc_paint metal1 8.830 13.210 9.090 13.670
+tc_paint via1 8.830 13.310 9.090 13.570
+tc_paint metal1 8.830 10.010 9.090 10.470
+tc_paint via1 8.830 10.110 9.090 10.370
+tc_paint metal1 8.190 8.950 8.450 10.470
+tc_paint metal1 8.190 10.010 8.450 10.470
+tc_paint via1 8.190 10.110 8.450 10.370
+tc_paint metal1 -0.430 5.530 -0.170 5.990
+tc_paint via1 -0.430 5.630 -0.170 5.890
+tc_paint metal1 11.170 5.530 11.430 5.990
+tc_paint via1 11.170 5.630 11.430 5.890
+tc_paint metal1 -0.430 2.330 -0.170 2.790
+tc_paint via1 -0.430 2.430 -0.170 2.690
+tc_paint metal1 11.170 2.330 11.430 2.790
+tc_paint via1 11.170 2.430 11.430 2.690
+tc_paint metal2 -0.600 5.560 11.600 5.960
+tc_paint metal2 -3.700 4.760 11.300 5.160
+tc_paint metal2 -5.100 3.960 16.100 4.360
+tc_paint metal2 -0.300 3.160 14.700 3.560
+tc_paint metal2 -0.600 2.360 11.600 2.760
+tc_paint metal2 -0.300 6.730 13.300 7.130
+tc_paint metal2 -2.300 1.180 11.300 1.580
+tc_paint metal1 -0.430 13.210 -0.170 13.670
+tc_paint via1 -0.430 13.310 -0.170 13.570
+tc_paint metal1 11.170 13.210 11.430 13.670
+tc_paint via1 11.170 13.310 11.430 13.570
+tc_paint metal1 -0.430 10.010 -0.170 10.470
+tc_paint via1 -0.430 10.110 -0.170 10.370
+tc_paint metal1 11.170 10.010 11.430 10.470
+tc_paint via1 11.170 10.110 11.430 10.370
+tc_paint metal2 -0.600 13.240 11.600 13.640
+tc_paint metal2 -3.700 12.440 11.300 12.840
+tc_paint metal2 -5.100 11.640 16.100 12.040
+tc_paint metal2 -0.300 10.840 14.700 11.240
+tc_paint metal2 -0.600 10.040 11.600 10.440
+tc_paint metal2 -0.300 14.410 13.300 14.810
+tc_paint metal2 -2.300 8.860 11.300 9.260
+tc_paint via2 -2.140 1.240 -1.860 1.520
+tc_paint via2 -2.140 8.920 -1.860 9.200
+tc_paint metal3 -2.400 0.980 -1.600 15.010
+tc_paint via2 -3.540 4.820 -3.260 5.100
+tc_paint via2 -3.540 12.500 -3.260 12.780
+tc_paint metal3 -3.800 0.980 -3.000 15.010
+tc_paint via2 -4.940 4.020 -4.660 4.300
+tc_paint via2 -4.940 11.700 -4.660 11.980
+tc_paint metal3 -5.200 0.980 -4.400 15.010
+tc_paint via2 12.860 6.790 13.140 7.070
+tc_paint via2 12.860 14.470 13.140 14.750
+tc_paint metal3 12.600 0.980 13.400 15.010
+tc_paint via2 14.260 3.220 14.540 3.500
+tc_paint via2 14.260 10.900 14.540 11.180
+tc_paint metal3 14.000 0.980 14.800 15.010
+tc_paint via2 15.660 4.020 15.940 4.300
+tc_paint via2 15.660 11.700 15.940 11.980
+tc_paint metal3 15.400 0.980 16.200 15.010
 
 # ports
-tc_pin G1 metal3 -2.400 5.140 -1.600 5.940
-tc_pin D1 metal3 -3.800 2.740 -3.000 3.540
-tc_pin S metal3 -5.200 3.540 -4.400 4.340
-tc_pin G2 metal3 17.600 4.340 18.400 5.140
-tc_pin D2 metal3 19.000 1.940 19.800 2.740
-tc_pin VSS metal1 -0.600 -0.600 0.000 9.600
+tc_pin G1 metal3 -2.400 0.980 -1.600 15.010
+tc_pin D1 metal3 -3.800 0.980 -3.000 15.010
+tc_pin S metal3 -5.200 0.980 -4.400 15.010
+tc_pin G2 metal3 12.600 0.980 13.400 15.010
+tc_pin D2 metal3 14.000 0.980 14.800 15.010
+tc_pin VSS metal1 -0.600 -0.600 0.000 16.600
 
 select top cell
 gds datestamp 0

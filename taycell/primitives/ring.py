@@ -56,7 +56,8 @@ def well_box(rules, kind, outer):
 
 @dataclass(frozen=True)
 class GuardRing:
-    """A guard ring around one matched row (ABBA with end dummies): p ring on VSS, or n ring in an HV nwell on VDD."""
+    """A guard ring around the smallest matched pair (AB over BA with end dummies): p ring on VSS, or n ring in an
+    HV nwell on VDD."""
 
     name: str
     kind: str
@@ -83,12 +84,12 @@ class GuardRing:
         from taycell.primitives.pair import InputPair
 
         return InputPair(name=self.name, device=self.device, w_um=self.w_um, l_um=self.l_um, units=2,
-                         ring_width_um=self.width_um, inner_um=(self.inner_w_um, self.inner_h_um), rows=1,
+                         ring_width_um=self.width_um, inner_um=(self.inner_w_um, self.inner_h_um),
                          inner_keys=("inner_w", "inner_h"))
 
     def cell(self):
         cell = self.row().cell()
-        cell.about = f"{self.kind} guard ring, inner {self.inner_w_um} x {self.inner_h_um} um, around one matched row"
+        cell.about = f"{self.kind} guard ring, inner {self.inner_w_um} x {self.inner_h_um} um, around a matched pair"
         return cell
 
     def draw(self, probe):

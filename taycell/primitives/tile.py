@@ -10,7 +10,7 @@ from taycell.primitives.ring import well_box
 
 @dataclass(frozen=True)
 class WellTile:
-    """Two n-ring pair groups side by side at the HV nwell spacing, rings joined on metal1."""
+    """Two n-ring pair groups, one above the other at the HV nwell spacing, rings joined on metal1."""
 
     name: str
     pair: InputPair
@@ -20,8 +20,7 @@ class WellTile:
             raise ParameterError("device", f"the well tile needs a pfet pair in an n ring, not {self.pair.device}")
 
     def sides(self):
-        return (("L_", replace(self.pair, name="L", straps="left")),
-                ("R_", replace(self.pair, name="R", straps="right")))
+        return (("B_", replace(self.pair, name="B")), ("T_", replace(self.pair, name="T")))
 
     def cell(self):
         devices, ports = [], []
@@ -40,15 +39,15 @@ class WellTile:
     def draw(self, probe):
         rules = probe.rules()
         layout = Layout(self.name)
-        (left_prefix, left), (right_prefix, right) = self.sides()
-        left_outer = left.place(probe, layout, (0, 0), left_prefix)
-        left_well = well_box(rules, "n", left_outer)
+        (lower_prefix, lower), (upper_prefix, upper) = self.sides()
+        lower_outer = lower.place(probe, layout, (0, 0), lower_prefix)
+        lower_well = well_box(rules, "n", lower_outer)
         ring_width = int(round(self.pair.ring_width_um * 1000))
-        grow = left_outer[0] - left_well[0]
+        grow = lower_outer[1] - lower_well[1]
         gap = HV_NWELL_SPACE_NM
-        right_outer = right.place(probe, layout, (snap_up(left_well[2] + gap + grow + ring_width), 0), right_prefix)
+        upper_outer = upper.place(probe, layout, (0, snap_up(lower_well[3] + gap + grow + ring_width)), upper_prefix)
 
         # rings joined across the gap on metal1
-        layout.rect("metal1", left_outer[2] - ring_width, left_outer[1], right_outer[0] + ring_width,
-                    left_outer[1] + ring_width)
+        layout.rect("metal1", lower_outer[0], lower_outer[3] - ring_width, lower_outer[0] + ring_width,
+                    upper_outer[1] + ring_width)
         return layout

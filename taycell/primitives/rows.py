@@ -1,0 +1,238 @@
+"""Row placer, track router and strap builder shared by the matched primitives.
+
+A row is a line of unit devices at the diffusion pitch, with tap columns where the units are too tall
+for the tap bars above and below to reach. Metal2 tracks run across each row, metal3 straps outside
+the ring join the rows, and every length is taken from the unit that Magic drew and from its rules.
+"""
+
+from dataclasses import dataclass, field
+
+from taycell.errors import ParameterError
+from taycell.kit import TAP_REACH_NM
+from taycell.layout import GRID_NM, snap_up
+
+TRACK_NM = 400
+TRACK_PITCH_NM = 800
+STRAP_NM = 800
+STRAP_PITCH_NM = 1400
+STRAP_CLEAR_NM = 1000
+RING_CLEAR_NM = 600
+VIA_END_NM = 300
+
+# via.5a wants metal1 0.085 um past the cut on two opposite sides, 0.03 um more than Magic's via1 gives
+VIA1_REACH_NM = 100
+
+# Magic's LU.2 and LU.3 layers are grown and shrunk on a coarse grid, so we keep this much in hand
+REACH_MARGIN_NM = 1000
+
+
+def on_grid(value_nm):
+    return value_nm - value_nm % (2 * GRID_NM)
+
+
+def via1(layout, rules, x, y):
+    """Via1 on a metal1 pad that reaches past the cut in y."""
+    size = rules["via1_width"]
+    layout.centred("metal1", x, y, size, size + 2 * VIA1_REACH_NM)
+    layout.centred("via1", x, y, size, size)
+
+
+def via2(layout, rules, x, y):
+    size = rules["via2_width"]
+    layout.centred("via2", x, y, size, size)
+
+
+# row placer
+
+@dataclass(frozen=True)
+class RowPlan:
+    """Left edges of the devices of one row and the tap columns between them, from the row's start (nm)."""
+
+    xs: tuple
+    columns: tuple
+    width: int
+
+
+def spread(count, segments):
+    """Split `count` devices into `segments` runs that read the same from either end where they can."""
+    base, extra = divmod(count, segments)
+    sizes = [base] * segments
+    if extra % 2 and segments % 2:
+        sizes[segments // 2] += 1
+        extra -= 1
+    for index in range(extra // 2):
+        sizes[index] += 1
+        sizes[-1 - index] += 1
+    if extra % 2:
+        sizes[extra // 2] += 1
+    return sizes
+
+
+def reach_nm():
+    return TAP_REACH_NM - REACH_MARGIN_NM
+
+
+def plan_row(count, unit, rules, column_width, clear=RING_CLEAR_NM):
+    """Place `count` devices at the diffusion pitch, with tap columns where the bars above and below
+    do not reach the middle of a unit."""
+    gap = snap_up(rules["diff_space"])
+    pitch = unit.width + gap
+    if unit.height // 2 + clear <= reach_nm():
+        xs = tuple(index * pitch for index in range(count))
+        return RowPlan(xs, (), xs[-1] + unit.width)
+
+    most = (2 * (reach_nm() - clear) + gap) // pitch
+    if most < 1:
+        raise ParameterError("l", f"a unit {unit.width / 1000:g} um wide and {unit.height / 1000:g} um tall "
+                             f"cannot be tapped within {TAP_REACH_NM / 1000:g} um from either side")
+    segments = -(-count // most)
+    xs, columns, cursor = [], [], 0
+    for index, size in enumerate(spread(count, segments)):
+        xs += [cursor + step * pitch for step in range(size)]
+        if index < segments - 1:
+            left = xs[-1] + unit.width + clear
+            columns.append((left, left + column_width))
+            cursor = left + column_width + clear
+    return RowPlan(tuple(xs), tuple(columns), xs[-1] + unit.width)
+
+
+@dataclass(frozen=True)
+class Slot:
+    """One device of a row: instance name, nets of its source, drain and gate, and whether it is a dummy."""
+
+    name: str
+    source: str
+    drain: str
+    gate: str
+    dummy: bool = False
+
+
+@dataclass(frozen=True)
+class Placed:
+    slot: Slot
+    x: int
+    y: int
+
+
+def place_row(layout, model, params, plan, slots, x0, y):
+    """Draw each slot's unit with Magic's generator at the plan's positions."""
+    placed = []
+    for slot, x in zip(slots, plan.xs, strict=True):
+        layout.unit(slot.name, model, params, x0 + x, y)
+        placed.append(Placed(slot, x0 + x, y))
+    return placed
+
+
+# track router
+
+@dataclass
+class Tracks:
+    """Where each net's track runs in one row: y, and the x of every via on it."""
+
+    y: dict = field(default_factory=dict)
+    vias: dict = field(default_factory=dict)
+
+    def add(self, key, x):
+        self.vias.setdefault(key, []).append(x)
+
+
+def track_rows(rules, unit, body, gates):
+    """y of every track above a unit's lower left corner: `body` over the stripes, top to bottom, and
+    `gates` (top, bottom) on the gate pads."""
+    stripe = unit.source
+    needed = (len(body) - 1) * TRACK_PITCH_NM + rules["via1_width"] + 2 * VIA1_REACH_NM
+    if stripe[3] - stripe[1] < needed:
+        raise ParameterError("w", f"a stripe of {(stripe[3] - stripe[1]) / 1000:g} um leaves no room for the "
+                             f"{len(body)} tracks across the row, which need {needed / 1000:g} um")
+    first = on_grid((stripe[1] + stripe[3] + (len(body) - 1) * TRACK_PITCH_NM) // 2)
+    places = [((net, index), first - index * TRACK_PITCH_NM) for index, net in enumerate(body)]
+    top, bottom = gates
+    places.append(((top, "top"), on_grid((unit.gate_top[1] + unit.gate_top[3]) // 2)))
+    places.append(((bottom, "bottom"), on_grid((unit.gate_bottom[1] + unit.gate_bottom[3]) // 2)))
+    ys = sorted(y for _, y in places)
+    if any(upper - lower < TRACK_PITCH_NM for lower, upper in zip(ys, ys[1:])):
+        raise ParameterError("w", "the unit is too short for its body tracks to clear the tracks on its gate pads")
+    return dict(places)
+
+
+def route_row(layout, rules, unit, placed, body, gates):
+    """Vias from every stripe and gate pad of a row to its tracks. Returns the row's Tracks.
+
+    A gate whose net has no pad track is a dummy's: it runs down from the top pad to the highest track of
+    its net in the left half of the row, and up from the bottom pad to the lowest one in the right half,
+    so that the row reads the same when turned half a turn.
+    """
+    base_y = placed[0].y
+    rows = {key: base_y + y for key, y in track_rows(rules, unit, body, gates).items()}
+    tracks = Tracks(y=rows)
+    middle = (placed[0].x + placed[-1].x) / 2
+    size = rules["via1_width"]
+
+    for item in placed:
+        for net, stripe in ((item.slot.source, unit.source), (item.slot.drain, unit.drain)):
+            x = item.x + on_grid((stripe[0] + stripe[2]) // 2)
+            for key in rows:
+                if key[0] == net and key[1] not in ("top", "bottom"):
+                    via1(layout, rules, x, rows[key])
+                    tracks.add(key, x)
+
+        gate = item.slot.gate
+        for pad, side in ((unit.gate_top, "top"), (unit.gate_bottom, "bottom")):
+            key = (gate, side)
+            if key in rows:
+                x = item.x + on_grid((pad[0] + pad[2]) // 2)
+                via1(layout, rules, x, rows[key])
+                tracks.add(key, x)
+                break
+        else:
+            keys = sorted((key for key in rows if key[0] == gate), key=lambda key: rows[key])
+            if not keys:
+                raise ParameterError("gate", f"{item.slot.name} has gate net {gate} with no track in its row")
+            left = item.x <= middle
+            key, pad = (keys[-1], unit.gate_top) if left else (keys[0], unit.gate_bottom)
+            x = item.x + on_grid((pad[0] + pad[2]) // 2)
+            stub = (rows[key] - size // 2 - VIA1_REACH_NM, item.y + pad[3]) if left else \
+                (item.y + pad[1], rows[key] + size // 2 + VIA1_REACH_NM)
+            layout.rect("metal1", x - size // 2, stub[0], x + size // 2, stub[1])
+            via1(layout, rules, x, rows[key])
+            tracks.add(key, x)
+    return tracks
+
+
+def draw_tracks(layout, rules, tracks, span, ends):
+    """Metal2 of every track of a row: across the whole row `span` (x1, x2) and on to the x in `ends`
+    (straps and ring landings) of its net."""
+    half = TRACK_NM // 2
+    for key, y in tracks.y.items():
+        xs = [span[0], span[1]] + tracks.vias.get(key, []) + ends.get(key[0], [])
+        layout.rect("metal2", min(xs) - VIA_END_NM, y - half, max(xs) + VIA_END_NM, y + half)
+
+
+# strap builder
+
+def strap_columns(outer, left, right):
+    """x of each strap: `left` nets outward from the ring's left side, `right` nets from its right side."""
+    columns = []
+    for index, net in enumerate(left):
+        columns.append((net, outer[0] - STRAP_CLEAR_NM - STRAP_NM // 2 - index * STRAP_PITCH_NM))
+    for index, net in enumerate(right):
+        columns.append((net, outer[2] + STRAP_CLEAR_NM + STRAP_NM // 2 + index * STRAP_PITCH_NM))
+    return columns
+
+
+def build_straps(layout, rules, columns, rows, prefix):
+    """Metal3 straps, all of one length, joined by via2 to their net's tracks in every row.
+    The first strap of each net carries its pin."""
+    ys = [y for tracks in rows for y in tracks.y.values()]
+    low, high = min(ys) - STRAP_NM // 2, max(ys) + STRAP_NM // 2
+    pinned = set()
+    for net, x in columns:
+        for tracks in rows:
+            for key, y in tracks.y.items():
+                if key[0] == net:
+                    via2(layout, rules, x, y)
+        strap = (x - STRAP_NM // 2, low, x + STRAP_NM // 2, high)
+        layout.rect("metal3", *strap)
+        if net not in pinned:
+            layout.pin(prefix + net, "metal3", strap)
+            pinned.add(net)

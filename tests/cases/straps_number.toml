@@ -1,19 +1,0 @@
-# Pair straps given as a number
-kit = "sky130"
-
-[[cell]]
-name = "tc_case_pair"
-primitive = "pair"
-device = "nfet_g5v0d10v5"
-w = 5
-l = 1
-units = 2
-
-[[cell]]
-name = "tc_case_straps_number"
-primitive = "pair"
-device = "nfet_g5v0d10v5"
-w = 5
-l = 1
-units = 2
-straps = 1

@@ -16,11 +16,11 @@ The primitives built so far:
 
 | primitive | what is drawn | gallery cells |
 |---|---|---|
-| guard ring | closed mvpsubdiff ring on VSS, or mvnsubdiff ring in an HV nwell on VDD, contacted on li and metal1, around one matched row (ABBA with a tied-off dummy at each end) | tc_ring_p, tc_ring_n, tc_ring_n40 |
+| guard ring | closed mvpsubdiff ring on VSS, or mvnsubdiff ring in an HV nwell on VDD, contacted on li and metal1, around the smallest matched pair (AB over BA with tied-off end dummies) in the middle of its inner box | tc_ring_p, tc_ring_n, tc_ring_n40 |
 | input pair | two groups in a 2D common centroid (ABBA over BAAB) in two rows, a tied-off dummy at each row end, a tap bar between the rows and a guard ring around the group | tc_pair_n8, tc_pair_p16, tc_pair_p12, tc_pair_n2, tc_pair_p2 |
-| well tile | two n-ring pair groups side by side at the 2.0 um HV nwell spacing, rings joined on metal1 | tc_tile_nwell |
+| well tile | two n-ring pair groups, one above the other at the 2.0 um HV nwell spacing, rings joined on metal1 | tc_tile_nwell |
 
-Inside a pair, metal2 tracks run across the device rows (G1, G2, S, D1, D2 and the rail of the dummies), metal3 straps outside the ring join the two rows, and the ports are labelled on the straps. The rail of the dummies lands on the ring.
+Inside a pair, metal2 tracks run across the device rows: RAIL, D1, S, D2, RAIL over the source and drain stripes, G2 on the top gate pads and G1 on the bottom ones. The order reads the same with the sides exchanged and the row upside down, so both sides see the same wiring, and the wiring balance check holds them to it. Metal3 straps outside the ring join the two rows (G1, D1, S on the left, G2, D2, S on the right), and the ports are labelled on the straps. The rail tracks land on the ring. The row placer, track router and strap builder are shared in taycell/primitives/rows.py, and the subcircuit's ports follow the cell's port list (D1 D2 G1 G2 S and the rail for a pair).
 
 Every diffusion must lie within 15 um of a tap of its well (LU.2 and LU.3). Each row of units therefore sits between two tap bars, which are the ring itself or a bar across the ring. Where a unit is so tall that the middle of its diffusion is more than 14 um from both bars (W above about 25.8 um), tap columns are placed between the units so that every diffusion is within 14 um of one, and one more at the end of the row where the ring is wider than its content. doc/gallery.rst explains the 1 um kept in hand. tc_pair_p12 and tc_ring_n40 are the gallery's sizes past the reach of a plain ring. A ring whose inner box is larger than its content keeps the content at its lower left corner.
 
@@ -39,8 +39,9 @@ make test    # make, then signoff run on every configuration, make check, then p
 |---|---|
 | centroid | the gate-area centroids of two matched devices lie more than the 5 nm layout grid apart |
 | structure | a row of a matched group does not end in a tied-off dummy of the same W and L at both ends, or the group is not enclosed by a closed tap ring of its well type, contacted along its whole length and on the group's body net |
+| wiring balance | two matched nets (D1 and D2, G1 and G2) differ in extracted capacitance to any other net, or in total, by more than 5 % or 0.5 fF, whichever is larger |
 
-Both print a table with one row per cell, and `taycell check` exits non-zero when a cell fails or an input is missing or unreadable.
+Each prints a table with one row per cell, and `taycell check` exits non-zero when a cell fails or an input is missing or unreadable. `python3 -m taycell corners build/signoff/primitives/spec/values.csv` lists the least and greatest figure of every row with its corner.
 
 CI runs `.ci/run`, which installs what the build uses, calls `make test` and prints signoff/pending.
 
@@ -62,10 +63,11 @@ CI runs `.ci/run`, which installs what the build uses, calls `make test` and pri
 
 | folder | contents |
 |---|---|
-| taycell/ | the library: cell model, probe, Magic and xschem writers, primitives |
+| taycell/ | the library: cell model, probe, Magic and xschem writers, primitives, our own checks |
 | gallery.toml | the cells that the gallery builds, with their sizes |
 | views/ | committed .sym, .sch and .tcl of every gallery cell |
 | benches/ | ngspice decks of the gallery characterisation |
+| studies/ | scripts of studies run outside CI, whose results are in doc/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | design review table and CI times |
