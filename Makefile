@@ -30,6 +30,12 @@ build/views/.stamp: $(SOURCES)
 build/gds/%.gds: build/views/.stamp
 	$(PYTHON) -m taycell gds $*
 
+# a cell that places other cells reads their GDS
+build/deps.mk: $(SOURCES)
+	mkdir -p build && $(PYTHON) -m taycell deps $(GALLERY) > $@
+
+-include build/deps.mk
+
 build/spice/%.spice: build/views/.stamp
 	$(PYTHON) -m taycell netlist $*
 

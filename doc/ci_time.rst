@@ -1,7 +1,7 @@
 CI time
 =======
 
-CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every issue that changes a sign-off run measures it again on 2 cores and updates this page. The times below were measured on a fresh clone of the commit that added the centroid and structure checks, with every process pinned to two cores (``taskset -c 0,1``) and an empty HOME.
+CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every issue that changes a sign-off run measures it again on 2 cores and updates this page. The times below were measured on a fresh clone of the commit that rewired the pairs and added the wiring balance check, with every process pinned to two cores (``taskset -c 0,1``) and an empty HOME.
 
 .. list-table:: Measured times on 2 cores
    :header-rows: 1
@@ -23,9 +23,9 @@ CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every i
      - 24.5
    * - whole CI
      - ``bash .ci/run`` with an empty HOME
-     - 107.7
+     - 112.0
 
-The gallery sign-off includes four planted faults. Three of them (dropped_end_dummy, open_guard_ring and swapped_units) rebuild the gallery and run ``make check`` in a copy, which is most of the faults time. The post amplifier and receiver configurations do not exist yet, so their corners, Monte Carlo and faults are not counted here.
+The gallery sign-off includes five planted faults. Four of them (dropped_end_dummy, open_guard_ring, swapped_units and old_track_order) rebuild the gallery and run ``make check`` in a copy, which is most of the faults time. The post amplifier and receiver configurations do not exist yet, so their corners, Monte Carlo and faults are not counted here.
 
 Each primitive is built by one Magic run of its script, against the plan's 5 s (``python3 -m taycell gds CELL``, one core):
 

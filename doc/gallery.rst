@@ -252,3 +252,34 @@ tc_ring_n and tc_ring_n40 hold the same pfet pair of 5/1 um units. Their tracks 
      - 9.116 - 4.011 = 5.11
 
 The coupling to the neighbouring track agrees exactly, and the capacitance to VDD is 12 % above the hand figure, which leaves out the fringe from the track's top face to the well past its neighbours.
+
+Cascode mirrors
+---------------
+
+A mirror's branches each hold a mirror device under a cascode. The reference (branch 0) is diode-connected through its cascode, so IREF is both the reference cascode's drain and every mirror gate, and VCASC is a port for the block's wide-swing bias. Internal nodes X0, X1 and so on carry labels that are not ports.
+
+The mirror row and the cascode row are each common-centroid over all branches, and each reads the same turned left to right with outputs 1 and 2 exchanged, so that two equal outputs have the same surroundings. The left half holds blocks XYYX of the two equal outputs (whose places then add up to the same sum) and half of every other branch, and the right half is the left half turned round with the outputs exchanged. For 2:4:4 units that gives ``BCCBAACBBC``. The units of the right half are drawn turned left to right as well, so that the source and drain stripes mirror too. Two equal outputs therefore need a multiple of four units each, and the gallery mirrors use two units per step of the 1:2:2 ratio. Both rows are planned on one pitch so that every cascode stands over its mirror unit, and each row has a tied-off dummy at both ends.
+
+.. list-table:: Gallery mirrors
+   :header-rows: 1
+
+   * - cell
+     - ratio, units per branch
+     - mirror unit W/L (um)
+     - cascode unit W/L (um)
+   * - tc_mirror_n
+     - 1 : 2 : 2, 2 : 4 : 4 units of 2.5 uA
+     - 8/4
+     - 8/1
+   * - tc_mirror_p
+     - 1 : 2 : 2, 2 : 4 : 4 units of 2.5 uA
+     - 20/4
+     - 20/1
+   * - tc_mirror_n1, tc_mirror_p1
+     - 1 : 1 : 1, 4 : 4 : 4 units
+     - 8/1
+     - 8/1
+
+The mirror devices were sized so that VDS,sat stays at or below 0.25 V at tt with 5 uA in the reference. By the square law Id = (k'/2)(W/L)Vov^2, with k' = u0 Cox from the kit's model bins for L = 4 um (nhv_model: u0 = 0.0416 m2/Vs and toxe = 11.6 nm, so k' = 124 uA/V2; phv_model: u0 = 0.0203 m2/Vs and toxe = 11.75 nm, so k' = 60 uA/V2), one 8/4 um nfet unit at 5 uA has Vov = 0.20 V and one 20/4 um pfet unit 0.18 V. A sweep of single kit devices at tt (5 uA, VDS = 2.5 V, a scratch run that is not kept) gave BSIM's vdsat as 0.19 V and 0.21 V for these units. With two units in the reference, each unit carries 2.5 uA and Vov falls to 0.14 V and 0.13 V. The pfet cascodes take L = 1 um because they see more than 1 V, where a 2 um pfet loses current to the well (see "Pfet pair length").
+
+``make check`` on the commit that added the mirrors compares X1 with X2 and OUT1 with OUT2 in every mirror, and finds at most 0.03 fF (1.7 %) between them. Before the right half was turned, the orientation of the stripes left X1 beside the rail and X2 beside IREF once more, and tc_mirror_n1 failed by 0.99 fF (15.7 %).

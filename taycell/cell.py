@@ -54,12 +54,27 @@ class Port:
             raise ParameterError("port", f"{self.name} has direction {self.direction!r}")
 
 
+@dataclass(frozen=True)
+class Instance:
+    """A signed-off cell placed in another: its name, the placed cell's model and the net on each port."""
+
+    name: str
+    cell: "Cell"
+    nets: dict
+
+    def __post_init__(self):
+        missing = [port for port in self.cell.port_names() if port not in self.nets]
+        if missing:
+            raise ParameterError("port", f"{self.name} leaves ports {', '.join(missing)} of {self.cell.name} open")
+
+
 @dataclass
 class Cell:
     name: str
     ports: list
     devices: list = field(default_factory=list)
     about: str = ""
+    instances: list = field(default_factory=list)
 
     def port_names(self):
         return [port.name for port in self.ports]
@@ -68,6 +83,8 @@ class Cell:
         found = set(self.port_names())
         for device in self.devices:
             found.update(device.net(terminal) for terminal in TERMINALS)
+        for instance in self.instances:
+            found.update(instance.nets.values())
         return sorted(found)
 
     def device(self, name):

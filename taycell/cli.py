@@ -43,7 +43,9 @@ def gds(args):
     run = Path(args.build) / "magic" / args.cell
     if run.exists():
         shutil.rmtree(run)
-    output = run_magic(kit, script, run)
+    # a cell that places other cells reads their built GDS from the output folder
+    env = dict(os.environ, TAYCELL_GDS=str(Path(args.out).resolve()))
+    output = run_magic(kit, script, run, env=env)
     problems = [line for line in output.splitlines() if line.lower().startswith("error")]
     if problems:
         raise ToolError(f"Magic reported errors while drawing {args.cell}: {problems[0]}")
@@ -69,7 +71,7 @@ def netlist(args):
     if target.exists():
         target.unlink()
     command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(kit.xschemrc),
-               "--tcl", "set top_is_subckt 1; set undo_type memory",
+               "--tcl", f"set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :{source.parent.resolve()}",
                "-o", str(out.resolve()), "-N", target.name, str(source.resolve())]
     try:
         done = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True,
@@ -86,6 +88,15 @@ def netlist(args):
 def listing(args):
     _, cells = gallery.load(args.gallery)
     print(" ".join(cell.name for cell in cells))
+
+
+def dependencies(args):
+    """Make rules for the layouts that read other cells' GDS."""
+    _, cells = gallery.load(args.gallery)
+    for cell in cells:
+        placed = sorted({instance.cell.name for instance in cell.cell().instances})
+        if placed:
+            print(f"build/gds/{cell.name}.gds: " + " ".join(f"build/gds/{name}.gds" for name in placed))
 
 
 def check(args):
@@ -118,6 +129,10 @@ def main(argv=None):
     command = commands.add_parser("list", help="names of the gallery's cells")
     command.add_argument("gallery")
     command.set_defaults(run=listing)
+
+    command = commands.add_parser("deps", help="make rules for layouts that read other cells' GDS")
+    command.add_argument("gallery")
+    command.set_defaults(run=dependencies)
 
     command = commands.add_parser("views", help="write .sym, .sch and .tcl of every gallery cell")
     command.add_argument("gallery")

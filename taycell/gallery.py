@@ -7,14 +7,17 @@ from pathlib import Path
 from taycell.errors import ParameterError
 from taycell.kit import open_kit
 from taycell.magfile import safe_name
+from taycell.primitives.mirror import CascodeMirror
 from taycell.primitives.pair import InputPair
 from taycell.primitives.ring import MIN_RING_WIDTH_NM, GuardRing, check_width
 from taycell.primitives.tile import WellTile
 
 KEYS = {
     "ring": {"name", "primitive", "kind", "inner_w", "inner_h", "width", "w", "l"},
-    "pair": {"name", "primitive", "device", "w", "l", "units", "ring_width", "inner"},
-    "tile": {"name", "primitive", "device", "w", "l", "units", "ring_width"},
+    "pair": {"name", "primitive", "device", "w", "l", "units", "ring_width", "inner", "body", "ring"},
+    "mirror": {"name", "primitive", "device", "w", "l", "cascode_w", "cascode_l", "ratio", "units", "ring_width",
+               "ring"},
+    "tile": {"name", "primitive", "cell"},
 }
 
 
@@ -108,6 +111,30 @@ def _pair_sizes(entry):
     )
 
 
+def _ratio(entry):
+    value = entry.get("ratio")
+    if value is None:
+        raise ParameterError("ratio", f"cell {entry['name']} has no ratio")
+    if not isinstance(value, list):
+        raise ParameterError("ratio", f"cell {entry['name']} gives ratio = {value!r}, not a list of whole numbers "
+                             f"(reference first)")
+    return tuple(value)
+
+
+def _mirror(entry):
+    return dict(
+        device=_text(entry, "device"),
+        w_um=_number(entry, "w"),
+        l_um=_number(entry, "l"),
+        cascode_w_um=_number(entry, "cascode_w"),
+        cascode_l_um=_number(entry, "cascode_l"),
+        ratio=_ratio(entry),
+        units=_whole(entry, "units") if "units" in entry else 1,
+        ring_width_um=_ring_width(entry, "ring_width"),
+        ring=_text(entry, "ring", "single"),
+    )
+
+
 def _built(name, make):
     """Construct a primitive, naming the cell in any error it raises."""
     try:
@@ -116,7 +143,7 @@ def _built(name, make):
         raise ParameterError(error.parameter, f"cell {name}: {_detail(error)}") from error
 
 
-def primitive(entry):
+def primitive(entry, earlier=None):
     if not isinstance(entry, dict):
         raise ParameterError("cell", f"a cell must be a table of keys, not {entry!r}")
     name = entry.get("name")
@@ -138,10 +165,18 @@ def primitive(entry):
         sizes = (_text(entry, "kind"), _positive(entry, "inner_w"), _positive(entry, "inner_h"),
                  _ring_width(entry, "width"), _number(entry, "w", 5), _number(entry, "l", 1))
         return _built(name, lambda: GuardRing(name, *sizes))
+    if kind == "mirror":
+        sizes = _mirror(entry)
+        return _built(name, lambda: CascodeMirror(name=name, **sizes))
+    if kind == "tile":
+        placed = _text(entry, "cell")
+        found = (earlier or {}).get(placed)
+        if not isinstance(found, InputPair):
+            raise ParameterError("cell", f"cell {name} places {placed!r}, which is not a pair listed above it")
+        return _built(name, lambda: WellTile(name, found))
     sizes = _pair_sizes(entry)
-    if kind == "pair":
-        return _built(name, lambda: InputPair(name=name, **sizes))
-    return _built(name, lambda: WellTile(name, InputPair(name=name + "_pair", **sizes)))
+    options = dict(body=_text(entry, "body", "rail"), ring=_text(entry, "ring", "single"))
+    return _built(name, lambda: InputPair(name=name, **sizes, **options))
 
 
 def load(path):
@@ -180,7 +215,7 @@ def load(path):
 
     cells = []
     for entry in entries:
-        cell = primitive(entry)
+        cell = primitive(entry, {other.name: other for other in cells})
         if any(cell.name == other.name for other in cells):
             raise ParameterError("name", f"{path} names cell {cell.name} twice")
         cells.append(cell)

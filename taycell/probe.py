@@ -9,7 +9,7 @@ from taycell.kit import device_kind
 from taycell.magfile import bounding, clusters, read_mag, scaled, touching
 from taycell.tools import atomic_write, run_magic
 
-PROBE_VERSION = 2
+PROBE_VERSION = 3
 
 # queried from the kit's Magic rules, in internal units of 5 nm
 RULES = {
@@ -19,6 +19,8 @@ RULES = {
     "tap_width": ("width", "mvpsubdiff"),
     "tap_contact_width": ("width", "mvpsubdiffcont"),
     "nwell_tap_surround": ("surround", "mvnsubdiff", "nwell"),
+    "nwell_ptap_space": ("spacing", "nwell", "mvpsubdiff"),
+    "ptap_ntap_space": ("spacing", "mvpsubdiff", "mvnsubdiff"),
     "li_width": ("width", "locali"),
     "m1_width": ("width", "metal1"),
     "m1_space": ("spacing", "metal1", "metal1"),

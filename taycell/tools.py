@@ -15,7 +15,7 @@ def require(tool):
     return found
 
 
-def run_magic(kit, script, folder):
+def run_magic(kit, script, folder, env=None):
     """Run one Magic batch script in `folder` and return its output."""
     magic = require("magic")
     folder = Path(folder)
@@ -23,8 +23,8 @@ def run_magic(kit, script, folder):
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(Path(script).resolve())]
     try:
         done = subprocess.run(
-            command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TOOL_SECONDS
-        )
+            command, cwd=folder, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+            timeout=TOOL_SECONDS)
     except subprocess.TimeoutExpired as exc:
         raise ToolError(f"Magic did not finish {script} in {TOOL_SECONDS} s") from exc
     output = done.stdout + done.stderr

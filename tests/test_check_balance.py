@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "check"))
 
 from drawn_cases import Case, check, write_case  # noqa: E402
 from taycell.checks import Failure  # noqa: E402
-from taycell.checks.balance import worst_difference  # noqa: E402
+from taycell.checks.balance import matched_exchanges, worst_difference  # noqa: E402
 from taycell.checks.netlists import SchematicDevice, Transistor, read_extraction  # noqa: E402
 from taycell.errors import ToolError  # noqa: E402
 
@@ -116,9 +116,83 @@ def test_totals_are_compared(tmp_path):
     assert not found.passed()
 
 
+def mirror(units, w=8, l=4, cascode_l=1):
+    """A cascode mirror with branch k of units[k] units: MMk under MCk, branch 0 the reference."""
+    devices = []
+    for branch, count in enumerate(units):
+        made = [Transistor(f"XMM{branch}_{index}", MODEL, w, l, f"X{branch}", "IREF", "VSS", "VSS")
+                for index in range(1, count + 1)]
+        devices.append(SchematicDevice(f"MM{branch}", made, "mirror"))
+    for branch, count in enumerate(units):
+        drain = "IREF" if branch == 0 else f"OUT{branch}"
+        made = [Transistor(f"XMC{branch}_{index}", MODEL, w, cascode_l, drain, "VCASC", f"X{branch}", "VSS")
+                for index in range(1, count + 1)]
+        devices.append(SchematicDevice(f"MC{branch}", made, "cascode"))
+    for name, length in (("MDM", l), ("MDC", cascode_l)):
+        made = [Transistor(f"X{name}_{index}", MODEL, w, length, "VSS", "VSS", "VSS", "VSS") for index in (1, 2)]
+        devices.append(SchematicDevice(name, made, ""))
+    return devices
+
+
+MIRRORS = {"1_2_2": mirror([1, 2, 2]), "1_1_1": mirror([2, 2, 2])}
+BALANCED_MIRROR = BALANCED.parent / "balanced_mirror.spice"
+
+# OUT1 and OUT2 have 20 fF to VSS, so 5 % is past the floor
+MIRROR_CASES = [
+    ("OUT1 VSS", "2.103e-14", "4.9", True),
+    ("OUT1 VSS", "2.1075e-14", "5.1", False),
+    ("OUT2 VSS", "2.103e-14", "4.9", True),
+    ("OUT2 VSS", "2.1075e-14", "5.1", False),
+]
+
+
+@pytest.mark.parametrize("schematic", MIRRORS.values(), ids=MIRRORS.keys())
+def test_mirror_compares_the_outputs_only(tmp_path, schematic):
+    exchanges = matched_exchanges(schematic)
+    found = worst(tmp_path, schematic=schematic, text=BALANCED_MIRROR.read_text())
+
+    assert [exchange.text(schematic) for exchange in exchanges] == ["X1/X2, OUT1/OUT2"]
+    assert found.passed()
+    assert found.difference == pytest.approx(0)
+
+
+@pytest.mark.parametrize("schematic", MIRRORS.values(), ids=MIRRORS.keys())
+@pytest.mark.parametrize("capacitor, value, percent, passes", MIRROR_CASES,
+                         ids=[f"{case[0].split()[0]}_{case[2]}pc" for case in MIRROR_CASES])
+def test_mirror_output_limit(tmp_path, schematic, capacitor, value, percent, passes):
+    found = worst(tmp_path, {capacitor: value}, schematic, BALANCED_MIRROR.read_text())
+
+    assert found.where() == "OUT1, OUT2 to VSS"
+    assert f"{found.percent:.1f}" == percent
+    assert found.passed() == passes
+
+
+def test_inner_nets_are_found_in_any_case(tmp_path):
+    # x1 to VSS 10 fF against x2 8 fF, with the schematic's X1 and X2
+    found = worst(tmp_path, {"VSS x1": "1e-14"}, MIRRORS["1_2_2"], BALANCED_MIRROR.read_text())
+
+    assert found.values() == "X1 to VSS 10.00 fF, X2 to VSS 8.00 fF"
+    assert not found.passed()
+
+
+def test_mirror_with_one_output_fails(tmp_path):
+    reason = ("no exchange of the nets of group mirror is a symmetry of the schematic: MM0/MM1, MC0/MC1 "
+              "(X0/X1, IREF/OUT1) would turn MM0 into 2 units of")
+    with pytest.raises(Failure, match=re.escape(reason)):
+        worst(tmp_path, schematic=mirror([2, 2]), text=BALANCED_MIRROR.read_text())
+
+
+def test_exchange_that_moves_a_dummy_is_refused():
+    # a dummy on G1 alone would become a dummy on G2, which the schematic lacks
+    schematic = PAIR + [device("ME", 2, "VSS", "G1", "VSS", matched="")]
+
+    with pytest.raises(Failure, match="would turn ME into 2 units of"):
+        matched_exchanges(schematic)
+
+
 def test_devices_with_other_unit_counts_are_not_paired(tmp_path):
     # M3 would pair D3 with D1, which the netlist never names
-    schematic = PAIR + [device("M3", 4, "D3", "G1", "S")]
+    schematic = PAIR + [device("M3", 4, "D3", "G3", "S")]
     found = worst(tmp_path, schematic=schematic)
 
     assert found.passed()

@@ -19,12 +19,35 @@ FAULTS = [
      "ring around group pair has a side without contacts"),
     ("ring_on_other_net", Case(polarity="p", groups=[Group(ring_net="VNW", ring_own_well=True)]),
      "ring around group pair is on net VNW, the group's body is VDD"),
+    ("n_ring_around_nfets", Case(groups=[Group(rings=("other",))]),
+     "every tap ring around group pair is an n ring, and the group needs a p ring"),
+    ("p_ring_around_pfets", Case(polarity="p", groups=[Group(rings=("other",))]),
+     "every tap ring around group pair is a p ring, and the group needs an n ring"),
+    ("double_ring_inside_out", Case(groups=[Group(rings=("other", "own"))]),
+     "an n ring lies inside the p ring of group pair, which must be the innermost"),
+    ("body_on_source_ring_on_vdd",
+     Case(polarity="p", body="source", groups=[Group(ring_net="VDD", ring_own_well=True)]),
+     "ring around group pair is on net VDD, the group's body is S"),
 ]
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
 def test_clean_pair_passes(tmp_path, polarity):
     result = check(Case(polarity=polarity), tmp_path)
+
+    assert (result.rows, result.dummies, result.structure_reason) == ("2", "4", "")
+    assert result.passed()
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_double_ring_passes(tmp_path, polarity):
+    result = check(Case(polarity=polarity, groups=[Group(rings=("own", "other"))]), tmp_path)
+
+    assert (result.rows, result.dummies, result.structure_reason) == ("2", "4", "")
+
+
+def test_pfet_pair_with_its_body_on_source_passes(tmp_path):
+    result = check(Case(polarity="p", body="source"), tmp_path)
 
     assert (result.rows, result.dummies, result.structure_reason) == ("2", "4", "")
     assert result.passed()

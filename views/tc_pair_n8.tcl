@@ -13,10 +13,28 @@ proc tc_unit {name gencell x y args} {
     magic::gencell sky130::$gencell $name {*}$args
 }
 
+proc tc_unit_flipped {name gencell x y args} {
+    tc_unit $name $gencell $x $y {*}$args
+    select cell $name
+    sideways
+    select clear
+}
+
 proc tc_pin {net layer x1 y1 x2 y2} {
     tc_box $x1 $y1 $x2 $y2
     label $net c $layer
     port make
+}
+
+proc tc_label {net layer x1 y1 x2 y2} {
+    tc_box $x1 $y1 $x2 $y2
+    label $net c $layer
+}
+
+proc tc_cell {cell instance x y} {
+    tc_box $x $y $x $y
+    getcell $cell child 0 0
+    identify $instance
 }
 
 drc off
@@ -262,7 +280,7 @@ tc_paint via2 34.360 10.900 34.640 11.180
 tc_paint via2 34.360 33.580 34.640 33.860
 tc_paint metal3 34.100 0.360 34.900 44.390
 
-# ports
+# ports and labels
 tc_pin G1 metal3 -2.400 0.360 -1.600 44.390
 tc_pin D1 metal3 -3.800 0.360 -3.000 44.390
 tc_pin S metal3 -5.200 0.360 -4.400 44.390

@@ -13,10 +13,28 @@ proc tc_unit {name gencell x y args} {
     magic::gencell sky130::$gencell $name {*}$args
 }
 
+proc tc_unit_flipped {name gencell x y args} {
+    tc_unit $name $gencell $x $y {*}$args
+    select cell $name
+    sideways
+    select clear
+}
+
 proc tc_pin {net layer x1 y1 x2 y2} {
     tc_box $x1 $y1 $x2 $y2
     label $net c $layer
     port make
+}
+
+proc tc_label {net layer x1 y1 x2 y2} {
+    tc_box $x1 $y1 $x2 $y2
+    label $net c $layer
+}
+
+proc tc_cell {cell instance x y} {
+    tc_box $x $y $x $y
+    getcell $cell child 0 0
+    identify $instance
 }
 
 drc off
@@ -324,7 +342,7 @@ tc_paint via2 56.060 14.760 56.340 15.040
 tc_paint via2 56.060 45.160 56.340 45.440
 tc_paint metal3 55.800 0.380 56.600 59.820
 
-# ports
+# ports and labels
 tc_pin G1 metal3 -2.400 0.380 -1.600 59.820
 tc_pin D1 metal3 -3.800 0.380 -3.000 59.820
 tc_pin S metal3 -5.200 0.380 -4.400 59.820

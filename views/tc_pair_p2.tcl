@@ -13,10 +13,28 @@ proc tc_unit {name gencell x y args} {
     magic::gencell sky130::$gencell $name {*}$args
 }
 
+proc tc_unit_flipped {name gencell x y args} {
+    tc_unit $name $gencell $x $y {*}$args
+    select cell $name
+    sideways
+    select clear
+}
+
 proc tc_pin {net layer x1 y1 x2 y2} {
     tc_box $x1 $y1 $x2 $y2
     label $net c $layer
     port make
+}
+
+proc tc_label {net layer x1 y1 x2 y2} {
+    tc_box $x1 $y1 $x2 $y2
+    label $net c $layer
+}
+
+proc tc_cell {cell instance x y} {
+    tc_box $x $y $x $y
+    getcell $cell child 0 0
+    identify $instance
 }
 
 drc off
@@ -179,7 +197,7 @@ tc_paint via2 14.520 3.460 14.800 3.740
 tc_paint via2 14.520 11.260 14.800 11.540
 tc_paint metal3 14.260 0.380 15.060 14.620
 
-# ports
+# ports and labels
 tc_pin G1 metal3 -2.400 0.380 -1.600 14.620
 tc_pin D1 metal3 -3.800 0.380 -3.000 14.620
 tc_pin S metal3 -5.200 0.380 -4.400 14.620

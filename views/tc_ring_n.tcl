@@ -13,10 +13,28 @@ proc tc_unit {name gencell x y args} {
     magic::gencell sky130::$gencell $name {*}$args
 }
 
+proc tc_unit_flipped {name gencell x y args} {
+    tc_unit $name $gencell $x $y {*}$args
+    select cell $name
+    sideways
+    select clear
+}
+
 proc tc_pin {net layer x1 y1 x2 y2} {
     tc_box $x1 $y1 $x2 $y2
     label $net c $layer
     port make
+}
+
+proc tc_label {net layer x1 y1 x2 y2} {
+    tc_box $x1 $y1 $x2 $y2
+    label $net c $layer
+}
+
+proc tc_cell {cell instance x y} {
+    tc_box $x $y $x $y
+    getcell $cell child 0 0
+    identify $instance
 }
 
 drc off
@@ -181,7 +199,7 @@ tc_paint via2 15.660 3.960 15.940 4.240
 tc_paint via2 15.660 11.760 15.940 12.040
 tc_paint metal3 15.400 0.880 16.200 15.120
 
-# ports
+# ports and labels
 tc_pin G1 metal3 -2.400 0.880 -1.600 15.120
 tc_pin D1 metal3 -3.800 0.880 -3.000 15.120
 tc_pin S metal3 -5.200 0.880 -4.400 15.120

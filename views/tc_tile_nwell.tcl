@@ -13,324 +13,56 @@ proc tc_unit {name gencell x y args} {
     magic::gencell sky130::$gencell $name {*}$args
 }
 
+proc tc_unit_flipped {name gencell x y args} {
+    tc_unit $name $gencell $x $y {*}$args
+    select cell $name
+    sideways
+    select clear
+}
+
 proc tc_pin {net layer x1 y1 x2 y2} {
     tc_box $x1 $y1 $x2 $y2
     label $net c $layer
     port make
 }
 
+proc tc_label {net layer x1 y1 x2 y2} {
+    tc_box $x1 $y1 $x2 $y2
+    label $net c $layer
+}
+
+proc tc_cell {cell instance x y} {
+    tc_box $x $y $x $y
+    getcell $cell child 0 0
+    identify $instance
+}
+
 drc off
 snap internal
+gds read $env(TAYCELL_GDS)/tc_pair_p2.gds
 box 0 0 0 0
 load tc_tile_nwell -quiet
 box 0 0 0 0
 
-# unit transistors
-tc_unit B_MD_1 sky130_fd_pr__pfet_g5v0d10v5 0.600 0.600 w 5 l 1 nf 1 guard 0
-tc_unit B_M1_1 sky130_fd_pr__pfet_g5v0d10v5 2.840 0.600 w 5 l 1 nf 1 guard 0
-tc_unit B_M2_1 sky130_fd_pr__pfet_g5v0d10v5 5.080 0.600 w 5 l 1 nf 1 guard 0
-tc_unit B_MD_2 sky130_fd_pr__pfet_g5v0d10v5 7.320 0.600 w 5 l 1 nf 1 guard 0
-tc_unit B_MD_3 sky130_fd_pr__pfet_g5v0d10v5 0.600 8.400 w 5 l 1 nf 1 guard 0
-tc_unit B_M2_2 sky130_fd_pr__pfet_g5v0d10v5 2.840 8.400 w 5 l 1 nf 1 guard 0
-tc_unit B_M1_2 sky130_fd_pr__pfet_g5v0d10v5 5.080 8.400 w 5 l 1 nf 1 guard 0
-tc_unit B_MD_4 sky130_fd_pr__pfet_g5v0d10v5 7.320 8.400 w 5 l 1 nf 1 guard 0
-tc_unit T_MD_1 sky130_fd_pr__pfet_g5v0d10v5 0.600 19.600 w 5 l 1 nf 1 guard 0
-tc_unit T_M1_1 sky130_fd_pr__pfet_g5v0d10v5 2.840 19.600 w 5 l 1 nf 1 guard 0
-tc_unit T_M2_1 sky130_fd_pr__pfet_g5v0d10v5 5.080 19.600 w 5 l 1 nf 1 guard 0
-tc_unit T_MD_2 sky130_fd_pr__pfet_g5v0d10v5 7.320 19.600 w 5 l 1 nf 1 guard 0
-tc_unit T_MD_3 sky130_fd_pr__pfet_g5v0d10v5 0.600 27.400 w 5 l 1 nf 1 guard 0
-tc_unit T_M2_2 sky130_fd_pr__pfet_g5v0d10v5 2.840 27.400 w 5 l 1 nf 1 guard 0
-tc_unit T_M1_2 sky130_fd_pr__pfet_g5v0d10v5 5.080 27.400 w 5 l 1 nf 1 guard 0
-tc_unit T_MD_4 sky130_fd_pr__pfet_g5v0d10v5 7.320 27.400 w 5 l 1 nf 1 guard 0
+# signed-off cells
+tc_cell tc_pair_p2 XB 0.000 0.000
+tc_cell tc_pair_p2 XT 0.000 19.000
 
 # rings, dummies and routing
-tc_paint nwell -1.000 -1.000 10.860 16.000
-tc_paint mvnsubdiff -0.600 -0.600 10.460 0.000
-tc_paint mvnsubdiffcont -0.385 -0.385 10.245 -0.215
-tc_paint locali -0.600 -0.600 10.460 0.000
-tc_paint viali -0.385 -0.385 10.245 -0.215
-tc_paint metal1 -0.600 -0.600 10.460 0.000
-tc_paint mvnsubdiff -0.600 15.000 10.460 15.600
-tc_paint mvnsubdiffcont -0.385 15.215 10.245 15.385
-tc_paint locali -0.600 15.000 10.460 15.600
-tc_paint viali -0.385 15.215 10.245 15.385
-tc_paint metal1 -0.600 15.000 10.460 15.600
-tc_paint mvnsubdiff -0.600 -0.600 0.000 15.600
-tc_paint mvnsubdiffcont -0.385 -0.385 -0.215 15.385
-tc_paint locali -0.600 -0.600 0.000 15.600
-tc_paint viali -0.385 -0.385 -0.215 15.385
-tc_paint metal1 -0.600 -0.600 0.000 15.600
-tc_paint mvnsubdiff 9.860 -0.600 10.460 15.600
-tc_paint mvnsubdiffcont 10.075 -0.385 10.245 15.385
-tc_paint locali 9.860 -0.600 10.460 15.600
-tc_paint viali 10.075 -0.385 10.245 15.385
-tc_paint metal1 9.860 -0.600 10.460 15.600
-tc_paint mvnsubdiff 0.000 7.200 9.860 7.800
-tc_paint mvnsubdiffcont 0.215 7.415 9.645 7.585
-tc_paint locali 0.000 7.200 9.860 7.800
-tc_paint viali 0.215 7.415 9.645 7.585
-tc_paint metal1 0.000 7.200 9.860 7.800
-tc_paint metal1 0.790 4.970 1.050 5.430
-tc_paint via1 0.790 5.070 1.050 5.330
-tc_paint metal1 0.790 1.770 1.050 2.230
-tc_paint via1 0.790 1.870 1.050 2.130
-tc_paint metal1 2.080 4.970 2.340 5.430
-tc_paint via1 2.080 5.070 2.340 5.330
-tc_paint metal1 2.080 1.770 2.340 2.230
-tc_paint via1 2.080 1.870 2.340 2.130
-tc_paint metal1 1.440 4.970 1.700 6.535
-tc_paint metal1 1.440 4.970 1.700 5.430
-tc_paint via1 1.440 5.070 1.700 5.330
-tc_paint metal1 3.030 3.370 3.290 3.830
-tc_paint via1 3.030 3.470 3.290 3.730
-tc_paint metal1 4.320 4.170 4.580 4.630
-tc_paint via1 4.320 4.270 4.580 4.530
-tc_paint metal1 3.680 0.550 3.940 1.010
-tc_paint via1 3.680 0.650 3.940 0.910
-tc_paint metal1 5.270 3.370 5.530 3.830
-tc_paint via1 5.270 3.470 5.530 3.730
-tc_paint metal1 6.560 2.570 6.820 3.030
-tc_paint via1 6.560 2.670 6.820 2.930
-tc_paint metal1 5.920 6.190 6.180 6.650
-tc_paint via1 5.920 6.290 6.180 6.550
-tc_paint metal1 7.510 4.970 7.770 5.430
-tc_paint via1 7.510 5.070 7.770 5.330
-tc_paint metal1 7.510 1.770 7.770 2.230
-tc_paint via1 7.510 1.870 7.770 2.130
-tc_paint metal1 8.800 4.970 9.060 5.430
-tc_paint via1 8.800 5.070 9.060 5.330
-tc_paint metal1 8.800 1.770 9.060 2.230
-tc_paint via1 8.800 1.870 9.060 2.130
-tc_paint metal1 8.160 0.665 8.420 2.230
-tc_paint metal1 8.160 1.770 8.420 2.230
-tc_paint via1 8.160 1.870 8.420 2.130
-tc_paint metal1 0.790 12.770 1.050 13.230
-tc_paint via1 0.790 12.870 1.050 13.130
-tc_paint metal1 0.790 9.570 1.050 10.030
-tc_paint via1 0.790 9.670 1.050 9.930
-tc_paint metal1 2.080 12.770 2.340 13.230
-tc_paint via1 2.080 12.870 2.340 13.130
-tc_paint metal1 2.080 9.570 2.340 10.030
-tc_paint via1 2.080 9.670 2.340 9.930
-tc_paint metal1 1.440 12.770 1.700 14.335
-tc_paint metal1 1.440 12.770 1.700 13.230
-tc_paint via1 1.440 12.870 1.700 13.130
-tc_paint metal1 3.030 11.170 3.290 11.630
-tc_paint via1 3.030 11.270 3.290 11.530
-tc_paint metal1 4.320 10.370 4.580 10.830
-tc_paint via1 4.320 10.470 4.580 10.730
-tc_paint metal1 3.680 13.990 3.940 14.450
-tc_paint via1 3.680 14.090 3.940 14.350
-tc_paint metal1 5.270 11.170 5.530 11.630
-tc_paint via1 5.270 11.270 5.530 11.530
-tc_paint metal1 6.560 11.970 6.820 12.430
-tc_paint via1 6.560 12.070 6.820 12.330
-tc_paint metal1 5.920 8.350 6.180 8.810
-tc_paint via1 5.920 8.450 6.180 8.710
-tc_paint metal1 7.510 12.770 7.770 13.230
-tc_paint via1 7.510 12.870 7.770 13.130
-tc_paint metal1 7.510 9.570 7.770 10.030
-tc_paint via1 7.510 9.670 7.770 9.930
-tc_paint metal1 8.800 12.770 9.060 13.230
-tc_paint via1 8.800 12.870 9.060 13.130
-tc_paint metal1 8.800 9.570 9.060 10.030
-tc_paint via1 8.800 9.670 9.060 9.930
-tc_paint metal1 8.160 8.465 8.420 10.030
-tc_paint metal1 8.160 9.570 8.420 10.030
-tc_paint via1 8.160 9.670 8.420 9.930
-tc_paint metal1 -0.430 4.970 -0.170 5.430
-tc_paint via1 -0.430 5.070 -0.170 5.330
-tc_paint metal1 10.030 4.970 10.290 5.430
-tc_paint via1 10.030 5.070 10.290 5.330
-tc_paint metal1 -0.430 1.770 -0.170 2.230
-tc_paint via1 -0.430 1.870 -0.170 2.130
-tc_paint metal1 10.030 1.770 10.290 2.230
-tc_paint via1 10.030 1.870 10.290 2.130
-tc_paint metal2 -0.600 5.000 10.460 5.400
-tc_paint metal2 -3.700 4.200 10.160 4.600
-tc_paint metal2 -5.100 3.400 14.960 3.800
-tc_paint metal2 -0.300 2.600 13.560 3.000
-tc_paint metal2 -0.600 1.800 10.460 2.200
-tc_paint metal2 -0.300 6.220 12.160 6.620
-tc_paint metal2 -2.300 0.580 10.160 0.980
-tc_paint metal1 -0.430 12.770 -0.170 13.230
-tc_paint via1 -0.430 12.870 -0.170 13.130
-tc_paint metal1 10.030 12.770 10.290 13.230
-tc_paint via1 10.030 12.870 10.290 13.130
-tc_paint metal1 -0.430 9.570 -0.170 10.030
-tc_paint via1 -0.430 9.670 -0.170 9.930
-tc_paint metal1 10.030 9.570 10.290 10.030
-tc_paint via1 10.030 9.670 10.290 9.930
-tc_paint metal2 -0.600 12.800 10.460 13.200
-tc_paint metal2 -3.700 12.000 10.160 12.400
-tc_paint metal2 -5.100 11.200 14.960 11.600
-tc_paint metal2 -0.300 10.400 13.560 10.800
-tc_paint metal2 -0.600 9.600 10.460 10.000
-tc_paint metal2 -0.300 14.020 12.160 14.420
-tc_paint metal2 -2.300 8.380 10.160 8.780
-tc_paint via2 -2.140 0.640 -1.860 0.920
-tc_paint via2 -2.140 8.440 -1.860 8.720
 tc_paint metal3 -2.400 0.380 -1.600 14.620
-tc_paint via2 -3.540 4.260 -3.260 4.540
-tc_paint via2 -3.540 12.060 -3.260 12.340
 tc_paint metal3 -3.800 0.380 -3.000 14.620
-tc_paint via2 -4.940 3.460 -4.660 3.740
-tc_paint via2 -4.940 11.260 -4.660 11.540
 tc_paint metal3 -5.200 0.380 -4.400 14.620
-tc_paint via2 11.720 6.280 12.000 6.560
-tc_paint via2 11.720 14.080 12.000 14.360
 tc_paint metal3 11.460 0.380 12.260 14.620
-tc_paint via2 13.120 2.660 13.400 2.940
-tc_paint via2 13.120 10.460 13.400 10.740
 tc_paint metal3 12.860 0.380 13.660 14.620
-tc_paint via2 14.520 3.460 14.800 3.740
-tc_paint via2 14.520 11.260 14.800 11.540
-tc_paint metal3 14.260 0.380 15.060 14.620
-tc_paint nwell -1.000 18.000 10.860 35.000
-tc_paint mvnsubdiff -0.600 18.400 10.460 19.000
-tc_paint mvnsubdiffcont -0.385 18.615 10.245 18.785
-tc_paint locali -0.600 18.400 10.460 19.000
-tc_paint viali -0.385 18.615 10.245 18.785
-tc_paint metal1 -0.600 18.400 10.460 19.000
-tc_paint mvnsubdiff -0.600 34.000 10.460 34.600
-tc_paint mvnsubdiffcont -0.385 34.215 10.245 34.385
-tc_paint locali -0.600 34.000 10.460 34.600
-tc_paint viali -0.385 34.215 10.245 34.385
-tc_paint metal1 -0.600 34.000 10.460 34.600
-tc_paint mvnsubdiff -0.600 18.400 0.000 34.600
-tc_paint mvnsubdiffcont -0.385 18.615 -0.215 34.385
-tc_paint locali -0.600 18.400 0.000 34.600
-tc_paint viali -0.385 18.615 -0.215 34.385
-tc_paint metal1 -0.600 18.400 0.000 34.600
-tc_paint mvnsubdiff 9.860 18.400 10.460 34.600
-tc_paint mvnsubdiffcont 10.075 18.615 10.245 34.385
-tc_paint locali 9.860 18.400 10.460 34.600
-tc_paint viali 10.075 18.615 10.245 34.385
-tc_paint metal1 9.860 18.400 10.460 34.600
-tc_paint mvnsubdiff 0.000 26.200 9.860 26.800
-tc_paint mvnsubdiffcont 0.215 26.415 9.645 26.585
-tc_paint locali 0.000 26.200 9.860 26.800
-tc_paint viali 0.215 26.415 9.645 26.585
-tc_paint metal1 0.000 26.200 9.860 26.800
-tc_paint metal1 0.790 23.970 1.050 24.430
-tc_paint via1 0.790 24.070 1.050 24.330
-tc_paint metal1 0.790 20.770 1.050 21.230
-tc_paint via1 0.790 20.870 1.050 21.130
-tc_paint metal1 2.080 23.970 2.340 24.430
-tc_paint via1 2.080 24.070 2.340 24.330
-tc_paint metal1 2.080 20.770 2.340 21.230
-tc_paint via1 2.080 20.870 2.340 21.130
-tc_paint metal1 1.440 23.970 1.700 25.535
-tc_paint metal1 1.440 23.970 1.700 24.430
-tc_paint via1 1.440 24.070 1.700 24.330
-tc_paint metal1 3.030 22.370 3.290 22.830
-tc_paint via1 3.030 22.470 3.290 22.730
-tc_paint metal1 4.320 23.170 4.580 23.630
-tc_paint via1 4.320 23.270 4.580 23.530
-tc_paint metal1 3.680 19.550 3.940 20.010
-tc_paint via1 3.680 19.650 3.940 19.910
-tc_paint metal1 5.270 22.370 5.530 22.830
-tc_paint via1 5.270 22.470 5.530 22.730
-tc_paint metal1 6.560 21.570 6.820 22.030
-tc_paint via1 6.560 21.670 6.820 21.930
-tc_paint metal1 5.920 25.190 6.180 25.650
-tc_paint via1 5.920 25.290 6.180 25.550
-tc_paint metal1 7.510 23.970 7.770 24.430
-tc_paint via1 7.510 24.070 7.770 24.330
-tc_paint metal1 7.510 20.770 7.770 21.230
-tc_paint via1 7.510 20.870 7.770 21.130
-tc_paint metal1 8.800 23.970 9.060 24.430
-tc_paint via1 8.800 24.070 9.060 24.330
-tc_paint metal1 8.800 20.770 9.060 21.230
-tc_paint via1 8.800 20.870 9.060 21.130
-tc_paint metal1 8.160 19.665 8.420 21.230
-tc_paint metal1 8.160 20.770 8.420 21.230
-tc_paint via1 8.160 20.870 8.420 21.130
-tc_paint metal1 0.790 31.770 1.050 32.230
-tc_paint via1 0.790 31.870 1.050 32.130
-tc_paint metal1 0.790 28.570 1.050 29.030
-tc_paint via1 0.790 28.670 1.050 28.930
-tc_paint metal1 2.080 31.770 2.340 32.230
-tc_paint via1 2.080 31.870 2.340 32.130
-tc_paint metal1 2.080 28.570 2.340 29.030
-tc_paint via1 2.080 28.670 2.340 28.930
-tc_paint metal1 1.440 31.770 1.700 33.335
-tc_paint metal1 1.440 31.770 1.700 32.230
-tc_paint via1 1.440 31.870 1.700 32.130
-tc_paint metal1 3.030 30.170 3.290 30.630
-tc_paint via1 3.030 30.270 3.290 30.530
-tc_paint metal1 4.320 29.370 4.580 29.830
-tc_paint via1 4.320 29.470 4.580 29.730
-tc_paint metal1 3.680 32.990 3.940 33.450
-tc_paint via1 3.680 33.090 3.940 33.350
-tc_paint metal1 5.270 30.170 5.530 30.630
-tc_paint via1 5.270 30.270 5.530 30.530
-tc_paint metal1 6.560 30.970 6.820 31.430
-tc_paint via1 6.560 31.070 6.820 31.330
-tc_paint metal1 5.920 27.350 6.180 27.810
-tc_paint via1 5.920 27.450 6.180 27.710
-tc_paint metal1 7.510 31.770 7.770 32.230
-tc_paint via1 7.510 31.870 7.770 32.130
-tc_paint metal1 7.510 28.570 7.770 29.030
-tc_paint via1 7.510 28.670 7.770 28.930
-tc_paint metal1 8.800 31.770 9.060 32.230
-tc_paint via1 8.800 31.870 9.060 32.130
-tc_paint metal1 8.800 28.570 9.060 29.030
-tc_paint via1 8.800 28.670 9.060 28.930
-tc_paint metal1 8.160 27.465 8.420 29.030
-tc_paint metal1 8.160 28.570 8.420 29.030
-tc_paint via1 8.160 28.670 8.420 28.930
-tc_paint metal1 -0.430 23.970 -0.170 24.430
-tc_paint via1 -0.430 24.070 -0.170 24.330
-tc_paint metal1 10.030 23.970 10.290 24.430
-tc_paint via1 10.030 24.070 10.290 24.330
-tc_paint metal1 -0.430 20.770 -0.170 21.230
-tc_paint via1 -0.430 20.870 -0.170 21.130
-tc_paint metal1 10.030 20.770 10.290 21.230
-tc_paint via1 10.030 20.870 10.290 21.130
-tc_paint metal2 -0.600 24.000 10.460 24.400
-tc_paint metal2 -3.700 23.200 10.160 23.600
-tc_paint metal2 -5.100 22.400 14.960 22.800
-tc_paint metal2 -0.300 21.600 13.560 22.000
-tc_paint metal2 -0.600 20.800 10.460 21.200
-tc_paint metal2 -0.300 25.220 12.160 25.620
-tc_paint metal2 -2.300 19.580 10.160 19.980
-tc_paint metal1 -0.430 31.770 -0.170 32.230
-tc_paint via1 -0.430 31.870 -0.170 32.130
-tc_paint metal1 10.030 31.770 10.290 32.230
-tc_paint via1 10.030 31.870 10.290 32.130
-tc_paint metal1 -0.430 28.570 -0.170 29.030
-tc_paint via1 -0.430 28.670 -0.170 28.930
-tc_paint metal1 10.030 28.570 10.290 29.030
-tc_paint via1 10.030 28.670 10.290 28.930
-tc_paint metal2 -0.600 31.800 10.460 32.200
-tc_paint metal2 -3.700 31.000 10.160 31.400
-tc_paint metal2 -5.100 30.200 14.960 30.600
-tc_paint metal2 -0.300 29.400 13.560 29.800
-tc_paint metal2 -0.600 28.600 10.460 29.000
-tc_paint metal2 -0.300 33.020 12.160 33.420
-tc_paint metal2 -2.300 27.380 10.160 27.780
-tc_paint via2 -2.140 19.640 -1.860 19.920
-tc_paint via2 -2.140 27.440 -1.860 27.720
+tc_paint metal1 -0.600 -0.600 0.000 15.600
 tc_paint metal3 -2.400 19.380 -1.600 33.620
-tc_paint via2 -3.540 23.260 -3.260 23.540
-tc_paint via2 -3.540 31.060 -3.260 31.340
 tc_paint metal3 -3.800 19.380 -3.000 33.620
-tc_paint via2 -4.940 22.460 -4.660 22.740
-tc_paint via2 -4.940 30.260 -4.660 30.540
 tc_paint metal3 -5.200 19.380 -4.400 33.620
-tc_paint via2 11.720 25.280 12.000 25.560
-tc_paint via2 11.720 33.080 12.000 33.360
 tc_paint metal3 11.460 19.380 12.260 33.620
-tc_paint via2 13.120 21.660 13.400 21.940
-tc_paint via2 13.120 29.460 13.400 29.740
 tc_paint metal3 12.860 19.380 13.660 33.620
-tc_paint via2 14.520 22.460 14.800 22.740
-tc_paint via2 14.520 30.260 14.800 30.540
-tc_paint metal3 14.260 19.380 15.060 33.620
 tc_paint metal1 -0.600 15.000 0.000 19.000
 
-# ports
+# ports and labels
 tc_pin B_G1 metal3 -2.400 0.380 -1.600 14.620
 tc_pin B_D1 metal3 -3.800 0.380 -3.000 14.620
 tc_pin B_S metal3 -5.200 0.380 -4.400 14.620
@@ -342,7 +74,6 @@ tc_pin T_D1 metal3 -3.800 19.380 -3.000 33.620
 tc_pin T_S metal3 -5.200 19.380 -4.400 33.620
 tc_pin T_G2 metal3 11.460 19.380 12.260 33.620
 tc_pin T_D2 metal3 12.860 19.380 13.660 33.620
-tc_pin VDD metal1 -0.600 18.400 0.000 34.600
 
 select top cell
 gds datestamp 0

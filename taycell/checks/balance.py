@@ -1,10 +1,11 @@
 """Wiring balance of matched nets, from the capacitors of Magic's extraction."""
 
-from collections import defaultdict
+from collections import Counter, defaultdict
 from dataclasses import dataclass
 from itertools import combinations
 
 from taycell.checks import Failure
+from taycell.checks.netlists import flat_name, net_key
 
 SHARE = 0.05
 FLOOR_FF = 0.5
@@ -61,10 +62,10 @@ class Difference:
 
 
 def exchange(first, second):
-    """Nets of two devices paired terminal by terminal, as {net: partner} both ways.
+    """Nets of two devices paired terminal by terminal, as ({net: partner} both ways, reason).
 
-    Nets that both devices share are left out, and a net that is shared on one terminal but paired on
-    another leaves no exchange that holds for the whole wiring, so it fails.
+    Nets that both devices share are left out. A net that is shared on one terminal and paired on another,
+    or paired with two nets, leaves no exchange, and the reason says why.
     """
     ours, theirs = first.first.terminals(), second.first.terminals()
     shared = {net for terminal, net in ours.items() if theirs[terminal] == net}
@@ -75,18 +76,89 @@ def exchange(first, second):
             continue
         for one, two in ((net, other), (other, net)):
             if one in shared:
-                raise Failure(f"{first.name} and {second.name} share net {one} on one terminal and pair it with "
-                              f"{two} on {terminal}, so their nets cannot be exchanged")
+                return None, (f"{first.name} and {second.name} share net {one} on one terminal and pair it with "
+                              f"{two} on {terminal}")
             if swap.setdefault(one, two) != two:
-                raise Failure(f"{first.name} and {second.name} pair net {one} with both {swap[one]} and {two}")
-    return swap
+                return None, f"{first.name} and {second.name} pair net {one} with both {swap[one]} and {two}"
+    if not swap:
+        return None, f"{first.name} and {second.name} have the same nets"
+    return swap, ""
 
 
-def matched_pairs(schematic):
-    """For every two devices of a matched group with equal unit counts: (group, exchange, [(net, partner)]).
+@dataclass
+class Exchange:
+    """Nets exchanged together, and the device pairs whose exchanges make it up."""
 
-    Each pair of nets is listed once, with the net of the device that comes first in the schematic.
-    """
+    swap: dict
+    pairs: list
+
+    def nets(self, schematic):
+        """Each pair of nets once, the net of the device that comes first in the schematic first."""
+        found = []
+        for device in schematic:
+            for net in device.first.terminals().values():
+                if net in self.swap and (self.swap[net], net) not in found and (net, self.swap[net]) not in found:
+                    found.append((net, self.swap[net]))
+        return found
+
+    def text(self, schematic):
+        return ", ".join(f"{flat_name(net)}/{flat_name(partner)}" for net, partner in self.nets(schematic))
+
+    def names(self):
+        return ", ".join(f"{first.name}/{second.name}" for first, second in self.pairs)
+
+    def groups(self):
+        marks = list(dict.fromkeys(first.matched for first, _ in self.pairs))
+        return f"group {marks[0]}" if len(marks) == 1 else f"groups {', '.join(marks)}"
+
+
+def image(device, swap):
+    """Model, size, unit count and nets of a device after an exchange of nets."""
+    unit = device.first
+    moved = {terminal: swap.get(net, net) for terminal, net in unit.terminals().items()}
+    return (unit.model, round(unit.w, 3), round(unit.l, 3), len(device.units), moved["g"],
+            tuple(sorted((moved["s"], moved["d"]))), moved["b"])
+
+
+def describe(found):
+    model, w, l, units, gate, (source, drain), body = found
+    return f"{units} units of {model} {w:g}/{l:g} on gate {gate}, source and drain {source} {drain}, body {body}"
+
+
+def lacking(schematic, swap):
+    """None when the exchange maps every device onto one of the same kind, else (device, what it became)."""
+    have = Counter(image(device, {}) for device in schematic)
+    made = Counter(image(device, swap) for device in schematic)
+    if have == made:
+        return None
+    for device in schematic:
+        found = image(device, swap)
+        if made[found] > have[found]:
+            return device, found
+    raise Failure("an exchange of nets changes the devices of the schematic, and no device shows how")
+
+
+def grow(start, candidates):
+    """The exchange of one device pair, joined by every other pair whose exchange shares nets with it and
+    agrees on all of them, until no more join."""
+    swap, pairs = dict(start[1]), [start[0]]
+    joined = True
+    while joined:
+        joined = False
+        for pair, other in candidates:
+            if pair in pairs:
+                continue
+            shared = set(swap) & set(other)
+            if shared and all(swap[net] == other[net] for net in shared):
+                swap.update(other)
+                pairs.append(pair)
+                joined = True
+    return Exchange(swap, pairs)
+
+
+def matched_exchanges(schematic):
+    """Exchanges of nets that start from two devices of a matched group with equal unit counts and are
+    symmetries of the schematic, each once. A group that takes part in none fails."""
     marks = []
     for device in schematic:
         if device.matched and device.matched not in marks:
@@ -94,7 +166,7 @@ def matched_pairs(schematic):
     if not marks:
         raise Failure("the schematic names no matched group")
 
-    found = []
+    candidates, refused = [], {mark: [] for mark in marks}
     for mark in marks:
         members = [device for device in schematic if device.matched == mark]
         twins = [(first, second) for first, second in combinations(members, 2)
@@ -103,52 +175,81 @@ def matched_pairs(schematic):
             counts = ", ".join(f"{device.name} {len(device.units)}" for device in members)
             raise Failure(f"group {mark} has no two devices with the same number of units ({counts}), "
                           f"so no nets to compare")
-        pairs_of_group = []
-        for first, second in twins:
-            swap = exchange(first, second)
-            nets = []
-            for net in first.first.terminals().values():
-                if net in swap and (net, swap[net]) not in nets:
-                    nets.append((net, swap[net]))
-            if nets:
-                pairs_of_group.append((mark, swap, nets))
-        if not pairs_of_group:
-            raise Failure(f"the devices of group {mark} that pair up have the same nets, so no nets to compare")
-        found += pairs_of_group
+        for pair in twins:
+            swap, reason = exchange(*pair)
+            if swap is None:
+                refused[mark].append(reason)
+            else:
+                candidates.append((pair, swap))
+
+    found, seen = [], set()
+    for candidate in candidates:
+        grown = grow(candidate, candidates)
+        key = frozenset(grown.swap.items())
+        if key in seen:
+            continue
+        seen.add(key)
+        wrong = lacking(schematic, grown.swap)
+        if wrong is None:
+            found.append(grown)
+            continue
+        device, made = wrong
+        reason = (f"{grown.names()} ({grown.text(schematic)}) would turn {device.name} into {describe(made)}, "
+                  f"which the schematic lacks")
+        for mark in {first.matched for first, _ in grown.pairs}:
+            refused[mark].append(reason)
+
+    for mark in marks:
+        if not any(first.matched == mark for symmetry in found for first, _ in symmetry.pairs):
+            reasons = refused[mark]
+            more = f" (and {len(reasons) - 1} more)" if len(reasons) > 1 else ""
+            raise Failure(f"no exchange of the nets of group {mark} is a symmetry of the schematic: "
+                          f"{reasons[0]}{more}")
     return found
 
 
-def worst_difference(schematic, extraction, path):
-    """The comparison nearest to or furthest past its limit, over every matched pair of nets."""
+def worst_difference(schematic, extraction, path, exchanges=None):
+    """The comparison nearest to or furthest past its limit, over every exchanged pair of nets.
+
+    Schematic nets are found in the extraction by net_key and shown by their flattened schematic names.
+    """
     if not extraction.capacitors:
         raise Failure(f"{path} lists no wiring capacitors")
+    shown = {net_key(net): net for net in extraction.nets()}
+    shown.update({net_key(net): flat_name(net) for device in schematic for net in device.first.terminals().values()})
     coupling = defaultdict(float)
     totals = defaultdict(float)
     for capacitor in extraction.capacitors:
         value = capacitor.farads * 1e15
-        coupling[capacitor.first, capacitor.second] += value
-        coupling[capacitor.second, capacitor.first] += value
-        totals[capacitor.first] += value
-        totals[capacitor.second] += value
+        first, second = net_key(capacitor.first), net_key(capacitor.second)
+        coupling[first, second] += value
+        coupling[second, first] += value
+        totals[first] += value
+        totals[second] += value
 
-    pairs = matched_pairs(schematic)
-    named = extraction.nets()
-    for mark, _, nets in pairs:
+    if exchanges is None:
+        exchanges = matched_exchanges(schematic)
+    named = {net_key(net) for net in extraction.nets()}
+    compared = []
+    for symmetry in exchanges:
+        swap = {net_key(net): net_key(partner) for net, partner in symmetry.swap.items()}
+        nets = [(net_key(net), net_key(partner)) for net, partner in symmetry.nets(schematic)]
         for net in (net for pair in nets for net in pair):
             if net not in named:
-                raise Failure(f"{path} never names net {net} of group {mark}")
+                raise Failure(f"{path} never names net {shown[net]} of {symmetry.groups()}")
+        compared.append((swap, nets))
 
     worst = None
-    for _, swap, nets in pairs:
+    for swap, nets in compared:
         neighbours = sorted(set(totals) | set(swap))
         for first, second in nets:
-            found = [Difference(first, second, "", "", totals[first], totals[second])]
+            found = [Difference(shown[first], shown[second], "", "", totals[first], totals[second])]
             for neighbour in neighbours:
                 if neighbour in (first, second):
                     continue
-                image = swap.get(neighbour, neighbour)
-                found.append(Difference(first, second, neighbour, image,
-                                        coupling[first, neighbour], coupling[second, image]))
+                image_of = swap.get(neighbour, neighbour)
+                found.append(Difference(shown[first], shown[second], shown[neighbour], shown[image_of],
+                                        coupling[first, neighbour], coupling[second, image_of]))
             for difference in found:
                 if worst is None or difference.score() > worst.score():
                     worst = difference

@@ -81,9 +81,73 @@ class LayoutReading:
         if len(tops) != 1:
             raise ToolError(f"{path} has {len(tops)} top cells, not one")
         self.top = tops[0]
-        self.top.flatten(-1, True)
+        self.aliases = {}
+        self._label_names = self._relabel()
         self.dbu_nm = self.layout.dbu * 1000
         self._extract()
+
+    def _relabel(self):
+        """Flatten the top cell, with every label of a placed cell renamed to its instance path.
+
+        Magic keeps a placed cell as a reference named by GDS property 61 and leaves the cell's own labels
+        inside it, so D1 of XB and D1 of XT would read as one name once flat. They become XB/D1 and XT/D1,
+        the names of read_schematic, and the top cell's own labels keep their text. Returns every name.
+        """
+        found = []
+        for pair in LABELS.values():
+            layer = self.layout.layer(*pair)
+            shapes = db.RecursiveShapeIterator(self.layout, self.top, layer)
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shape.is_text():
+                    path = [self._instance_name(element) for element in shapes.path()]
+                    text = shape.text.transformed(shapes.trans())
+                    text.string = "/".join(path + [shape.text_string])
+                    found.append((layer, text))
+                shapes.next()
+
+        self.top.flatten(-1, True)
+        for pair in LABELS.values():
+            shapes = self.top.shapes(self.layout.layer(*pair))
+            for shape in [shape for shape in shapes.each() if shape.is_text()]:
+                shapes.erase(shape)
+        for layer, text in found:
+            self.top.shapes(layer).insert(text)
+        return {text.string for _, text in found}
+
+    def _instance_name(self, element):
+        instance = element.inst()
+        name = instance.property(61)
+        if not name:
+            raise ToolError(f"a placed {instance.cell.name} carries labels and has no instance name "
+                            f"(GDS property 61), so its nets cannot be named")
+        if instance.is_regular_array() and instance.size() > 1:
+            raise ToolError(f"{name} is an array of {instance.cell.name} that carries labels, which the check "
+                            f"does not name")
+        return str(name)
+
+    def use_aliases(self, aliases):
+        """Name the nets that only a placed cell labels after the nets that the schematic joins them to."""
+        self.aliases = dict(aliases)
+        self.devices = [self._device(found) for found in self._found]
+
+    def net_name(self, net):
+        """One name for a net, or None when nothing labels it.
+
+        KLayout joins the labels of a net with commas. The least deep of them name it, so a top label wins
+        over the label of a placed cell. Two different names at that depth stay joined, which no schematic
+        net matches.
+        """
+        if net is None or not net.name:
+            return None
+        names = {self.aliases.get(name, name) for name in net.name.split(",")}
+        depth = min(name.count("/") for name in names)
+        return ",".join(sorted(name for name in names if name.count("/") == depth))
+
+    def _device(self, found):
+        name, class_name, w, l, nets, place, gate = found
+        transistor = Transistor(name, class_name, w, l, *(self.net_name(nets[terminal]) for terminal in "DGSB"))
+        return LayoutDevice(transistor, place, gate)
 
     def _extract(self):
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
@@ -148,36 +212,25 @@ class LayoutReading:
         l2n.extract_netlist()
 
         circuit = l2n.netlist().circuit_by_name(self.top.name)
-        self.devices = []
-        if circuit is None:
-            return
-        for device in circuit.each_device():
+        self._found = []
+        for device in circuit.each_device() if circuit is not None else ():
             device_class = device.device_class()
-
-            def net(terminal):
-                found = device.net_for_terminal(device_class.terminal_id(terminal))
-                return found.name if found is not None and found.name else None
-
-            transistor = Transistor(device.expanded_name(), device_class.name, device.parameter("W"),
-                                    device.parameter("L"), net("D"), net("G"), net("S"), net("B"))
+            nets = {terminal: device.net_for_terminal(device_class.terminal_id(terminal)) for terminal in "DGSB"}
             shapes_of_gate = l2n.shapes_of_terminal(device.terminal_ref(device_class.terminal_id("G")))
             gate_region = db.Region()
             for region in shapes_of_gate.values():
                 gate_region += region
-            self.devices.append(LayoutDevice(transistor, region_place(gate_region, self.dbu_nm), gate_region))
+            self._found.append((device.expanded_name(), device_class.name, device.parameter("W"),
+                                device.parameter("L"), nets, region_place(gate_region, self.dbu_nm), gate_region))
+        self.devices = [self._device(found) for found in self._found]
 
     @staticmethod
     def _model(polarity):
         return next(kind.model for kind in DEVICES.values() if kind.polarity == polarity)
 
     def labels(self):
-        """Every net name that a label gives."""
-        names = set()
-        for pair in LABELS.values():
-            for shape in self.top.shapes(self.layout.layer(*pair)).each():
-                if shape.is_text():
-                    names.add(shape.text_string)
-        return names
+        """Every net name that a label gives, a placed cell's with its instance path unless it is an alias."""
+        return {self.aliases.get(name, name) for name in self._label_names}
 
     def tap_polygons(self, kind):
         return list(self.taps[kind].merged().each())
@@ -194,5 +247,4 @@ class LayoutReading:
         points = list(piece.each_point())
         inner = db.Point(round(sum(point.x for point in points) / len(points)),
                          round(sum(point.y for point in points) / len(points)))
-        net = self.l2n.probe_net(self.taps[kind], inner)
-        return net.name if net is not None and net.name else None
+        return self.net_name(self.l2n.probe_net(self.taps[kind], inner))

@@ -2,7 +2,7 @@
 
 import re
 import shlex
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from taycell.errors import ToolError
 
@@ -71,6 +71,26 @@ class SchematicDevice:
         return self.units[0]
 
 
+class Schematic(list):
+    """Devices of a flattened schematic. `aliases` maps the name of each port net inside a placed cell
+    (XB/D1) to the net of the cell that places it (B_D1)."""
+
+    def __init__(self, devices=(), aliases=None):
+        super().__init__(devices)
+        self.aliases = dict(aliases or {})
+
+
+def flat_name(net):
+    """A flattened net as signoff writes it: Magic's XB/X1 becomes XB_X1."""
+    return net.replace("/", "_")
+
+
+def net_key(net):
+    """What a schematic or layout net is looked up by in signoff's extraction. SPICE ignores case, and
+    signoff writes the nets that are not ports in lower case (X1 becomes x1)."""
+    return flat_name(net).lower()
+
+
 def number(text):
     """A SPICE value in um, where a bare number is already in um."""
     found = _NUMBER.match(text.strip("'\""))
@@ -109,6 +129,34 @@ def subcircuit(path, cell):
     if not inside:
         raise ToolError(f"{path} holds no .subckt {cell}")
     raise ToolError(f"{path} is truncated: .subckt {cell} has no .ends")
+
+
+def subcircuits(path):
+    """Every `.subckt` of a deck, as {name: (ports, [(line, card)])}."""
+    if not path.is_file():
+        raise ToolError(f"no netlist {path}")
+    found, name = {}, None
+    for line, card in cards(path.read_text(errors="replace")):
+        words = card.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise ToolError(f"line {line} of {path} opens .subckt inside .subckt {name}")
+            if len(words) < 2:
+                raise ToolError(f"line {line} of {path} is a .subckt without a name")
+            name = words[1]
+            if name in found:
+                raise ToolError(f"{path} defines .subckt {name} twice")
+            found[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            if name is None:
+                raise ToolError(f"line {line} of {path} closes no .subckt")
+            name = None
+        elif name is not None:
+            found[name][1].append((line, card))
+    if name is not None:
+        raise ToolError(f"{path} is truncated: .subckt {name} has no .ends")
+    return found
 
 
 def transistor(path, line, card):
@@ -193,30 +241,100 @@ def read_marks(path):
     return marks
 
 
-def read_schematic(schematic_path, netlist_path, cell):
-    """Schematic devices with their units from the netlist, marked from the schematic."""
-    marks = read_marks(schematic_path)
-    devices = {}
-    for line, card in subcircuit(netlist_path, cell):
-        if card.split()[0].lower() in (".include", ".param"):
-            continue
-        unit = transistor(netlist_path, line, card)
-        found = _UNIT.match(unit.name)
-        if not found:
-            raise ToolError(f"instance {unit.name} of {netlist_path} is not named DEVICE_UNIT")
-        devices.setdefault(found["device"], SchematicDevice(found["device"])).units.append(unit)
+def instance_card(path, line, card, definitions):
+    """(instance, placed cell, nets) when the card places a .subckt of the deck, else None."""
+    try:
+        words = shlex.split(card)
+    except ValueError as exc:
+        raise ToolError(f"line {line} of {path} cannot be read: {exc}") from exc
+    nodes = [word for word in words[1:] if "=" not in word]
+    if not nodes or nodes[-1] not in definitions:
+        return None
+    ports = definitions[nodes[-1]][0]
+    if len(nodes) - 1 != len(ports):
+        raise ToolError(f"line {line} of {path} gives {words[0]} {len(nodes) - 1} nets, and .subckt {nodes[-1]} "
+                        f"has {len(ports)} ports")
+    return words[0], nodes[-1], dict(zip(ports, nodes[:-1]))
 
-    named = {unit.name[1:] for device in devices.values() for unit in device.units}
-    if named != set(marks):
-        differ = sorted(named ^ set(marks))
-        raise ToolError(f"{schematic_path} and {netlist_path} list different units ({', '.join(differ[:4])})")
+
+def schematic_name(card_name, marks):
+    """The instance name in the .sch of a netlist card: kit symbols add spiceprefix X, our symbols do not."""
+    if card_name in marks:
+        return card_name
+    return card_name[1:]
+
+
+# deeper than any block of this library, and short of Python's recursion limit
+MAX_DEPTH = 20
+
+
+def read_schematic(schematic_path, netlist_path, cell):
+    """Schematic devices with their units from the netlist, marked from the schematic.
+
+    A placed cell (an instance card of a .subckt in the same deck) is flattened. The path of a unit inside it
+    is the instance name as the netlist writes it (XB), which the layout gives the same placed cell as its
+    Magic instance name, so units, groups and inner nets become XB/M1, XB/pair and XB/X1, while its port
+    nets take the names of the nets they are joined to. The marks of a placed cell come from its own .sch
+    beside the top one.
+    """
+    definitions = subcircuits(netlist_path)
+    if cell not in definitions:
+        raise ToolError(f"{netlist_path} holds no .subckt {cell}")
+    devices, aliases, marks_of = {}, {}, {}
+
+    def marks(name):
+        if name not in marks_of:
+            marks_of[name] = read_marks(schematic_path if name == cell else schematic_path.parent / f"{name}.sch")
+        return marks_of[name]
+
+    def expand(name, path, nets, depth):
+        if depth > MAX_DEPTH:
+            raise ToolError(f"{netlist_path} places cells more than {MAX_DEPTH} deep, at {path}")
+        ports, body = definitions[name]
+        cell_marks = marks(name)
+        prefix = f"{path}/" if path else ""
+
+        def net(local):
+            return nets.get(local, prefix + local)
+
+        named = set()
+        for line, card in body:
+            if card.split()[0].lower() in (".include", ".param"):
+                continue
+            placed = instance_card(netlist_path, line, card, definitions)
+            if placed is not None:
+                instance, child, joined = placed
+                named.add(schematic_name(instance, cell_marks))
+                inner = prefix + instance
+                outer = {port: net(local) for port, local in joined.items()}
+                aliases.update({f"{inner}/{port}": parent for port, parent in outer.items()})
+                expand(child, inner, outer, depth + 1)
+                continue
+            unit = transistor(netlist_path, line, card)
+            found = _UNIT.match(unit.name)
+            if not found:
+                raise ToolError(f"instance {unit.name} of {netlist_path} is not named DEVICE_UNIT")
+            named.add(unit.name[1:])
+            mark = cell_marks.get(unit.name[1:], "")
+            flat = replace(unit, name=prefix + unit.name, d=net(unit.d), g=net(unit.g), s=net(unit.s), b=net(unit.b))
+            device = devices.setdefault(prefix + found["device"], SchematicDevice(prefix + found["device"]))
+            device.units.append((flat, prefix + mark if mark else ""))
+
+        if named != set(cell_marks):
+            differ = sorted(named ^ set(cell_marks))
+            where = schematic_path if name == cell else schematic_path.parent / f"{name}.sch"
+            raise ToolError(f"{where} and .subckt {name} of {netlist_path} list different instances "
+                            f"({', '.join(differ[:4])})")
+
+    expand(cell, "", {}, 0)
 
     for device in devices.values():
-        device_marks = {marks[unit.name[1:]] for unit in device.units}
+        device_marks = {mark for _, mark in device.units}
         if len(device_marks) != 1:
             raise ToolError(f"the units of {device.name} carry different matched marks {sorted(device_marks)}")
         device.matched = device_marks.pop()
+        device.units = [unit for unit, _ in device.units]
         sizes = {unit.signature() for unit in device.units}
         if len(sizes) != 1:
             raise ToolError(f"the units of {device.name} differ in model, size or nets")
-    return list(devices.values())
+    return Schematic(devices.values(), aliases)

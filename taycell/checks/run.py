@@ -1,17 +1,17 @@
 """The check command: read each cell's views, run the three checks and print their tables."""
 
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as db
 
 from taycell.checks import Failure
-from taycell.checks.balance import worst_difference
+from taycell.checks.balance import matched_exchanges, worst_difference
 from taycell.checks.centroid import largest_spread
 from taycell.checks.extraction import LayoutReading
 from taycell.checks.groups import matched_groups
-from taycell.checks.netlists import read_extracted, read_extraction, read_schematic
+from taycell.checks.netlists import net_key, read_extracted, read_extraction, read_schematic
 from taycell.checks.structure import check_ring, check_rows, size_text
 from taycell.errors import ToolError
 from taycell.kit import DEVICES
@@ -39,17 +39,27 @@ class Result:
     balance: str = "-"
     balance_percent: str = "-"
     balance_nets: str = "-"
+    balance_compared: str = "-"
     balance_reason: str = ""
 
     def passed(self):
         return not self.centroid_reason and not self.structure_reason and not self.balance_reason
 
 
+def keyed(transistor):
+    names = {terminal: net_key(net) if net else net for terminal, net in transistor.terminals().items()}
+    return replace(transistor, **names)
+
+
 def agree(reading, extracted, path):
-    """The layout reading and Magic's extraction hold the same devices, by model, size and labelled nets."""
-    known = reading.labels()
-    ours = Counter(item.transistor.signature(known) for item in reading.devices)
-    theirs = Counter(device.signature(known) for device in extracted)
+    """The layout reading and Magic's extraction hold the same devices, by model, size and labelled nets.
+
+    signoff names the extracted nets after the schematic, so the reading must already use the schematic's
+    names for the ports of placed cells. Nets are compared flattened and in lower case.
+    """
+    known = {net_key(name) for name in reading.labels()}
+    ours = Counter(keyed(item.transistor).signature(known) for item in reading.devices)
+    theirs = Counter(keyed(device).signature(known) for device in extracted)
     if ours == theirs:
         return
 
@@ -105,7 +115,9 @@ def check_balance(cell, folders, result):
     extracted_path = folders.extracted / f"{cell}.spice"
     try:
         schematic = read_schematic(folders.views / f"{cell}.sch", folders.spice / f"{cell}.spice", cell)
-        worst = worst_difference(schematic, read_extraction(extracted_path, cell), extracted_path)
+        exchanges = matched_exchanges(schematic)
+        result.balance_compared = ", ".join(found.text(schematic) for found in exchanges)
+        worst = worst_difference(schematic, read_extraction(extracted_path, cell), extracted_path, exchanges)
     except (Failure, ToolError, OSError, UnicodeError) as exc:
         result.balance_reason = str(exc)
         return
@@ -121,9 +133,10 @@ def check_cell(cell, folders):
     check_balance(cell, folders, result)
     try:
         reading = LayoutReading(folders.gds / f"{cell}.gds")
+        schematic = read_schematic(folders.views / f"{cell}.sch", folders.spice / f"{cell}.spice", cell)
+        reading.use_aliases(schematic.aliases)
         extracted_path = folders.extracted / f"{cell}.spice"
         agree(reading, read_extracted(extracted_path, cell), extracted_path)
-        schematic = read_schematic(folders.views / f"{cell}.sch", folders.spice / f"{cell}.spice", cell)
         groups = matched_groups(schematic, reading.devices)
     except (Failure, ToolError, OSError, RuntimeError, UnicodeError) as exc:
         result.centroid_reason = result.structure_reason = str(exc)
@@ -173,10 +186,11 @@ def print_tables(results):
     print()
     print("wiring balance")
     nets = max([len("nets")] + [len(result.balance_nets) for result in results])
-    print(f"{'cell':<{width}}  {'worst':>10}  {'of larger':>9}  {'nets':<{nets}}  result")
+    compared = max([len("compared")] + [len(result.balance_compared) for result in results])
+    print(f"{'cell':<{width}}  {'compared':<{compared}}  {'worst':>10}  {'of larger':>9}  {'nets':<{nets}}  result")
     for result in results:
-        print(f"{result.cell:<{width}}  {result.balance:>10}  {result.balance_percent:>9}  "
-              f"{result.balance_nets:<{nets}}  {verdict(result.balance_reason)}")
+        print(f"{result.cell:<{width}}  {result.balance_compared:<{compared}}  {result.balance:>10}  "
+              f"{result.balance_percent:>9}  {result.balance_nets:<{nets}}  {verdict(result.balance_reason)}")
 
 
 def check_cells(cells, folders):

@@ -114,12 +114,28 @@ def uncontacted_point(polygon, cuts, dbu_nm):
     return None
 
 
+def ring_text(kind):
+    return "an n ring" if kind == "n" else "a p ring"
+
+
 def check_ring(group, kind, body, gates, reading):
-    """The group sits in a hole of one tap polygon of its well type, contacted all round and on its body net."""
+    """The group sits in a hole of one tap polygon of its well type, contacted all round and on its body net.
+
+    A second ring of the other type may stand outside it, never inside.
+    """
+    other = "p" if kind == "n" else "n"
     rings = enclosing_polygons(reading.tap_polygons(kind), gates)
-    if not rings:
+    outer = enclosing_polygons(reading.tap_polygons(other), gates)
+    if not rings and not outer:
         return [f"no closed tap ring around group {group}"]
+    if not rings:
+        return [f"every tap ring around group {group} is {ring_text(other)}, and the group needs "
+                f"{ring_text(kind)}"]
     ring = rings[0]
+    hull = db.Region(db.Polygon(list(ring.each_point_hull())))
+    inside = [polygon for polygon in outer if (db.Region(polygon) - hull).is_empty()]
+    if inside:
+        return [f"{ring_text(other)} lies inside the {kind} ring of group {group}, which must be the innermost"]
     reasons = []
     point = uncontacted_point(ring, reading.cuts_in(ring), reading.dbu_nm)
     if point is not None:

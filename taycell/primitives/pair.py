@@ -4,7 +4,8 @@ from taycell.cell import Cell, Device, Port
 from taycell.errors import ParameterError
 from taycell.kit import device_kind
 from taycell.layout import Layout, snap_up
-from taycell.primitives.ring import RING_NET, TAP, draw_ring, tap_bar
+from taycell.primitives.ring import (RING_NET, TAP, check_ring_option, draw_ring, pin_rings, rail_ports,
+                                     second_ring, tap_bar)
 from taycell.primitives.rows import (RING_CLEAR_NM, Slot, build_straps, draw_tracks, on_grid, place_row, plan_row,
                                      route_row, strap_columns, via1)
 
@@ -50,8 +51,15 @@ class InputPair:
     ring_width_um: float = 0.6
     inner_um: tuple = ()
     inner_keys: tuple = ("inner", "inner")
+    body: str = "rail"
+    ring: str = "single"
 
     def __post_init__(self):
+        if self.body not in ("rail", "source"):
+            raise ParameterError("body", f"{self.body!r} is neither 'rail' nor 'source'")
+        if self.body == "source" and self.kind.polarity != "p":
+            raise ParameterError("body", f"only a pfet pair can sit in a well of its own, not {self.device}")
+        check_ring_option(self.ring)
         self.pattern()
         self.cell()
 
@@ -65,7 +73,8 @@ class InputPair:
 
     @property
     def rail(self):
-        return RING_NET[self.ring_kind]
+        """The body net: the rail of the ring's well, or S for a pfet pair in a well of its own."""
+        return "S" if self.body == "source" else RING_NET[self.ring_kind]
 
     def pattern(self):
         return centroid_rows(self.units)
@@ -78,8 +87,8 @@ class InputPair:
             Device("M2", d="D2", g="G2", s="S", units=self.units, matched="pair", **size),
             Device("MD", d=rail, g=rail, s=rail, units=4, dummy=True, **size),
         ]
-        ports = [Port("D1", "inout"), Port("D2", "inout"), Port("G1", "in"), Port("G2", "in"),
-                 Port("S", "inout"), Port(rail, "inout")]
+        ports = [Port("D1", "inout"), Port("D2", "inout"), Port("G1", "in"), Port("G2", "in"), Port("S", "inout")]
+        ports += [Port(net, "inout") for net in rail_ports(rail, self.ring_kind, self.ring)]
         return Cell(self.name, ports, devices,
                     about=f"{self.device} pair, {self.units} units of {self.w_um}/{self.l_um} um per side")
 
@@ -148,6 +157,7 @@ def draw_pair(pair, probe, layout, origin, prefix):
     content = (cx, cy, cx + size[0], cy + size[1])
     row_y = [cy + RING_CLEAR_NM + index * pitch_y for index in range(len(rows))]
     outer = draw_ring(layout, rules, pair.ring_kind, inner, ring_width, content=content)
+    edge = second_ring(layout, rules, pair.ring_kind, outer, ring_width) if pair.ring == "double" else outer
     pieces = [((inner[0], y - RING_CLEAR_NM - ring_width, inner[2], y - RING_CLEAR_NM), True) for y in row_y[1:]]
     pieces += [((cx + RING_CLEAR_NM + x1, cy, cx + RING_CLEAR_NM + x2, content[3]), True) for x1, x2 in plan.columns]
     pieces += frame(inner, content, ring_width, ("bottom", "top", "left", "right") if plan.columns else
@@ -162,32 +172,34 @@ def draw_pair(pair, probe, layout, origin, prefix):
     params = ("w", f"{pair.w_um:g}", "l", f"{pair.l_um:g}", "nf", 1, "guard", 0)
     numbers = {"A": iter(range(1, pair.units + 1)), "B": iter(range(1, pair.units + 1))}
     dummies = iter(range(1, 2 * len(rows) + 1))
+    rail = "S" if pair.body == "source" else "RAIL"
+    body_tracks = [rail if net == "RAIL" else net for net in BODY_TRACKS]
     routed = []
     for letters, y in zip(rows, row_y):
         slots = []
         for letter in "D" + letters + "D":
             if letter == "D":
-                slots.append(Slot(f"{prefix}MD_{next(dummies)}", "RAIL", "RAIL", "RAIL", dummy=True))
+                slots.append(Slot(f"{prefix}MD_{next(dummies)}", rail, rail, rail, dummy=True))
             else:
                 side = "1" if letter == "A" else "2"
                 slots.append(Slot(f"{prefix}M{side}_{next(numbers[letter])}", "S", "D" + side, "G" + side))
         placed = place_row(layout, pair.kind.model, params, plan, slots, cx + RING_CLEAR_NM, y)
-        routed.append((placed, route_row(layout, rules, unit, placed, BODY_TRACKS, GATE_TRACKS)))
+        routed.append((placed, route_row(layout, rules, unit, placed, body_tracks, GATE_TRACKS)))
 
     # rail tracks land on the ring, the others run on to their straps
-    straps = strap_columns(outer, STRAPS_LEFT, STRAPS_RIGHT)
+    straps = strap_columns(edge, STRAPS_LEFT, STRAPS_RIGHT)
     ring_x = [on_grid(outer[0] + ring_width // 2), on_grid(outer[2] - ring_width // 2)]
-    ends = {"RAIL": ring_x}
+    ends = {rail: list(ring_x)}
     for net, x in straps:
         ends.setdefault(net, []).append(x)
     for placed, tracks in routed:
         for key, y in tracks.y.items():
-            if key[0] == "RAIL":
+            if key[0] == rail:
                 for x in ring_x:
                     via1(layout, rules, x, y)
         span = (inner[0], inner[2])
         draw_tracks(layout, rules, tracks, span, ends)
 
     build_straps(layout, rules, straps, [tracks for _, tracks in routed], prefix)
-    layout.pin(pair.rail, "metal1", (outer[0], outer[1], outer[0] + ring_width, outer[3]))
-    return outer
+    pin_rings(layout, pair.rail, pair.ring_kind, pair.ring, outer, edge, ring_width)
+    return edge

@@ -8,6 +8,7 @@ MIN_RING_WIDTH_NM = 410
 
 TAP = {"p": ("mvpsubdiff", "mvpsubdiffcont"), "n": ("mvnsubdiff", "mvnsubdiffcont")}
 RING_NET = {"p": "VSS", "n": "VDD"}
+OTHER = {"p": "n", "n": "p"}
 
 
 def check_width(width):
@@ -27,8 +28,9 @@ def tap_bar(layout, kind, x1, y1, x2, y2):
     layout.rect("metal1", x1, y1, x2, y2)
 
 
-def draw_ring(layout, rules, kind, inner, width, content=None):
-    """Closed tap ring around `inner`; an n ring sits in an HV nwell. Returns the outer box."""
+def draw_ring(layout, rules, kind, inner, width, content=None, hollow=False):
+    """Closed tap ring around `inner`; an n ring sits in an HV nwell, which covers the whole ring or, when
+    `hollow`, only the ring itself. Returns the outer box."""
     check_width(width)
     x1, y1, x2, y2 = inner
     if x2 - x1 < width or y2 - y1 < width:
@@ -38,19 +40,61 @@ def draw_ring(layout, rules, kind, inner, width, content=None):
         if cx1 < x1 or cy1 < y1 or cx2 > x2 or cy2 > y2:
             raise ParameterError("inner", f"inner box {inner} nm is smaller than its content {content} nm")
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    sides = [(outer[0], outer[1], outer[2], y1), (outer[0], y2, outer[2], outer[3]),
+             (outer[0], outer[1], x1, outer[3]), (x2, outer[1], outer[2], outer[3])]
     if kind == "n":
-        layout.rect("nwell", *well_box(rules, kind, outer))
-    tap_bar(layout, kind, outer[0], outer[1], outer[2], y1)
-    tap_bar(layout, kind, outer[0], y2, outer[2], outer[3])
-    tap_bar(layout, kind, outer[0], outer[1], x1, outer[3])
-    tap_bar(layout, kind, x2, outer[1], outer[2], outer[3])
+        for box in sides if hollow else [outer]:
+            layout.rect("nwell", *well_box(rules, kind, box))
+    for side in sides:
+        tap_bar(layout, kind, *side)
     return outer
+
+
+def ring_gap(rules):
+    """Space between a ring and a second ring of the other type around it: the n tap to p tap spacing,
+    or the n ring's nwell surround and the nwell to p tap spacing, whichever is larger."""
+    return snap_up(max(rules["ptap_ntap_space"], well_grow(rules) + rules["nwell_ptap_space"]))
+
+
+def check_ring_option(ring):
+    if ring not in ("single", "double"):
+        raise ParameterError("ring", f"{ring!r} is neither 'single' nor 'double'")
+
+
+def second_ring(layout, rules, kind, outer, width):
+    """A ring of the other type around a ring's outer box, for groups beside the photodiode: a p ring
+    outside an n ring's nwell, or an n ring in a well of its own around a p ring. Returns its outer box."""
+    gap = ring_gap(rules)
+    inner = (outer[0] - gap, outer[1] - gap, outer[2] + gap, outer[3] + gap)
+    return draw_ring(layout, rules, OTHER[kind], inner, width, hollow=True)
+
+
+def rail_ports(rail, kind, ring):
+    """Rail ports of a group in a ring of `kind`: its body rail unless that is S, and the other rail for a
+    second ring."""
+    nets = [] if rail == "S" else [rail]
+    if ring == "double":
+        nets.append(RING_NET[OTHER[kind]])
+    return nets
+
+
+def pin_rings(layout, rail, kind, ring, outer, edge, width):
+    """Pins on the left side of each ring; a ring on S is joined to the S straps and needs none."""
+    if rail != "S":
+        layout.pin(rail, "metal1", (outer[0], outer[1], outer[0] + width, outer[3]))
+    if ring == "double":
+        layout.pin(RING_NET[OTHER[kind]], "metal1", (edge[0], edge[1], edge[0] + width, edge[3]))
+
+
+def well_grow(rules):
+    # 70 nm past the surround rule, so that an nwell edge never sits on it
+    return snap_up(rules["nwell_tap_surround"] + 70)
 
 
 def well_box(rules, kind, outer):
     if kind != "n":
         return outer
-    grow = snap_up(rules["nwell_tap_surround"] + 70)
+    grow = well_grow(rules)
     return (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
 
 

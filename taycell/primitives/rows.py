@@ -74,7 +74,8 @@ def reach_nm():
 
 def plan_row(count, unit, rules, column_width, clear=RING_CLEAR_NM):
     """Place `count` devices at the diffusion pitch, with tap columns where the bars above and below
-    do not reach the middle of a unit."""
+    do not reach the middle of a unit. Rows of different units that must line up are planned with the
+    widest and tallest of them."""
     gap = snap_up(rules["diff_space"])
     pitch = unit.width + gap
     if unit.height // 2 + clear <= reach_nm():
@@ -105,6 +106,7 @@ class Slot:
     drain: str
     gate: str
     dummy: bool = False
+    flipped: bool = False
 
 
 @dataclass(frozen=True)
@@ -118,9 +120,21 @@ def place_row(layout, model, params, plan, slots, x0, y):
     """Draw each slot's unit with Magic's generator at the plan's positions."""
     placed = []
     for slot, x in zip(slots, plan.xs, strict=True):
-        layout.unit(slot.name, model, params, x0 + x, y)
+        layout.unit(slot.name, model, params, x0 + x, y, slot.flipped)
         placed.append(Placed(slot, x0 + x, y))
     return placed
+
+
+def across(unit, item, box):
+    """x1 and x2 of a box of the unit (a stripe or a pad), for a placed unit that may be turned left to right."""
+    if item.slot.flipped:
+        return item.x + unit.width - box[2], item.x + unit.width - box[0]
+    return item.x + box[0], item.x + box[2]
+
+
+def centred(unit, slot_width):
+    """Offset that puts a narrower unit in the middle of a slot planned for a wider one."""
+    return on_grid((slot_width - unit.width) // 2)
 
 
 # track router
@@ -170,27 +184,26 @@ def route_row(layout, rules, unit, placed, body, gates):
 
     for item in placed:
         for net, stripe in ((item.slot.source, unit.source), (item.slot.drain, unit.drain)):
-            x = item.x + on_grid((stripe[0] + stripe[2]) // 2)
+            x = on_grid(sum(across(unit, item, stripe)) // 2)
             for key in rows:
                 if key[0] == net and key[1] not in ("top", "bottom"):
                     via1(layout, rules, x, rows[key])
                     tracks.add(key, x)
 
         gate = item.slot.gate
-        for pad, side in ((unit.gate_top, "top"), (unit.gate_bottom, "bottom")):
-            key = (gate, side)
-            if key in rows:
-                x = item.x + on_grid((pad[0] + pad[2]) // 2)
-                via1(layout, rules, x, rows[key])
-                tracks.add(key, x)
-                break
-        else:
+        pads = [(pad, (gate, side)) for pad, side in ((unit.gate_top, "top"), (unit.gate_bottom, "bottom"))
+                if (gate, side) in rows]
+        for pad, key in pads:
+            x = on_grid(sum(across(unit, item, pad)) // 2)
+            via1(layout, rules, x, rows[key])
+            tracks.add(key, x)
+        if not pads:
             keys = sorted((key for key in rows if key[0] == gate), key=lambda key: rows[key])
             if not keys:
                 raise ParameterError("gate", f"{item.slot.name} has gate net {gate} with no track in its row")
             left = item.x <= middle
             key, pad = (keys[-1], unit.gate_top) if left else (keys[0], unit.gate_bottom)
-            x = item.x + on_grid((pad[0] + pad[2]) // 2)
+            x = on_grid(sum(across(unit, item, pad)) // 2)
             stub = (rows[key] - size // 2 - VIA1_REACH_NM, item.y + pad[3]) if left else \
                 (item.y + pad[1], rows[key] + size // 2 + VIA1_REACH_NM)
             layout.rect("metal1", x - size // 2, stub[0], x + size // 2, stub[1])
@@ -220,9 +233,9 @@ def strap_columns(outer, left, right):
     return columns
 
 
-def build_straps(layout, rules, columns, rows, prefix):
+def build_straps(layout, rules, columns, rows, prefix, ports=None):
     """Metal3 straps, all of one length, joined by via2 to their net's tracks in every row.
-    The first strap of each net carries its pin."""
+    The first strap of each net carries its pin, or a plain label where the net is not in `ports`."""
     ys = [y for tracks in rows for y in tracks.y.values()]
     low, high = min(ys) - STRAP_NM // 2, max(ys) + STRAP_NM // 2
     pinned = set()
@@ -234,5 +247,8 @@ def build_straps(layout, rules, columns, rows, prefix):
         strap = (x - STRAP_NM // 2, low, x + STRAP_NM // 2, high)
         layout.rect("metal3", *strap)
         if net not in pinned:
-            layout.pin(prefix + net, "metal3", strap)
+            if ports is None or net in ports:
+                layout.pin(prefix + net, "metal3", strap)
+            else:
+                layout.label(prefix + net, "metal3", strap)
             pinned.add(net)

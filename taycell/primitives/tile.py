@@ -1,53 +1,63 @@
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
-from taycell.cell import Cell, Port
+from taycell.cell import Cell, Instance, Port
 from taycell.errors import ParameterError
 from taycell.kit import HV_NWELL_SPACE_NM
 from taycell.layout import Layout, snap_up
-from taycell.primitives.pair import InputPair
+from taycell.primitives.pair import InputPair, draw_pair
 from taycell.primitives.ring import well_box
+
+SIDES = (("XB", "B_"), ("XT", "T_"))
 
 
 @dataclass(frozen=True)
 class WellTile:
-    """Two n-ring pair groups, one above the other at the HV nwell spacing, rings joined on metal1."""
+    """Two instances of a signed-off pfet pair cell, one above the other at the HV nwell spacing, their rings
+    joined on metal1."""
 
     name: str
     pair: InputPair
 
     def __post_init__(self):
-        if self.pair.ring_kind != "n":
-            raise ParameterError("device", f"the well tile needs a pfet pair in an n ring, not {self.pair.device}")
-
-    def sides(self):
-        return (("B_", replace(self.pair, name="B")), ("T_", replace(self.pair, name="T")))
+        if self.pair.ring_kind != "n" or self.pair.body != "rail" or self.pair.ring != "single":
+            raise ParameterError("cell", f"the well tile needs a pfet pair in a single n ring on VDD, "
+                                 f"not {self.pair.name}")
 
     def cell(self):
-        devices, ports = [], []
+        inner = self.pair.cell()
         rail = self.pair.rail
-        for prefix, pair in self.sides():
-            inner = pair.cell()
-            for device in inner.devices:
-                nets = {terminal: (net if net == rail else prefix + net)
-                        for terminal, net in (("d", device.d), ("g", device.g), ("s", device.s), ("b", device.b))}
-                devices.append(replace(device, name=prefix + device.name,
-                                       matched=prefix + device.matched if device.matched else "", **nets))
+        instances, ports = [], []
+        for instance, prefix in SIDES:
+            nets = {port: (port if port == rail else prefix + port) for port in inner.port_names()}
+            instances.append(Instance(instance, inner, nets))
             ports += [Port(prefix + port.name, port.direction) for port in inner.ports if port.name != rail]
         ports.append(Port(rail, "inout"))
-        return Cell(self.name, ports, devices, about=f"two {self.pair.device} pair groups at the HV nwell spacing")
+        return Cell(self.name, ports, instances=instances,
+                    about=f"two {self.pair.name} cells at the HV nwell spacing")
 
     def draw(self, probe):
         rules = probe.rules()
         layout = Layout(self.name)
-        (lower_prefix, lower), (upper_prefix, upper) = self.sides()
-        lower_outer = lower.place(probe, layout, (0, 0), lower_prefix)
-        lower_well = well_box(rules, "n", lower_outer)
+
+        # the pair as its own view draws it, for its ring and pins
+        alone = Layout(self.pair.name)
+        outer = draw_pair(self.pair, probe, alone, (0, 0), "")
+        well = well_box(rules, "n", outer)
         ring_width = int(round(self.pair.ring_width_um * 1000))
-        grow = lower_outer[1] - lower_well[1]
+        grow = outer[1] - well[1]
         gap = HV_NWELL_SPACE_NM
-        upper_outer = upper.place(probe, layout, (0, snap_up(lower_well[3] + gap + grow + ring_width)), upper_prefix)
+        step = snap_up(well[3] + gap + grow + ring_width)
+
+        gds = f"$env(TAYCELL_GDS)/{self.pair.name}.gds"
+        for (instance, prefix), y in zip(SIDES, (0, step)):
+            layout.subcell(self.pair.name, instance, 0, y, gds)
+            for pin in alone.pins:
+                if pin.net == self.pair.rail and y:
+                    continue
+                rect = (pin.rect[0], pin.rect[1] + y, pin.rect[2], pin.rect[3] + y)
+                layout.rect(pin.layer, *rect)
+                layout.pin(pin.net if pin.net == self.pair.rail else prefix + pin.net, pin.layer, rect)
 
         # rings joined across the gap on metal1
-        layout.rect("metal1", lower_outer[0], lower_outer[3] - ring_width, lower_outer[0] + ring_width,
-                    upper_outer[1] + ring_width)
+        layout.rect("metal1", outer[0], outer[3] - ring_width, outer[0] + ring_width, outer[1] + step + ring_width)
         return layout

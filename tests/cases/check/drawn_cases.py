@@ -1,6 +1,6 @@
 """Pair groups drawn with KLayout at test time, with the schematic and netlists that go with them."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
@@ -33,7 +33,10 @@ class Group:
     """Two rows (ABBA over BAAB) with end dummies, a tap bar and a contacted ring, clean by default.
 
     Each option plants one fault or variation. Offsets move the first unit of M1 or M2 in x (nm), and a tap
-    column, when asked for, is placed after that many units of every row.
+    column, when asked for, is placed after that many units of every row. Rings are listed from the inside
+    out, "own" of the group's well type and "other" of the opposite one, each further ring 2 um outside the
+    last and on the other rail. The prefix names the group's nets, or the instance when the case places
+    cells.
     """
 
     prefix: str = ""
@@ -48,10 +51,16 @@ class Group:
     ring_own_well: bool = False
     tap_column: int = 0
     cut_gap_nm: int = 0
+    rings: tuple = ("own",)
 
 
 @dataclass
 class Case:
+    """One cell. With `instances`, every group is drawn as a cell of its own and placed under the group's
+    prefix, and the schematic places a pair cell whose nets in `internal` are not ports. The top cell labels
+    the port nets of each placed cell unless `top_labels` is off. A body of "source" ties the group's well and
+    dummies to S."""
+
     name: str = "tc_check"
     polarity: str = "n"
     groups: list = field(default_factory=lambda: [Group()])
@@ -59,6 +68,10 @@ class Case:
     undrawn_units: int = 0
     gds: str = "good"
     extracted: str = "good"
+    body: str = "rail"
+    instances: bool = False
+    internal: tuple = ()
+    top_labels: bool = True
 
 
 @dataclass
@@ -67,6 +80,7 @@ class Drawn:
     d: str
     g: str
     s: str
+    b: str
     l_nm: int
 
 
@@ -75,13 +89,19 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
+        self.cell = self.top
         self.devices = []
+        self.labels = []
 
     def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(db.Box(x1, y1, x2, y2))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.Box(x1, y1, x2, y2))
+
+    def region(self, layer, region):
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
 
     def label(self, net, x, y):
-        self.top.shapes(self.layout.layer(*LAYERS["li_label"])).insert(db.Text(net, db.Trans(db.Vector(x, y))))
+        self.cell.shapes(self.layout.layer(*LAYERS["li_label"])).insert(db.Text(net, db.Trans(db.Vector(x, y))))
+        self.labels.append((net, x, y))
 
     def contact(self, net, x1, y1, x2, y2):
         """A licon cut under an li pad that carries the net's label."""
@@ -90,7 +110,7 @@ class Drawing:
         self.box("li", x1, y1, x2, y2)
         self.label(net, cx, cy)
 
-    def transistor(self, polarity, name, x, y, d, g, s, l_nm):
+    def transistor(self, polarity, name, x, y, d, g, s, b, l_nm):
         """Diffusion from x to x + 2 * SOURCE_NM + l_nm and y to y + W_NM, source on the left."""
         right = x + 2 * SOURCE_NM + l_nm
         implant = "nsdm" if polarity == "n" else "psdm"
@@ -100,10 +120,10 @@ class Drawing:
         self.contact(s, x + 100, y + 200, x + SOURCE_NM - 100, y + W_NM - 200)
         self.contact(d, right - SOURCE_NM + 100, y + 200, right - 100, y + W_NM - 200)
         self.contact(g, x + SOURCE_NM + 100, y + W_NM + 250, x + SOURCE_NM + l_nm - 100, y + W_NM + 600)
-        self.devices.append(Drawn(name, d, g, s, l_nm))
+        self.devices.append(Drawn(name, d, g, s, b, l_nm))
 
     def tap(self, polarity, net, x1, y1, x2, y2, cuts=True):
-        """A straight piece of tap, contacted unless asked not to be."""
+        """A straight piece of tap for devices of `polarity`, contacted unless asked not to be."""
         implant = "psdm" if polarity == "n" else "nsdm"
         self.box("tap", x1, y1, x2, y2)
         self.box(implant, x1 - 130, y1 - 130, x2 + 130, y2 + 130)
@@ -126,9 +146,34 @@ class Drawing:
         self.label(net, (x1 + x2) // 2, (y1 + y2) // 2)
 
 
+def grown(box, by):
+    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+
+
+def well_ring(drawing, outer, inner):
+    """An nwell from 400 nm outside `outer` to 200 nm inside `inner`, around a ring of its own."""
+    well = db.Region(db.Box(*grown(outer, 400))) - db.Region(db.Box(*grown(inner, -200)))
+    drawing.region("nwell", well)
+
+
+def ring_sides(inner, outer):
+    return [
+        (outer[0], outer[1], outer[2], inner[1]),
+        (outer[0], inner[3], outer[2], outer[3]),
+        (outer[0], outer[1], inner[0], outer[3]),
+        (inner[2], outer[1], outer[2], outer[3]),
+    ]
+
+
+def body_net(case, group):
+    return f"{group.prefix}S" if case.body == "source" else RAIL[case.polarity]
+
+
 def draw_group(drawing, case, group, origin_x):
-    """Rows, bar and ring of one group with the inner box starting at origin_x; returns the ring's right edge."""
+    """Rows, bar and rings of one group with the inner box starting at origin_x; returns the right edge."""
     polarity, rail = case.polarity, RAIL[case.polarity]
+    other = "p" if polarity == "n" else "n"
+    body = body_net(case, group)
     p = group.prefix
     units = len(group.rows[0])
     column_nm = RING_NM + GAP_NM if group.tap_column else 0
@@ -136,121 +181,202 @@ def draw_group(drawing, case, group, origin_x):
     row_y = [CLEAR_NM, CLEAR_NM + ROW_NM + CLEAR_NM + BAR_NM + CLEAR_NM]
     bar_y = CLEAR_NM + ROW_NM + CLEAR_NM
     inner = (origin_x, 0, origin_x + inner_w, row_y[1] + ROW_NM + CLEAR_NM)
-    outer = (inner[0] - RING_NM, inner[1] - RING_NM, inner[2] + RING_NM, inner[3] + RING_NM)
+    outer = grown(inner, RING_NM)
 
     # rows
     count = {"A": 0, "B": 0}
-    dummies = 0
     for row_index, letters in enumerate(group.rows):
         y = row_y[row_index]
         x = origin_x + CLEAR_NM + 1000
         dummy_l = group.left_dummy_l_nm if row_index == 0 else L_NM
-        drawing.transistor(polarity, f"{p}MD", x, y, rail, rail, rail, dummy_l)
-        dummies += 1
+        drawing.transistor(polarity, f"{p}MD", x, y, body, body, body, body, dummy_l)
         x += 2 * SOURCE_NM + dummy_l + GAP_NM
         for index, letter in enumerate(letters):
             if group.tap_column and index == group.tap_column:
                 band = (inner[1], bar_y) if row_index == 0 else (bar_y + BAR_NM, inner[3])
-                drawing.tap(polarity, rail, x, band[0], x + RING_NM, band[1])
+                drawing.tap(polarity, body, x, band[0], x + RING_NM, band[1])
                 x += column_nm
             count[letter] += 1
             device = "M1" if letter == "A" else "M2"
             side = device[1]
             shift = group.offset.get(device, 0) if count[letter] == 1 else 0
-            drawing.transistor(polarity, f"{p}{device}", x + shift, y, f"{p}D{side}", f"{p}G{side}", f"{p}S", L_NM)
+            drawing.transistor(polarity, f"{p}{device}", x + shift, y, f"{p}D{side}", f"{p}G{side}", f"{p}S", body,
+                               L_NM)
             x += PITCH_NM
         if not (group.drop_right_dummy and row_index == 0):
             shift = group.right_dummy_shift_nm if row_index == 0 else 0
-            drawing.transistor(polarity, f"{p}MD", x + shift, y, rail, rail, rail, L_NM)
-            dummies += 1
+            drawing.transistor(polarity, f"{p}MD", x + shift, y, body, body, body, body, L_NM)
 
-    # wells, bar and ring
-    ring_net = group.ring_net or rail
+    # wells and bar
+    own_first = group.rings[0] == "own"
     if polarity == "p":
+        if group.ring_own_well or not own_first:
+            drawing.box("nwell", *grown(inner, -400))
+        else:
+            drawing.box("nwell", *grown(outer, 400))
         if group.ring_own_well:
-            drawing.box("nwell", inner[0] + 400, inner[1] + 400, inner[2] - 400, inner[3] - 400)
-            ring_well = db.Region(db.Box(outer[0] - 400, outer[1] - 400, outer[2] + 400, outer[3] + 400))
-            ring_well -= db.Region(db.Box(inner[0] + 200, inner[1] + 200, inner[2] - 200, inner[3] - 200))
-            drawing.top.shapes(drawing.layout.layer(*LAYERS["nwell"])).insert(ring_well)
-        else:
-            drawing.box("nwell", outer[0] - 400, outer[1] - 400, outer[2] + 400, outer[3] + 400)
-    bar_left, bar_right = (inner[0] + 600, inner[2] - 600) if group.ring_own_well else (outer[0], outer[2])
-    drawing.tap(polarity, rail, bar_left, bar_y, bar_right, bar_y + BAR_NM)
-    sides = [
-        (outer[0], outer[1], outer[2], inner[1]),
-        (outer[0], inner[3], outer[2], outer[3]),
-        (outer[0], outer[1], inner[0], outer[3]),
-        (inner[2], outer[1], outer[2], outer[3]),
-    ]
-    if group.ring_gap:
-        # a 1 um opening in the left side, beside the lower row
-        sides[2:3] = [(outer[0], outer[1], inner[0], row_y[0] + 500), (outer[0], row_y[0] + 1500, inner[0], outer[3])]
-    for index, side in enumerate(sides):
-        if index == 2 and group.cut_gap_nm:
-            # cuts of the left side stop for cut_gap_nm, edge to edge, beside the lower row
-            drawing.tap(polarity, ring_net, *side, cuts=False)
-            gap_bottom = row_y[0] + W_NM // 2 - group.cut_gap_nm // 2
-            drawing.cut_row(ring_net, side[0], side[1], side[2], gap_bottom)
-            drawing.cut_row(ring_net, side[0], gap_bottom + group.cut_gap_nm, side[2], side[3])
-        else:
-            drawing.tap(polarity, ring_net, *side, cuts=group.ring_cuts)
+            well_ring(drawing, outer, inner)
+    elif not own_first:
+        well_ring(drawing, outer, inner)
+    bar_left, bar_right = ((inner[0] + 600, inner[2] - 600) if group.ring_own_well or not own_first
+                           else (outer[0], outer[2]))
+    drawing.tap(polarity, body, bar_left, bar_y, bar_right, bar_y + BAR_NM)
+
+    # rings from the inside out
+    ring_inner, ring_outer = inner, outer
+    for number, kind in enumerate(group.rings):
+        if number:
+            ring_inner = grown(ring_outer, 2000)
+            ring_outer = grown(ring_inner, RING_NM)
+        tap_polarity = polarity if kind == "own" else other
+        net = RAIL[tap_polarity]
+        if number == 0:
+            net = group.ring_net or (body if kind == "own" else net)
+        if tap_polarity == "p" and number:
+            # an n ring outside sits in an HV nwell of its own
+            well_ring(drawing, ring_outer, ring_inner)
+        draw_ring(drawing, group, tap_polarity, net, ring_inner, ring_outer, first=number == 0, row_y=row_y[0])
     if not group.ring_cuts and polarity == "n":
         # the substrate still needs its name from a contacted tap outside the ring
         drawing.tap(polarity, rail, outer[0], outer[1] - 2000, outer[0] + 2000, outer[1] - 1400)
-    return outer[2]
+    return ring_outer[2]
 
 
-def draw(case):
-    drawing = Drawing(case.name)
-    x = 0
-    for group in case.groups:
-        x = draw_group(drawing, case, group, x) + GROUP_SPACE_NM
-    drawing.box("hvi", -5000, -5000, x + 5000, 20000)
-    return drawing
+def draw_ring(drawing, group, polarity, net, inner, outer, first, row_y):
+    """A closed ring for devices of `polarity`; gaps and missing cuts go into the first ring only."""
+    sides = ring_sides(inner, outer)
+    if first and group.ring_gap:
+        # a 1 um opening in the left side, beside the lower row
+        sides[2:3] = [(outer[0], outer[1], inner[0], row_y + 500), (outer[0], row_y + 1500, inner[0], outer[3])]
+    for index, side in enumerate(sides):
+        if first and index == 2 and group.cut_gap_nm:
+            # cuts of the left side stop for cut_gap_nm, edge to edge, beside the lower row
+            drawing.tap(polarity, net, *side, cuts=False)
+            gap_bottom = row_y + W_NM // 2 - group.cut_gap_nm // 2
+            drawing.cut_row(net, side[0], side[1], side[2], gap_bottom)
+            drawing.cut_row(net, side[0], gap_bottom + group.cut_gap_nm, side[2], side[3])
+        else:
+            drawing.tap(polarity, net, *side, cuts=group.ring_cuts or not first)
+
+
+def pair_ports(case, prefix=""):
+    """Ports of one pair: its nets less the internal ones, then the rail unless the body is S."""
+    nets = [prefix + net for net in ("D1", "D2", "G1", "G2", "S") if net not in case.internal]
+    return nets + ([] if case.body == "source" else [RAIL[case.polarity]])
 
 
 def ports(case):
     names = []
     for group in case.groups:
-        names += [group.prefix + net for net in ("D1", "D2", "G1", "G2", "S")]
-    return names + [RAIL[case.polarity]]
+        if case.instances:
+            names += [f"{group.prefix}_{net}" for net in pair_ports(case) if net != RAIL[case.polarity]]
+        else:
+            names += [net for net in pair_ports(case, group.prefix) if net != RAIL[case.polarity]]
+    return names + ([] if case.body == "source" else [RAIL[case.polarity]])
 
 
-def schematic_units(case):
-    """Schematic devices as (unit name, d, g, s, matched), in schematic order."""
-    rail = RAIL[case.polarity]
+def outside_name(case, prefix, net):
+    """The parent's name for a net of a placed pair: the rail as it is, a port under the instance's prefix,
+    and an inner net as signoff flattens it."""
+    if net == RAIL[case.polarity]:
+        return net
+    if net in case.internal:
+        return f"{prefix}_{net}".lower()
+    return f"{prefix}_{net}"
+
+
+def draw(case):
+    drawing = Drawing(case.name)
+    x = 0
+    if not case.instances:
+        for group in case.groups:
+            x = draw_group(drawing, case, group, x) + GROUP_SPACE_NM
+    else:
+        # groups that differ only in their prefix share one cell, as Magic's placed cells do
+        cells, flat = {}, []
+        for group in case.groups:
+            key = repr(replace(group, prefix=""))
+            if key not in cells:
+                cell = drawing.layout.create_cell(f"{case.name}_pair{len(cells)}")
+                drawing.cell, drawing.devices, drawing.labels = cell, [], []
+                right = draw_group(drawing, case, replace(group, prefix=""), 0)
+                cells[key] = (cell, right, drawing.devices, drawing.labels)
+                drawing.cell = drawing.top
+            cell, right, devices, labels = cells[key]
+            placed = drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(x, 0))))
+            placed.set_property(61, group.prefix)
+            # labels stand in for wiring here, so every piece of a port net is named in the top cell too
+            port_nets = pair_ports(case) if case.top_labels else []
+            for net, label_x, label_y in labels:
+                if net in port_nets:
+                    drawing.top.shapes(drawing.layout.layer(*LAYERS["li_label"])).insert(
+                        db.Text(outside_name(case, group.prefix, net), db.Trans(db.Vector(x + label_x, label_y))))
+            for device in devices:
+                nets = {terminal: outside_name(case, group.prefix, getattr(device, terminal)) for terminal in "dgsb"}
+                flat.append(replace(device, name=f"{group.prefix}/{device.name}", **nets))
+            x += right + GROUP_SPACE_NM
+        drawing.devices = flat
+    drawing.cell = drawing.top
+    drawing.box("hvi", -8000, -8000, x + 8000, 24000)
+    return drawing
+
+
+def schematic_units(case, groups):
+    """Schematic devices as (unit name, d, g, s, b, matched), in schematic order."""
     units = []
-    for group in case.groups:
+    for group in groups:
         p = group.prefix
+        body = body_net(case, group)
         per_side = sum(len(row) for row in group.rows) // 2
         mark = f"{p}pair" if case.marks else ""
         for side in "12":
             for index in range(1, per_side + 1 + (case.undrawn_units if side == "1" else 0)):
-                units.append((f"{p}M{side}_{index}", f"{p}D{side}", f"{p}G{side}", f"{p}S", mark))
+                units.append((f"{p}M{side}_{index}", f"{p}D{side}", f"{p}G{side}", f"{p}S", body, mark))
         for index in range(1, 2 * len(group.rows) + 1):
-            units.append((f"{p}MD_{index}", rail, rail, rail, ""))
+            units.append((f"{p}MD_{index}", body, body, body, body, ""))
     return units
 
 
-def schematic_text(case):
+def pair_cell(case):
+    return f"{case.name}_pair"
+
+
+def schematic_text(case, port_names, units, placed=()):
     lines = [GENERATOR, "v {xschem version=3.4.5 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    for index, port in enumerate(ports(case)):
+    for index, port in enumerate(port_names):
         lines.append(f"C {{iopin.sym}} -200 {index * 40} 0 0 {{name=p{index + 1} lab={port}}}")
-    for index, (unit, *_, mark) in enumerate(schematic_units(case)):
+    for index, (unit, *_, mark) in enumerate(units):
         attributes = f"name={unit}\nL=1\nW=2\nnf=1\nmult=1\nmodel={MODEL[case.polarity][14:]}\nspiceprefix=X"
         if mark:
             attributes += f"\nmatched={mark}"
         lines.append(f"C {{{SYMBOL[case.polarity]}}} {index * 160} 0 0 0 {{{attributes}\n}}")
+    for index, instance in enumerate(placed):
+        lines.append(f"C {{{pair_cell(case)}.sym}} {index * 400} 400 0 0 {{name={instance}}}")
     return "\n".join(lines) + "\n"
 
 
-def netlist_text(case):
-    rail, model = RAIL[case.polarity], MODEL[case.polarity]
-    lines = [f"** sch_path: {case.name}.sch", f".subckt {case.name} {' '.join(ports(case))}"]
-    for unit, d, g, s, _ in schematic_units(case):
-        lines.append(f"X{unit} {d} {g} {s} {rail} {model} L=1 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'")
+def unit_cards(case, units):
+    lines = []
+    for unit, d, g, s, b, _ in units:
+        lines.append(f"X{unit} {d} {g} {s} {b} {MODEL[case.polarity]} L=1 W=2 nf=1 "
+                     f"ad='int((nf+1)/2) * W/nf * 0.29'")
         lines.append("+ sa=0 sb=0 sd=0 mult=1 m=1")
-    lines.append(".ends")
+    return lines
+
+
+def netlist_text(case):
+    """xschem's netlist: flat, or the top cell placing the pair cell with the pair's .subckt after it."""
+    lines = [f"** sch_path: {case.name}.sch", f".subckt {case.name} {' '.join(ports(case))}"]
+    if not case.instances:
+        lines += unit_cards(case, schematic_units(case, case.groups)) + [".ends"]
+        return GENERATOR + "\n" + "\n".join(lines) + "\n"
+    inner = pair_ports(case)
+    for group in case.groups:
+        nets = " ".join(outside_name(case, group.prefix, net) for net in inner)
+        lines.append(f"{group.prefix} {nets} {pair_cell(case)}")
+    lines += [".ends", "", f"* expanding   symbol:  {pair_cell(case)}.sym # of pins={len(inner)}",
+              f"** sch_path: {pair_cell(case)}.sch", f".subckt {pair_cell(case)} {' '.join(inner)}"]
+    lines += unit_cards(case, schematic_units(case, [Group()])) + [".ends", ".end"]
     return GENERATOR + "\n" + "\n".join(lines) + "\n"
 
 
@@ -261,9 +387,9 @@ def extracted_text(case, drawing):
         gate = device.g
         if case.extracted == "disagree" and index == 1:
             gate = rail
-        lines.append(f"X{index} {device.d} {gate} {device.s} {rail} {model} ad=0.6 pd=4.4 as=0.6 ps=4.4 "
+        lines.append(f"X{index} {device.d} {gate} {device.s} {device.b} {model} ad=0.6 pd=4.4 as=0.6 ps=4.4 "
                      f"w={W_NM / 1000:g} l={device.l_nm / 1000:g}")
-    lines.append(f"Cw0 {ports(case)[0]} {rail} 1.5e-16")
+    lines.append(f"Cw0 {ports(case)[0]} {drawing.devices[0].b} 1.5e-16")
     if case.extracted != "truncated":
         lines.append(f".ends {case.name}")
     return "\n".join(lines) + "\n"
@@ -286,7 +412,14 @@ def write_case(case, folder):
 
     if case.extracted != "missing":
         (folders["extracted"] / f"{case.name}.spice").write_text(extracted_text(case, drawing))
-    (folders["views"] / f"{case.name}.sch").write_text(schematic_text(case))
+    if case.instances:
+        (folders["views"] / f"{case.name}.sch").write_text(
+            schematic_text(case, ports(case), [], [group.prefix for group in case.groups]))
+        (folders["views"] / f"{pair_cell(case)}.sch").write_text(
+            schematic_text(case, pair_ports(case), schematic_units(case, [Group()])))
+    else:
+        (folders["views"] / f"{case.name}.sch").write_text(
+            schematic_text(case, ports(case), schematic_units(case, case.groups)))
     (folders["spice"] / f"{case.name}.spice").write_text(netlist_text(case))
     return folders
 

@@ -1,0 +1,229 @@
+from dataclasses import dataclass, replace
+
+from taycell.cell import Cell, Device, Port
+from taycell.errors import ParameterError
+from taycell.kit import device_kind
+from taycell.layout import Layout
+from taycell.primitives.pair import MAX_UNITS
+from taycell.primitives.ring import (RING_NET, check_ring_option, draw_ring, pin_rings, rail_ports, second_ring,
+                                     tap_bar)
+from taycell.primitives.rows import (RING_CLEAR_NM, Slot, build_straps, centred, draw_tracks, on_grid, place_row,
+                                     plan_row, route_row, strap_columns, via1)
+
+LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
+
+
+def check_ratio(ratio):
+    if len(ratio) < 2:
+        raise ParameterError("ratio", f"a mirror needs a reference and at least one output, not {list(ratio)}")
+    for value in ratio:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise ParameterError("ratio", f"every branch of {list(ratio)} must be a whole number of units of at "
+                                 f"least 1, not {value!r}")
+    if len(ratio) > len(LETTERS):
+        raise ParameterError("ratio", f"{len(ratio)} branches are more than the {len(LETTERS)} this mirror draws")
+
+
+def mirror_row(counts):
+    """One row in which the units of every branch share the middle, and which turned left to right reads
+    the same with outputs 1 and 2 (3 and 4, ...) exchanged, so that two equal outputs see the same
+    surroundings.
+
+    The left half holds blocks XYYX of each pair of equal outputs, whose two letters then have the same
+    sum of places, and half of every other branch. The right half is the left half turned round with the
+    paired letters exchanged, and a branch with an odd count takes the centre.
+    """
+    if sum(counts) > MAX_UNITS:
+        raise ParameterError("ratio", f"{sum(counts)} units in a row are more than the {MAX_UNITS} that one "
+                             f"common-centroid group of this library holds")
+    partner = {}
+    for first in range(1, len(counts) - 1, 2):
+        second = first + 1
+        if counts[first] == counts[second]:
+            if counts[first] % 4:
+                raise ParameterError("ratio", f"outputs {first} and {second} of {counts} units need a multiple of 4 "
+                                     f"units each to be mirrored into each other; raise the units per step")
+            partner[first], partner[second] = second, first
+    alone = [branch for branch in range(len(counts)) if branch not in partner]
+    for index, first in enumerate(alone):
+        for second in alone[index + 1:]:
+            if first and counts[first] == counts[second]:
+                raise ParameterError("ratio", f"outputs {first} and {second} have the same {counts[first]} units but "
+                                     f"are not neighbours in the ratio, so the row cannot mirror them into each other")
+    odd = [branch for branch in alone if counts[branch] % 2]
+    if len(odd) > 1:
+        raise ParameterError("ratio", f"branches of {counts} units have {len(odd)} odd counts, and one row can "
+                             f"centre only one of them; raise the units per step")
+
+    pieces = sorted(((step + 0.5) / (counts[first] // 4), first,
+                     LETTERS[first] + 2 * LETTERS[first + 1] + LETTERS[first])
+                    for first in partner if first % 2 for step in range(counts[first] // 4))
+    singles = sorted(((step + 0.5) / (counts[branch] // 2), branch, LETTERS[branch])
+                     for branch in alone for step in range(counts[branch] // 2))
+    left = "".join(piece for _, _, piece in pieces) + "".join(piece for _, _, piece in singles)
+    swap = {LETTERS[branch]: LETTERS[other] for branch, other in partner.items()}
+    right = "".join(swap.get(letter, letter) for letter in reversed(left))
+    return left + (LETTERS[odd[0]] if odd else "") + right
+
+
+def body_tracks(outputs):
+    """Tracks over the stripes of the mirror row and of the cascode row, top to bottom. Odd outputs sit
+    above the reference and even ones below it, in mirrored order, so that outputs 1 and 2 see the same
+    neighbours when they are exchanged and the row is turned upside down."""
+    upper = [index for index in range(1, outputs + 1) if index % 2]
+    lower = [index for index in range(1, outputs + 1) if not index % 2][::-1]
+    mirror = ["RAIL"] + [f"X{index}" for index in upper] + ["X0"] + [f"X{index}" for index in lower] + ["RAIL"]
+    cascode = ["RAIL"]
+    for index in upper:
+        cascode += [f"OUT{index}", f"X{index}"]
+    cascode += ["IREF", "X0", "IREF"]
+    for index in lower:
+        cascode += [f"X{index}", f"OUT{index}"]
+    return mirror, cascode + ["RAIL"]
+
+
+@dataclass(frozen=True)
+class CascodeMirror:
+    """A cascode current mirror: every branch a mirror device under a cascode, both split into equal units,
+    each row common-centroid over all branches, with end dummies, inside a guard ring. Branch 0 is the
+    reference, diode-connected through its cascode."""
+
+    name: str
+    device: str
+    w_um: float
+    l_um: float
+    cascode_w_um: float
+    cascode_l_um: float
+    ratio: tuple
+    units: int = 1
+    ring_width_um: float = 0.6
+    ring: str = "single"
+
+    def __post_init__(self):
+        check_ratio(self.ratio)
+        if isinstance(self.units, bool) or not isinstance(self.units, int) or self.units < 1:
+            raise ParameterError("units", f"units per step of the ratio must be a whole number of at least 1, "
+                                 f"not {self.units!r}")
+        check_ring_option(self.ring)
+        self.pattern()
+        self.cell()
+
+    @property
+    def kind(self):
+        return device_kind(self.device)
+
+    @property
+    def ring_kind(self):
+        return "p" if self.kind.polarity == "n" else "n"
+
+    @property
+    def rail(self):
+        return RING_NET[self.ring_kind]
+
+    @property
+    def outputs(self):
+        return len(self.ratio) - 1
+
+    def branch_units(self):
+        return [value * self.units for value in self.ratio]
+
+    def pattern(self):
+        return mirror_row(self.branch_units())
+
+    def cell(self):
+        rail = self.rail
+        mirror = dict(kind=self.device, w_um=self.w_um, l_um=self.l_um, b=rail)
+        cascode = dict(kind=self.device, w_um=self.cascode_w_um, l_um=self.cascode_l_um, b=rail)
+        devices = []
+        for branch, count in enumerate(self.branch_units()):
+            devices.append(Device(f"MM{branch}", d=f"X{branch}", g="IREF", s=rail, units=count, matched="mirror",
+                                  **mirror))
+        for branch, count in enumerate(self.branch_units()):
+            drain = "IREF" if branch == 0 else f"OUT{branch}"
+            devices.append(Device(f"MC{branch}", d=drain, g="VCASC", s=f"X{branch}", units=count,
+                                  matched="cascode", **cascode))
+        devices += [Device("MDM", d=rail, g=rail, s=rail, units=2, dummy=True, **mirror),
+                    Device("MDC", d=rail, g=rail, s=rail, units=2, dummy=True, **cascode)]
+        ports = [Port("IREF", "inout")] + [Port(f"OUT{index}", "inout") for index in range(1, self.outputs + 1)]
+        ports += [Port("VCASC", "in")] + [Port(net, "inout") for net in rail_ports(rail, self.ring_kind, self.ring)]
+        ratio = ":".join(str(value) for value in self.ratio)
+        return Cell(self.name, ports, devices,
+                    about=f"{self.device} cascode mirror {ratio}, mirror {self.w_um}/{self.l_um} um, "
+                          f"cascode {self.cascode_w_um}/{self.cascode_l_um} um")
+
+    def draw(self, probe):
+        layout = Layout(self.name)
+        draw_mirror(self, probe, layout)
+        return layout
+
+
+def draw_mirror(mirror, probe, layout):
+    """Mirror row below, cascode row above, a tap bar between them and a ring around; tracks and straps."""
+    rules = probe.rules()
+    units = [probe.device(mirror.device, mirror.w_um, mirror.l_um),
+             probe.device(mirror.device, mirror.cascode_w_um, mirror.cascode_l_um)]
+    ring_width = int(round(mirror.ring_width_um * 1000))
+    letters = mirror.pattern()
+
+    # both rows on one pitch, so that every cascode stands over its mirror unit
+    widest = replace(units[0], width=max(unit.width for unit in units), height=max(unit.height for unit in units))
+    plan = plan_row(len(letters) + 2, widest, rules, ring_width)
+    row_y = [RING_CLEAR_NM, RING_CLEAR_NM + units[0].height + 2 * RING_CLEAR_NM + ring_width]
+    inner = (0, 0, plan.width + 2 * RING_CLEAR_NM, row_y[1] + units[1].height + RING_CLEAR_NM)
+    outer = draw_ring(layout, rules, mirror.ring_kind, inner, ring_width)
+    edge = second_ring(layout, rules, mirror.ring_kind, outer, ring_width) if mirror.ring == "double" else outer
+    tap_bar(layout, mirror.ring_kind, inner[0], row_y[1] - RING_CLEAR_NM - ring_width, inner[2],
+            row_y[1] - RING_CLEAR_NM)
+    for x1, x2 in plan.columns:
+        tap_bar(layout, mirror.ring_kind, RING_CLEAR_NM + x1, inner[1], RING_CLEAR_NM + x2, inner[3])
+
+    # units and their tracks
+    tracks = body_tracks(mirror.outputs)
+    gates = [("IREF", "IREF"), ("VCASC", "VCASC")]
+    routed = []
+    for row, (prefix, unit, y) in enumerate(zip(("MM", "MC"), units, row_y)):
+        numbers = {branch: iter(range(1, count + 1)) for branch, count in enumerate(mirror.branch_units())}
+        dummies = iter(range(1, 3))
+        slots = []
+        row_letters = "D" + letters + "D"
+        for column, letter in enumerate(row_letters):
+            # the right half is turned left to right, so that the row is its own mirror image
+            flipped = 2 * column >= len(row_letters)
+            if letter == "D":
+                slots.append(Slot(f"{prefix[0]}D{prefix[1]}_{next(dummies)}", "RAIL", "RAIL", "RAIL", dummy=True,
+                                  flipped=flipped))
+                continue
+            branch = LETTERS.index(letter)
+            name = f"{prefix}{branch}_{next(numbers[branch])}"
+            if row == 0:
+                slots.append(Slot(name, "RAIL", f"X{branch}", "IREF", flipped=flipped))
+            else:
+                slots.append(Slot(name, f"X{branch}", "IREF" if branch == 0 else f"OUT{branch}", "VCASC",
+                                  flipped=flipped))
+        size = (mirror.w_um, mirror.l_um) if row == 0 else (mirror.cascode_w_um, mirror.cascode_l_um)
+        params = ("w", f"{size[0]:g}", "l", f"{size[1]:g}", "nf", 1, "guard", 0)
+        placed = place_row(layout, mirror.kind.model, params, plan, slots,
+                           RING_CLEAR_NM + centred(unit, widest.width), y)
+        routed.append((placed, route_row(layout, rules, unit, placed, tracks[row], gates[row])))
+
+    # rail tracks land on the ring, the others run on to their straps
+    left = ["VCASC", "IREF", "X0"]
+    right = ["VCASC", "IREF", "X0"]
+    for index in range(1, mirror.outputs + 1):
+        (left if index % 2 else right).extend([f"X{index}", f"OUT{index}"])
+    straps = strap_columns(edge, left, right)
+    ring_x = [on_grid(outer[0] + ring_width // 2), on_grid(outer[2] - ring_width // 2)]
+    ends = {"RAIL": list(ring_x)}
+    for net, x in straps:
+        ends.setdefault(net, []).append(x)
+    for placed, found in routed:
+        for key, y in found.y.items():
+            if key[0] == "RAIL":
+                for x in ring_x:
+                    via1(layout, rules, x, y)
+        draw_tracks(layout, rules, found, (inner[0], inner[2]), ends)
+
+    ports = {port.name for port in mirror.cell().ports}
+    build_straps(layout, rules, straps, [found for _, found in routed], "", ports=ports)
+    pin_rings(layout, mirror.rail, mirror.ring_kind, mirror.ring, outer, edge, ring_width)
+    return edge

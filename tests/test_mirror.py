@@ -1,0 +1,89 @@
+from fractions import Fraction
+
+import pytest
+
+from taycell.errors import ParameterError
+from taycell.primitives.mirror import CascodeMirror, body_tracks, mirror_row
+
+SIZES = dict(device="nfet_g5v0d10v5", w_um=8, l_um=4, cascode_w_um=8, cascode_l_um=1)
+
+
+def centres(row):
+    places = {}
+    for index, letter in enumerate(row):
+        places.setdefault(letter, []).append(index)
+    return {letter: Fraction(sum(found), len(found)) for letter, found in places.items()}
+
+
+@pytest.mark.parametrize("counts", [[2, 4, 4], [1, 4, 4], [4, 4, 4], [1, 2, 4], [3, 2, 4, 6], [2, 4, 4, 8, 8],
+                                    [32, 16, 16]])
+def test_every_branch_shares_the_middle(counts):
+    row = mirror_row(counts)
+
+    assert [row.count(letter) for letter in "ABCDE"[:len(counts)]] == counts
+    assert set(centres(row).values()) == {Fraction(len(row) - 1, 2)}
+
+
+@pytest.mark.parametrize("counts, letters, exchanged", [([2, 4, 4], "BC", "CB"), ([4, 4, 4], "BC", "CB"),
+                                                      ([2, 4, 4, 8, 8], "BCDE", "CBED")])
+def test_equal_outputs_trade_places_when_the_row_is_turned(counts, letters, exchanged):
+    row = mirror_row(counts)
+    assert row[::-1].translate(str.maketrans(letters, exchanged)) == row
+
+
+def test_largest_row_is_placed_and_the_next_is_refused():
+    assert len(mirror_row([32, 16, 16])) == 64
+    with pytest.raises(ParameterError) as caught:
+        mirror_row([32, 16, 20])
+    assert caught.value.parameter == "ratio"
+
+
+@pytest.mark.parametrize("counts", [[1, 1], [1, 2, 3], [3, 4, 5], [1, 4, 4, 3]])
+def test_two_odd_branches_cannot_share_one_centre(counts):
+    with pytest.raises(ParameterError) as caught:
+        mirror_row(counts)
+    assert caught.value.parameter == "ratio"
+
+
+@pytest.mark.parametrize("counts", [[1, 2, 2], [2, 2, 2], [2, 6, 6], [1, 1, 1]])
+def test_equal_outputs_short_of_four_units_are_refused(counts):
+    with pytest.raises(ParameterError) as caught:
+        mirror_row(counts)
+    assert caught.value.parameter == "ratio"
+    assert "multiple of 4" in str(caught.value)
+
+
+def test_equal_outputs_that_are_not_neighbours_are_refused():
+    with pytest.raises(ParameterError) as caught:
+        mirror_row([2, 4, 8, 4])
+    assert "not neighbours" in str(caught.value)
+
+
+@pytest.mark.parametrize("ratio", [(0, 2, 2), (1, -2, 2), (1, 2.5, 2), (1, "2", 2), (1, True, 2), (1,), ()])
+def test_bad_ratio_is_refused(ratio):
+    with pytest.raises(ParameterError) as caught:
+        CascodeMirror(name="tc_case_mirror", ratio=ratio, **SIZES)
+    assert caught.value.parameter == "ratio"
+
+
+def test_units_per_step_make_small_ratios_placeable():
+    mirror = CascodeMirror(name="tc_case_mirror", ratio=(1, 2, 2), units=2, **SIZES)
+    assert mirror.branch_units() == [2, 4, 4]
+    assert mirror.pattern() == "BCCBAACBBC"
+
+
+def test_each_branch_is_a_mirror_unit_under_a_cascode():
+    cell = CascodeMirror(name="tc_case_mirror", ratio=(1, 2, 2), units=2, **SIZES).cell()
+    devices = {device.name: device for device in cell.devices}
+
+    assert cell.port_names() == ["IREF", "OUT1", "OUT2", "VCASC", "VSS"]
+    assert (devices["MM0"].d, devices["MM0"].g, devices["MM0"].s) == ("X0", "IREF", "VSS")
+    assert (devices["MC0"].d, devices["MC0"].g, devices["MC0"].s) == ("IREF", "VCASC", "X0")
+    assert (devices["MC2"].d, devices["MC2"].s, devices["MC2"].units) == ("OUT2", "X2", 4)
+    assert {devices["MDM"].l_um, devices["MDC"].l_um} == {4, 1}
+
+
+def test_tracks_read_the_same_with_the_outputs_exchanged_and_turned_over():
+    swap = str.maketrans("12", "21")
+    for row in body_tracks(2):
+        assert [net.translate(swap) for net in reversed(row)] == row

@@ -1,0 +1,128 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+SCRIPT = REPO / "benches" / "mirror_figures.py"
+spec = importlib.util.spec_from_file_location("mirror_figures", SCRIPT)
+mirror_figures = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(mirror_figures)
+RunError = mirror_figures.RunError
+
+# edges of the two sweeps in the cases, interpolated by hand
+EDGE_A = 0.5 - 0.1 * (0.01 - 0.0095) / (0.02 - 0.0095)
+EDGE_B = 0.3 - 0.1 * (0.01 - 0.005) / (0.03 - 0.005)
+
+
+def run_script(*args, env=None):
+    return subprocess.run([sys.executable, str(SCRIPT), *(str(arg) for arg in args)], cwd=REPO, env=env,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("case", ["worst_first", "worst_last"])
+def test_worst_output_in_either_order(cases, case):
+    found = mirror_figures.figures(cases / "mirror_figures" / case)
+
+    assert found["ratio_err_pct"] == -0.8
+    assert found["rout_ohm"] == 1.5e8
+    assert found["compliance_v"] == pytest.approx(EDGE_A)
+    assert sorted([found["compliance1_v"], found["compliance2_v"]]) == pytest.approx([EDGE_B, EDGE_A])
+
+
+def test_signed_worst_keeps_its_sign():
+    assert mirror_figures.worst_signed({1: 0.3, 2: -0.31}) == (2, -0.31)
+    assert mirror_figures.worst_signed({1: -0.31, 2: 0.3}) == (1, -0.31)
+    assert mirror_figures.worst_signed({1: 0.5, 2: -0.5}) == (1, 0.5)
+
+
+def test_least_and_greatest_in_both_orders():
+    assert mirror_figures.least({1: 2e8, 2: 1.9e8}) == (2, 1.9e8)
+    assert mirror_figures.least({1: 1.9e8, 2: 2e8}) == (1, 1.9e8)
+    assert mirror_figures.greatest({1: 0.41, 2: 0.42}) == (2, 0.42)
+    assert mirror_figures.greatest({1: 0.42, 2: 0.41}) == (1, 0.42)
+
+
+def test_edge_just_inside_and_just_past_the_band():
+    inside = [(2.5, 1.0), (0.5, 0.9905), (0.4, 0.98)]
+    past = [(2.5, 1.0), (0.5, 0.9895), (0.4, 0.98)]
+
+    assert mirror_figures.compliance(inside) == pytest.approx(0.5 - 0.1 * 0.0005 / 0.0105)
+    assert mirror_figures.compliance(past) == pytest.approx(2.5 - 2.0 * 0.01 / 0.0105)
+
+
+def test_current_rising_out_of_the_band_is_an_edge():
+    assert mirror_figures.compliance([(2.5, 1.0), (1.0, 1.005), (0.5, 1.02)]) == pytest.approx(1.0 - 0.5 / 3)
+
+
+def test_edge_is_the_first_exit_from_the_top():
+    # the current comes back into the band lower down, which must not hide the first exit
+    points = [(2.5, 1.0), (1.0, 0.995), (0.8, 0.97), (0.6, 0.995), (0.0, 0.0)]
+    assert mirror_figures.compliance(points) == pytest.approx(1.0 - 0.2 * 0.005 / 0.025)
+
+
+@pytest.mark.parametrize("points, says", [
+    ([(2.4, 1.0), (0.0, 0.0)], "must start at 2.5 V"),
+    ([(2.5, 1.0), (2.5, 0.5)], "must start at 2.5 V and fall"),
+    ([(2.5, 0.0), (0.0, 0.0)], "not a positive current"),
+    ([(2.5, 1.0), (0.0, 0.995)], "never found the edge"),
+])
+def test_bad_sweep_fails(points, says):
+    with pytest.raises(RunError, match=says):
+        mirror_figures.compliance(points)
+
+
+def test_well_figures(cases):
+    found = mirror_figures.figures(cases / "mirror_figures" / "well", ("tc_mirror_p", "X1"))
+
+    # X0..X6 are the cell's own devices, and xb belongs to the bench
+    assert found["iwell_a"] == pytest.approx(21e-9)
+    assert found["ich1_a"] == pytest.approx(5.01e-6 - 3e-9)
+    assert found["ich2_a"] == pytest.approx(4.99e-6 - 7e-9)
+    assert found["well_pct"] == pytest.approx(100 * 21e-9 / 15e-6)
+
+
+def test_command_prints_figures(cases):
+    result = run_script(cases / "mirror_figures" / "worst_last")
+
+    assert result.returncode == 0, result.stderr
+    assert "ratio_err_pct = -0.8\n" in result.stdout
+    assert "rout_ohm = 150000000\n" in result.stdout
+    assert f"compliance_v = {EDGE_A:.10g}\n" in result.stdout
+
+
+def test_command_reads_the_run_folder_from_signoff(cases):
+    env = dict(os.environ, SIGNOFF_DIR=str(cases / "mirror_figures" / "worst_first"))
+    result = run_script(env=env)
+
+    assert result.returncode == 0, result.stderr
+    assert "ratio_err_pct = -0.8\n" in result.stdout
+
+
+@pytest.mark.parametrize("case, well, says", [
+    ("garbled_sweep", [], "compliance2.txt:4: expected a voltage and a current"),
+    ("no_edge", [], "never found the edge"),
+    ("no_log", [], "run.log: cannot read"),
+    ("cut_model", ["--well", "tc_mirror_p", "X1"], "model column of 'show' is cut short"),
+    ("worst_first", ["--well", "tc_mirror_p", "X1"], "cells.spice: cannot read"),
+    ("well", ["--well", "tc_mirror_n", "X1"], "no subcircuit tc_mirror_n"),
+    ("well", ["--well", "tc_mirror_p", "X2"], "gave no isub for x0"),
+])
+def test_bad_run_fails(cases, case, well, says):
+    result = run_script(cases / "mirror_figures" / case, *well)
+
+    assert result.returncode == 2
+    assert says in result.stderr
+    assert "Traceback" not in result.stderr
+    assert result.stdout == ""
+
+
+def test_no_folder_fails():
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = run_script(env=env)
+
+    assert result.returncode == 2
+    assert "SIGNOFF_DIR is not set" in result.stderr
