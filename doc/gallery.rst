@@ -283,3 +283,70 @@ The mirror row and the cascode row are each common-centroid over all branches, a
 The mirror devices were sized so that VDS,sat stays at or below 0.25 V at tt with 5 uA in the reference. By the square law Id = (k'/2)(W/L)Vov^2, with k' = u0 Cox from the kit's model bins for L = 4 um (nhv_model: u0 = 0.0416 m2/Vs and toxe = 11.6 nm, so k' = 124 uA/V2; phv_model: u0 = 0.0203 m2/Vs and toxe = 11.75 nm, so k' = 60 uA/V2), one 8/4 um nfet unit at 5 uA has Vov = 0.20 V and one 20/4 um pfet unit 0.18 V. A sweep of single kit devices at tt (5 uA, VDS = 2.5 V, a scratch run that is not kept) gave BSIM's vdsat as 0.19 V and 0.21 V for these units. With two units in the reference, each unit carries 2.5 uA and Vov falls to 0.14 V and 0.13 V. The pfet cascodes take L = 1 um because they see more than 1 V, where a 2 um pfet loses current to the well (see "Pfet pair length").
 
 ``make check`` on the commit that added the mirrors compares X1 with X2 and OUT1 with OUT2 in every mirror, and finds at most 0.03 fF (1.7 %) between them. Before the right half was turned, the orientation of the stripes left X1 beside the rail and X2 beside IREF once more, and tc_mirror_n1 failed by 0.99 fF (15.7 %).
+
+Each mirror bench drives 5 uA into IREF, holds the outputs at 2.5 V from their rail, and biases VCASC from a diode-connected kit device that carries one unit's current (1/2 um nfet for the nfet mirrors, 0.5/1 um pfet for tc_mirror_p and 1/4 um pfet for tc_mirror_p1). A diode of a quarter of the cascode's W/L does not work here: at these currents the units are in moderate inversion, and it left the mirror drains at 0.07 to 0.12 V, in triode, with the ratio 1.5 to 1.9 % high. The bench then sweeps each output towards its rail in 5 mV steps, and benches/mirror_figures.py picks the worst output of each figure (its tests hold a case with the worst first and one with it last). The pfet well current cannot be metered at the ports, because the sources and the well share VDD, so the pfet benches sum BSIM's isub over the devices instead.
+
+.. list-table:: Mirror figures over the seven corners, from ``signoff run signoff/primitives.toml`` on the commit that added the mirrors (worst corners by ``python3 -m taycell corners``)
+   :header-rows: 1
+
+   * - cell
+     - largest ratio error (%)
+     - largest compliance (V)
+     - largest well current (%)
+   * - tc_mirror_n
+     - 0.284 (ff_cold)
+     - 0.336 (ff_hot)
+     -
+   * - tc_mirror_p
+     - 0.117 (ff_cold)
+     - 0.311 (ss_hot)
+     - 2.5e-6 (ss_cold)
+   * - tc_mirror_n1
+     - 0.362 (ff_cold)
+     - 0.270 (ff_hot)
+     -
+   * - tc_mirror_p1
+     - 0.192 (ff_hot)
+     - 0.429 (ss_hot)
+     - 1.1e-6 (ss_cold)
+
+The rows hold the ratio error within 1 %, the compliance at 0.5 V from the rail at most and the pfet well current below 1 %, at every corner.
+
+Matching
+--------
+
+The Monte Carlo rows draw 40 fixed-seed samples at tt. The kit's mismatch for the 5 V devices is a threshold term alone, sw_mm_vth0 / sqrt(W L) for each instance, with sw_mm_vth0 = 8.2 mV um for nfet_g5v0d10v5 and 12 mV um for pfet_g5v0d10v5 (models_global.spice of the kit's combined models). The beta term of the model is commented out. Our hand figures are therefore the Pelgrom threshold term alone: sqrt(2) A / sqrt(units W L) for a pair's offset, and (gm/Id) A / sqrt(W L) sqrt(1/n1 + 1/n2) for the error between two mirror branches of n1 and n2 units, with gm/Id of the mirror units read from the tt operating point (10.6, 11.0, 18.2 and 16.3 per V for tc_mirror_n, tc_mirror_p, tc_mirror_n1 and tc_mirror_p1). A sigma from 40 samples is itself uncertain by about 11 %.
+
+.. list-table:: Sigmas of 40 samples from ``signoff run signoff/primitives.toml`` on the commit that added the mirrors, against the hand figures
+   :header-rows: 1
+
+   * - row
+     - hand
+     - simulated
+     - limit
+   * - pair_n8_offset_sigma
+     - 0.648 mV
+     - 0.601 mV
+     - 1.2 mV
+   * - pair_p16_offset_sigma
+     - 0.949 mV
+     - 1.040 mV
+     - 1.2 mV
+   * - mirror_n_ratio_sigma, mirror_n_outputs_sigma
+     - 1.33 %, 1.09 %
+     - 1.08 %, 1.11 %
+     - 2 %, 1.3 %
+   * - mirror_p_ratio_sigma, mirror_p_outputs_sigma
+     - 1.28 %, 1.05 %
+     - 1.33 %, 0.99 %
+     - 2 %, 1.3 %
+   * - mirror_n1_ratio_sigma, mirror_n1_outputs_sigma
+     - 3.73 %, 3.73 %
+     - 3.40 %, 3.27 %
+     - 5.5 %
+   * - mirror_p1_ratio_sigma, mirror_p1_outputs_sigma
+     - 4.89 %, 4.89 %
+     - 4.78 %, 5.21 %
+     - 7.5 %
+
+Every simulated sigma lies within 0.81 to 1.10 of its hand figure. All limits are our own. The post amplifier's offset budget is 2 mV against the specification's 3 mV. The pairs as drawn take 0.60 mV (nfet) and 1.04 mV (pfet), which leaves 1.7 mV for the two pairs of folding current sources when the pfet pair is active, 1.2 mV each. At the pfet pair's 113 uS and 10 uA a source, that is 1.3 % of output mismatch, the limit of the outputs rows, and the 1:2:2 mirrors use 85 % of it. We first proposed 1 %, from the plan's 93 uS, and tc_mirror_n missed it at 1.11 %. With the units doubled (four per step) it gave 1.02 %, because at L = 4 um and these currents the mismatch of the current is set by L and the current rather than by W: a wider unit sits deeper in weak inversion and raises gm/Id as much as it lowers the threshold spread. The post amplifier's folding sinks will therefore take at least the L = 4 um of this size, and a longer L where its offset needs room. The small 1:1:1 mirrors are used by no block, and their limits, 1.5 times the hand figure, only show that the mismatch scales as it should.

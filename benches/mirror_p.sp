@@ -1,0 +1,54 @@
+* tc_mirror_p: output ratio, output resistance, compliance and well current from 5 uA, ratio 1:2:2 of two units a step
+.param iref=5u units=2
+
+Vdd vdd 0 {vdd}
+Iref ref 0 {iref}
+
+* VCASC comes from a diode of 0.5/1 um carrying the current of one unit (units is the
+* unit count of the reference branch, as drawn). A quarter of the cascode's W/L would leave
+* the mirror units in triode, because at these currents they are in moderate inversion.
+Ibias VCASC 0 {iref / units}
+XB VCASC VCASC vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+
+* outputs held 2.5 V below VDD, swept for the compliance
+Vh1 vdd h1 dc 2.5 ac 1
+Vh2 vdd h2 dc 2.5 ac 0
+
+* current meters
+Vr IREF ref 0
+Vo1 OUT1 h1 0
+Vo2 OUT2 h2 0
+
+X1 IREF OUT1 OUT2 VCASC vdd tc_mirror_p
+
+.control
+op
+let iref_a = i(Vr)
+let iout1_a = i(Vo1)
+let iout2_a = i(Vo2)
+let ratio_err1_pct = 100 * (iout1_a / (2 * iref_a) - 1)
+let ratio_err2_pct = 100 * (iout2_a / (2 * iref_a) - 1)
+let out_match_pct = 100 * (iout2_a / iout1_a - 1)
+print iref_a iout1_a iout2_a ratio_err1_pct ratio_err2_pct out_match_pct
+
+* impact ionisation current of every device, for the well figures
+set width=300
+show m : isub
+
+ac lin 1 1 1
+let rout1_ohm = 1 / mag(i(Vo1))
+print rout1_ohm
+alter @Vh1[acmag] = 0
+alter @Vh2[acmag] = 1
+ac lin 1 1 1
+let rout2_ohm = 1 / mag(i(Vo2))
+print rout2_ohm
+
+set wr_singlescale
+set wr_vecnames
+dc Vh1 2.5 0 -0.005
+wrdata compliance1.txt i(Vo1)
+dc Vh2 2.5 0 -0.005
+wrdata compliance2.txt i(Vo2)
+.endc
+.end
