@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,14 +19,27 @@ EDGE_A = 0.5 - 0.1 * (0.01 - 0.0095) / (0.02 - 0.0095)
 EDGE_B = 0.3 - 0.1 * (0.01 - 0.005) / (0.03 - 0.005)
 
 
+@pytest.fixture()
+def runs(cases, tmp_path):
+    """A copy of a case folder as signoff leaves a run: the case's run_log.txt becomes run.log, because the
+    project's .gitignore keeps .log files out of the repository."""
+    def copy(case):
+        folder = tmp_path / case
+        shutil.copytree(cases / "mirror_figures" / case, folder)
+        if (folder / "run_log.txt").exists():
+            (folder / "run_log.txt").rename(folder / "run.log")
+        return folder
+    return copy
+
+
 def run_script(*args, env=None):
     return subprocess.run([sys.executable, str(SCRIPT), *(str(arg) for arg in args)], cwd=REPO, env=env,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60)
 
 
 @pytest.mark.parametrize("case", ["worst_first", "worst_last"])
-def test_worst_output_in_either_order(cases, case):
-    found = mirror_figures.figures(cases / "mirror_figures" / case)
+def test_worst_output_in_either_order(runs, case):
+    found = mirror_figures.figures(runs(case))
 
     assert found["ratio_err_pct"] == -0.8
     assert found["rout_ohm"] == 1.5e8
@@ -75,8 +89,8 @@ def test_bad_sweep_fails(points, says):
         mirror_figures.compliance(points)
 
 
-def test_well_figures(cases):
-    found = mirror_figures.figures(cases / "mirror_figures" / "well", ("tc_mirror_p", "X1"))
+def test_well_figures(runs):
+    found = mirror_figures.figures(runs("well"), ("tc_mirror_p", "X1"))
 
     # X0..X6 are the cell's own devices, and xb belongs to the bench
     assert found["iwell_a"] == pytest.approx(21e-9)
@@ -85,8 +99,8 @@ def test_well_figures(cases):
     assert found["well_pct"] == pytest.approx(100 * 21e-9 / 15e-6)
 
 
-def test_command_prints_figures(cases):
-    result = run_script(cases / "mirror_figures" / "worst_last")
+def test_command_prints_figures(runs):
+    result = run_script(runs("worst_last"))
 
     assert result.returncode == 0, result.stderr
     assert "ratio_err_pct = -0.8\n" in result.stdout
@@ -94,8 +108,8 @@ def test_command_prints_figures(cases):
     assert f"compliance_v = {EDGE_A:.10g}\n" in result.stdout
 
 
-def test_command_reads_the_run_folder_from_signoff(cases):
-    env = dict(os.environ, SIGNOFF_DIR=str(cases / "mirror_figures" / "worst_first"))
+def test_command_reads_the_run_folder_from_signoff(runs):
+    env = dict(os.environ, SIGNOFF_DIR=str(runs("worst_first")))
     result = run_script(env=env)
 
     assert result.returncode == 0, result.stderr
@@ -111,8 +125,8 @@ def test_command_reads_the_run_folder_from_signoff(cases):
     ("well", ["--well", "tc_mirror_n", "X1"], "no subcircuit tc_mirror_n"),
     ("well", ["--well", "tc_mirror_p", "X2"], "gave no isub for x0"),
 ])
-def test_bad_run_fails(cases, case, well, says):
-    result = run_script(cases / "mirror_figures" / case, *well)
+def test_bad_run_fails(runs, case, well, says):
+    result = run_script(runs(case), *well)
 
     assert result.returncode == 2
     assert says in result.stderr
