@@ -113,9 +113,10 @@ not exist yet says so and names the row of signoff/pending that keeps it open.
      - R3 is 18 units and R4 is 2 units per side, with the R4 pairs at the
        centre. The reference leg is split into 342 units to VDD and 19 units to
        VSS, exactly 18 units in parallel, for a pedestal of 0.263 V.
-     - Not built yet. The common-centroid check on the receiver string is kept
-       open by ``taycell:centroid``, and the transfer bench at zero light by
-       ``receiver:*``.
+     - Not built yet. The resistor string primitive and the common-centroid
+       check that covers it are built (tc_res_pair, tc_res_pair2), but the
+       difference amplifier's string is not drawn yet and ``taycell:resdiff``
+       keeps it open, and the transfer bench at zero light ``receiver:*``.
    * - DR-8
      - With the 564 pF diode of DR-5, R1 and R2 give about 33 uV at the output
        rather than 80 uV, and the noise of the three amplifiers (gain 9 in
@@ -163,8 +164,12 @@ not exist yet says so and names the row of signoff/pending that keeps it open.
      - low
      - The area budget counts each array with its dummy ring and spacing,
        about 7,000 um2 for the 7 pF of DR-2 and 35,000 um2 in all.
-     - Not built yet. The stretch row area needs the MIM arrays and the post
-       amplifier layout, and ``postamp:*`` keeps it open.
+     - Partly built. tc_cap_comp, the two 3.5 pF capacitors of 16 units of
+       10.31 um with their dummy ring and straps, covers 14,832 um2 in
+       ``signoff run signoff/primitives.toml``, about twice the 7,000 um2
+       planned, because capm.11 asks for 1.2 um between units and between a
+       row and its buses. The stretch row area needs the post amplifier's
+       layout, and ``postamp:*`` keeps it open.
 
 Later findings
 --------------

@@ -350,3 +350,46 @@ The Monte Carlo rows draw 40 fixed-seed samples at tt. The kit's mismatch for th
      - 7.5 %
 
 Every simulated sigma lies within 0.81 to 1.10 of its hand figure. All limits are our own. The post amplifier's offset budget is 2 mV against the specification's 3 mV. The pairs as drawn take 0.60 mV (nfet) and 1.04 mV (pfet), which leaves 1.7 mV for the two pairs of folding current sources when the pfet pair is active, 1.2 mV each. At the pfet pair's 113 uS and 10 uA a source, that is 1.3 % of output mismatch, the limit of the outputs rows, and the 1:2:2 mirrors use 85 % of it. We first proposed 1 %, from the plan's 93 uS, and tc_mirror_n missed it at 1.11 %. With the units doubled (four per step) it gave 1.02 %, because at L = 4 um and these currents the mismatch of the current is set by L and the current rather than by W: a wider unit sits deeper in weak inversion and raises gm/Id as much as it lowers the threshold spread. The post amplifier's folding sinks will therefore take at least the L = 4 um of this size, and a longer L where its offset needs room. The small 1:1:1 mirrors are used by no block, and their limits, 1.5 times the hand figure, only show that the mismatch scales as it should.
+
+Resistor strings
+----------------
+
+A string lays res_high_po units of one length side by side in a row, each resistor's units in series. Every resistor shares the row's middle, and two equal resistors next to each other in the list are mirrored into each other as in the mirrors (blocks XYYX in the left half, the right half turned round with the two exchanged). A resistor's chain runs out through every other unit and back through the rest, so both its ends lie at its own end of the row, and its partner's chain is the mirror image. The joints are metal2 tracks above and below the row, reached from the contact heads by metal1 so that no track is crossed on metal2. A track is shared by a joint and its mirror image where they do not meet. Each inner node carries a label (R1_1 and so on), a tied-off dummy stands at both ends of the row, and a p tap ring on VSS surrounds it.
+
+The units were sized by hand and checked with ngspice on plain kit devices at the seven corners (a scratch study that is not kept). The kit's model reads slightly above Magic's generator formula (rho = 319.8 ohm/sq, term = 194.82 ohm um): its body is 325 ohm/sq at tt over L + 0.247 um and W - 0.001 um, and both contacts together form a head of 345.83 ohm um / (W + 0.156 um). We sized by the model, because that is what sign-off simulates. Its mismatch scales each instance's body by 1 + 0.0206 N(0,1) / sqrt(W L) and its head by 1 + 0.063 N(0,1) / sqrt(W), so two resistors of n units each have a ratio sigma of sqrt(2/n) times the unit sigma.
+
+.. list-table:: Resistor units
+   :header-rows: 1
+
+   * - cell
+     - unit W x L (um)
+     - unit at tt (hand)
+     - units
+     - ratio sigma, hand
+   * - tc_res_pair
+     - 0.69 x 65.24
+     - 31.25 kOhm
+     - 32 per resistor, R1 = R2 = 1.000 MOhm
+     - R1/R2 0.080 %
+   * - tc_res_pair2
+     - 0.69 x 10
+     - 5.2 kOhm
+     - 4 per resistor
+     -
+
+The dark current of the photodiode cancels only as far as R1 matches R2. At 125 C each diode leaks 0.26 uA, so a ratio error e puts 9 x 0.26 uA x 1 MOhm x e at the receiver's output, 1.9 mV sigma with these units, small beside the 32 mV of output offset sigma from the amplifiers. Units of 0.35 um would halve the area, but the model adds an empirical narrowing term below 0.69 um, where the area-only mismatch term is least to be trusted.
+
+``signoff run signoff/primitives.toml`` on the commit that added the passives gives R1 = R2 = 1.0001 MOhm at tt, 1.1885 MOhm at ss_hot and 0.8421 MOhm at ff_cold (+18.8 % and -15.8 %), and a ratio error of 0 at every corner, since the units are identical and the extraction carries no wire resistance. The Monte Carlo sigma of R1/R2 is 0.086 % against 0.080 % by hand (limit 0.15 %, 3.5 mV at the output).
+
+Note that the plan's spread of res_high_po (15.6 % high at the high corner and 22.8 % at 125 C) does not come out of the kit's models against tt: the kit's own hh corner gives +13.8 % at 27 C and +20.7 % at 125 C, and the gallery's ss_hot corner +18.8 %, because the ss transistor parameters also widen the poly by 11 nm. The plan's figures match 370 ohm/sq against Magic's 319.8 ohm/sq, so the receiver's sizing has about 3 % in hand at ss_hot.
+
+The difference amplifier's string (R3 of 18 and R4 of 2 units a side, and the reference leg of 342 and 19 units) is not drawn yet; it is listed in signoff/pending. A 1.41/20.5 um unit of 5.00 kOhm would make R3A + R4A 100 kOhm with 0.44 % unit sigma.
+
+Capacitor arrays
+----------------
+
+An array places cap_mim_m3_1 units in a grid inside a ring of dummy units whose plates are on VSS. The core rows are alike, and with two capacitors each row reads the same turned left to right with the two exchanged (``ABBABAAB``), so the whole array reads the same turned half a turn with them exchanged. The first capacitor's top plates run up and its bottom plates down into the channels between rows, and the second's the other way, so that in each channel a metal4 top-plate bus lies over the other capacitor's metal3 bottom-plate bus and no stub crosses a bus of its own layer. The buses join on metal5 straps beside the array (the first capacitor on the left, the second on the right, VSS on both sides), so nothing else crosses the array. The units of the right half are drawn turned left to right, because the generator brings the bottom plate up on one side. capm.11 keeps unrelated metal3 1.34 um from a MIM plate, which sets the 1.2 um gaps between units and between a row and its buses.
+
+By Magic's generator C = carea W L + cperi 2 (W + L), with carea = 2.00 fF/um2 and cperi = 0.19 fF/um. The kit's model has no perimeter term and takes ca (W + dw)(L + dw) with ca = 2.00 fF/um2 and dw = 0.15 um at tt (2.23 fF/um2 and 0.245 um high, 1.78 fF/um2 and 0.055 um low). 3.5 pF from 16 units needs 218.75 fF a unit, which the model gives at W = L = 10.31 um (3.501 pF). Its mismatch term, 0.0047 N(0,1) / sqrt((W + dw)(L + dw)), gives 0.045 % a unit and 0.016 % for C1/C2.
+
+``signoff run`` on the commit that added the passives gives C1 = C2 = 3.676 pF at tt on the extracted netlist (the buses and stubs add 5 % to the 3.501 pF of the plates), 4.150 pF at ss_hot and 3.234 pF at ff_cold, a ratio error of 0 at every corner, and a Monte Carlo sigma of C1/C2 of 0.0161 % against 0.016 % by hand (limit 0.03 %). tc_cap_comp covers 14,832 um2 with its straps, about twice the 7,000 um2 that the plan allows for the MIM of the post amplifier (DR-11): the 1.2 um unit gaps and the channels cost more than the plan's dummy ring did. Narrow dummy strips or shared channels would bring it down, and the area row of the post amplifier (stretch) will show it.

@@ -8,40 +8,67 @@ TERMINALS = ("d", "g", "s", "b")
 
 @dataclass(frozen=True)
 class Device:
-    """One schematic device, drawn as `units` equal unit transistors."""
+    """One schematic device of a kit family, drawn as `units` equal units. `nets` pairs each pin of the kit
+    symbol (d, g, s, b; P, M, B; c0, c1) with its net."""
 
     name: str
     kind: str
     w_um: float
     l_um: float
-    d: str
-    g: str
-    s: str
-    b: str
+    nets: tuple
     units: int = 1
     dummy: bool = False
     matched: str = ""
+    number: int = 0
 
     def __post_init__(self):
         kind = device_kind(self.kind)
         if not self.w_um >= kind.min_w_um:
-            raise ParameterError("w", f"{self.w_um} um is below the {kind.name} minimum of {kind.min_w_um} um")
+            raise ParameterError("w", f"{self.w_um} um is below the {kind.name} minimum of {kind.min_w_um:g} um")
         if not self.l_um >= kind.min_l_um:
-            raise ParameterError("l", f"{self.l_um} um is below the {kind.name} minimum of {kind.min_l_um} um")
+            raise ParameterError("l", f"{self.l_um} um is below the {kind.name} minimum of {kind.min_l_um:g} um")
         if not self.w_um <= kind.max_w_um:
-            raise ParameterError("w", f"{self.w_um} um is above {kind.max_w_um:g} um, the edge of the largest "
-                                 f"{kind.name} model bin of the kit")
+            raise ParameterError("w", f"{self.w_um} um is above {kind.max_w_um:g} um, {kind.max_reason}")
         if not self.l_um <= kind.max_l_um:
-            raise ParameterError("l", f"{self.l_um} um is above {kind.max_l_um:g} um, the edge of the largest "
-                                 f"{kind.name} model bin of the kit")
+            raise ParameterError("l", f"{self.l_um} um is above {kind.max_l_um:g} um, {kind.max_reason}")
         if self.units < 1:
             raise ParameterError("units", f"{self.name} needs at least one unit, not {self.units}")
 
     def unit_names(self):
+        """NAME_1 to NAME_n; a device that is unit `number` of a series chain (one resistor of a string) has
+        only that unit."""
+        if self.number:
+            return [f"{self.name}_{self.number}"]
         return [f"{self.name}_{index}" for index in range(1, self.units + 1)]
 
-    def net(self, terminal):
-        return getattr(self, terminal)
+    def net(self, pin):
+        for name, net in self.nets:
+            if name == pin:
+                return net
+        raise KeyError(f"{self.name} has no pin {pin}")
+
+    def pins(self):
+        return [name for name, _ in self.nets]
+
+    @property
+    def d(self):
+        return self.net("d")
+
+    @property
+    def g(self):
+        return self.net("g")
+
+    @property
+    def s(self):
+        return self.net("s")
+
+    @property
+    def b(self):
+        return self.net("b")
+
+
+def mos(name, kind, w_um, l_um, d, g, s, b, **options):
+    return Device(name, kind, w_um, l_um, (("d", d), ("g", g), ("s", s), ("b", b)), **options)
 
 
 @dataclass(frozen=True)
@@ -82,7 +109,7 @@ class Cell:
     def nets(self):
         found = set(self.port_names())
         for device in self.devices:
-            found.update(device.net(terminal) for terminal in TERMINALS)
+            found.update(net for _, net in device.nets)
         for instance in self.instances:
             found.update(instance.nets.values())
         return sorted(found)

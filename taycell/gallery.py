@@ -4,22 +4,17 @@ import math
 import tomllib
 from pathlib import Path
 
+from dataclasses import MISSING
+
 from taycell.errors import ParameterError
 from taycell.kit import open_kit
 from taycell.magfile import safe_name
-from taycell.primitives.mirror import CascodeMirror
+from taycell.primitives import capacitors, mirror, pair, ring, string, tile  # noqa: F401 (they register)
+from taycell.primitives.capacitors import Capacitor
 from taycell.primitives.pair import InputPair
-from taycell.primitives.ring import MIN_RING_WIDTH_NM, GuardRing, check_width
-from taycell.primitives.tile import WellTile
-
-KEYS = {
-    "ring": {"name", "primitive", "kind", "inner_w", "inner_h", "width", "w", "l"},
-    "pair": {"name", "primitive", "device", "w", "l", "units", "ring_width", "inner", "body", "ring"},
-    "mirror": {"name", "primitive", "device", "w", "l", "cascode_w", "cascode_l", "ratio", "units", "ring_width",
-               "ring"},
-    "tile": {"name", "primitive", "cell"},
-}
-
+from taycell.primitives.ring import MIN_RING_WIDTH_NM, check_width
+from taycell.primitives.string import Resistor
+from taycell.registry import PRIMITIVES, gallery_fields
 
 
 def _detail(error):
@@ -65,8 +60,8 @@ def _positive(entry, key, default=None):
     return value
 
 
-def _whole(entry, key):
-    value = entry.get(key)
+def _whole(entry, key, default=None):
+    value = entry.get(key, default)
     if value is None:
         raise ParameterError(key, f"cell {entry['name']} has no {key}")
     if isinstance(value, bool) or not isinstance(value, int):
@@ -74,8 +69,8 @@ def _whole(entry, key):
     return value
 
 
-def _ring_width(entry, key):
-    value = _positive(entry, key, 0.6)
+def _ring_width(entry, key, default=0.6):
+    value = _positive(entry, key, default)
     try:
         check_width(int(round(value * 1000)))
     except ParameterError as error:
@@ -85,8 +80,8 @@ def _ring_width(entry, key):
     return value
 
 
-def _inner(entry):
-    value = entry.get("inner")
+def _inner(entry, key="inner", default=None):
+    value = entry.get(key)
     if value is None:
         return ()
     if (not isinstance(value, list) or len(value) != 2
@@ -100,19 +95,8 @@ def _inner(entry):
     return sizes
 
 
-def _pair_sizes(entry):
-    return dict(
-        device=_text(entry, "device"),
-        w_um=_number(entry, "w"),
-        l_um=_number(entry, "l"),
-        units=_whole(entry, "units"),
-        ring_width_um=_ring_width(entry, "ring_width"),
-        inner_um=_inner(entry),
-    )
-
-
-def _ratio(entry):
-    value = entry.get("ratio")
+def _ratio(entry, key="ratio", default=None):
+    value = entry.get(key)
     if value is None:
         raise ParameterError("ratio", f"cell {entry['name']} has no ratio")
     if not isinstance(value, list):
@@ -121,18 +105,46 @@ def _ratio(entry):
     return tuple(value)
 
 
-def _mirror(entry):
-    return dict(
-        device=_text(entry, "device"),
-        w_um=_number(entry, "w"),
-        l_um=_number(entry, "l"),
-        cascode_w_um=_number(entry, "cascode_w"),
-        cascode_l_um=_number(entry, "cascode_l"),
-        ratio=_ratio(entry),
-        units=_whole(entry, "units") if "units" in entry else 1,
-        ring_width_um=_ring_width(entry, "ring_width"),
-        ring=_text(entry, "ring", "single"),
-    )
+def _resistors(entry, key="resistors", default=None):
+    value = entry.get(key)
+    if not isinstance(value, list) or not value or not all(isinstance(item, dict) for item in value):
+        raise ParameterError("resistors", f"cell {entry['name']} gives resistors = {value!r}, not a list of tables "
+                             f"with name, units, start and end")
+    found = []
+    for item in value:
+        unknown = set(item) - {"name", "units", "start", "end"}
+        if unknown:
+            raise ParameterError("resistors", f"cell {entry['name']} gives a resistor the keys {sorted(unknown)}, "
+                                 f"which it does not take")
+        named = dict(item, name=item.get("name", "?"))
+        texts = [_text(named, key) for key in ("name", "start", "end")]
+        for text in texts:
+            if not safe_name(text):
+                raise ParameterError("resistors", f"cell {entry['name']} names {text!r}, not letters, digits and "
+                                     f"underscores")
+        found.append(Resistor(texts[0], _whole(named, "units"), texts[1], texts[2]))
+    return tuple(found)
+
+
+def _capacitors(entry, key="capacitors", default=None):
+    value = entry.get(key)
+    if not isinstance(value, list) or not value or not all(isinstance(item, dict) for item in value):
+        raise ParameterError("capacitors", f"cell {entry['name']} gives capacitors = {value!r}, not a list of "
+                             f"tables with name, units, top and bottom")
+    found = []
+    for item in value:
+        unknown = set(item) - {"name", "units", "top", "bottom"}
+        if unknown:
+            raise ParameterError("capacitors", f"cell {entry['name']} gives a capacitor the keys {sorted(unknown)}, "
+                                 f"which it does not take")
+        named = dict(item, name=item.get("name", "?"))
+        texts = [_text(named, key) for key in ("name", "top", "bottom")]
+        for text in texts:
+            if not safe_name(text):
+                raise ParameterError("capacitors", f"cell {entry['name']} names {text!r}, not letters, digits and "
+                                     f"underscores")
+        found.append(Capacitor(texts[0], _whole(named, "units"), texts[1], texts[2]))
+    return tuple(found)
 
 
 def _built(name, make):
@@ -153,30 +165,37 @@ def primitive(entry, earlier=None):
         raise ParameterError("name", f"cell name {name!r} must be letters, digits and underscores")
     kind = entry.get("primitive")
     if kind is None:
-        raise ParameterError("primitive", f"cell {name} has no primitive, known: {', '.join(KEYS)}")
-    if not isinstance(kind, str) or kind not in KEYS:
-        raise ParameterError("primitive", f"cell {name} names primitive {kind!r}, known: {', '.join(KEYS)}")
-    unknown = set(entry) - KEYS[kind]
+        raise ParameterError("primitive", f"cell {name} has no primitive, known: {', '.join(PRIMITIVES)}")
+    if not isinstance(kind, str) or kind not in PRIMITIVES:
+        raise ParameterError("primitive", f"cell {name} names primitive {kind!r}, known: {', '.join(PRIMITIVES)}")
+    cls = PRIMITIVES[kind]
+    found = gallery_fields(cls)
+    unknown = set(entry) - {"name", "primitive"} - {key for _, key, _ in found}
     if unknown:
         raise ParameterError(sorted(unknown)[0], f"cell {name} has keys that a {kind} does not take: "
                              f"{', '.join(sorted(unknown))}")
 
-    if kind == "ring":
-        sizes = (_text(entry, "kind"), _positive(entry, "inner_w"), _positive(entry, "inner_h"),
-                 _ring_width(entry, "width"), _number(entry, "w", 5), _number(entry, "l", 1))
-        return _built(name, lambda: GuardRing(name, *sizes))
-    if kind == "mirror":
-        sizes = _mirror(entry)
-        return _built(name, lambda: CascodeMirror(name=name, **sizes))
-    if kind == "tile":
-        placed = _text(entry, "cell")
-        found = (earlier or {}).get(placed)
-        if not isinstance(found, InputPair):
-            raise ParameterError("cell", f"cell {name} places {placed!r}, which is not a pair listed above it")
-        return _built(name, lambda: WellTile(name, found))
-    sizes = _pair_sizes(entry)
-    options = dict(body=_text(entry, "body", "rail"), ring=_text(entry, "ring", "single"))
-    return _built(name, lambda: InputPair(name=name, **sizes, **options))
+    values = {}
+    for item, key, read in found:
+        if key not in entry and item.default is not MISSING:
+            values[item.name] = item.default
+        elif read == "placed_pair":
+            values[item.name] = _placed_pair(entry, key, earlier or {})
+        else:
+            values[item.name] = READERS[read](entry, key)
+    return _built(name, lambda: cls(name=name, **values))
+
+
+def _placed_pair(entry, key, earlier):
+    placed = _text(entry, key)
+    found = earlier.get(placed)
+    if not isinstance(found, InputPair):
+        raise ParameterError(key, f"cell {entry['name']} places {placed!r}, which is not a pair listed above it")
+    return found
+
+
+READERS = {"text": _text, "number": _number, "positive": _positive, "whole": _whole, "ring_width": _ring_width,
+           "inner": _inner, "ratio": _ratio, "resistors": _resistors, "capacitors": _capacitors}
 
 
 def load(path):

@@ -13,53 +13,80 @@ HV_NWELL_SPACE_NM = 2000
 TAP_REACH_NM = 15000
 
 
-# largest W and L are the outer edges of the model bins (nhv_model, phv_model), past which no bin applies
 @dataclass(frozen=True)
 class DeviceKind:
+    """A kit device: its family (mos, res, cap), SPICE model, xschem symbol, the attributes that the schematic
+    gives each unit, and the W and L it may take. A MOS device also names its polarity."""
+
     name: str
+    family: str
     model: str
     symbol: str
-    polarity: str
     min_w_um: float
     min_l_um: float
     max_w_um: float
     max_l_um: float
-    diff: str
-    tap: str
-    tap_contact: str
-    well: str
+    max_reason: str
+    polarity: str = ""
+
+    @property
+    def fixed_width(self):
+        return self.family == "res"
+
+    def attributes(self, w_um, l_um):
+        """Schematic attributes of one unit, after its name."""
+        if self.family == "mos":
+            return (f"L={w_l(l_um)}\nW={w_l(w_um)}\nnf=1\nmult=1\n{MOS_EXTRA}\nmodel={self.name}\nspiceprefix=X")
+        if self.family == "res":
+            return f"L={w_l(l_um)}\nmodel={self.name}\nspiceprefix=X\nmult=1"
+        return f"W={w_l(w_um)}\nL={w_l(l_um)}\nMF=1\nmodel={self.name}\nspiceprefix=X"
+
+    def generator(self, w_um, l_um):
+        """Parameters of Magic's generator for one unit, drawn without its own guard ring."""
+        if self.family == "mos":
+            return ("w", w_l(w_um), "l", w_l(l_um), "nf", 1, "guard", 0)
+        if self.family == "res":
+            return ("w", w_l(w_um), "l", w_l(l_um), "nx", 1, "guard", 0)
+        return ("w", w_l(w_um), "l", w_l(l_um), "nx", 1, "ny", 1)
 
 
-DEVICES = {
-    "nfet_g5v0d10v5": DeviceKind(
-        name="nfet_g5v0d10v5",
-        model="sky130_fd_pr__nfet_g5v0d10v5",
-        symbol="sky130_fd_pr/nfet_g5v0d10v5.sym",
-        polarity="n",
-        min_w_um=0.42,
-        min_l_um=0.5,
-        max_w_um=1010.0,
-        max_l_um=20.2,
-        diff="mvndiff",
-        tap="mvpsubdiff",
-        tap_contact="mvpsubdiffcont",
-        well="psub",
-    ),
-    "pfet_g5v0d10v5": DeviceKind(
-        name="pfet_g5v0d10v5",
-        model="sky130_fd_pr__pfet_g5v0d10v5",
-        symbol="sky130_fd_pr/pfet_g5v0d10v5.sym",
-        polarity="p",
-        min_w_um=0.42,
-        min_l_um=0.5,
-        max_w_um=1010.0,
-        max_l_um=20.2,
-        diff="mvpdiff",
-        tap="mvnsubdiff",
-        tap_contact="mvnsubdiffcont",
-        well="nwell",
-    ),
-}
+def w_l(value):
+    return f"{value:g}"
+
+
+MOS_EXTRA = (
+    "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
+    "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
+    "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n"
+    "sa=0 sb=0 sd=0"
+)
+
+
+def _mos(polarity):
+    name = f"{polarity}fet_g5v0d10v5"
+    # W and L up to the outer edges of the model bins (nhv_model, phv_model), past which no bin applies
+    return DeviceKind(name=name, family="mos", model=f"sky130_fd_pr__{name}", symbol=f"sky130_fd_pr/{name}.sym",
+                      min_w_um=0.42, min_l_um=0.5, max_w_um=1010.0, max_l_um=20.2,
+                      max_reason=f"the edge of the largest {name} model bin of the kit", polarity=polarity)
+
+
+def _res(width):
+    name = f"res_high_po_{width.replace('.', 'p')}"
+    # one width per model; L from the generator minimum up to 1 mm, so that a typing error cannot ask Magic for
+    # a metre of poly
+    return DeviceKind(name=name, family="res", model=f"sky130_fd_pr__{name}", symbol=f"sky130_fd_pr/{name}.sym",
+                      min_w_um=float(width), min_l_um=0.5, max_w_um=float(width), max_l_um=1000.0,
+                      max_reason="the longest unit this library draws")
+
+
+DEVICES = {kind.name: kind for kind in (
+    _mos("n"), _mos("p"),
+    *(_res(width) for width in ("0.35", "0.69", "1.41", "2.85", "5.73")),
+    # W and L within Magic's generator limits for one MIM unit
+    DeviceKind(name="cap_mim_m3_1", family="cap", model="sky130_fd_pr__cap_mim_m3_1",
+               symbol="sky130_fd_pr/cap_mim_m3_1.sym", min_w_um=2.0, min_l_um=2.0, max_w_um=30.0, max_l_um=30.0,
+               max_reason="the largest unit of Magic's generator"),
+)}
 
 
 @dataclass(frozen=True)

@@ -9,7 +9,7 @@ from taycell.kit import device_kind
 from taycell.magfile import bounding, clusters, read_mag, scaled, touching
 from taycell.tools import atomic_write, run_magic
 
-PROBE_VERSION = 3
+PROBE_VERSION = 4
 
 # queried from the kit's Magic rules, in internal units of 5 nm
 RULES = {
@@ -48,12 +48,36 @@ class Geometry:
     diff: tuple
 
 
-def _device_script(model, w_um, l_um):
+@dataclass(frozen=True)
+class ResistorGeometry:
+    """A res_high_po unit as Magic draws it: its body and the metal1 of its top and bottom heads (nm)."""
+
+    cellname: str
+    width: int
+    height: int
+    body: tuple
+    top: tuple
+    bottom: tuple
+
+
+@dataclass(frozen=True)
+class CapacitorGeometry:
+    """A cap_mim_m3_1 unit: the MIM plate, the metal4 over it (top plate) and the metal3 under it (bottom)."""
+
+    cellname: str
+    width: int
+    height: int
+    plate: tuple
+    top: tuple
+    bottom: tuple
+
+
+def _device_script(model, params):
     return f"""drc off
 box 0 0 0 0
 load probe -quiet
 box 0 0 0 0
-magic::gencell sky130::{model} unit w {w_um} l {l_um} nf 1 guard 0
+magic::gencell sky130::{model} unit {" ".join(str(value) for value in params)}
 puts "TAYCELL CELL [instance list celldef unit]"
 writeall force
 puts "TAYCELL DONE"
@@ -69,7 +93,8 @@ def _rules_script():
     return "\n".join(lines)
 
 
-def _parse_device(folder, output):
+def _read_unit(folder, output):
+    """The generated cell's name, its rectangles by layer placed as in the probe cell, and its size."""
     names = [line.split()[2] for line in output.splitlines() if line.startswith("TAYCELL CELL ")]
     if len(names) != 1 or not names[0]:
         raise ToolError(f"the probe in {folder} did not name the generated cell")
@@ -79,23 +104,26 @@ def _parse_device(folder, output):
     if use is None or "transform" not in use or "box" not in use:
         raise ToolError(f"the probe in {folder} holds no placed {cellname}")
     tx, ty = use["transform"][2], use["transform"][5]
-
     scale, layers, _ = read_mag((folder / f"{cellname}.mag").read_text())
-    factor = scale
+    box = use["box"]
+    origin = (int(round((tx + box[0]) * parent_scale)), int(round((ty + box[1]) * parent_scale)))
 
     def placed(rect):
-        raw = scaled(rect, factor)
-        return (raw[0] + int(round(tx * parent_scale)), raw[1] + int(round(ty * parent_scale)),
-                raw[2] + int(round(tx * parent_scale)), raw[3] + int(round(ty * parent_scale)))
+        raw = scaled(rect, scale)
+        dx, dy = int(round(tx * parent_scale)) - origin[0], int(round(ty * parent_scale)) - origin[1]
+        return (raw[0] + dx, raw[1] + dy, raw[2] + dx, raw[3] + dy)
 
-    box = use["box"]
-    width = int(round((box[2] - box[0]) * parent_scale))
-    height = int(round((box[3] - box[1]) * parent_scale))
+    found = {layer: [placed(rect) for rect in rects] for layer, rects in layers.items()}
+    size = (int(round((box[2] - box[0]) * parent_scale)), int(round((box[3] - box[1]) * parent_scale)))
+    return cellname, found, size
 
-    contacts = [placed(rect) for name in ("mvndiffc", "mvpdiffc") for rect in layers.get(name, [])]
-    polycont = [placed(rect) for rect in layers.get("polycont", [])]
-    diffs = [placed(rect) for name in ("mvndiff", "mvpdiff", "mvnmos", "mvpmos") for rect in layers.get(name, [])]
-    metal = [placed(rect) for name in ("metal1", "viali") for rect in layers.get(name, [])]
+
+def _parse_mos(folder, output):
+    cellname, layers, (width, height) = _read_unit(folder, output)
+    contacts = [rect for name in ("mvndiffc", "mvpdiffc") for rect in layers.get(name, [])]
+    polycont = layers.get("polycont", [])
+    diffs = [rect for name in ("mvndiff", "mvpdiff", "mvnmos", "mvpmos") for rect in layers.get(name, [])]
+    metal = [rect for name in ("metal1", "viali") for rect in layers.get(name, [])]
     if not contacts or not polycont or not diffs or not metal:
         raise ToolError(f"the probe in {folder} found no contacts, gate or metal1 in {cellname}")
 
@@ -105,16 +133,36 @@ def _parse_device(folder, output):
     if len(stripes) != 2 or len(gates) != 2:
         raise ToolError(f"the probe expected two metal1 stripes and two gate pads in {cellname}, "
                         f"found {len(stripes)} and {len(gates)}")
-    return Geometry(
-        cellname=cellname,
-        width=width,
-        height=height,
-        source=stripes[0],
-        drain=stripes[1],
-        gate_bottom=gates[0],
-        gate_top=gates[1],
-        diff=bounding(diffs),
-    )
+    return Geometry(cellname=cellname, width=width, height=height, source=stripes[0], drain=stripes[1],
+                    gate_bottom=gates[0], gate_top=gates[1], diff=bounding(diffs))
+
+
+def _parse_res(folder, output):
+    cellname, layers, (width, height) = _read_unit(folder, output)
+    body = [rect for name in ("ppolyres", "xpolyres", "mrp1") for rect in layers.get(name, [])]
+    heads = sorted(clusters(layers.get("metal1", [])), key=lambda rect: rect[1])
+    if not body or len(heads) != 2:
+        raise ToolError(f"the probe expected a resistor body and two metal1 heads in {cellname}, "
+                        f"found {len(body)} body rectangles and {len(heads)} heads")
+    return ResistorGeometry(cellname=cellname, width=width, height=height, body=bounding(body),
+                            top=heads[1], bottom=heads[0])
+
+
+def _parse_cap(folder, output):
+    cellname, layers, (width, height) = _read_unit(folder, output)
+    plate = layers.get("mimcapcontact", [])
+    metal3 = clusters(layers.get("metal3", []) + layers.get("via3", []))
+    if not plate or len(metal3) != 1:
+        raise ToolError(f"the probe expected one MIM plate on one piece of metal3 in {cellname}")
+    plate = bounding(plate)
+    top = [piece for piece in clusters(layers.get("metal4", [])) if touching(piece, plate)]
+    if len(top) != 1:
+        raise ToolError(f"the probe expected one metal4 top plate in {cellname}, found {len(top)}")
+    return CapacitorGeometry(cellname=cellname, width=width, height=height, plate=plate, top=top[0],
+                             bottom=metal3[0])
+
+
+PARSERS = {"mos": (Geometry, _parse_mos), "res": (ResistorGeometry, _parse_res), "cap": (CapacitorGeometry, _parse_cap)}
 
 
 class Probe:
@@ -126,23 +174,51 @@ class Probe:
         self._rules = None
 
     def device(self, kind_name, w_um, l_um):
+        """The unit's geometry with its lower left corner at 0, 0, as Magic's generator draws it."""
         kind = device_kind(kind_name)
+        shape, parse = PARSERS[kind.family]
         key = f"{kind.name}_w{w_um:g}_l{l_um:g}".replace(".", "p")
         cache = self.folder / f"{key}.json"
         if cache.is_file():
             stored = json.loads(cache.read_text())
             if stored.get("version") == PROBE_VERSION:
-                return Geometry(**{name: tuple(value) if isinstance(value, list) else value
-                                   for name, value in stored["geometry"].items()})
+                return shape(**{name: tuple(value) if isinstance(value, list) else value
+                                for name, value in stored["geometry"].items()})
         run = self.folder / key
         script = run / "probe.tcl"
-        atomic_write(script, _device_script(kind.model, w_um, l_um))
+        atomic_write(script, _device_script(kind.model, kind.generator(w_um, l_um)))
         for old in run.glob("*.mag"):
             old.unlink()
         output = run_magic(self.kit, script, run)
-        geometry = _parse_device(run, output)
+        geometry = parse(run, output)
         atomic_write(cache, json.dumps({"version": PROBE_VERSION, "geometry": geometry.__dict__}, indent=1))
         return geometry
+
+    def resistor(self, kind_name, w_um, l_um):
+        """A res_high_po unit and the pitch at which Magic's generator arrays it."""
+        unit = self.device(kind_name, w_um, l_um)
+        kind = device_kind(kind_name)
+        key = f"{kind.name}_w{w_um:g}_l{l_um:g}_pitch".replace(".", "p")
+        cache = self.folder / f"{key}.json"
+        if cache.is_file():
+            stored = json.loads(cache.read_text())
+            if stored.get("version") == PROBE_VERSION:
+                return unit, stored["pitch"]
+        run = self.folder / key
+        script = run / "probe.tcl"
+        params = [value if previous != "nx" else 2 for previous, value in
+                  zip((None,) + kind.generator(w_um, l_um), kind.generator(w_um, l_um))]
+        atomic_write(script, _device_script(kind.model, params))
+        for old in run.glob("*.mag"):
+            old.unlink()
+        output = run_magic(self.kit, script, run)
+        _, layers, _ = _read_unit(run, output)
+        bodies = sorted(clusters([rect for name in ("ppolyres", "xpolyres") for rect in layers.get(name, [])]))
+        if len(bodies) != 2:
+            raise ToolError(f"the probe in {run} expected two resistor bodies side by side, found {len(bodies)}")
+        pitch = bodies[1][0] - bodies[0][0]
+        atomic_write(cache, json.dumps({"version": PROBE_VERSION, "pitch": pitch}, indent=1))
+        return unit, pitch
 
     def rules(self):
         if self._rules is not None:

@@ -2,7 +2,6 @@
 
 import re
 
-from taycell.cell import TERMINALS
 from taycell.errors import ToolError
 from taycell.kit import device_kind
 
@@ -12,28 +11,17 @@ _PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{.*\bname=(\w+)")
 
 
 def symbol_pins(path):
-    """Pin centres of an xschem symbol at rotation 0, by lower-case pin name."""
+    """Pin centres of an xschem symbol at rotation 0, by pin name as the symbol spells it."""
     pins = {}
     for line in path.read_text().splitlines():
         match = _PIN.match(line)
         if match:
             x1, y1, x2, y2 = (float(value) for value in match.groups()[:4])
-            pins[match.group(5).lower()] = ((x1 + x2) / 2, (y1 + y2) / 2)
+            pins[match.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
     return pins
 
 
-MOS_EXTRA = (
-    "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
-    "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
-    "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n"
-    "sa=0 sb=0 sd=0"
-)
-
 PIN_SYMBOL = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
-
-
-def _number(value):
-    return f"{value:g}"
 
 
 def schematic(cell, generator, kit):
@@ -46,24 +34,23 @@ def schematic(cell, generator, kit):
 
     for row, device in enumerate(cell.devices):
         kind = device_kind(device.kind)
-        pins = symbol_pins(kit.xschemrc.parent / kind.symbol)
-        if set(pins) != set(TERMINALS):
-            raise ToolError(f"the kit symbol {kind.symbol} has pins {sorted(pins)}, not d, g, s and b")
+        # the MOS symbols spell their pins D, G, S, B, which the models' subcircuits call d, g, s, b
+        pins = {name.lower(): place for name, place in symbol_pins(kit.xschemrc.parent / kind.symbol).items()}
+        if sorted(pins) != sorted(pin.lower() for pin in device.pins()):
+            raise ToolError(f"the kit symbol {kind.symbol} has pins {sorted(pins)}, and {device.name} names "
+                            f"{sorted(device.pins())}")
         for column, unit in enumerate(device.unit_names()):
             x, y = column * 160, row * 200
-            attributes = (
-                f"name={unit}\nL={_number(device.l_um)}\nW={_number(device.w_um)}\nnf=1\nmult=1\n"
-                f"{MOS_EXTRA}\nmodel={kind.name}\nspiceprefix=X"
-            )
+            attributes = f"name={unit}\n{kind.attributes(device.w_um, device.l_um)}"
             if device.matched:
                 attributes += f"\nmatched={device.matched}"
             lines.append(f"C {{{kind.symbol}}} {x} {y} 0 0 {{{attributes}\n}}")
-            for terminal in TERMINALS:
-                dx, dy = pins[terminal]
+            for pin in device.pins():
+                dx, dy = pins[pin.lower()]
                 label += 1
-                flip = 0 if terminal == "g" else 1
+                flip = 0 if dx < 0 else 1
                 lines.append(f"C {{lab_pin.sym}} {x + dx:g} {y + dy:g} 0 {flip} "
-                             f"{{name=l{label} sig_type=std_logic lab={device.net(terminal)}}}")
+                             f"{{name=l{label} sig_type=std_logic lab={device.net(pin)}}}")
 
     # placed cells of our own, by their symbols
     for column, instance in enumerate(cell.instances):

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from taycell.cell import Device
+from taycell.cell import Device, mos
 from taycell.errors import ParameterError
 from taycell.kit import DEVICES, open_kit
 
@@ -132,8 +132,14 @@ def test_good_gallery_writes_three_views(taycell, cases, tmp_path):
 
 # W and L limits, checked on the device alone because Magic takes long to draw a 1 mm unit
 
+MOS = sorted(name for name, kind in DEVICES.items() if kind.family == "mos")
+PASSIVES = {"res": (("P", "A"), ("M", "B"), ("B", "VSS")), "cap": (("c0", "T"), ("c1", "B"))}
+
+
 def device(kind, w_um, l_um):
-    return Device("M1", kind, w_um, l_um, d="D", g="G", s="S", b="B")
+    if DEVICES[kind].family == "mos":
+        return mos("M1", kind, w_um, l_um, d="D", g="G", s="S", b="B")
+    return Device("R1", kind, w_um, l_um, PASSIVES[DEVICES[kind].family])
 
 
 @pytest.mark.parametrize("kind", sorted(DEVICES))
@@ -147,7 +153,7 @@ def test_largest_model_bin_is_accepted(kind):
 PAST_LIMIT = [("w", 1010.01, 1.0, "1010 um"), ("l", 5.0, 20.21, "20.2 um")]
 
 
-@pytest.mark.parametrize("kind", sorted(DEVICES))
+@pytest.mark.parametrize("kind", MOS)
 @pytest.mark.parametrize("parameter, w_um, l_um, limit", PAST_LIMIT, ids=[case[0] for case in PAST_LIMIT])
 def test_past_largest_model_bin_is_refused(kind, parameter, w_um, l_um, limit):
     with pytest.raises(ParameterError) as refused:
@@ -181,7 +187,7 @@ def model_bins(kind):
     return bins
 
 
-@pytest.mark.parametrize("kind", sorted(DEVICES))
+@pytest.mark.parametrize("kind", MOS)
 def test_limits_are_the_model_bin_edges(kind):
     limits = DEVICES[kind]
     bins = model_bins(limits)
@@ -189,3 +195,27 @@ def test_limits_are_the_model_bin_edges(kind):
     assert max(edges["lmax"] for edges in bins) == pytest.approx(limits.max_l_um)
     assert min(edges["wmin"] for edges in bins) == pytest.approx(limits.min_w_um)
     assert min(edges["lmin"] for edges in bins) == pytest.approx(limits.min_l_um)
+
+
+PASSIVE_LIMITS = [
+    ("res_high_po_0p69", "w", 0.70, 10, "0.69 um"),
+    ("res_high_po_0p69", "w", 0.68, 10, "0.69 um"),
+    ("res_high_po_0p69", "l", 0.69, 0.49, "0.5 um"),
+    ("res_high_po_1p41", "l", 1.41, 1000.01, "1000 um"),
+    ("cap_mim_m3_1", "w", 1.99, 10, "2 um"),
+    ("cap_mim_m3_1", "l", 10, 30.01, "30 um"),
+]
+
+
+@pytest.mark.parametrize("kind, parameter, w_um, l_um, limit", PASSIVE_LIMITS)
+def test_passive_unit_past_its_limit_is_refused(kind, parameter, w_um, l_um, limit):
+    with pytest.raises(ParameterError) as refused:
+        device(kind, w_um, l_um)
+    assert refused.value.parameter == parameter
+    assert limit in str(refused.value), str(refused.value)
+
+
+def test_unknown_family_is_refused():
+    with pytest.raises(ParameterError) as refused:
+        Device("R1", "res_made_up", 1, 1, PASSIVES["res"])
+    assert refused.value.parameter == "device"

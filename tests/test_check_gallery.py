@@ -31,5 +31,5 @@ def test_pair_built_afresh_passes(taycell, repo, tmp_path, gallery_views, xschem
 
     assert done.returncode == 0, done.stdout + done.stderr
     rows = [line.split() for line in done.stdout.splitlines() if line.startswith(CELL + " ")]
-    assert rows[:2] == [[CELL, "0.0", "nm", "pass"], [CELL, "2", "4", "pass"]]
+    assert rows[:2] == [[CELL, "0.0", "nm", "pass"], [CELL, "2", "4", "end", "dummies,", "p", "ring", "pass"]]
     assert len(rows) == 3 and rows[2][-1] == "pass"

@@ -39,7 +39,7 @@ def test_labels_of_two_instances_do_not_merge(tmp_path):
     # D1 and D2 are inner nets of the pair cell, so only its own labels name them
     folders = write_case(Case(instances=True, internal=("D1", "D2"), groups=PLACED), tmp_path)
     reading = LayoutReading(folders["gds"] / "tc_check.gds")
-    drains = {item.transistor.d for item in reading.devices} | {item.transistor.s for item in reading.devices}
+    drains = {item.unit.d for item in reading.devices} | {item.unit.s for item in reading.devices}
 
     assert {"XB/D1", "XB/D2", "XT/D1", "XT/D2"} <= drains
     assert not drains & {"D1", "D2"}

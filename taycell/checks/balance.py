@@ -62,12 +62,15 @@ class Difference:
 
 
 def exchange(first, second):
-    """Nets of two devices paired terminal by terminal, as ({net: partner} both ways, reason).
+    """Nets of two devices paired terminal by terminal, or node by node along two resistor strings, as
+    ({net: partner} both ways, reason).
 
     Nets that both devices share are left out. A net that is shared on one terminal and paired on another,
     or paired with two nets, leaves no exchange, and the reason says why.
     """
-    ours, theirs = first.first.terminals(), second.first.terminals()
+    ours, theirs = dict(first.pins()), dict(second.pins())
+    if set(ours) != set(theirs):
+        return None, f"{first.name} and {second.name} are not devices of one kind"
     shared = {net for terminal, net in ours.items() if theirs[terminal] == net}
     swap = {}
     for terminal, net in ours.items():
@@ -96,7 +99,7 @@ class Exchange:
         """Each pair of nets once, the net of the device that comes first in the schematic first."""
         found = []
         for device in schematic:
-            for net in device.first.terminals().values():
+            for _, net in device.pins():
                 if net in self.swap and (self.swap[net], net) not in found and (net, self.swap[net]) not in found:
                     found.append((net, self.swap[net]))
         return found
@@ -113,20 +116,22 @@ class Exchange:
 
 
 def image(device, swap):
-    """Model, size, unit count and nets of a device after an exchange of nets."""
-    unit = device.first
-    moved = {terminal: swap.get(net, net) for terminal, net in unit.terminals().items()}
-    return (unit.model, round(unit.w, 3), round(unit.l, 3), len(device.units), moved["g"],
-            tuple(sorted((moved["s"], moved["d"]))), moved["b"])
+    """The units of a device, by model, size and nets, after an exchange of nets."""
+    return tuple(sorted(unit.moved(lambda net: swap.get(net, net)).signature() for unit in device.units))
 
 
-def describe(found):
-    model, w, l, units, gate, (source, drain), body = found
-    return f"{units} units of {model} {w:g}/{l:g} on gate {gate}, source and drain {source} {drain}, body {body}"
+def describe(device, swap):
+    moved = device.first.moved(lambda net: swap.get(net, net))
+    if len(device.units) == 1 or len({unit.signature() for unit in device.units}) == 1:
+        return f"{len(device.units)} units of {moved.text()}"
+    nodes = [swap.get(net, net) for _, net in device.pins()]
+    return (f"{len(device.units)} units of {moved.model} {moved.w:g}/{moved.l:g} in a string from {nodes[0]} to "
+            f"{nodes[-2]}, body {nodes[-1]}")
 
 
 def lacking(schematic, swap):
-    """None when the exchange maps every device onto one of the same kind, else (device, what it became)."""
+    """None when the exchange maps every device onto one of the same kind, else the first device that it
+    turns into one that the schematic lacks."""
     have = Counter(image(device, {}) for device in schematic)
     made = Counter(image(device, swap) for device in schematic)
     if have == made:
@@ -134,7 +139,7 @@ def lacking(schematic, swap):
     for device in schematic:
         found = image(device, swap)
         if made[found] > have[found]:
-            return device, found
+            return device
     raise Failure("an exchange of nets changes the devices of the schematic, and no device shows how")
 
 
@@ -189,13 +194,12 @@ def matched_exchanges(schematic):
         if key in seen:
             continue
         seen.add(key)
-        wrong = lacking(schematic, grown.swap)
-        if wrong is None:
+        device = lacking(schematic, grown.swap)
+        if device is None:
             found.append(grown)
             continue
-        device, made = wrong
-        reason = (f"{grown.names()} ({grown.text(schematic)}) would turn {device.name} into {describe(made)}, "
-                  f"which the schematic lacks")
+        reason = (f"{grown.names()} ({grown.text(schematic)}) would turn {device.name} into "
+                  f"{describe(device, grown.swap)}, which the schematic lacks")
         for mark in {first.matched for first, _ in grown.pairs}:
             refused[mark].append(reason)
 
@@ -216,7 +220,7 @@ def worst_difference(schematic, extraction, path, exchanges=None):
     if not extraction.capacitors:
         raise Failure(f"{path} lists no wiring capacitors")
     shown = {net_key(net): net for net in extraction.nets()}
-    shown.update({net_key(net): flat_name(net) for device in schematic for net in device.first.terminals().values()})
+    shown.update({net_key(net): flat_name(net) for device in schematic for net in device.nets()})
     coupling = defaultdict(float)
     totals = defaultdict(float)
     for capacitor in extraction.capacitors:

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from taycell.checks.netlists import Transistor
+from taycell.checks.netlists import MimCapacitor, Resistor, Transistor
 from taycell.errors import ToolError
 from taycell.kit import DEVICES
 
@@ -13,10 +13,16 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "hvi": (75, 20),
-    "nsdm": (93, 44), "psdm": (94, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "poly_res": (66, 13), "rpm": (86, 20), "urpm": (79, 20),
+    "capm": (89, 44), "via4": (71, 44), "met5": (72, 20),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-STACK = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+STACK = ["li", "mcon", "met1", "via", "met2", "via2", "met3"]
+
+# poly bodies that are not res_high_po are read as well, so that they show up as a difference
+OTHER_RESISTORS = {"xhigh": "sky130_fd_pr__res_xhigh_po", "generic": "sky130_fd_pr__res_generic_po"}
+RESISTOR_WIDTHS = {kind.min_w_um: kind.model for kind in DEVICES.values() if kind.family == "res"}
+MIM = next(kind.model for kind in DEVICES.values() if kind.family == "cap")
 
 # thin-oxide gates are read as well, so that they show up as a difference and are never dropped
 LOW_VOLTAGE = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
@@ -33,9 +39,11 @@ class Place:
 
 @dataclass(frozen=True)
 class LayoutDevice:
-    transistor: Transistor
+    """A unit read from the layout, with the region that its place is taken from."""
+
+    unit: object
     place: Place
-    gate: db.Region
+    area: db.Region
 
 
 def area_centroid(polygon):
@@ -50,7 +58,7 @@ def area_centroid(polygon):
             cx += (first.x + second.x) * cross
             cy += (first.y + second.y) * cross
     if area == 0:
-        raise ToolError("a gate polygon has no area")
+        raise ToolError("a device polygon has no area")
     return abs(area) / 2, cx / (3 * area), cy / (3 * area)
 
 
@@ -62,12 +70,13 @@ def region_place(region, dbu_nm):
         cx += piece * x
         cy += piece * y
     if area == 0:
-        raise ToolError("a device has no gate area")
+        raise ToolError("a device has no gate, body or plate area")
     return Place(cx / area * dbu_nm, cy / area * dbu_nm, area * dbu_nm * dbu_nm)
 
 
 class LayoutReading:
-    """One flattened top cell: its MOS devices with labelled nets, and its taps and contact cuts."""
+    """One flattened top cell: its MOS, resistor and MIM units with labelled nets, and its taps and contact
+    cuts."""
 
     def __init__(self, path):
         if not path.is_file():
@@ -145,9 +154,15 @@ class LayoutReading:
         return ",".join(sorted(name for name in names if name.count("/") == depth))
 
     def _device(self, found):
-        name, class_name, w, l, nets, place, gate = found
-        transistor = Transistor(name, class_name, w, l, *(self.net_name(nets[terminal]) for terminal in "DGSB"))
-        return LayoutDevice(transistor, place, gate)
+        family, name, model, w, l, nets, place, area = found
+        named = {terminal: self.net_name(net) for terminal, net in nets.items()}
+        if family == "mos":
+            unit = Transistor(name, model, w, l, named["D"], named["G"], named["S"], named["B"])
+        elif family == "res":
+            unit = Resistor(name, model, w, l, named["A"], named["B"], named["W"])
+        else:
+            unit = MimCapacitor(name, model, w, l, named["A"], named["B"])
+        return LayoutDevice(unit, place, area)
 
     def _extract(self):
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
@@ -155,7 +170,12 @@ class LayoutReading:
         shapes = {name: l2n.make_polygon_layer(self.layout.layer(*pair), name) for name, pair in LAYERS.items()}
         texts = {name: l2n.make_text_layer(self.layout.layer(*pair), name + "_label")
                  for name, pair in LABELS.items()}
-        nwell, diff, poly = shapes["nwell"], shapes["diff"], shapes["poly"]
+        nwell, diff = shapes["nwell"], shapes["diff"]
+
+        # poly bodies of resistors carry no current sideways, so they are cut out of the poly wiring
+        bodies = shapes["poly"] & shapes["poly_res"]
+        poly = shapes["poly"] - shapes["poly_res"]
+        l2n.register(poly, "poly_wiring")
 
         # implants and wells
         gate = poly & diff
@@ -187,6 +207,21 @@ class LayoutReading:
             l2n.connect(terminals)
             l2n.connect(terminals, shapes["licon"])
 
+        # resistors on the substrate, named by their width after extraction
+        high = (bodies & shapes["rpm"] & shapes["psdm"]) - shapes["urpm"]
+        for name, region in (("high", high), ("xhigh", bodies & shapes["urpm"]),
+                             ("generic", bodies - shapes["rpm"] - shapes["urpm"])):
+            l2n.register(region, f"{name}_body")
+            extractor = db.DeviceExtractorResistorWithBulk(name, 1.0)
+            l2n.extract_devices(extractor, {"R": region, "C": poly, "W": outside})
+
+        # MIM plates: a via3 on capm joins the top plate to metal4, any other joins metal3 to metal4
+        top_vias = shapes["via3"] & shapes["capm"]
+        lower_vias = shapes["via3"] - shapes["capm"]
+        l2n.register(top_vias, "capm_via3")
+        l2n.register(lower_vias, "met3_via3")
+        l2n.extract_devices(db.DeviceExtractorCapacitor("mim", 1.0), {"P1": shapes["capm"], "P2": shapes["met3"]})
+
         stray = gate - classified
         if not stray.is_empty():
             box = stray.bbox()
@@ -206,23 +241,51 @@ class LayoutReading:
         for lower, upper in zip(STACK, STACK[1:]):
             l2n.connect(shapes[lower])
             l2n.connect(shapes[lower], shapes[upper])
-        l2n.connect(shapes["met4"])
+        for region in (shapes["met3"], lower_vias, top_vias, shapes["capm"], shapes["met4"], shapes["via4"],
+                       shapes["met5"]):
+            l2n.connect(region)
+        l2n.connect(shapes["met4"], shapes["via4"])
+        l2n.connect(shapes["via4"], shapes["met5"])
+        l2n.connect(shapes["met3"], lower_vias)
+        l2n.connect(lower_vias, shapes["met4"])
+        l2n.connect(shapes["capm"], top_vias)
+        l2n.connect(top_vias, shapes["met4"])
         for name, text in texts.items():
             l2n.connect(shapes[name], text)
         l2n.extract_netlist()
 
         circuit = l2n.netlist().circuit_by_name(self.top.name)
-        self._found = []
-        for device in circuit.each_device() if circuit is not None else ():
-            device_class = device.device_class()
-            nets = {terminal: device.net_for_terminal(device_class.terminal_id(terminal)) for terminal in "DGSB"}
-            shapes_of_gate = l2n.shapes_of_terminal(device.terminal_ref(device_class.terminal_id("G")))
-            gate_region = db.Region()
-            for region in shapes_of_gate.values():
-                gate_region += region
-            self._found.append((device.expanded_name(), device_class.name, device.parameter("W"),
-                                device.parameter("L"), nets, region_place(gate_region, self.dbu_nm), gate_region))
+        self._found = [self._found_device(device) for device in (circuit.each_device() if circuit else ())]
         self.devices = [self._device(found) for found in self._found]
+
+    def _found_device(self, device):
+        """Family, name, model, W, L, nets by terminal, place and area region of one extracted device."""
+        device_class = device.device_class()
+        terminals = [definition.name for definition in device_class.terminal_definitions()]
+        nets = {terminal: device.net_for_terminal(device_class.terminal_id(terminal)) for terminal in terminals}
+
+        def region(terminal):
+            found = db.Region()
+            for shapes in self.l2n.shapes_of_terminal(device.terminal_ref(device_class.terminal_id(terminal))).values():
+                found += shapes
+            return found
+
+        if device_class.name == "mim":
+            plate = region("A")
+            box = plate.bbox()
+            w, l = box.width() * self.dbu_nm / 1000, box.height() * self.dbu_nm / 1000
+            return ("cap", device.expanded_name(), MIM, w, l, nets, region_place(plate, self.dbu_nm), plate)
+        if device_class.name in ("high", "xhigh", "generic"):
+            body = region("W")
+            w, l = device.parameter("W"), device.parameter("L")
+            if device_class.name == "high":
+                model = RESISTOR_WIDTHS.get(round(w, 3), f"sky130_fd_pr__res_high_po of width {w:g}")
+            else:
+                model = OTHER_RESISTORS[device_class.name]
+            return ("res", device.expanded_name(), model, w, l, nets, region_place(body, self.dbu_nm), body)
+        gate = region("G")
+        return ("mos", device.expanded_name(), device_class.name, device.parameter("W"), device.parameter("L"), nets,
+                region_place(gate, self.dbu_nm), gate)
 
     @staticmethod
     def _model(polarity):

@@ -1,5 +1,6 @@
-"""Matched groups of the schematic, tied to the layout devices that carry their nets."""
+"""Matched groups of the schematic, tied to the layout units that carry their nets."""
 
+from collections import Counter
 from dataclasses import dataclass
 
 from taycell.checks import Failure
@@ -12,22 +13,26 @@ class Group:
     units: dict
 
     @property
+    def family(self):
+        return self.devices[0].first.family
+
+    @property
     def body(self):
-        return self.devices[0].first.b
+        return self.devices[0].first.terminals().get("b")
 
     def sizes(self):
         """Model, W and L of the group's units, one entry per distinct size."""
-        return sorted({(device.first.model, device.first.w, device.first.l) for device in self.devices})
+        return sorted({(unit.model, *unit.size) for device in self.devices for unit in device.units})
 
     def layout_units(self):
         return [unit for found in self.units.values() for unit in found]
 
 
 def matched_groups(schematic, layout):
-    """Groups in schematic order, each device with the layout devices that match its units.
+    """Groups in schematic order, each device with the layout units that match its own.
 
-    A layout device belongs to a schematic device when model, W, L, gate, body and the unordered pair of
-    source and drain agree. Unlabelled nets are unknown, so a unit on one never matches.
+    A layout unit belongs to a schematic unit when model, size and nets agree, with source and drain, or the
+    two ends of a resistor, as an unordered pair. Unlabelled nets are unknown, so a unit on one never matches.
     """
     marks = []
     for device in schematic:
@@ -36,22 +41,25 @@ def matched_groups(schematic, layout):
     if not marks:
         raise Failure("the schematic names no matched group")
 
-    unknown = sum(1 for item in layout if None in (item.transistor.d, item.transistor.g, item.transistor.s,
-                                                   item.transistor.b))
+    for device in (device for device in schematic if device.matched):
+        signatures = {unit.signature() for unit in device.units}
+        twins = [other.name for other in schematic
+                 if other is not device and signatures & {unit.signature() for unit in other.units}]
+        if twins:
+            raise Failure(f"{device.name} and {twins[0]} have the same model, size and nets, so the layout cannot "
+                          f"tell their units apart")
+
+    unknown = sum(1 for item in layout if None in item.unit.terminals().values())
     groups = []
     for mark in marks:
         members = [device for device in schematic if device.matched == mark]
         units = {}
         for device in members:
-            signature = device.first.signature()
-            twins = [other.name for other in schematic
-                     if other is not device and other.first.signature() == signature]
-            if twins:
-                raise Failure(f"{device.name} and {twins[0]} have the same model, size and nets, so the layout "
-                              f"cannot tell their units apart")
-            found = [item for item in layout if item.transistor.signature() == signature]
-            if len(found) != len(device.units):
-                hint = f" ({unknown} layout devices have an unlabelled terminal net)" if unknown else ""
+            wanted = Counter(unit.signature() for unit in device.units)
+            found = [item for item in layout if item.unit.signature() in wanted]
+            have = Counter(item.unit.signature() for item in found)
+            if have != wanted:
+                hint = f" ({unknown} layout units have an unlabelled terminal net)" if unknown else ""
                 raise Failure(f"the layout has {len(found)} devices with the model, size and nets of {device.name}, "
                               f"and the schematic has {len(device.units)} units{hint}")
             units[device.name] = found

@@ -3,8 +3,10 @@
 import re
 import shlex
 from dataclasses import dataclass, field, replace
+from typing import ClassVar
 
 from taycell.errors import ToolError
+from taycell.kit import DEVICES
 
 _UNIT = re.compile(r"^X(?P<device>\w+)_(?P<unit>\d+)$", re.IGNORECASE)
 _COMPONENT = re.compile(r"^C \{(?P<symbol>[^}]*)\} \S+ \S+ \S+ \S+ \{(?P<attributes>[^}]*)\}", re.MULTILINE)
@@ -14,10 +16,40 @@ _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])
 # SPICE reads a trailing F after the scale (2.1fF) as a unit, and a lone F (2.1F) as femto
 _CAPACITANCE = re.compile(r"^((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?f?$", re.IGNORECASE)
 
+# multipliers that a unit card may carry, and only as 1
+MULTIPLIERS = ("m", "mult", "mf", "nf")
+
+RESISTORS = {kind.model: kind for kind in DEVICES.values() if kind.family == "res"}
+CAPACITORS = {kind.model: kind for kind in DEVICES.values() if kind.family == "cap"}
+
+
+def masked(net, known):
+    """A net as a signature shows it, ? when it is unlabelled or not among the known names."""
+    return net if net and (known is None or net in known) else "?"
+
+
+class Unit:
+    """What the three kinds of unit share. The terminals are fields named as the kit's pins."""
+
+    family: ClassVar[str] = ""
+
+    @property
+    def size(self):
+        return (round(self.w, 3), round(self.l, 3))
+
+    def moved(self, rename):
+        """The unit with every named net passed through `rename`."""
+        return replace(self, **{terminal: rename(net) if net else net for terminal, net in self.terminals().items()})
+
+    def tied_to(self, net):
+        return all(found == net for found in self.terminals().values())
+
 
 @dataclass(frozen=True)
-class Transistor:
+class Transistor(Unit):
     """One MOS device of a netlist, sizes in um."""
+
+    family: ClassVar[str] = "mos"
 
     name: str
     model: str
@@ -33,10 +65,68 @@ class Transistor:
 
     def signature(self, known=None):
         """Model, size and nets, with source and drain as an unordered pair."""
-        def net(name):
-            return name if known is None or name in known else "?"
-        return (self.model, round(self.w, 3), round(self.l, 3), net(self.g),
-                tuple(sorted((net(self.s), net(self.d)))), net(self.b))
+        source_drain = tuple(sorted((masked(self.s, known), masked(self.d, known))))
+        return (self.model, *self.size, masked(self.g, known), source_drain, masked(self.b, known))
+
+    def text(self, known=None):
+        _, w, l, gate, (source, drain), body = self.signature(known)
+        return f"{self.model} {w:g}/{l:g} g {gate} s/d {source} {drain} b {body}"
+
+
+@dataclass(frozen=True)
+class Resistor(Unit):
+    """One res_high_po unit, W fixed by its model, sizes in um. P and M are the two heads, B the substrate."""
+
+    family: ClassVar[str] = "res"
+
+    name: str
+    model: str
+    w: float
+    l: float
+    p: str
+    m: str
+    b: str
+
+    def terminals(self):
+        return {"p": self.p, "m": self.m, "b": self.b}
+
+    def signature(self, known=None):
+        """Model, size and nets, with the heads as an unordered pair."""
+        heads = tuple(sorted((masked(self.p, known), masked(self.m, known))))
+        return (self.model, *self.size, heads, masked(self.b, known))
+
+    def text(self, known=None):
+        _, w, l, (first, second), body = self.signature(known)
+        return f"{self.model} {w:g}/{l:g} ends {first} {second} b {body}"
+
+
+@dataclass(frozen=True)
+class MimCapacitor(Unit):
+    """One cap_mim_m3_1 unit, sizes in um: c0 is the top plate (capm, metal4) and c1 the bottom one (metal3)."""
+
+    family: ClassVar[str] = "cap"
+
+    name: str
+    model: str
+    w: float
+    l: float
+    c0: str
+    c1: str
+
+    @property
+    def size(self):
+        # a unit turned by 90 degrees is the same capacitor, and Magic reports its sides exchanged
+        return tuple(sorted((round(self.w, 3), round(self.l, 3))))
+
+    def terminals(self):
+        return {"c0": self.c0, "c1": self.c1}
+
+    def signature(self, known=None):
+        return (self.model, *self.size, masked(self.c0, known), masked(self.c1, known))
+
+    def text(self, known=None):
+        _, w, l, top, bottom = self.signature(known)
+        return f"{self.model} {w:g}/{l:g} top {top} bottom {bottom}"
 
 
 @dataclass(frozen=True)
@@ -60,6 +150,10 @@ class Extraction:
         return named | {net for capacitor in self.capacitors for net in (capacitor.first, capacitor.second)}
 
 
+def unit_number(unit):
+    return int(unit.name.rsplit("_", 1)[1])
+
+
 @dataclass
 class SchematicDevice:
     name: str
@@ -69,6 +163,45 @@ class SchematicDevice:
     @property
     def first(self):
         return self.units[0]
+
+    def string(self):
+        """Nodes of a resistor's series string, from the end on its lowest-numbered unit, or None when its
+        units do not form one string. A device of one unit is a string from its P to its M."""
+        ordered = sorted(self.units, key=unit_number)
+        ends = [(unit.p, unit.m) for unit in ordered]
+        if any(first == second for first, second in ends):
+            return None
+        count = {}
+        for pair in ends:
+            for net in pair:
+                count[net] = count.get(net, 0) + 1
+        loose = [net for net, found in count.items() if found == 1]
+        if len(loose) != 2 or any(found > 2 for found in count.values()):
+            return None
+        start = next(net for pair in ends for net in pair if net in loose)
+        nodes, left = [start], list(ends)
+        while left:
+            step = next((pair for pair in left if nodes[-1] in pair), None)
+            if step is None:
+                return None
+            left.remove(step)
+            nodes.append(step[1] if step[0] == nodes[-1] else step[0])
+        return nodes
+
+    def pins(self):
+        """Nets that an exchange with a matched twin pairs, by role. A resistor string's nodes pair by their
+        place in the string, and every other kind pairs pin by pin."""
+        if self.first.family != "res":
+            return list(self.first.terminals().items())
+        nodes = [self.first.p, self.first.m]
+        if len({unit.signature() for unit in self.units}) > 1:
+            nodes = self.string()
+        if nodes is None:
+            raise ToolError(f"the units of {self.name} differ in their nets and do not form one series string")
+        return [(f"node {index}", net) for index, net in enumerate(nodes)] + [("b", self.first.b)]
+
+    def nets(self):
+        return [net for unit in self.units for net in unit.terminals().values()]
 
 
 class Schematic(list):
@@ -159,21 +292,59 @@ def subcircuits(path):
     return found
 
 
-def transistor(path, line, card):
+def parameter(path, line, params, key):
+    try:
+        return number(params[key])
+    except ValueError as exc:
+        raise ToolError(f"line {line} of {path} gives {key} that is not a number: {exc}") from exc
+
+
+def unit_card(path, line, card):
+    """One MOS, res_high_po or cap_mim_m3_1 unit from its card. Any other card, or a unit that carries a
+    multiplier other than 1, fails."""
     try:
         words = shlex.split(card)
     except ValueError as exc:
         raise ToolError(f"line {line} of {path} cannot be read: {exc}") from exc
     nodes = [word for word in words[1:] if "=" not in word]
     params = {key.lower(): value for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
+    model = nodes[-1] if nodes else ""
+    for key in MULTIPLIERS:
+        if key in params and parameter(path, line, params, key) != 1:
+            raise ToolError(f"line {line} of {path} gives {words[0]} {key}={params[key]}, and every unit must be "
+                            f"an instance of its own")
+
+    if model.startswith("sky130_fd_pr__res_"):
+        kind = RESISTORS.get(model)
+        if kind is None:
+            raise ToolError(f"line {line} of {path} is a resistor of model {model}, and the checks read "
+                            f"{', '.join(sorted(RESISTORS))} only: {card[:80]!r}")
+        if len(nodes) != 4 or "l" not in params:
+            raise ToolError(f"line {line} of {path} is not a res_high_po card with three pins and l: {card[:80]!r}")
+        w = parameter(path, line, params, "w") if "w" in params else kind.min_w_um
+        if abs(w - kind.min_w_um) > 5e-4:
+            raise ToolError(f"line {line} of {path} gives {model} w={params['w']}, and the model is "
+                            f"{kind.min_w_um:g} um wide")
+        p, m, b = nodes[:3]
+        return Resistor(words[0], model, w, parameter(path, line, params, "l"), p, m, b)
+
+    if model.startswith("sky130_fd_pr__cap_"):
+        if model not in CAPACITORS:
+            raise ToolError(f"line {line} of {path} is a capacitor of model {model}, and the checks read "
+                            f"{', '.join(sorted(CAPACITORS))} only: {card[:80]!r}")
+        if len(nodes) != 3 or "w" not in params or "l" not in params:
+            raise ToolError(f"line {line} of {path} is not a cap_mim_m3_1 card with two pins, w and l: "
+                            f"{card[:80]!r}")
+        top, bottom = nodes[:2]
+        return MimCapacitor(words[0], model, parameter(path, line, params, "w"),
+                            parameter(path, line, params, "l"), top, bottom)
+
     if len(nodes) != 5 or "w" not in params or "l" not in params:
-        raise ToolError(f"line {line} of {path} is not a four-terminal MOS card with w and l: {card[:80]!r}")
-    try:
-        w, l = number(params["w"]), number(params["l"])
-    except ValueError as exc:
-        raise ToolError(f"line {line} of {path} gives a size that is not a number: {exc}") from exc
+        raise ToolError(f"line {line} of {path} is not a four-terminal MOS card with w and l, nor a res_high_po "
+                        f"or cap_mim_m3_1 card: {card[:80]!r}")
     d, g, s, b, model = nodes
-    return Transistor(words[0], model, w, l, d, g, s, b)
+    return Transistor(words[0], model, parameter(path, line, params, "w"),
+                      parameter(path, line, params, "l"), d, g, s, b)
 
 
 def farads(text):
@@ -186,7 +357,7 @@ def farads(text):
 
 
 def read_extraction(path, cell):
-    """MOS devices and wiring capacitors of Magic's flat extraction.
+    """Units and wiring capacitors of Magic's flat extraction.
 
     The resistors that tie the substrate are read past, and anything else fails.
     """
@@ -195,7 +366,7 @@ def read_extraction(path, cell):
         words = card.split()
         keyword = words[0].lower()
         if keyword[0] in "xm":
-            devices.append(transistor(path, line, card))
+            devices.append(unit_card(path, line, card))
         elif keyword[0] == "c" and len(words) == 4:
             try:
                 value = farads(words[3])
@@ -219,7 +390,7 @@ def read_extraction(path, cell):
 
 
 def read_extracted(path, cell):
-    """MOS devices of Magic's flat extraction."""
+    """Units of Magic's flat extraction."""
     return read_extraction(path, cell).devices
 
 
@@ -310,13 +481,13 @@ def read_schematic(schematic_path, netlist_path, cell):
                 aliases.update({f"{inner}/{port}": parent for port, parent in outer.items()})
                 expand(child, inner, outer, depth + 1)
                 continue
-            unit = transistor(netlist_path, line, card)
+            unit = unit_card(netlist_path, line, card)
             found = _UNIT.match(unit.name)
             if not found:
                 raise ToolError(f"instance {unit.name} of {netlist_path} is not named DEVICE_UNIT")
             named.add(unit.name[1:])
             mark = cell_marks.get(unit.name[1:], "")
-            flat = replace(unit, name=prefix + unit.name, d=net(unit.d), g=net(unit.g), s=net(unit.s), b=net(unit.b))
+            flat = replace(unit.moved(net), name=prefix + unit.name)
             device = devices.setdefault(prefix + found["device"], SchematicDevice(prefix + found["device"]))
             device.units.append((flat, prefix + mark if mark else ""))
 
@@ -334,7 +505,12 @@ def read_schematic(schematic_path, netlist_path, cell):
             raise ToolError(f"the units of {device.name} carry different matched marks {sorted(device_marks)}")
         device.matched = device_marks.pop()
         device.units = [unit for unit, _ in device.units]
-        sizes = {unit.signature() for unit in device.units}
-        if len(sizes) != 1:
+        kinds = {(type(unit), unit.model, unit.size, unit.terminals().get("b")) for unit in device.units}
+        if len(kinds) != 1:
+            raise ToolError(f"the units of {device.name} differ in kind, model, size or body")
+        same = len({unit.signature() for unit in device.units}) == 1
+        if device.first.family == "res" and not same and device.string() is None:
+            raise ToolError(f"the units of {device.name} differ in their nets and do not form one series string")
+        if device.first.family != "res" and not same:
             raise ToolError(f"the units of {device.name} differ in model, size or nets")
     return Schematic(devices.values(), aliases)

@@ -8,6 +8,7 @@ from taycell.layout import GRID_NM
 
 CONTACT_REACH_NM = 1000
 SAMPLE_STEP_NM = 250
+REACH_PITCHES = 1.5
 
 
 @dataclass
@@ -71,6 +72,85 @@ def check_rows(units, tied, size, size_of):
                                       f"{'unknown' if limit is None else f'{limit / 1000:.3f} um'}")
                 continue
             report.dummies.append(dummy)
+    return report
+
+
+SIDES = {
+    (-1, 0): "left", (1, 0): "right", (0, 1): "top", (0, -1): "bottom",
+    (-1, 1): "upper left", (1, 1): "upper right", (-1, -1): "lower left", (1, -1): "lower right",
+}
+
+
+def extents(unit, dbu_nm):
+    box = unit.area.bbox()
+    return (box.width() * dbu_nm, box.height() * dbu_nm)
+
+
+def offsets(unit, other):
+    return (other.place.x - unit.place.x, other.place.y - unit.place.y)
+
+
+def pitches(units, dbu_nm):
+    """Smallest distance between the centres of two units side by side in a row, and one above the other in a
+    column, or None where no two are."""
+    found = [None, None]
+    for unit in units:
+        size = extents(unit, dbu_nm)
+        for other in units:
+            apart = offsets(unit, other)
+            for axis in (0, 1):
+                if apart[axis] > size[axis] / 2 and abs(apart[1 - axis]) <= size[1 - axis] / 2:
+                    found[axis] = apart[axis] if found[axis] is None else min(found[axis], apart[axis])
+    return found
+
+
+def neighbour(unit, direction, candidates, reach, dbu_nm):
+    """The nearest candidate on one side of a unit. Along an axis that the side moves on, a candidate must lie
+    more than half the unit's extent away and within `reach`; along the other, within half the extent."""
+    best = None
+    for other in candidates:
+        apart = offsets(unit, other)
+        inside = all(extent / 2 < sign * offset <= (limit or 0) if sign else abs(offset) <= extent / 2
+                     for sign, offset, extent, limit in zip(direction, apart, extents(unit, dbu_nm), reach))
+        if inside and (best is None or math.hypot(*apart) < best[0]):
+            best = (math.hypot(*apart), other)
+    return best[1] if best else None
+
+
+def check_surround(units, others, size, net, dbu_nm):
+    """Every unit of a capacitor group has a neighbour on all eight sides, of the group or a dummy of `size`
+    with both plates on `net`, so no unit of the group lies on the array's edge.
+
+    `units` maps each capacitor of the group to its layout units, and `others` holds every other capacitor
+    unit of the layout. A neighbour may stand up to one and a half times the array's pitch away, so that a
+    wider channel between two columns is allowed and a missing unit is not. Rows counts the rows that hold
+    units of the group.
+    """
+    report = RowReport()
+    group = [unit for found in units.values() for unit in found]
+    owner = {id(unit): name for name, found in units.items() for unit in found}
+    report.rows = len(rows_of(group))
+    reach = [pitch * REACH_PITCHES if pitch else None
+             for pitch in pitches(group + [item for item in others if item.unit.size == size], dbu_nm)]
+    chosen = set()
+    for unit in sorted(group, key=lambda item: (item.place.y, item.place.x)):
+        where = f"{owner[id(unit)]} has a unit at {unit.place.x / 1000:.3f}, {unit.place.y / 1000:.3f} um"
+        for direction, side in SIDES.items():
+            found = neighbour(unit, direction, group + others, reach, dbu_nm)
+            if found is None:
+                report.reasons.append(f"{where} with nothing on its {side}, on the edge of the array")
+            elif id(found) in owner:
+                continue
+            elif found.unit.size != size:
+                report.reasons.append(f"{where} beside a dummy of W/L {size_text(found.unit.size)} on its {side}, "
+                                      f"and the group's units are {size_text(size)}")
+            elif not found.unit.tied_to(net):
+                report.reasons.append(f"{where} beside a unit on its {side} whose plates are on "
+                                      f"{found.unit.c0 or 'no label'} and {found.unit.c1 or 'no label'}, not both "
+                                      f"on the dummy net {net}")
+            elif id(found) not in chosen:
+                chosen.add(id(found))
+                report.dummies.append(found)
     return report
 
 

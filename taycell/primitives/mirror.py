@@ -1,17 +1,14 @@
 from dataclasses import dataclass, replace
 
-from taycell.cell import Cell, Device, Port
+from taycell.cell import Cell, Port, mos
 from taycell.errors import ParameterError
 from taycell.kit import device_kind
 from taycell.layout import Layout
-from taycell.primitives.pair import MAX_UNITS
+from taycell.registry import key, primitive
 from taycell.primitives.ring import (RING_NET, check_ring_option, draw_ring, pin_rings, rail_ports, second_ring,
                                      tap_bar)
-from taycell.primitives.rows import (RING_CLEAR_NM, Slot, build_straps, centred, draw_tracks, on_grid, place_row,
-                                     plan_row, route_row, strap_columns, via1)
-
-LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
-
+from taycell.primitives.rows import (LETTERS, RING_CLEAR_NM, Slot, build_straps, centred, centred_row, draw_tracks,
+                                     on_grid, place_row, plan_row, route_row, strap_columns, via1)
 
 def check_ratio(ratio):
     if len(ratio) < 2:
@@ -25,45 +22,8 @@ def check_ratio(ratio):
 
 
 def mirror_row(counts):
-    """One row in which the units of every branch share the middle, and which turned left to right reads
-    the same with outputs 1 and 2 (3 and 4, ...) exchanged, so that two equal outputs see the same
-    surroundings.
-
-    The left half holds blocks XYYX of each pair of equal outputs, whose two letters then have the same
-    sum of places, and half of every other branch. The right half is the left half turned round with the
-    paired letters exchanged, and a branch with an odd count takes the centre.
-    """
-    if sum(counts) > MAX_UNITS:
-        raise ParameterError("ratio", f"{sum(counts)} units in a row are more than the {MAX_UNITS} that one "
-                             f"common-centroid group of this library holds")
-    partner = {}
-    for first in range(1, len(counts) - 1, 2):
-        second = first + 1
-        if counts[first] == counts[second]:
-            if counts[first] % 4:
-                raise ParameterError("ratio", f"outputs {first} and {second} of {counts} units need a multiple of 4 "
-                                     f"units each to be mirrored into each other; raise the units per step")
-            partner[first], partner[second] = second, first
-    alone = [branch for branch in range(len(counts)) if branch not in partner]
-    for index, first in enumerate(alone):
-        for second in alone[index + 1:]:
-            if first and counts[first] == counts[second]:
-                raise ParameterError("ratio", f"outputs {first} and {second} have the same {counts[first]} units but "
-                                     f"are not neighbours in the ratio, so the row cannot mirror them into each other")
-    odd = [branch for branch in alone if counts[branch] % 2]
-    if len(odd) > 1:
-        raise ParameterError("ratio", f"branches of {counts} units have {len(odd)} odd counts, and one row can "
-                             f"centre only one of them; raise the units per step")
-
-    pieces = sorted(((step + 0.5) / (counts[first] // 4), first,
-                     LETTERS[first] + 2 * LETTERS[first + 1] + LETTERS[first])
-                    for first in partner if first % 2 for step in range(counts[first] // 4))
-    singles = sorted(((step + 0.5) / (counts[branch] // 2), branch, LETTERS[branch])
-                     for branch in alone for step in range(counts[branch] // 2))
-    left = "".join(piece for _, _, piece in pieces) + "".join(piece for _, _, piece in singles)
-    swap = {LETTERS[branch]: LETTERS[other] for branch, other in partner.items()}
-    right = "".join(swap.get(letter, letter) for letter in reversed(left))
-    return left + (LETTERS[odd[0]] if odd else "") + right
+    """One row for the mirror: outputs 1 and 2 (3 and 4, ...) mirror into each other, the reference does not."""
+    return centred_row(counts, first_pair=1)
 
 
 def body_tracks(outputs):
@@ -82,6 +42,7 @@ def body_tracks(outputs):
     return mirror, cascode + ["RAIL"]
 
 
+@primitive("mirror")
 @dataclass(frozen=True)
 class CascodeMirror:
     """A cascode current mirror: every branch a mirror device under a cascode, both split into equal units,
@@ -89,15 +50,15 @@ class CascodeMirror:
     reference, diode-connected through its cascode."""
 
     name: str
-    device: str
-    w_um: float
-    l_um: float
-    cascode_w_um: float
-    cascode_l_um: float
-    ratio: tuple
-    units: int = 1
-    ring_width_um: float = 0.6
-    ring: str = "single"
+    device: str = key("device", "text")
+    w_um: float = key("w", "number")
+    l_um: float = key("l", "number")
+    cascode_w_um: float = key("cascode_w", "number")
+    cascode_l_um: float = key("cascode_l", "number")
+    ratio: tuple = key("ratio", "ratio")
+    units: int = key("units", "whole", 1)
+    ring_width_um: float = key("ring_width", "ring_width", 0.6)
+    ring: str = key("ring", "text", "single")
 
     def __post_init__(self):
         check_ratio(self.ratio)
@@ -136,14 +97,14 @@ class CascodeMirror:
         cascode = dict(kind=self.device, w_um=self.cascode_w_um, l_um=self.cascode_l_um, b=rail)
         devices = []
         for branch, count in enumerate(self.branch_units()):
-            devices.append(Device(f"MM{branch}", d=f"X{branch}", g="IREF", s=rail, units=count, matched="mirror",
+            devices.append(mos(f"MM{branch}", d=f"X{branch}", g="IREF", s=rail, units=count, matched="mirror",
                                   **mirror))
         for branch, count in enumerate(self.branch_units()):
             drain = "IREF" if branch == 0 else f"OUT{branch}"
-            devices.append(Device(f"MC{branch}", d=drain, g="VCASC", s=f"X{branch}", units=count,
+            devices.append(mos(f"MC{branch}", d=drain, g="VCASC", s=f"X{branch}", units=count,
                                   matched="cascode", **cascode))
-        devices += [Device("MDM", d=rail, g=rail, s=rail, units=2, dummy=True, **mirror),
-                    Device("MDC", d=rail, g=rail, s=rail, units=2, dummy=True, **cascode)]
+        devices += [mos("MDM", d=rail, g=rail, s=rail, units=2, dummy=True, **mirror),
+                    mos("MDC", d=rail, g=rail, s=rail, units=2, dummy=True, **cascode)]
         ports = [Port("IREF", "inout")] + [Port(f"OUT{index}", "inout") for index in range(1, self.outputs + 1)]
         ports += [Port("VCASC", "in")] + [Port(net, "inout") for net in rail_ports(rail, self.ring_kind, self.ring)]
         ratio = ":".join(str(value) for value in self.ratio)
@@ -201,7 +162,7 @@ def draw_mirror(mirror, probe, layout):
                 slots.append(Slot(name, f"X{branch}", "IREF" if branch == 0 else f"OUT{branch}", "VCASC",
                                   flipped=flipped))
         size = (mirror.w_um, mirror.l_um) if row == 0 else (mirror.cascode_w_um, mirror.cascode_l_um)
-        params = ("w", f"{size[0]:g}", "l", f"{size[1]:g}", "nf", 1, "guard", 0)
+        params = mirror.kind.generator(*size)
         placed = place_row(layout, mirror.kind.model, params, plan, slots,
                            RING_CLEAR_NM + centred(unit, widest.width), y)
         routed.append((placed, route_row(layout, rules, unit, placed, tracks[row], gates[row])))

@@ -1,16 +1,14 @@
 from dataclasses import dataclass
 
-from taycell.cell import Cell, Device, Port
+from taycell.cell import Cell, Port, mos
 from taycell.errors import ParameterError
 from taycell.kit import device_kind
 from taycell.layout import Layout, snap_up
+from taycell.registry import key, primitive
 from taycell.primitives.ring import (RING_NET, TAP, check_ring_option, draw_ring, pin_rings, rail_ports,
                                      second_ring, tap_bar)
-from taycell.primitives.rows import (RING_CLEAR_NM, Slot, build_straps, draw_tracks, on_grid, place_row, plan_row,
+from taycell.primitives.rows import (MAX_UNITS, RING_CLEAR_NM, Slot, build_straps, draw_tracks, on_grid, place_row, plan_row,
                                      route_row, strap_columns, via1)
-
-# a larger group is split into several devices by the block that needs it
-MAX_UNITS = 64
 
 # a tap bar closer than this to the ring is widened to meet it, to avoid a sliver of tap space
 MERGE_GAP_NM = 1000
@@ -39,20 +37,21 @@ def centroid_rows(units_per_side):
     return [first, second]
 
 
+@primitive("pair")
 @dataclass(frozen=True)
 class InputPair:
     """Two matched transistors in a common centroid, with end dummies, inside a guard ring."""
 
     name: str
-    device: str
-    w_um: float
-    l_um: float
-    units: int
-    ring_width_um: float = 0.6
-    inner_um: tuple = ()
+    device: str = key("device", "text")
+    w_um: float = key("w", "number")
+    l_um: float = key("l", "number")
+    units: int = key("units", "whole")
+    ring_width_um: float = key("ring_width", "ring_width", 0.6)
+    inner_um: tuple = key("inner", "inner", ())
     inner_keys: tuple = ("inner", "inner")
-    body: str = "rail"
-    ring: str = "single"
+    body: str = key("body", "text", "rail")
+    ring: str = key("ring", "text", "single")
 
     def __post_init__(self):
         if self.body not in ("rail", "source"):
@@ -83,9 +82,9 @@ class InputPair:
         rail = self.rail
         size = dict(kind=self.device, w_um=self.w_um, l_um=self.l_um, b=rail)
         devices = [
-            Device("M1", d="D1", g="G1", s="S", units=self.units, matched="pair", **size),
-            Device("M2", d="D2", g="G2", s="S", units=self.units, matched="pair", **size),
-            Device("MD", d=rail, g=rail, s=rail, units=4, dummy=True, **size),
+            mos("M1", d="D1", g="G1", s="S", units=self.units, matched="pair", **size),
+            mos("M2", d="D2", g="G2", s="S", units=self.units, matched="pair", **size),
+            mos("MD", d=rail, g=rail, s=rail, units=4, dummy=True, **size),
         ]
         ports = [Port("D1", "inout"), Port("D2", "inout"), Port("G1", "in"), Port("G2", "in"), Port("S", "inout")]
         ports += [Port(net, "inout") for net in rail_ports(rail, self.ring_kind, self.ring)]
@@ -169,7 +168,7 @@ def draw_pair(pair, probe, layout, origin, prefix):
             layout.rect(TAP[pair.ring_kind][0], *rect)
 
     # units and their tracks
-    params = ("w", f"{pair.w_um:g}", "l", f"{pair.l_um:g}", "nf", 1, "guard", 0)
+    params = pair.kind.generator(pair.w_um, pair.l_um)
     numbers = {"A": iter(range(1, pair.units + 1)), "B": iter(range(1, pair.units + 1))}
     dummies = iter(range(1, 2 * len(rows) + 1))
     rail = "S" if pair.body == "source" else "RAIL"

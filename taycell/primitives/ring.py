@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 from taycell.errors import ParameterError
 from taycell.layout import snap_up
+from taycell.registry import key, primitive
 
 CONTACT_NM = 170
 MIN_RING_WIDTH_NM = 410
@@ -98,18 +99,19 @@ def well_box(rules, kind, outer):
     return (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
 
 
+@primitive("ring")
 @dataclass(frozen=True)
 class GuardRing:
     """A guard ring around the smallest matched pair (AB over BA with end dummies): p ring on VSS, or n ring in an
     HV nwell on VDD."""
 
     name: str
-    kind: str
-    inner_w_um: float
-    inner_h_um: float
-    width_um: float = 0.6
-    w_um: float = 5
-    l_um: float = 1
+    kind: str = key("kind", "text")
+    inner_w_um: float = key("inner_w", "positive")
+    inner_h_um: float = key("inner_h", "positive")
+    width_um: float = key("width", "ring_width", 0.6)
+    w_um: float = key("w", "number", 5)
+    l_um: float = key("l", "number", 1)
 
     def __post_init__(self):
         if self.kind not in TAP:

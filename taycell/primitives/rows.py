@@ -44,6 +44,55 @@ def via2(layout, rules, x, y):
 
 # row placer
 
+LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
+
+# a larger group is split into several devices by the block that needs it
+MAX_UNITS = 64
+
+
+def centred_row(counts, first_pair=0, parameter="ratio"):
+    """One row of letters (A for device 0, B for device 1, ...) in which the units of every device share the
+    middle, and which turned left to right reads the same with each pair of equal neighbours exchanged
+    (devices first_pair and first_pair + 1, and so on), so that two equal devices see the same surroundings.
+
+    The left half holds blocks XYYX of each pair, whose two letters then have the same sum of places, and
+    half of every other device. The right half is the left half turned round with the paired letters
+    exchanged, and a device with an odd count takes the centre.
+    """
+    if sum(counts) > MAX_UNITS:
+        raise ParameterError(parameter, f"{sum(counts)} units in a row are more than the {MAX_UNITS} that one "
+                             f"common-centroid group of this library holds")
+    partner = {}
+    for first in range(first_pair, len(counts) - 1, 2):
+        second = first + 1
+        if counts[first] == counts[second]:
+            if counts[first] % 4:
+                raise ParameterError(parameter, f"devices {first} and {second} of {counts} units need a multiple of 4 "
+                                     f"units each to be mirrored into each other; raise the units")
+            partner[first], partner[second] = second, first
+    alone = [branch for branch in range(len(counts)) if branch not in partner]
+    for index, first in enumerate(alone):
+        for second in alone[index + 1:]:
+            if first >= first_pair and counts[first] == counts[second]:
+                raise ParameterError(parameter, f"devices {first} and {second} have the same {counts[first]} units but "
+                                     f"are not neighbours in the list, so the row cannot mirror them into each other")
+    odd = [branch for branch in alone if counts[branch] % 2]
+    if len(odd) > 1:
+        raise ParameterError(parameter, f"devices of {counts} units have {len(odd)} odd counts, and one row can "
+                             f"centre only one of them; raise the units")
+
+    pieces = sorted(((step + 0.5) / (counts[first] // 4), first,
+                     LETTERS[first] + 2 * LETTERS[first + 1] + LETTERS[first])
+                    for first in partner if (first - first_pair) % 2 == 0 for step in range(counts[first] // 4))
+    singles = sorted(((step + 0.5) / (counts[branch] // 2), branch, LETTERS[branch])
+                     for branch in alone for step in range(counts[branch] // 2))
+    left = "".join(piece for _, _, piece in pieces) + "".join(piece for _, _, piece in singles)
+    swap = {LETTERS[branch]: LETTERS[other] for branch, other in partner.items()}
+    right = "".join(swap.get(letter, letter) for letter in reversed(left))
+    return left + (LETTERS[odd[0]] if odd else "") + right
+
+
+
 @dataclass(frozen=True)
 class RowPlan:
     """Left edges of the devices of one row and the tap columns between them, from the row's start (nm)."""

@@ -6,17 +6,19 @@ from taycell.kit import HV_NWELL_SPACE_NM
 from taycell.layout import Layout, snap_up
 from taycell.primitives.pair import InputPair, draw_pair
 from taycell.primitives.ring import well_box
+from taycell.registry import key, primitive
 
 SIDES = (("XB", "B_"), ("XT", "T_"))
 
 
+@primitive("tile")
 @dataclass(frozen=True)
 class WellTile:
     """Two instances of a signed-off pfet pair cell, one above the other at the HV nwell spacing, their rings
     joined on metal1."""
 
     name: str
-    pair: InputPair
+    pair: InputPair = key("cell", "placed_pair")
 
     def __post_init__(self):
         if self.pair.ring_kind != "n" or self.pair.body != "rail" or self.pair.ring != "single":

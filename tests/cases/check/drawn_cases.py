@@ -7,6 +7,8 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "li_label": (67, 5), "hvi": (75, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "poly_res": (66, 13), "rpm": (86, 20), "met3": (70, 20), "met3_label": (70, 5), "via3": (70, 44),
+    "met4": (71, 20), "met4_label": (71, 5), "capm": (89, 44),
 }
 MODEL = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
 SYMBOL = {"n": "sky130_fd_pr/nfet_g5v0d10v5.sym", "p": "sky130_fd_pr/pfet_g5v0d10v5.sym"}

@@ -19,6 +19,8 @@ The primitives built so far:
 | guard ring | closed mvpsubdiff ring on VSS, or mvnsubdiff ring in an HV nwell on VDD, contacted on li and metal1, around the smallest matched pair (AB over BA with tied-off end dummies) in the middle of its inner box | tc_ring_p, tc_ring_n, tc_ring_n40 |
 | input pair | two groups in a 2D common centroid (ABBA over BAAB) in two rows, a tied-off dummy at each row end, a tap bar between the rows and a guard ring around the group | tc_pair_n8, tc_pair_p16, tc_pair_p12, tc_pair_n2, tc_pair_p2 |
 | cascode mirror | a reference and outputs in a ratio list (1:2:2), each a mirror unit under a cascode, with a common-centroid mirror row and cascode row, end dummies, a tap bar between the rows and a guard ring | tc_mirror_n, tc_mirror_p, tc_mirror_n1, tc_mirror_p1 |
+| resistor string | res_high_po units of one length in a row, each resistor's units in series and sharing the row's middle, two equal resistors mirrored into each other, a tied-off dummy at both ends and a p tap ring on VSS | tc_res_pair, tc_res_pair2 |
+| capacitor array | cap_mim_m3_1 units in a grid, two capacitors in a common centroid that reads the same turned half a turn with the two exchanged, a ring of dummy units on VSS, plates on metal3 and metal4 buses and metal5 straps beside the array | tc_cap_comp, tc_cap_pair2 |
 | well tile | two placed instances of the signed-off cell tc_pair_p2, one above the other at the 2.0 um HV nwell spacing, rings joined on metal1 | tc_tile_nwell |
 
 Inside a pair, metal2 tracks run across the device rows: RAIL, D1, S, D2, RAIL over the source and drain stripes, G2 on the top gate pads and G1 on the bottom ones. The order reads the same with the sides exchanged and the row upside down, so both sides see the same wiring, and the wiring balance check holds them to it. Metal3 straps outside the ring join the two rows (G1, D1, S on the left, G2, D2, S on the right), and the ports are labelled on the straps. The rail tracks land on the ring. The row placer, track router and strap builder are shared in taycell/primitives/rows.py, and the subcircuit's ports follow the cell's port list (D1 D2 G1 G2 S and the rail for a pair).
@@ -27,7 +29,7 @@ Every diffusion must lie within 15 um of a tap of its well (LU.2 and LU.3). Each
 
 A pair or a mirror can take a second ring of the other type outside its own (`ring = "double"`, tc_pair_n2d), because the blocks sit beside a 900 um photodiode whose carriers diffuse through the substrate. A pfet pair can sit in a well of its own tied to S (`body = "source"`, tc_pair_p2s). A cell can place other gallery cells as Magic subcells: the layout script reads their built GDS and places them with `getcell`, and the schematic holds their xschem symbols, whose pins follow the placed cell's port list.
 
-Resistor strings, MIM arrays, the post amplifier and the receiver are not built yet. signoff/pending lists every open item.
+The post amplifier and the receiver are not built yet. signoff/pending lists every open item.
 
 ## Set-up
 
@@ -40,9 +42,9 @@ make test    # make, then signoff run on every configuration, make check, then p
 
 | check | fails when |
 |---|---|
-| centroid | the gate-area centroids of two matched devices lie more than the 5 nm layout grid apart |
-| structure | a row of a matched group does not end in a tied-off dummy of the same W and L at both ends, or the group is not enclosed by a closed tap ring of its well type, contacted along its whole length and on the group's body net |
-| wiring balance | two matched nets (D1 and D2, G1 and G2) differ in extracted capacitance to any other net, or in total, by more than 5 % or 0.5 fF, whichever is larger |
+| centroid | the area centroids of two matched devices (gates, resistor bodies, MIM plates) lie more than the 5 nm layout grid apart |
+| structure | a row of a matched group of transistors or resistors does not end in a tied-off dummy of the same size at both ends, or the group is not enclosed by a closed tap ring of its well type, contacted along its whole length and on its body net; a capacitor unit of a group lacks a neighbour on any side (a unit or a dummy on VSS) |
+| wiring balance | two matched nets (D1 and D2, the outputs of a mirror, the nodes of two mirrored resistors, the plates of two capacitors) differ in extracted capacitance to any other net, or in total, by more than 5 % or 0.5 fF, whichever is larger; matched nets are those that an exchange of two equal devices pairs, where the exchange maps the schematic onto itself |
 
 Each prints a table with one row per cell, and `taycell check` exits non-zero when a cell fails or an input is missing or unreadable. `python3 -m taycell corners build/signoff/primitives/spec/values.csv` lists the least and greatest figure of every row with its corner.
 
@@ -75,6 +77,10 @@ CI runs `.ci/run`, which installs what the build uses, calls `make test` and pri
 | tests/ | pytest tests, their inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | design review table and CI times |
 | build/ | everything built (not committed) |
+
+## Adding a primitive
+
+A primitive is a frozen dataclass in taycell/primitives/ with three methods: `cell()` returns the cell model (ports, and devices of the kit families in taycell/kit.py, each unit its own schematic instance), `draw(probe)` returns the layout, and the constructor refuses what it cannot draw with a `ParameterError` that names the parameter. It is registered by name with `@primitive("name")` from taycell/registry.py, and each field that a gallery file may set is declared with `key(gallery_key, reader, default)`, where the reader is one of those in taycell/gallery.py (text, number, positive, whole, ring_width, inner, ratio, resistors, capacitors). Nothing else lists the primitive: the gallery takes its keys from its fields, and the schematic, symbol and layout script come from the same writers as every other cell. Rows of units are placed with taycell/primitives/rows.py (`centred_row`, `plan_row`, `route_row`, `build_straps`), and rings with taycell/primitives/ring.py. Units are drawn by Magic's generator, whose geometry `Probe.device` reads back for each family. Give the new primitive a small gallery size and the size a block needs, tests of its refusals, and make sure `taycell check` finds its matched groups.
 
 ## Adding a size to the gallery
 
