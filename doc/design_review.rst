@@ -248,8 +248,12 @@ review of the first gallery cells as built (LR-4 to LR-6).
        and tc_ring_n40 (inner box 40 by 40 um). The same tc_pair_p12 drawn
        without columns fails LU.3 in 24 places, and 27.2 um units pass (runs
        recorded in "Gallery characterisation"). The structure check of
-       ``make check`` proves every group closed in its ring. No random-size
-       score has been run since the fix.
+       ``make check`` proves every group closed in its ring. The random-size
+       score (``studies/random_sizes.py``, outside CI) drew 30 pairs and rings
+       with seed 7 and 12 with seed 2026, with units up to 60 um tall and rings
+       up to 80 by 80 um, and every one passed signoff's drc and lvs and
+       ``taycell check``. The study has not been run on a planted fault, so it
+       is shown to pass good sizes, not yet to catch a bad one.
    * - LR-6
      - The 16-unit 20/2 um pfet pair reports 132.2 uS at ss and -40 C where
        its channel gm is 108.8 uS, because the kit's combined pfet model in
