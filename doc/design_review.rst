@@ -252,8 +252,10 @@ review of the first gallery cells as built (LR-4 to LR-6).
        score (``studies/random_sizes.py``, outside CI) drew 30 pairs and rings
        with seed 7 and 12 with seed 2026, with units up to 60 um tall and rings
        up to 80 by 80 um, and every one passed signoff's drc and lvs and
-       ``taycell check``. The study has not been run on a planted fault, so it
-       is shown to pass good sizes, not yet to catch a bad one.
+       ``taycell check``. Run once on a scratch copy whose tap columns start
+       3 um past the rule instead of 1 um inside it, the same 12 sizes scored
+       10 of 12, with LU.3 reported on a 52.63/3.69 um pfet pair, so the
+       study catches the fault it is there for.
    * - LR-6
      - The 16-unit 20/2 um pfet pair reports 132.2 uS at ss and -40 C where
        its channel gm is 108.8 uS, because the kit's combined pfet model in
