@@ -105,46 +105,35 @@ def _ratio(entry, key="ratio", default=None):
     return tuple(value)
 
 
-def _resistors(entry, key="resistors", default=None):
+def _members(entry, key, nets, make):
+    """A list of tables, each a named member (a resistor, a capacitor) with its units and two nets."""
     value = entry.get(key)
+    described = f"a list of tables with name, units, {nets[0]} and {nets[1]}"
     if not isinstance(value, list) or not value or not all(isinstance(item, dict) for item in value):
-        raise ParameterError("resistors", f"cell {entry['name']} gives resistors = {value!r}, not a list of tables "
-                             f"with name, units, start and end")
+        raise ParameterError(key, f"cell {entry['name']} gives {key} = {value!r}, not {described}")
     found = []
     for item in value:
-        unknown = set(item) - {"name", "units", "start", "end"}
-        if unknown:
-            raise ParameterError("resistors", f"cell {entry['name']} gives a resistor the keys {sorted(unknown)}, "
-                                 f"which it does not take")
-        named = dict(item, name=item.get("name", "?"))
-        texts = [_text(named, key) for key in ("name", "start", "end")]
+        unknown = set(item) - {"name", "units", *nets}
+        missing = {"name", "units", *nets} - set(item)
+        if unknown or missing:
+            raise ParameterError(key, f"cell {entry['name']} gives {item!r}, not {described}")
+        texts = [item[field] for field in ("name", *nets)]
         for text in texts:
-            if not safe_name(text):
-                raise ParameterError("resistors", f"cell {entry['name']} names {text!r}, not letters, digits and "
-                                     f"underscores")
-        found.append(Resistor(texts[0], _whole(named, "units"), texts[1], texts[2]))
+            if not isinstance(text, str) or not safe_name(text):
+                raise ParameterError(key, f"cell {entry['name']} names {text!r}, not letters, digits and underscores")
+        units = item["units"]
+        if isinstance(units, bool) or not isinstance(units, int):
+            raise ParameterError(key, f"cell {entry['name']} gives {texts[0]} units = {units!r}, not a whole number")
+        found.append(make(texts[0], units, texts[1], texts[2]))
     return tuple(found)
+
+
+def _resistors(entry, key="resistors", default=None):
+    return _members(entry, key, ("start", "end"), Resistor)
 
 
 def _capacitors(entry, key="capacitors", default=None):
-    value = entry.get(key)
-    if not isinstance(value, list) or not value or not all(isinstance(item, dict) for item in value):
-        raise ParameterError("capacitors", f"cell {entry['name']} gives capacitors = {value!r}, not a list of "
-                             f"tables with name, units, top and bottom")
-    found = []
-    for item in value:
-        unknown = set(item) - {"name", "units", "top", "bottom"}
-        if unknown:
-            raise ParameterError("capacitors", f"cell {entry['name']} gives a capacitor the keys {sorted(unknown)}, "
-                                 f"which it does not take")
-        named = dict(item, name=item.get("name", "?"))
-        texts = [_text(named, key) for key in ("name", "top", "bottom")]
-        for text in texts:
-            if not safe_name(text):
-                raise ParameterError("capacitors", f"cell {entry['name']} names {text!r}, not letters, digits and "
-                                     f"underscores")
-        found.append(Capacitor(texts[0], _whole(named, "units"), texts[1], texts[2]))
-    return tuple(found)
+    return _members(entry, key, ("top", "bottom"), Capacitor)
 
 
 def _built(name, make):
