@@ -2,10 +2,9 @@ from dataclasses import dataclass, replace
 
 from taycell.cell import Cell, Port, mos
 from taycell.errors import ParameterError
-from taycell.kit import device_kind
 from taycell.layout import Layout
 from taycell.registry import key, primitive
-from taycell.primitives.ring import (RING_NET, check_ring_option, draw_ring, pin_rings, rail_ports, second_ring,
+from taycell.primitives.ring import (MosGroup, RING_NET, check_ring_option, draw_ring, pin_rings, rail_ports, second_ring,
                                      tap_bar)
 from taycell.primitives.rows import (LETTERS, RING_CLEAR_NM, Slot, build_straps, centred, centred_row, draw_tracks,
                                      on_grid, place_row, plan_row, route_row, strap_columns, via1)
@@ -44,7 +43,7 @@ def body_tracks(outputs):
 
 @primitive("mirror")
 @dataclass(frozen=True)
-class CascodeMirror:
+class CascodeMirror(MosGroup):
     """A cascode current mirror: every branch a mirror device under a cascode, both split into equal units,
     each row common-centroid over all branches, with end dummies, inside a guard ring. Branch 0 is the
     reference, diode-connected through its cascode."""
@@ -68,14 +67,6 @@ class CascodeMirror:
         check_ring_option(self.ring)
         self.pattern()
         self.cell()
-
-    @property
-    def kind(self):
-        return device_kind(self.device)
-
-    @property
-    def ring_kind(self):
-        return "p" if self.kind.polarity == "n" else "n"
 
     @property
     def rail(self):

@@ -2,10 +2,9 @@ from dataclasses import dataclass
 
 from taycell.cell import Cell, Port, mos
 from taycell.errors import ParameterError
-from taycell.kit import device_kind
 from taycell.layout import Layout, snap_up
 from taycell.registry import key, primitive
-from taycell.primitives.ring import (RING_NET, TAP, check_ring_option, draw_ring, pin_rings, rail_ports,
+from taycell.primitives.ring import (MosGroup, RING_NET, TAP, check_ring_option, draw_ring, pin_rings, rail_ports,
                                      second_ring, tap_bar)
 from taycell.primitives.rows import (MAX_UNITS, RING_CLEAR_NM, Slot, build_straps, draw_tracks, on_grid, place_row, plan_row,
                                      route_row, strap_columns, via1)
@@ -39,7 +38,7 @@ def centroid_rows(units_per_side):
 
 @primitive("pair")
 @dataclass(frozen=True)
-class InputPair:
+class InputPair(MosGroup):
     """Two matched transistors in a common centroid, with end dummies, inside a guard ring."""
 
     name: str
@@ -61,14 +60,6 @@ class InputPair:
         check_ring_option(self.ring)
         self.pattern()
         self.cell()
-
-    @property
-    def kind(self):
-        return device_kind(self.device)
-
-    @property
-    def ring_kind(self):
-        return "p" if self.kind.polarity == "n" else "n"
 
     @property
     def rail(self):

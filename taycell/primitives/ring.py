@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from taycell.errors import ParameterError
+from taycell.kit import device_kind
 from taycell.layout import snap_up
 from taycell.registry import key, primitive
 
@@ -55,6 +56,18 @@ def ring_gap(rules):
     """Space between a ring and a second ring of the other type around it: the n tap to p tap spacing,
     or the n ring's nwell surround and the nwell to p tap spacing, whichever is larger."""
     return snap_up(max(rules["ptap_ntap_space"], well_grow(rules) + rules["nwell_ptap_space"]))
+
+
+class MosGroup:
+    """The kit device of a group of one MOS device, and the tap ring its well takes."""
+
+    @property
+    def kind(self):
+        return device_kind(self.device)
+
+    @property
+    def ring_kind(self):
+        return "p" if self.kind.polarity == "n" else "n"
 
 
 def check_ring_option(ring):
