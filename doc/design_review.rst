@@ -5,9 +5,10 @@ This is the project's answer to each finding of "Design review of the first
 plan" and to each of the later findings. The fixes are carried in "taycell
 architecture". For every finding the table gives the failing case, its
 severity as the review gave it, the fix and the test or run that covers it.
-So far the library core, the guard rings, the common-centroid input pairs with
-matched wiring, and our own centroid, structure and wiring balance checks are
-built. A row whose test or run does
+So far the library core and its gallery are built: guard rings, the
+common-centroid input pairs with matched wiring, cascode mirrors, res_high_po
+strings and cap_mim_m3_1 arrays, with our own centroid, structure and wiring
+balance checks. The post amplifier and the receiver are not. A row whose test or run does
 not exist yet says so and names the row of signoff/pending that keeps it open.
 
 .. list-table:: Findings of the first review
