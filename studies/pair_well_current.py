@@ -6,7 +6,6 @@ The decks and logs go to RUN/decks.
 """
 import concurrent.futures
 import csv
-import math
 import os
 import re
 import subprocess

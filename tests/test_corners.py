@@ -1,5 +1,3 @@
-import sys
-
 import pytest
 
 from taycell.corners import TableError, extremes, read_values
