@@ -9,7 +9,7 @@ from taycell.kit import device_kind
 from taycell.magfile import bounding, clusters, read_mag, scaled, touching
 from taycell.tools import atomic_write, run_magic
 
-PROBE_VERSION = 4
+PROBE_VERSION = 5
 
 # queried from the kit's Magic rules, in internal units of 5 nm
 RULES = {
@@ -173,25 +173,36 @@ class Probe:
         self.folder = Path(folder)
         self._rules = None
 
+    def _stored(self, key):
+        cache = self.folder / f"{key}.json"
+        if cache.is_file():
+            stored = json.loads(cache.read_text())
+            if stored.get("version") == PROBE_VERSION:
+                return stored["value"]
+        return None
+
+    def _store(self, key, value):
+        atomic_write(self.folder / f"{key}.json", json.dumps({"version": PROBE_VERSION, "value": value}, indent=1))
+
+    def _run(self, key, text):
+        """One Magic run of `text` in its own folder; returns the folder and Magic's output."""
+        run = self.folder / key
+        script = run / "probe.tcl"
+        atomic_write(script, text)
+        for old in run.glob("*.mag"):
+            old.unlink()
+        return run, run_magic(self.kit, script, run)
+
     def device(self, kind_name, w_um, l_um):
         """The unit's geometry with its lower left corner at 0, 0, as Magic's generator draws it."""
         kind = device_kind(kind_name)
         shape, parse = PARSERS[kind.family]
         key = f"{kind.name}_w{w_um:g}_l{l_um:g}".replace(".", "p")
-        cache = self.folder / f"{key}.json"
-        if cache.is_file():
-            stored = json.loads(cache.read_text())
-            if stored.get("version") == PROBE_VERSION:
-                return shape(**{name: tuple(value) if isinstance(value, list) else value
-                                for name, value in stored["geometry"].items()})
-        run = self.folder / key
-        script = run / "probe.tcl"
-        atomic_write(script, _device_script(kind.model, kind.generator(w_um, l_um)))
-        for old in run.glob("*.mag"):
-            old.unlink()
-        output = run_magic(self.kit, script, run)
-        geometry = parse(run, output)
-        atomic_write(cache, json.dumps({"version": PROBE_VERSION, "geometry": geometry.__dict__}, indent=1))
+        stored = self._stored(key)
+        if stored is not None:
+            return shape(**{name: tuple(value) if isinstance(value, list) else value for name, value in stored.items()})
+        geometry = parse(*self._run(key, _device_script(kind.model, kind.generator(w_um, l_um))))
+        self._store(key, geometry.__dict__)
         return geometry
 
     def resistor(self, kind_name, w_um, l_um):
@@ -199,40 +210,26 @@ class Probe:
         unit = self.device(kind_name, w_um, l_um)
         kind = device_kind(kind_name)
         key = f"{kind.name}_w{w_um:g}_l{l_um:g}_pitch".replace(".", "p")
-        cache = self.folder / f"{key}.json"
-        if cache.is_file():
-            stored = json.loads(cache.read_text())
-            if stored.get("version") == PROBE_VERSION:
-                return unit, stored["pitch"]
-        run = self.folder / key
-        script = run / "probe.tcl"
-        params = [value if previous != "nx" else 2 for previous, value in
-                  zip((None,) + kind.generator(w_um, l_um), kind.generator(w_um, l_um))]
-        atomic_write(script, _device_script(kind.model, params))
-        for old in run.glob("*.mag"):
-            old.unlink()
-        output = run_magic(self.kit, script, run)
+        pitch = self._stored(key)
+        if pitch is not None:
+            return unit, pitch
+        params = list(kind.generator(w_um, l_um))
+        params[params.index("nx") + 1] = 2
+        run, output = self._run(key, _device_script(kind.model, params))
         _, layers, _ = _read_unit(run, output)
         bodies = sorted(clusters([rect for name in ("ppolyres", "xpolyres") for rect in layers.get(name, [])]))
         if len(bodies) != 2:
             raise ToolError(f"the probe in {run} expected two resistor bodies side by side, found {len(bodies)}")
         pitch = bodies[1][0] - bodies[0][0]
-        atomic_write(cache, json.dumps({"version": PROBE_VERSION, "pitch": pitch}, indent=1))
+        self._store(key, pitch)
         return unit, pitch
 
     def rules(self):
+        if self._rules is None:
+            self._rules = self._stored("rules")
         if self._rules is not None:
             return self._rules
-        cache = self.folder / "rules.json"
-        if cache.is_file():
-            stored = json.loads(cache.read_text())
-            if stored.get("version") == PROBE_VERSION:
-                self._rules = stored["rules"]
-                return self._rules
-        run = self.folder / "rules"
-        script = run / "rules.tcl"
-        atomic_write(script, _rules_script())
-        output = run_magic(self.kit, script, run)
+        _, output = self._run("rules", _rules_script())
         rules = {}
         for line in output.splitlines():
             if line.startswith("TAYCELL RULE "):
@@ -243,6 +240,6 @@ class Probe:
         missing = set(RULES) - set(rules)
         if missing:
             raise ToolError(f"Magic gave no value for rules {sorted(missing)}")
-        atomic_write(cache, json.dumps({"version": PROBE_VERSION, "rules": rules}, indent=1))
+        self._store("rules", rules)
         self._rules = rules
         return rules

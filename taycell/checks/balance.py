@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from itertools import combinations
 
 from taycell.checks import Failure
+from taycell.checks.groups import matched_marks
 from taycell.checks.netlists import flat_name, net_key
 
 SHARE = 0.05
@@ -164,12 +165,7 @@ def grow(start, candidates):
 def matched_exchanges(schematic):
     """Exchanges of nets that start from two devices of a matched group with equal unit counts and are
     symmetries of the schematic, each once. A group that takes part in none fails."""
-    marks = []
-    for device in schematic:
-        if device.matched and device.matched not in marks:
-            marks.append(device.matched)
-    if not marks:
-        raise Failure("the schematic names no matched group")
+    marks = matched_marks(schematic)
 
     candidates, refused = [], {mark: [] for mark in marks}
     for mark in marks:

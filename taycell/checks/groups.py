@@ -28,18 +28,24 @@ class Group:
         return [unit for found in self.units.values() for unit in found]
 
 
-def matched_groups(schematic, layout):
-    """Groups in schematic order, each device with the layout units that match its own.
-
-    A layout unit belongs to a schematic unit when model, size and nets agree, with source and drain, or the
-    two ends of a resistor, as an unordered pair. Unlabelled nets are unknown, so a unit on one never matches.
-    """
+def matched_marks(schematic):
+    """The matched marks of the schematic in their order; a schematic without one fails."""
     marks = []
     for device in schematic:
         if device.matched and device.matched not in marks:
             marks.append(device.matched)
     if not marks:
         raise Failure("the schematic names no matched group")
+    return marks
+
+
+def matched_groups(schematic, layout):
+    """Groups in schematic order, each device with the layout units that match its own.
+
+    A layout unit belongs to a schematic unit when model, size and nets agree, with source and drain, or the
+    two ends of a resistor, as an unordered pair. Unlabelled nets are unknown, so a unit on one never matches.
+    """
+    marks = matched_marks(schematic)
 
     for device in (device for device in schematic if device.matched):
         signatures = {unit.signature() for unit in device.units}

@@ -6,8 +6,8 @@ from taycell.layout import Layout
 from taycell.registry import key, primitive
 from taycell.primitives.ring import (MosGroup, RING_NET, check_ring_option, draw_ring, pin_rings, rail_ports, second_ring,
                                      tap_bar)
-from taycell.primitives.rows import (LETTERS, RING_CLEAR_NM, Slot, build_straps, centred, centred_row, draw_tracks,
-                                     on_grid, place_row, plan_row, route_row, strap_columns, via1)
+from taycell.primitives.rows import (LETTERS, RING_CLEAR_NM, Slot, build_straps, centred, centred_row, finish_tracks,
+                                     place_row, plan_row, route_row, strap_columns)
 
 def check_ratio(ratio):
     if len(ratio) < 2:
@@ -164,16 +164,8 @@ def draw_mirror(mirror, probe, layout):
     for index in range(1, mirror.outputs + 1):
         (left if index % 2 else right).extend([f"X{index}", f"OUT{index}"])
     straps = strap_columns(edge, left, right)
-    ring_x = [on_grid(outer[0] + ring_width // 2), on_grid(outer[2] - ring_width // 2)]
-    ends = {"RAIL": list(ring_x)}
-    for net, x in straps:
-        ends.setdefault(net, []).append(x)
-    for placed, found in routed:
-        for key, y in found.y.items():
-            if key[0] == "RAIL":
-                for x in ring_x:
-                    via1(layout, rules, x, y)
-        draw_tracks(layout, rules, found, (inner[0], inner[2]), ends)
+    finish_tracks(layout, rules, [found for _, found in routed], "RAIL", outer, ring_width, (inner[0], inner[2]),
+                  straps)
 
     ports = {port.name for port in mirror.cell().ports}
     build_straps(layout, rules, straps, [found for _, found in routed], "", ports=ports)

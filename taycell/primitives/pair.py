@@ -6,8 +6,8 @@ from taycell.layout import Layout, snap_up
 from taycell.registry import key, primitive
 from taycell.primitives.ring import (MosGroup, RING_NET, TAP, check_ring_option, draw_ring, pin_rings, rail_ports,
                                      second_ring, tap_bar)
-from taycell.primitives.rows import (MAX_UNITS, RING_CLEAR_NM, Slot, build_straps, draw_tracks, on_grid, place_row, plan_row,
-                                     route_row, strap_columns, via1)
+from taycell.primitives.rows import (MAX_UNITS, RING_CLEAR_NM, Slot, build_straps, finish_tracks, on_grid, place_row,
+                                     plan_row, route_row, strap_columns)
 
 # a tap bar closer than this to the ring is widened to meet it, to avoid a sliver of tap space
 MERGE_GAP_NM = 1000
@@ -178,17 +178,8 @@ def draw_pair(pair, probe, layout, origin, prefix):
 
     # rail tracks land on the ring, the others run on to their straps
     straps = strap_columns(edge, STRAPS_LEFT, STRAPS_RIGHT)
-    ring_x = [on_grid(outer[0] + ring_width // 2), on_grid(outer[2] - ring_width // 2)]
-    ends = {rail: list(ring_x)}
-    for net, x in straps:
-        ends.setdefault(net, []).append(x)
-    for placed, tracks in routed:
-        for key, y in tracks.y.items():
-            if key[0] == rail:
-                for x in ring_x:
-                    via1(layout, rules, x, y)
-        span = (inner[0], inner[2])
-        draw_tracks(layout, rules, tracks, span, ends)
+    finish_tracks(layout, rules, [tracks for _, tracks in routed], rail, outer, ring_width, (inner[0], inner[2]),
+                  straps)
 
     build_straps(layout, rules, straps, [tracks for _, tracks in routed], prefix)
     pin_rings(layout, pair.rail, pair.ring_kind, pair.ring, outer, edge, ring_width)

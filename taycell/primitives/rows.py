@@ -261,13 +261,28 @@ def route_row(layout, rules, unit, placed, body, gates):
     return tracks
 
 
-def draw_tracks(layout, rules, tracks, span, ends):
+def draw_tracks(layout, tracks, span, ends):
     """Metal2 of every track of a row: across the whole row `span` (x1, x2) and on to the x in `ends`
     (straps and ring landings) of its net."""
     half = TRACK_NM // 2
     for key, y in tracks.y.items():
         xs = [span[0], span[1]] + tracks.vias.get(key, []) + ends.get(key[0], [])
         layout.rect("metal2", min(xs) - VIA_END_NM, y - half, max(xs) + VIA_END_NM, y + half)
+
+
+def finish_tracks(layout, rules, rows, rail, outer, ring_width, span, straps):
+    """Metal2 of the tracks of every row: the rail's tracks land on both sides of the ring, and every
+    other track runs across `span` and on to the straps of its net."""
+    ring_x = [on_grid(outer[0] + ring_width // 2), on_grid(outer[2] - ring_width // 2)]
+    ends = {rail: list(ring_x)}
+    for net, x in straps:
+        ends.setdefault(net, []).append(x)
+    for tracks in rows:
+        for key, y in tracks.y.items():
+            if key[0] == rail:
+                for x in ring_x:
+                    via1(layout, rules, x, y)
+        draw_tracks(layout, tracks, span, ends)
 
 
 # strap builder
