@@ -114,10 +114,14 @@ not exist yet says so and names the row of signoff/pending that keeps it open.
      - R3 is 18 units and R4 is 2 units per side, with the R4 pairs at the
        centre. The reference leg is split into 342 units to VDD and 19 units to
        VSS, exactly 18 units in parallel, for a pedestal of 0.263 V.
-     - Not built yet. The resistor string primitive and the common-centroid
-       check that covers it are built (tc_res_pair, tc_res_pair2), but the
-       difference amplifier's string is not drawn yet and ``taycell:resdiff``
-       keeps it open, and the transfer bench at zero light ``receiver:*``.
+     - The string is drawn as tc_res_diff, with the reference leg's split
+       drawn on the output side too (342 units to HA and 19 to LA, joined at
+       the output by the receiver), so that both sides are one network. The
+       common-centroid check puts every resistor's centroid 0.0 nm from the
+       others (``make check``), and the res_diff bench holds R3/R4 = 9 on each
+       side and the fraction 19/361 within 0.1 % at every corner
+       (``signoff run signoff/primitives.toml``). The transfer bench at zero
+       light is not built yet and ``receiver:*`` keeps it open.
    * - DR-8
      - With the 564 pF diode of DR-5, R1 and R2 give about 33 uV at the output
        rather than 80 uV, and the noise of the three amplifiers (gain 9 in

@@ -383,7 +383,71 @@ The dark current of the photodiode cancels only as far as R1 matches R2. At 125 
 
 Note that the plan's spread of res_high_po (15.6 % high at the high corner and 22.8 % at 125 C) does not come out of the kit's models against tt: the kit's own hh corner gives +13.8 % at 27 C and +20.7 % at 125 C, and the gallery's ss_hot corner +18.8 %, because the ss transistor parameters also widen the poly by 11 nm. The plan's figures match 370 ohm/sq against Magic's 319.8 ohm/sq, so the receiver's sizing has about 3 % in hand at ss_hot.
 
-The difference amplifier's string (R3 of 18 and R4 of 2 units a side, and the reference leg of 342 and 19 units) is not drawn yet; it is listed in signoff/pending. A 1.41/20.5 um unit of 5.00 kOhm would make R3A + R4A 100 kOhm with 0.44 % unit sigma.
+The difference amplifier's string
+---------------------------------
+
+tc_res_diff is the string of the receiver's difference amplifier (DR-7): R4 of 2 units on each side, and R3 of 18 units on each side made of 342 units beside 19 units, whose parallel value is exactly 18 units. On the reference side the 342 units run to VDD and the 19 to VSS, which sets the pedestal at 19/361 of the supply (0.263 V). The output side is drawn as the same network: its 342 units end at HA and its 19 at LA, and the receiver joins both at the amplifier's output, where the plan has one R3 of 18 units in series. The two sides are then one circuit with other nets at its ends, so that exchanging them maps the schematic onto itself, the wiring balance check compares every net of one side with its image on the other, and the voltage and temperature behaviour of each unit, its head resistance and its wiring are common to both gains. The cost is 361 units more than the plan's string (726 in all).
+
+.. list-table:: Resistors of tc_res_diff (ports in brackets)
+   :header-rows: 1
+
+   * - resistor
+     - units
+     - from, to
+   * - R4A, R4B
+     - 2 each
+     - INA to NA, INB to NB (the two buffer outputs to the amplifier inputs)
+   * - R3LA, R3LB
+     - 19 each
+     - NA to LA (the output), NB to LB (VSS)
+   * - R3HA, R3HB
+     - 342 each
+     - NA to HA (the output), NB to HB (VDD)
+
+The unit is 1.41 x 20.5 um. By the kit's model its body is 325 ohm/sq x 20.747 um / 1.409 um = 4,785.6 ohm and its two contacts 345.83 ohm um / 1.566 um = 220.8 ohm, 5,006 ohm in all, so R4 is 10.0 kOhm and R3 90.1 kOhm, and the reference leg draws 5 V / 1.81 MOhm = 2.8 uA. The unit sigma is sqrt((0.0206 / sqrt(1.41 x 20.5) x 4,785.6)^2 + (0.063 / sqrt(1.41) x 220.8)^2) / 5,006 = 0.435 %. A ratio error e of one side's gain moves the dark output by (2.5 V - 2.276 V) x 9 x e = 2.01 V x e, with both inputs at VB = 2.5 V and the amplifier inputs at the 2.276 V that the nominal network gives. A unit of the narrow 0.69 um model and the same 5 kOhm (L = 9.49 um) would cost a third of the area but has a unit sigma of about 0.95 %, 14 mV at the dark output for each side, against 6.5 mV with these units; the plan leaves about 20 mV of the output offset budget for the string once the amplifiers' 32 mV is taken (3 sigma inside the 0.113 V between the pedestal and the swing edge).
+
+Hand figures for the mismatch, with d the unit sigma:
+
+- gain R3/R4 of one side: R3 = R3H beside R3L moves by (19/361) dH + (342/361) dL, with dH = d / sqrt(342) and dL = d / sqrt(19), so its sigma is 0.2176 d; R4 has d / sqrt(2) = 0.7071 d; the gain has sqrt(0.2176^2 + 0.7071^2) d = 0.740 d = 0.322 %;
+- pedestal fraction R3LB / (R3LB + R3HB): (342/361) x sqrt(1/19 + 1/342) d = 0.2234 d = 0.097 %.
+
+**Placement.** One row would be over 700 units long, so the string is a grid of 7 rows (``rows = 7``). Every row turned left to right with the two resistors of each pair exchanged reads the same, so each resistor's wiring is the mirror image of its partner's, and every resistor's centroid lies at the middle of the grid. This needs a column of dummies down the middle: a column that the turn maps onto itself cannot hold a unit of either side. A pair's units in the left half take rows k and -k at the same distances from the middle column (and the middle row where its count is odd), and are split between its two resistors, in the order ABBA from the middle outwards, so that both have the same sum of distances from the middle column; one exchange of two units evens the sums where the order leaves them apart. R4 takes the four cells diagonally beside the middle (R4A below left and above right, R4B the other two), the 19-unit resistors the cells next to them in the three middle rows, and the 342-unit resistors the rest. The rows, bottom to top (. is a dummy, A and B are R4A and R4B, C and D R3LA and R3LB, E and F R3HA and R3HB)::
+
+    .EFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFDDC.DCCEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEF.
+    .FEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFECCD.CDDFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFE.
+    .EFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFCDA.BCDEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEF.
+    ..FFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEECDD.CCDFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEE..
+    .FEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFDCB.ADCEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFE.
+    .EFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEECDD.CCDFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEF.
+    .FEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFDCC.DDCEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFE.
+
+**Wiring.** Each row is joined as a string of one row, its piece of each resistor running out and back on metal2 tracks above and below it. A resistor's chain runs through its rows from the top down, and its pieces join on metal3 straps outside the ring, those of the left-hand resistor of a pair on the left and its partner's on the right at the mirrored place. A piece with units on both sides of the middle crosses the middle, and so does its partner's, so the two would need two tracks and each would see other neighbours. They share one track instead, and the second jogs to the next track where the first lies, with the tracks on either side kept empty over that stretch and its mirror image. The middle dummies are tied to the ring by a metal3 strap down the middle column, and the dummies at the row ends by metal1 to the ring beside them. The gaps between rows follow the tracks of the two rows beside them, and gaps at equal distances from the middle row are made equal so that the rows lie symmetric about it.
+
+``signoff run signoff/primitives.toml`` on the commit that added tc_res_diff gives, on the extracted netlist:
+
+.. list-table:: tc_res_diff at the receiver's dark operating point
+   :header-rows: 1
+
+   * - corner
+     - R4A (kOhm)
+     - R3LA (kOhm)
+     - R3HA (MOhm)
+   * - tt
+     - 9.998
+     - 94.98
+     - 1.7097
+   * - ss_hot
+     - 11.953
+     - 113.55
+     - 2.0439
+   * - ff_cold
+     - 8.364
+     - 79.46
+     - 1.4303
+
+The hand figures at tt are 10.012 kOhm, 95.11 kOhm and 1.7121 MOhm (the model gives 4,999 ohm a unit, 0.14 % below the hand figure). The B side has the same values to within 1e-9. Both gains are 9 and the pedestal fraction 19/361 to within 3e-8 % at every corner, since the units are identical and the extraction carries no wire resistance. The 40-sample Monte Carlo at tt gives a gain sigma of 0.279 % (output side) and 0.313 % (reference side) against 0.322 % by hand, and a pedestal fraction sigma of 0.087 % against 0.097 % by hand. An earlier run of the same bench on a routing with other track depths drew 0.315 %, 0.319 % and 0.097 %: forty samples leave about 11 % of spread on a sigma.
+
+The common-centroid check finds every resistor's centroid 0.0 nm from the others, the structure check finds 7 rows each ending in dummies inside the p ring, and the wiring balance check compares 364 pairs of nets, the worst 0.44 fF apart against its 0.5 fF floor (``make check`` on the same commit). The cell covers 68,536 um2 (the sign-off's area figure): its units at their pitch take 33,800 um2, and the tracks between rows and the straps the rest. The deepest channel holds 15 tracks, where the pieces of the 342-unit resistors cross the middle beside the 19-unit ones.
 
 Capacitor arrays
 ----------------

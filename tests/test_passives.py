@@ -4,7 +4,8 @@ import pytest
 
 from taycell.errors import ParameterError
 from taycell.primitives.capacitors import Capacitor, CapacitorArray
-from taycell.primitives.string import Resistor, ResistorString, assign_tracks, chains
+from taycell.primitives.string import (DUMMY, MAX_ROW_UNITS, PARTNER, Resistor, ResistorString, assign_grid_tracks,
+                                      assign_tracks, chains, grid_pattern)
 
 
 def pair_string(first, second, device="res_high_po_0p69", l_um=10):
@@ -99,3 +100,93 @@ def test_array_schematic_has_one_unit_per_instance_with_the_kit_pins():
     assert {tuple(device.pins()) for device in cell.devices} == {("c0", "c1")}
     assert sum(device.units for device in cell.devices if not device.dummy) == 8
     assert next(device for device in cell.devices if device.dummy).units == 2 * 10 + 2 * 1
+
+
+# the difference amplifier's string of the gallery: R4, R3 to LA or LB, R3 to HA or HB, in mirrored pairs
+DIFFERENCE = [2, 2, 19, 19, 342, 342]
+
+
+def grid_centres(grid):
+    """Centroid (row, column) of every letter of a grid, as fractions."""
+    found = {}
+    for row, letters in enumerate(grid):
+        for column, letter in enumerate(letters):
+            found.setdefault(letter, []).append((row, column))
+    return {letter: (Fraction(sum(r for r, _ in cells), len(cells)), Fraction(sum(c for _, c in cells), len(cells)))
+            for letter, cells in found.items() if letter != DUMMY}
+
+
+@pytest.mark.parametrize("counts, rows", [(DIFFERENCE, 7), ([8, 8], 3), ([19, 19], 5), ([192, 192], 3)])
+def test_grid_resistors_share_the_middle_and_rows_mirror(counts, rows):
+    grid = grid_pattern(counts, rows)
+
+    assert len(grid) == rows and len({len(row) for row in grid}) == 1
+    middle = (Fraction(rows - 1, 2), Fraction(len(grid[0]) - 1, 2))
+    assert set(grid_centres(grid).values()) == {middle}
+    for row in grid:
+        assert row == "".join(PARTNER.get(letter, letter) for letter in reversed(row))
+        assert row[0] == row[-1] == row[len(row) // 2] == DUMMY
+        assert row.strip(DUMMY).count(DUMMY) == 1
+    assert [sum(row.count(letter) for row in grid) for letter in "ABCDEF"[:len(counts)]] == counts
+
+
+def test_difference_string_puts_r4_beside_the_middle():
+    grid = grid_pattern(DIFFERENCE, 7)
+    middle = len(grid[0]) // 2
+
+    assert {(row, grid[row][middle - 1] + grid[row][middle + 1]) for row in (2, 4)} == {(2, "AB"), (4, "BA")}
+
+
+def test_largest_grid_is_placed_and_the_next_is_refused():
+    assert len(grid_pattern([192, 192], 3)[0]) == 3 * MAX_ROW_UNITS // 3 + 3
+    with pytest.raises(ParameterError) as caught:
+        grid_pattern([194, 194], 3)
+    assert caught.value.parameter == "resistors"
+    assert "384" in str(caught.value)
+
+
+@pytest.mark.parametrize("counts, rows, parameter", [
+    ([8, 8], 2, "rows"), ([8, 8], 0, "rows"), ([8, 8], 1, "rows"),
+    ([8, 12], 3, "resistors"), ([8, 8, 4], 3, "resistors"),
+    ([1, 1], 3, "resistors"), ([2, 2], 7, "rows")],
+    ids=["even_rows", "no_rows", "one_row", "unequal_pair", "unpaired", "one_unit_each", "empty_row"])
+def test_grid_refuses_what_it_cannot_centre(counts, rows, parameter):
+    with pytest.raises(ParameterError) as caught:
+        grid_pattern(counts, rows)
+    assert caught.value.parameter == parameter
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the placer evens the sums of a pair by one exchange and "
+                   "by moving the last pair's cells to the middle row, and finds no split for these counts")
+def test_grid_places_two_pairs_of_unequal_sizes_on_three_rows():
+    grid = grid_pattern([128, 128, 64, 64], 3)
+    assert len(set(grid_centres(grid).values())) == 1
+
+
+def test_difference_string_schematic_has_one_instance_per_unit():
+    string = ResistorString(name="tc_case_diff", device="res_high_po_1p41", l_um=20.5, rows=7, resistors=(
+        Resistor("R4A", 2, "INA", "NA"), Resistor("R4B", 2, "INB", "NB"),
+        Resistor("R3LA", 19, "NA", "LA"), Resistor("R3LB", 19, "NB", "LB"),
+        Resistor("R3HA", 342, "NA", "HA"), Resistor("R3HB", 342, "NB", "HB")))
+    cell = string.cell()
+    units = [unit for device in cell.devices for unit in device.unit_names()]
+
+    dummies = sum(row.count(DUMMY) for row in string.pattern())
+    assert len(units) == len(set(units)) == sum(DIFFERENCE) + dummies
+    assert {tuple(device.pins()) for device in cell.devices} == {("P", "M", "B")}
+    assert cell.port_names() == ["INA", "NA", "INB", "NB", "LA", "LB", "HA", "HB", "VSS"]
+
+
+def test_mirror_images_that_meet_share_a_track_and_the_second_jogs():
+    # a runs from the left past the middle of a 10 um row, b is its mirror image
+    tracks, jogs = assign_grid_tracks({"a": (0, 6000), "b": (4000, 10000)}, 10000)
+
+    assert tracks["a"] == tracks["b"]
+    assert jogs == {"b": (4000, 6800)}
+
+
+def test_tracks_beside_a_jog_are_kept_empty():
+    # c lies beside the stretch where b jogs, so it takes neither the track below a nor the one above b's jog
+    tracks, jogs = assign_grid_tracks({"a": (0, 6000), "b": (4000, 10000), "c": (4500, 5500)}, 10000)
+
+    assert tracks["c"] not in {tracks["a"] - 1, tracks["a"], tracks["a"] + 1, tracks["a"] + 2}

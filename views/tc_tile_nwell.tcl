@@ -8,9 +8,18 @@ proc tc_paint {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# the generator names a unit's cell after its parameters, so a unit like one drawn before is placed from it
 proc tc_unit {name gencell x y args} {
+    global tc_drawn
     tc_box $x $y $x $y
-    magic::gencell sky130::$gencell $name {*}$args
+    set key [list $gencell {*}$args]
+    if {[info exists tc_drawn($key)]} {
+        getcell $tc_drawn($key) 0
+        identify $name
+    } else {
+        magic::gencell sky130::$gencell $name {*}$args
+        set tc_drawn($key) [instance list celldef $name]
+    }
 }
 
 proc tc_unit_flipped {name gencell x y args} {

@@ -6,10 +6,20 @@ from taycell.kit import device_kind
 from taycell.layout import Layout
 from taycell.primitives.ring import draw_ring
 from taycell.registry import key, primitive
-from taycell.primitives.rows import (LETTERS, RING_CLEAR_NM, STRAP_CLEAR_NM, STRAP_NM, STRAP_PITCH_NM, TRACK_NM,
-                                     TRACK_PITCH_NM, VIA_END_NM, centred_row, on_grid, via1, via2)
+from taycell.primitives.rows import (LETTERS, MAX_UNITS, RING_CLEAR_NM, STRAP_CLEAR_NM, STRAP_NM, STRAP_PITCH_NM,
+                                     TRACK_NM, TRACK_PITCH_NM, VIA_END_NM, centred_row, on_grid, via1, via2)
 
 RAIL = "VSS"
+
+# a dummy unit in a string of several rows
+DUMMY = "."
+
+# units in one row of a string of several rows, twice those of a string of one row: the pieces of chain of
+# a row share its two channels, which would grow deeper than the row is tall
+MAX_ROW_UNITS = 2 * MAX_UNITS
+
+# the letter of a resistor's mirrored partner: A and B, C and D, ...
+PARTNER = {LETTERS[index]: LETTERS[index ^ 1] for index in range(len(LETTERS))}
 
 
 @dataclass(frozen=True)
@@ -37,32 +47,167 @@ def chains(letters, resistors):
     return order
 
 
+def track_free(taken, track, spans):
+    """Whether every (x1, x2) of `spans` keeps a track pitch from the (track, x1, x2) entries of `taken`."""
+    return not any(used == track and a < b2 + TRACK_PITCH_NM and a2 + TRACK_PITCH_NM > b
+                   for used, b, b2 in taken for a, a2 in spans)
+
+
+def mirrored(segments, width, tracks):
+    """Each segment without a track yet, from the left, with its mirror image about the row's middle that
+    has no track yet either, or None."""
+    for key, (x1, x2) in sorted(segments.items(), key=lambda item: (item[1][0], item[1][1], item[0])):
+        if key in tracks:
+            continue
+        mirror = next((other for other, span in segments.items()
+                       if other != key and other not in tracks and span == (width - x2, width - x1)), None)
+        yield key, (x1, x2), mirror
+
+
 def assign_tracks(segments, width):
     """Track of each (x1, x2) segment, so that segments on one track keep a track pitch apart. A segment and
     its mirror image about the row's middle (`width` the row's extent) share a track where they do not meet,
     so that mirrored resistors see the same wiring."""
     taken, tracks = [], {}
 
-    def free(track, spans):
-        return not any(used == track and a < b2 + TRACK_PITCH_NM and a2 + TRACK_PITCH_NM > b
-                       for used, b, b2 in taken for a, a2 in spans)
-
-    for key, (x1, x2) in sorted(segments.items(), key=lambda item: (item[1][0], item[1][1], item[0])):
-        if key in tracks:
-            continue
-        mirror = next((other for other, span in segments.items()
-                       if other != key and other not in tracks and span == (width - x2, width - x1)), None)
+    for key, (x1, x2), mirror in mirrored(segments, width, tracks):
         together = mirror is not None and (x2 + TRACK_PITCH_NM <= width - x2 or width - x1 + TRACK_PITCH_NM <= x1)
         groups = [[key, mirror]] if together else [[key]] + ([[mirror]] if mirror else [])
         for names in groups:
             spans = [segments[name] for name in names]
             track = 0
-            while not free(track, spans):
+            while not track_free(taken, track, spans):
                 track += 1
             for name in names:
                 taken.append((track, *segments[name]))
                 tracks[name] = track
     return tracks
+
+
+def _slots(width, half_rows):
+    """Cells (row, distance from the middle column) of the left half of a grid in the order that they are
+    filled: for each distance the pairs of rows k and -k from the middle row outwards, then the middle row."""
+    for x in range(1, width + 1):
+        for k in range(1, half_rows + 1):
+            yield ((k, x), (-k, x))
+        yield ((0, x),)
+
+
+def _owners(needs, half_rows, late):
+    """The pair that takes each cell of the left half: each pair in turn takes the free cells nearest the
+    middle, a pair of rows only while it needs two cells or more. The last pair takes no pair of rows for
+    its last 2 * `late` cells, which changes the parity of its sum of distances."""
+    width = -(-sum(needs) // (2 * half_rows + 1)) + 4 * len(needs) + 4
+    owner = {}
+    for pair, need in enumerate(needs):
+        singles = late if pair == len(needs) - 1 else 0
+        for slot in _slots(width, half_rows):
+            if need == 0:
+                break
+            if any(cell in owner for cell in slot) or len(slot) > need or (len(slot) == 2 and need <= 2 * singles):
+                continue
+            for cell in slot:
+                owner[cell] = pair
+            need -= len(slot)
+    return owner
+
+
+def _split(cells):
+    """Cells of one pair split between its two resistors (0 and 1) with equal sums of distances from the
+    middle column, or None. The cells take 0, 1, 1, 0 in turn from the middle outwards, and one exchange
+    of a 0 cell with a 1 cell evens the sums where they differ."""
+    ordered = sorted(cells, key=lambda cell: (cell[1], abs(cell[0]), cell[0]))
+    letters = {cell: (0, 1, 1, 0)[index % 4] for index, cell in enumerate(ordered)}
+    difference = sum(cell[1] if letter == 0 else -cell[1] for cell, letter in letters.items())
+    if difference == 0:
+        return letters
+    for cell in ordered:
+        for other in ordered:
+            if letters[cell] == 0 and letters[other] == 1 and 2 * (cell[1] - other[1]) == difference:
+                letters[cell], letters[other] = 1, 0
+                return letters
+    return None
+
+
+def grid_pattern(counts, rows, parameter="resistors"):
+    """Rows of letters, bottom row first, for resistors in mirrored pairs (A with B, C with D, ...) on an
+    odd number of rows, with dummies (DUMMY) down the middle column, at both ends of every row and where
+    a row is short.
+
+    Turned left to right with the two letters of every pair exchanged, each row reads the same, so that a
+    resistor's wiring is the mirror image of its partner's. A pair's cells in the left half lie in rows k
+    and -k at equal distances from the middle column, and in the middle row, where an odd count needs one;
+    they are split between its two letters so that both have the same sum of distances from the middle
+    column. Every resistor then has its centroid at the middle of the grid. The first pair sits nearest
+    the middle.
+    """
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 3 or rows % 2 == 0:
+        raise ParameterError("rows", f"a string of several rows takes an odd number of rows of at least 3, "
+                             f"not {rows!r}")
+    if len(counts) % 2 or any(first != second for first, second in zip(counts[0::2], counts[1::2])):
+        raise ParameterError(parameter, f"a string of several rows takes its resistors in mirrored pairs of "
+                             f"equal units, not {list(counts)}")
+    if sum(counts) > rows * MAX_ROW_UNITS:
+        raise ParameterError(parameter, f"{sum(counts)} units are more than the {rows * MAX_ROW_UNITS} that "
+                             f"{rows} rows of {MAX_ROW_UNITS} units hold")
+    half_rows = rows // 2
+    needs = list(counts[0::2])
+    for late in range(4):
+        owner = _owners(needs, half_rows, late)
+        splits = [_split([cell for cell, found in owner.items() if found == pair]) for pair in range(len(needs))]
+        if None not in splits:
+            break
+    else:
+        raise ParameterError(parameter, f"the units of {list(counts)} cannot be split into resistors with "
+                             f"one centroid on {rows} rows; try another number of rows")
+    letters = {cell: LETTERS[2 * pair + letter] for pair, split in enumerate(splits) for cell, letter in split.items()}
+
+    span = max(x for _, x in owner)
+    grid = []
+    for row in range(-half_rows, half_rows + 1):
+        left = "".join(letters.get((row, x), DUMMY) for x in range(span, 0, -1))
+        if not left.strip(DUMMY):
+            raise ParameterError("rows", f"{rows} rows leave row {row + half_rows + 1} of {list(counts)} empty; "
+                                 f"take fewer rows")
+        right = "".join(PARTNER[letter] if letter != DUMMY else DUMMY for letter in reversed(left))
+        grid.append(DUMMY + left + DUMMY + right + DUMMY)
+    for row in grid:
+        if row.strip(DUMMY).count(DUMMY) > 1:
+            raise ParameterError(parameter, f"the grid of {list(counts)} on {rows} rows has a gap inside row {row}")
+    return grid
+
+
+def assign_grid_tracks(segments, width):
+    """Tracks as assign_tracks gives them, and the jogs of mirror images that meet, as (tracks, jogs).
+
+    Where a segment and its mirror image meet, the two still share a track, so that each sees the same
+    neighbours along its length; the second leaves the track for the next one over the stretch where the
+    first lies, plus a track pitch, and jogs back on metal2. jogs[key] is that stretch (x1, x2). Over the
+    stretch and its mirror image the tracks on either side of the two are kept empty, so that neither sees
+    a neighbour there that the other lacks."""
+    taken, tracks, jogs = [], {}, {}
+
+    for key, (x1, x2), mirror in mirrored(segments, width, tracks):
+        if mirror is None:
+            parts = {key: [(0, x1, x2)]}
+        else:
+            m1, m2 = segments[mirror]
+            if x2 + TRACK_PITCH_NM <= m1 or m2 + TRACK_PITCH_NM <= x1:
+                parts = {key: [(0, x1, x2)], mirror: [(0, m1, m2)]}
+            else:
+                jogs[mirror] = (m1, x2 + TRACK_PITCH_NM) if m2 > x2 else (x1 - TRACK_PITCH_NM, m2)
+                main = (x2 + TRACK_PITCH_NM, m2) if m2 > x2 else (m1, x1 - TRACK_PITCH_NM)
+                j1, j2 = jogs[mirror]
+                stretch = (min(j1, width - j2), max(j2, width - j1))
+                parts = {key: [(0, x1, x2), (-1, *stretch), (2, *stretch)],
+                         mirror: [(0, *main), (1, *jogs[mirror])]}
+        track = 1 if mirror in jogs else 0
+        while not all(track_free(taken, track + step, [(a, b)]) for found in parts.values() for step, a, b in found):
+            track += 1
+        for name, found in parts.items():
+            tracks[name] = track
+            taken.extend((track + step, a, b) for step, a, b in found)
+    return tracks, jogs
 
 
 @primitive("string")
@@ -77,6 +222,7 @@ class ResistorString:
     l_um: float = key("l", "positive")
     resistors: tuple = key("resistors", "resistors")
     ring_width_um: float = key("ring_width", "ring_width", 0.6)
+    rows: int = key("rows", "whole", 1)
 
     def __post_init__(self):
         kind = device_kind(self.device)
@@ -99,7 +245,17 @@ class ResistorString:
         return device_kind(self.device)
 
     def pattern(self):
-        return centred_row([resistor.units for resistor in self.resistors], parameter="resistors")
+        """The row of letters of a string of one row (dummies not shown), or the rows of a string of several
+        rows, bottom row first, with their dummies."""
+        counts = [resistor.units for resistor in self.resistors]
+        if self.rows == 1:
+            return centred_row(counts, parameter="resistors")
+        return grid_pattern(counts, self.rows)
+
+    def dummies(self):
+        if self.rows == 1:
+            return 2
+        return sum(row.count(DUMMY) for row in self.pattern())
 
     def nodes(self, resistor):
         """The nets along a resistor's chain, from its start to its end."""
@@ -116,15 +272,19 @@ class ResistorString:
                                       (("P", nodes[index]), ("M", nodes[index + 1]), ("B", RAIL)),
                                       matched="string", number=index + 1))
         devices.append(Device("RD", self.device, width, self.l_um, (("P", RAIL), ("M", RAIL), ("B", RAIL)),
-                              units=2, dummy=True))
-        ports = [Port(net, "inout") for resistor in self.resistors for net in (resistor.start, resistor.end)]
+                              units=self.dummies(), dummy=True))
+        ends = dict.fromkeys(net for resistor in self.resistors for net in (resistor.start, resistor.end))
+        ports = [Port(net, "inout") for net in ends]
         ports.append(Port(RAIL, "inout"))
         return Cell(self.name, ports, devices,
                     about=f"res_high_po string of {', '.join(f'{r.name} {r.units}' for r in self.resistors)} units")
 
     def draw(self, probe):
         layout = Layout(self.name)
-        draw_string(self, probe, layout)
+        if self.rows == 1:
+            draw_string(self, probe, layout)
+        else:
+            draw_grid(self, probe, layout)
         return layout
 
 
@@ -224,3 +384,178 @@ def track_y(side, track, row_y, height):
     """Centre of a joint track: track 0 is the nearest to the row, above it or below it."""
     offset = (track + 1) * TRACK_PITCH_NM - TRACK_NM // 2
     return on_grid(row_y + height + offset) if side == "top" else on_grid(row_y - offset)
+
+
+def piece_chains(string, grid):
+    """Each row's pieces of chain as (resistor index, nodes from the piece's start to its end): a resistor's
+    chain runs through its rows from the top row down."""
+    pieces = [[] for _ in grid]
+    for index, resistor in enumerate(string.resistors):
+        nodes = string.nodes(resistor)
+        done = 0
+        for row in reversed(range(len(grid))):
+            count = grid[row].count(LETTERS[index])
+            if count:
+                pieces[row].append((index, nodes[done:done + count + 1]))
+                done += count
+    return pieces
+
+
+def strap_places(pieces, sides):
+    """Strap column of each net that ends a piece, counted outward from the ring on its resistor's side. A
+    column is shared by nets whose rows lie at least one row apart, and a right-hand net takes the column
+    of its mirrored partner on the left."""
+    rows, side_of = {}, {}
+    for row, found in enumerate(pieces):
+        for index, nodes in found:
+            for net in (nodes[0], nodes[-1]):
+                low, high = rows.get(net, (row, row))
+                rows[net] = (min(low, row), max(high, row))
+                if side_of.setdefault(net, sides[index]) != sides[index]:
+                    raise ParameterError("resistors", f"net {net} ends resistors on both sides of the string")
+    columns, last = {}, []
+    for net in sorted((net for net in rows if side_of[net] == "left"), key=lambda net: (rows[net], net)):
+        low, high = rows[net]
+        column = next((number for number, end in enumerate(last) if end < low - 1), len(last))
+        if column == len(last):
+            last.append(high)
+        last[column] = high
+        columns[net] = column
+    return columns, side_of
+
+
+def draw_grid(string, probe, layout):
+    """Rows of units at one pitch, as grid_pattern lays them out. Each row is joined like a string of one
+    row, on metal2 tracks above and below it; a resistor's pieces in different rows join on metal3 straps
+    outside the ring, those of the left-hand resistor of a pair on the left and its partner's on the right.
+    The middle column of dummies is tied to the ring by a metal3 strap down the middle."""
+    rules = probe.rules()
+    unit, pitch = probe.resistor(string.device, string.kind.min_w_um, string.l_um)
+    grid = string.pattern()
+    ring_width = int(round(string.ring_width_um * 1000))
+    columns = len(grid[0])
+    row_width = (columns - 1) * pitch + unit.width
+    half = TRACK_NM // 2
+    size = rules["via1_width"]
+
+    pieces = piece_chains(string, grid)
+    sides = ["left" if index % 2 == 0 else "right" for index in range(len(string.resistors))]
+    strap_column, side_of = strap_places(pieces, sides)
+    partner = {}
+    for index in range(0, len(string.resistors), 2):
+        for net, image in zip(string.nodes(string.resistors[index]), string.nodes(string.resistors[index + 1])):
+            partner[image] = net
+    outer_x = (-RING_CLEAR_NM - ring_width, row_width + RING_CLEAR_NM + ring_width)
+    strap_x = {}
+    for net, side in side_of.items():
+        column = strap_column[net if side == "left" else partner[net]]
+        offset = STRAP_CLEAR_NM + STRAP_NM // 2 + column * STRAP_PITCH_NM
+        strap_x[net] = outer_x[0] - offset if side == "left" else outer_x[1] + offset
+
+    # joints and end runs of every row, keyed by (net, resistor) so that one net may end several pieces
+    channels = []
+    for row, letters in enumerate(grid):
+        here = [Resistor(resistor.name, letters.count(LETTERS[index]), resistor.start, resistor.end)
+                for index, resistor in enumerate(string.resistors)]
+        order = chains(letters, here)
+        top, bottom = {}, {}
+        for index, nodes in pieces[row]:
+            name = string.resistors[index].name
+            places = [column * pitch + unit.width // 2 for column in order[name]]
+            for step, (left, right) in enumerate(zip(places, places[1:])):
+                (bottom if step % 2 == 0 else top)[(nodes[step + 1], "")] = (min(left, right), max(left, right))
+            last_side = top if (len(nodes) - 1) % 2 == 0 else bottom
+            for net, side, x in ((nodes[0], top, places[0]), (nodes[-1], last_side, places[-1])):
+                side[(net, name)] = (min(x, strap_x[net]), max(x, strap_x[net]))
+        channels.append({"top": top, "bottom": bottom})
+    routed = [{side: assign_grid_tracks(found[side], row_width) for side in found} for found in channels]
+    depth = [{side: max([track + (key in jogs) for key, track in found[side][0].items() for jogs in
+                         [found[side][1]]], default=-1) + 1 for side in found} for found in routed]
+    # the gap between two rows holds the tracks of both, plus one pitch; gaps at equal distances from the
+    # middle row are made equal, so that the rows lie symmetric about it
+    gaps = [depth[row]["top"] + depth[row + 1]["bottom"] + 1 for row in range(len(grid) - 1)]
+    gaps = [max(gap, gaps[-1 - row]) for row, gap in enumerate(gaps)]
+    ys = [RING_CLEAR_NM + depth[0]["bottom"] * TRACK_PITCH_NM]
+    for gap in gaps:
+        ys.append(ys[-1] + on_grid(unit.height + gap * TRACK_PITCH_NM))
+    inner = (-RING_CLEAR_NM, 0, row_width + RING_CLEAR_NM, ys[-1] + unit.height + RING_CLEAR_NM
+             + depth[-1]["top"] * TRACK_PITCH_NM)
+    outer = draw_ring(layout, rules, "p", inner, ring_width)
+
+    # units and their dummies; the dummies at a row's ends are tied to the ring beside them by metal1
+    params = string.kind.generator(string.kind.min_w_um, string.l_um)
+    numbers = {resistor.name: iter(range(1, resistor.units + 1)) for resistor in string.resistors}
+    dummies = iter(range(1, string.dummies() + 1))
+    middle = columns // 2
+    for row, letters in enumerate(grid):
+        y = ys[row]
+        for column, letter in enumerate(letters):
+            x = column * pitch
+            if letter == DUMMY:
+                layout.unit(f"RD_{next(dummies)}", string.kind.model, params, x, y)
+                continue
+            resistor = string.resistors[LETTERS.index(letter)]
+            layout.unit(f"{resistor.name}_{next(numbers[resistor.name])}", string.kind.model, params, x, y)
+        first = len(letters) - len(letters.lstrip(DUMMY))
+        last = len(letters.rstrip(DUMMY)) - 1
+        for head in (unit.top, unit.bottom):
+            layout.rect("metal1", inner[0], y + head[1], (first - 1) * pitch + head[2], y + head[3])
+            layout.rect("metal1", (last + 1) * pitch + head[0], y + head[1], inner[2], y + head[3])
+
+    # the middle column's dummies: via1 and via2 on each head, and on the ring's top and bottom
+    pad = rules["via2_width"] + 2 * VIA_END_NM
+    x = middle * pitch + unit.width // 2
+    stacks = [on_grid(y + (head[1] + head[3]) // 2) for y in ys for head in (unit.top, unit.bottom)]
+    stacks += [on_grid((outer[1] + inner[1]) // 2), on_grid((outer[3] + inner[3]) // 2)]
+    for y in stacks:
+        via1(layout, rules, x, y)
+        layout.centred("metal2", x, y, pad, pad)
+        via2(layout, rules, x, y)
+    layout.rect("metal3", x - STRAP_NM // 2, outer[1], x + STRAP_NM // 2, outer[3])
+
+    # joints and end runs on metal2, reached from the heads by metal1 so that no track is crossed on metal2
+    reach = {}
+    for row, found in enumerate(channels):
+        y0 = ys[row]
+        for side, segments in found.items():
+            head = unit.top if side == "top" else unit.bottom
+            tracks, jogs = routed[row][side]
+            for key, (x1, x2) in segments.items():
+                net = key[0]
+                y = track_y(side, tracks[key], y0, unit.height)
+                ends = {x1: y, x2: y}
+                if key in jogs:
+                    j1, j2 = jogs[key]
+                    turn, inner = (j2, x1) if j1 == x1 else (j1, x2)
+                    y_jog = track_y(side, tracks[key] + 1, y0, unit.height)
+                    ends[inner] = y_jog
+                    low, high = sorted((turn, inner))
+                    layout.rect("metal2", *((low - VIA_END_NM, y_jog - half, high + half, y_jog + half) if inner == low
+                                            else (low - half, y_jog - half, high + VIA_END_NM, y_jog + half)))
+                    layout.rect("metal2", turn - half, min(y, y_jog) - half, turn + half, max(y, y_jog) + half)
+                    main = (turn - half, x2 + VIA_END_NM) if inner == x1 else (x1 - VIA_END_NM, turn + half)
+                else:
+                    main = (x1 - VIA_END_NM, x2 + VIA_END_NM)
+                rect = (main[0], y - half, main[1], y + half)
+                layout.rect("metal2", *rect)
+                for x, y_end in ends.items():
+                    if x == strap_x.get(net):
+                        reach.setdefault(net, []).append(y_end)
+                        continue
+                    span = (y0 + head[1], y_end + size // 2) if side == "top" else (y_end - size // 2, y0 + head[3])
+                    layout.rect("metal1", x - size // 2, span[0], x + size // 2, span[1])
+                    via1(layout, rules, x, y_end)
+                if net not in strap_x:
+                    layout.label(net, "metal2", rect)
+
+    # straps: a pin where the net is an end of a resistor, else a label
+    ports = {net for resistor in string.resistors for net in (resistor.start, resistor.end)}
+    for net, found in reach.items():
+        x = strap_x[net]
+        for y in found:
+            via2(layout, rules, x, y)
+        strap = (x - STRAP_NM // 2, min(found) - STRAP_NM // 2, x + STRAP_NM // 2, max(found) + STRAP_NM // 2)
+        layout.rect("metal3", *strap)
+        (layout.pin if net in ports else layout.label)(net, "metal3", strap)
+    layout.pin(RAIL, "metal1", (outer[0], outer[1], outer[0] + ring_width, outer[3]))
+    return outer

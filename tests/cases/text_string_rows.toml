@@ -1,0 +1,10 @@
+# A string whose rows are given as text
+kit = "sky130"
+
+[[cell]]
+name = "tc_case_string"
+primitive = "string"
+device = "res_high_po_0p69"
+l = 10
+rows = "3"
+resistors = [{name = "R1", units = 8, start = "R1P", end = "R1M"}, {name = "R2", units = 8, start = "R2P", end = "R2M"}]
