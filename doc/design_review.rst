@@ -317,3 +317,10 @@ old_track_order were run again on the rewired pairs).
        strapped on the left only
      - wiring balance, on every cell (6.24 fF, 47 %, on tc_pair_n8)
      - pass, because the connections are unchanged
+   * - crowded_jog
+     - in a string of several rows, the tracks beside a piece of chain that
+       jogs round its mirror image are no longer kept empty
+     - wiring balance, on tc_res_diff (R3HA_208 to R3HA_232 1.69 fF against
+       0.41 fF for their images)
+     - pass on all 20 gallery cells (``--only drc,lvs`` on the patched
+       copy), because the connections are unchanged
