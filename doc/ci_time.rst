@@ -1,7 +1,7 @@
 CI time
 =======
 
-CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every issue that changes a sign-off run measures it again on 2 cores and updates this page. The times below were measured on a fresh clone of the commit that added the passive primitives, with every process pinned to two cores (``taskset -c 0,1``) and an empty HOME.
+CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every issue that changes a sign-off run measures it again on 2 cores and updates this page. The times below were measured on a fresh clone of the commit that added the planted case crowded_jog (after the difference amplifier's string), with every process pinned to two cores (``taskset -c 0,1``) and an empty HOME.
 
 .. list-table:: Measured times on 2 cores
    :header-rows: 1
@@ -11,23 +11,23 @@ CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every i
      - seconds
    * - build from clean
      - ``make -j 2``
-     - 18.6
+     - 16.0
    * - gallery sign-off
      - ``signoff run signoff/primitives.toml``
-     - 481.7
+     - 491.6
    * - our own checks
      - ``make check``
-     - 11.6
+     - 14.6
    * - tests
      - ``python3 -m pytest -q``
-     - 41.8
+     - 44.0
    * - whole CI
      - ``bash .ci/run`` with an empty HOME
      - 590
 
-The gallery sign-off holds 19 cells, the pair, mirror, resistor and capacitor benches at seven corners, eleven Monte Carlo rows of 40 samples at tt, and six planted faults. In the run of the whole CI its spec check took 345 s and its faults 123 s; the five faults that rebuild the gallery in a copy make up most of the latter. The post amplifier and receiver configurations do not exist yet, so their corners, Monte Carlo and faults are not counted here. With the gallery at about 10 minutes, the 45-minute plan leaves about 35 minutes for them.
+The gallery sign-off holds 20 cells, the pair, mirror, resistor and capacitor benches at seven corners, fourteen Monte Carlo rows of 40 samples at tt, and seven planted faults. In this run its spec check took 312 s and its faults 178 s; each of the seven faults rebuilds the gallery in a copy, and five of them run our own checks on it. The post amplifier and receiver configurations do not exist yet, so their corners, Monte Carlo and faults are not counted here. With the gallery at about 9 minutes, the 45-minute plan leaves about 35 minutes for them.
 
-Each primitive is built by one Magic run of its script, against the plan's 5 s (``python3 -m taycell gds CELL``, one core):
+Each primitive is built by one Magic run of its script, against the plan's 5 s (``python3 -m taycell gds CELL``, one Magic process, in the same clone). A unit like one drawn before is now placed from the generator's cell rather than drawn again, which took tc_res_diff's 749 units from 49 s (measured the same way before the change) to 1.4 s:
 
 .. list-table:: Magic build time of each gallery cell
    :header-rows: 1
@@ -35,40 +35,42 @@ Each primitive is built by one Magic run of its script, against the plan's 5 s (
    * - cell
      - seconds
    * - tc_ring_p
-     - 0.97
+     - 0.64
    * - tc_ring_n
-     - 1.07
+     - 0.61
    * - tc_ring_n40
-     - 0.86
+     - 0.57
    * - tc_pair_p12
-     - 1.55
+     - 0.67
    * - tc_pair_n8
-     - 1.23
+     - 0.64
    * - tc_pair_p16
-     - 1.73
+     - 0.58
    * - tc_pair_n2
-     - 0.80
+     - 0.53
    * - tc_pair_p2
-     - 0.98
+     - 0.63
    * - tc_tile_nwell
-     - 0.90
+     - 0.59
    * - tc_mirror_n
-     - 1.54
+     - 0.60
    * - tc_mirror_p
-     - 1.49
+     - 0.56
    * - tc_mirror_n1
-     - 1.52
+     - 0.58
    * - tc_mirror_p1
-     - 1.00
+     - 0.58
    * - tc_pair_n2d
-     - 0.65
+     - 0.58
    * - tc_pair_p2s
-     - 0.69
+     - 0.58
    * - tc_res_pair2
-     - 0.87
+     - 0.58
    * - tc_res_pair
-     - 1.66
+     - 0.64
+   * - tc_res_diff
+     - 1.43
    * - tc_cap_pair2
-     - 1.06
+     - 0.59
    * - tc_cap_comp
-     - 1.58
+     - 0.65
