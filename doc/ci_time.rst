@@ -23,7 +23,7 @@ CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every i
      - 44.0
    * - whole CI
      - ``bash .ci/run`` with an empty HOME
-     - 590
+     - 563
 
 The gallery sign-off holds 20 cells, the pair, mirror, resistor and capacitor benches at seven corners, fourteen Monte Carlo rows of 40 samples at tt, and seven planted faults. In this run its spec check took 312 s and its faults 178 s; each of the seven faults rebuilds the gallery in a copy, and five of them run our own checks on it. The post amplifier and receiver configurations do not exist yet, so their corners, Monte Carlo and faults are not counted here. With the gallery at about 9 minutes, the 45-minute plan leaves about 35 minutes for them.
 

@@ -145,9 +145,9 @@ not exist yet says so and names the row of signoff/pending that keeps it open.
        one small size of each primitive. CI runs the configurations with the
        cores it has, and the budget is 45 minutes on 2 cores.
      - Partly built. "CI time" holds the measured times of the gallery
-       configuration, the only one that exists, and CI runs .ci/run: 590 s on
-       2 cores with 19 gallery cells, their benches at seven corners, eleven
-       Monte Carlo rows and six faults. The time of the post amplifier and
+       configuration, the only one that exists, and CI runs .ci/run: 563 s on
+       2 cores with 20 gallery cells, their benches at seven corners, fourteen
+       Monte Carlo rows and seven faults. The time of the post amplifier and
        receiver runs, their Monte Carlo and the faults not built yet is not
        measured, so the 60-minute limit is shown for the gallery alone. Each
        configuration adds its time when it is built (``postamp:*``,

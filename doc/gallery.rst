@@ -421,6 +421,8 @@ Hand figures for the mismatch, with d the unit sigma:
     .EFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEECDD.CCDFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEF.
     .FEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFDCC.DDCEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFEEFFE.
 
+The placer evens a pair's sums by one exchange of two units, and where that fails it moves up to three of the last pair's cells from pairs of rows to the middle row and tries again. That does not find a split for every set of counts: two pairs of 128 and 64 units on 3 rows are refused with an error that asks for another number of rows, although such a split exists. The case stays in tests/test_passives.py as a listed miss (marked xfail), and a placer that searches the splits would close it.
+
 **Wiring.** Each row is joined as a string of one row, its piece of each resistor running out and back on metal2 tracks above and below it. A resistor's chain runs through its rows from the top down, and its pieces join on metal3 straps outside the ring, those of the left-hand resistor of a pair on the left and its partner's on the right at the mirrored place. A piece with units on both sides of the middle crosses the middle, and so does its partner's, so the two would need two tracks and each would see other neighbours. They share one track instead, and the second jogs to the next track where the first lies, with the tracks on either side kept empty over that stretch and its mirror image. The middle dummies are tied to the ring by a metal3 strap down the middle column, and the dummies at the row ends by metal1 to the ring beside them. The gaps between rows follow the tracks of the two rows beside them, and gaps at equal distances from the middle row are made equal so that the rows lie symmetric about it.
 
 ``signoff run signoff/primitives.toml`` on the commit that added tc_res_diff gives, on the extracted netlist:
