@@ -1,7 +1,7 @@
 CI time
 =======
 
-CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every issue that changes a sign-off run measures it again on 2 cores and updates this page. The times below were measured on a fresh clone of the commit that added the planted case crowded_jog (after the difference amplifier's string), with every process pinned to two cores (``taskset -c 0,1``) and an empty HOME.
+CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every issue that changes a sign-off run measures it again on 2 cores and updates this page. The times below were measured on a fresh clone of the commit that added the planted case crowded_jog (after the difference amplifier's string; the whole CI on the next commit, which changed only the docs), with every process pinned to two cores (``taskset -c 0,1``) and an empty HOME.
 
 .. list-table:: Measured times on 2 cores
    :header-rows: 1
