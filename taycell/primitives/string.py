@@ -109,6 +109,9 @@ def _owners(needs, half_rows, late):
             for cell in slot:
                 owner[cell] = pair
             need -= len(slot)
+        if need:
+            raise ParameterError("resistors", f"pair {pair} of {needs} units a side found {need} cells too few "
+                                 f"in {width} columns")
     return owner
 
 
@@ -298,18 +301,16 @@ def draw_string(string, probe, layout):
     row_width = (columns - 1) * pitch + unit.width
 
     # joints: each resistor's chain turns at the bottom heads first, then the top ones
-    top, bottom, labels = {}, {}, {}
+    top, bottom = {}, {}
     heads = {}
     order = chains(letters, string.resistors)
     for resistor in string.resistors:
         nodes = string.nodes(resistor)
         places = [(column + 1) * pitch + unit.width // 2 for column in order[resistor.name]]
-        for index, (left, right) in enumerate(zip(places, places[1:])):
-            side = bottom if index % 2 == 0 else top
-            side[nodes[index + 1]] = (min(left, right), max(left, right))
-            labels[nodes[index + 1]] = side
+        for side, node, span in joints(places, nodes):
+            (top if side == "top" else bottom)[node] = span
         heads[resistor.start] = ("top", places[0])
-        heads[resistor.end] = ("top" if resistor.units % 2 == 0 else "bottom", places[-1])
+        heads[resistor.end] = (end_side(resistor.units), places[-1])
 
     # ends run to straps outside the ring: the first resistor of a mirrored pair to the left, its partner right
     strap_x, left_index, right_index = {}, 0, 0
@@ -351,7 +352,6 @@ def draw_string(string, probe, layout):
 
     # joints and end runs on metal2, reached from the heads by metal1 so that no track is crossed on metal2
     half = TRACK_NM // 2
-    size = rules["via1_width"]
     for side, segments in (("top", top), ("bottom", bottom)):
         head = unit.top if side == "top" else unit.bottom
         for net, (x1, x2) in segments.items():
@@ -359,11 +359,8 @@ def draw_string(string, probe, layout):
             rect = (x1 - VIA_END_NM, y - half, x2 + VIA_END_NM, y + half)
             layout.rect("metal2", *rect)
             for x in (x1, x2):
-                if x == strap_x.get(net):
-                    continue
-                reach = (row_y + head[1], y + size // 2) if side == "top" else (y - size // 2, row_y + head[3])
-                layout.rect("metal1", x - size // 2, reach[0], x + size // 2, reach[1])
-                via1(layout, rules, x, y)
+                if x != strap_x.get(net):
+                    head_stub(layout, rules, side, head, row_y, x, y)
             if net not in strap_x:
                 layout.label(net, "metal2", rect)
 
@@ -378,6 +375,27 @@ def draw_string(string, probe, layout):
         layout.pin(net, "metal3", strap)
     layout.pin(RAIL, "metal1", (outer[0], outer[1], outer[0] + ring_width, outer[3]))
     return outer
+
+
+def joints(places, nodes):
+    """(side, node, span) of each series joint of a chain through the units at x `places`, whose nodes
+    run from the chain's start to its end: the first joint at the bottom heads, then top and bottom in
+    turn."""
+    return [("bottom" if index % 2 == 0 else "top", nodes[index + 1], (min(left, right), max(left, right)))
+            for index, (left, right) in enumerate(zip(places, places[1:]))]
+
+
+def end_side(units):
+    """The heads at which a chain of `units` units ends; it starts at the top heads."""
+    return "top" if units % 2 == 0 else "bottom"
+
+
+def head_stub(layout, rules, side, head, row_y, x, y):
+    """Metal1 from a unit's head (a row at row_y) to a track at y, and via1 onto the track."""
+    size = rules["via1_width"]
+    reach = (row_y + head[1], y + size // 2) if side == "top" else (y - size // 2, row_y + head[3])
+    layout.rect("metal1", x - size // 2, reach[0], x + size // 2, reach[1])
+    via1(layout, rules, x, y)
 
 
 def track_y(side, track, row_y, height):
@@ -436,7 +454,6 @@ def draw_grid(string, probe, layout):
     columns = len(grid[0])
     row_width = (columns - 1) * pitch + unit.width
     half = TRACK_NM // 2
-    size = rules["via1_width"]
 
     pieces = piece_chains(string, grid)
     sides = ["left" if index % 2 == 0 else "right" for index in range(len(string.resistors))]
@@ -462,9 +479,9 @@ def draw_grid(string, probe, layout):
         for index, nodes in pieces[row]:
             name = string.resistors[index].name
             places = [column * pitch + unit.width // 2 for column in order[name]]
-            for step, (left, right) in enumerate(zip(places, places[1:])):
-                (bottom if step % 2 == 0 else top)[(nodes[step + 1], "")] = (min(left, right), max(left, right))
-            last_side = top if (len(nodes) - 1) % 2 == 0 else bottom
+            for side, node, span in joints(places, nodes):
+                (top if side == "top" else bottom)[(node, "")] = span
+            last_side = top if end_side(len(nodes) - 1) == "top" else bottom
             for net, side, x in ((nodes[0], top, places[0]), (nodes[-1], last_side, places[-1])):
                 side[(net, name)] = (min(x, strap_x[net]), max(x, strap_x[net]))
         channels.append({"top": top, "bottom": bottom})
@@ -542,9 +559,7 @@ def draw_grid(string, probe, layout):
                     if x == strap_x.get(net):
                         reach.setdefault(net, []).append(y_end)
                         continue
-                    span = (y0 + head[1], y_end + size // 2) if side == "top" else (y_end - size // 2, y0 + head[3])
-                    layout.rect("metal1", x - size // 2, span[0], x + size // 2, span[1])
-                    via1(layout, rules, x, y_end)
+                    head_stub(layout, rules, side, head, y0, x, y_end)
                 if net not in strap_x:
                     layout.label(net, "metal2", rect)
 
