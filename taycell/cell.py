@@ -3,8 +3,6 @@ from dataclasses import dataclass, field
 from taycell.errors import ParameterError
 from taycell.kit import device_kind
 
-TERMINALS = ("d", "g", "s", "b")
-
 
 @dataclass(frozen=True)
 class Device:
