@@ -1,6 +1,7 @@
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -8,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "check"))
 
 from drawn_cases import Case, check, write_case  # noqa: E402
 from taycell.checks import Failure  # noqa: E402
-from taycell.checks.balance import matched_exchanges, worst_difference  # noqa: E402
+from taycell.checks.balance import matched_exchanges, unpaired_groups, worst_difference  # noqa: E402
+from taycell.checks.run import Result, check_balance  # noqa: E402
 from taycell.checks.netlists import SchematicDevice, Transistor, read_extraction  # noqa: E402
 from taycell.errors import ToolError  # noqa: E402
 
@@ -175,11 +177,42 @@ def test_inner_nets_are_found_in_any_case(tmp_path):
     assert not found.passed()
 
 
-def test_mirror_with_one_output_fails(tmp_path):
+def test_mirror_with_one_output_of_the_reference_size_fails(tmp_path):
     reason = ("no exchange of the nets of group mirror is a symmetry of the schematic: MM0/MM1, MC0/MC1 "
               "(X0/X1, IREF/OUT1) would turn MM0 into 2 units of")
     with pytest.raises(Failure, match=re.escape(reason)):
         worst(tmp_path, schematic=mirror([2, 2]), text=BALANCED_MIRROR.read_text())
+
+
+@pytest.mark.parametrize("units", [[1, 2], [1, 4], [2, 1]], ids=["1_2", "1_4", "2_1"])
+def test_mirror_with_one_output_has_no_paired_nets(tmp_path, units):
+    schematic = mirror(units)
+
+    assert matched_exchanges(schematic) == []
+    assert unpaired_groups(schematic) == ["mirror", "cascode"]
+    assert worst(tmp_path, schematic=schematic, text=BALANCED_MIRROR.read_text()) is None
+
+
+def test_mirror_with_one_output_passes_its_column(tmp_path):
+    path = netlist(tmp_path, text=BALANCED_MIRROR.read_text())
+    record = SimpleNamespace(schematic=mirror([1, 2]), extraction=read_extraction(path, CELL), extraction_path=path)
+    result = Result("tc_mirror")
+
+    check_balance(record, result)
+
+    assert (result.balance_reason, result.balance, result.balance_nets) == ("", "-", "no paired nets")
+    assert result.balance_compared == "none in group mirror, none in group cascode"
+
+
+def test_pairs_of_one_group_are_compared_beside_a_group_with_none(tmp_path):
+    # the pair balances, and D1 to S 5.1 % over D2 fails while the unpaired M3 and M4 are not compared
+    schematic = PAIR + [device("M3", 2, "D3", "G3", "S", matched="other"),
+                        device("M4", 4, "D4", "G4", "S", matched="other")]
+    found = worst(tmp_path, {"D1 S": "9.49e-14"}, schematic=schematic)
+
+    assert unpaired_groups(schematic) == ["other"]
+    assert found.where() == "D1, D2 to S"
+    assert not found.passed()
 
 
 def test_exchange_that_moves_a_dummy_is_refused():
@@ -199,13 +232,11 @@ def test_devices_with_other_unit_counts_are_not_paired(tmp_path):
 
 
 @pytest.mark.parametrize("schematic, reason", [
-    ([device("M1", 2, "D1", "G1", "S"), device("M2", 4, "D2", "G2", "S")],
-     "group pair has no two devices with the same number of units (M1 2, M2 4)"),
     ([device("M1", 2, "D1", "G1", "S", matched=""), device("M2", 2, "D2", "G2", "S", matched="")],
      "the schematic names no matched group"),
     ([device("M1", 2, "G1", "G1", "S"), device("M2", 2, "D2", "G1", "S")],
      "M1 and M2 share net G1 on one terminal and pair it with D2 on d"),
-], ids=["unequal_units", "no_group", "shared_and_paired"])
+], ids=["no_group", "shared_and_paired"])
 def test_group_without_a_pair_to_compare_fails(tmp_path, schematic, reason):
     with pytest.raises(Failure, match=re.escape(reason)):
         worst(tmp_path, schematic=schematic)

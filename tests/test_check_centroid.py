@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "check"))
 from drawn_cases import Case, Group, check  # noqa: E402
 from taycell.checks import Failure  # noqa: E402
 from taycell.checks.centroid import spread  # noqa: E402
-from taycell.checks.extraction import Place  # noqa: E402
+from taycell.checks.layout import Place  # noqa: E402
 
 # one of four equal units moved by four times the wanted centroid offset
 OFFSETS = [
@@ -55,3 +55,20 @@ def test_group_of_one_device_fails():
 def test_device_without_units_fails():
     with pytest.raises(Failure, match="no unit of M2"):
         spread("pair", {"M1": [Place(0, 0, 1)], "M2": []})
+
+
+# a mirror's three devices, the reference at the middle and its outputs 6 nm and 2 nm off it, so that the
+# outputs' pair is the worst at 8 nm; once as the first pair that the check compares and once as the last
+MIRRORS = {
+    "worst_pair_first": {"MM1": [Place(-6, 0, 1)], "MM2": [Place(2, 0, 1)], "MM0": [Place(0, 0, 1)]},
+    "worst_pair_last": {"MM0": [Place(0, 0, 1)], "MM1": [Place(-6, 0, 1)], "MM2": [Place(2, 0, 1)]},
+}
+
+
+@pytest.mark.parametrize("places", MIRRORS.values(), ids=MIRRORS.keys())
+def test_worst_pair_of_three_devices_is_found(places):
+    found = spread("mirror", places)
+
+    assert found.distance == pytest.approx(8)
+    assert {found.first, found.second} == {"MM1", "MM2"}
+    assert not found.passed()

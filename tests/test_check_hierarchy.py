@@ -7,9 +7,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "check"))
 
 from drawn_cases import Case, Group, check, write_case  # noqa: E402
-from taycell.checks.extraction import LayoutReading  # noqa: E402
 from taycell.checks.groups import matched_groups  # noqa: E402
+from taycell.checks.layout import LayoutRecord  # noqa: E402
 from taycell.checks.netlists import read_schematic  # noqa: E402
+from taycell.checks.record import Folders, read_record  # noqa: E402
 from taycell.errors import ToolError  # noqa: E402
 
 PLACED = [Group(prefix="XB"), Group(prefix="XT")]
@@ -21,28 +22,29 @@ def schematic_of(folders, name="tc_check"):
 
 def test_placed_cells_are_flattened(tmp_path):
     folders = write_case(Case(instances=True, internal=("D1", "D2"), groups=PLACED), tmp_path)
-    schematic = schematic_of(folders)
-    reading = LayoutReading(folders["gds"] / "tc_check.gds")
-    reading.use_aliases(schematic.aliases)
+    record = read_record("tc_check", Folders(folders["gds"], folders["extracted"], folders["views"], folders["spice"]))
+    schematic = record.schematic
 
-    groups = matched_groups(schematic, reading.devices)
+    groups = matched_groups(record)
     by_name = {device.name: device for device in schematic}
 
     assert [group.name for group in groups] == ["XB/pair", "XT/pair"]
     assert [device.name for device in groups[1].devices] == ["XT/M1", "XT/M2"]
+    assert [unit.name for unit in groups[1].units["XT/M1"]] == ["XT/M1_1", "XT/M1_2", "XT/M1_3", "XT/M1_4"]
     assert by_name["XT/M1"].first.terminals() == {"d": "XT/D1", "g": "XT_G1", "s": "XT_S", "b": "VSS"}
     assert by_name["XB/MD"].first.terminals() == {"d": "VSS", "g": "VSS", "s": "VSS", "b": "VSS"}
     assert schematic.aliases["XT/G1"] == "XT_G1" and "XT/D1" not in schematic.aliases
+    assert (record.unplaced, record.strangers) == ([], [])
 
 
-def test_labels_of_two_instances_do_not_merge(tmp_path):
-    # D1 and D2 are inner nets of the pair cell, so only its own labels name them
+def test_units_of_two_instances_keep_their_paths(tmp_path):
     folders = write_case(Case(instances=True, internal=("D1", "D2"), groups=PLACED), tmp_path)
-    reading = LayoutReading(folders["gds"] / "tc_check.gds")
-    drains = {item.unit.d for item in reading.devices} | {item.unit.s for item in reading.devices}
+    layout = LayoutRecord(folders["gds"] / "tc_check.gds")
+    bottom, top = layout.units["XB/M1_1"], layout.units["XT/M1_1"]
 
-    assert {"XB/D1", "XB/D2", "XT/D1", "XT/D2"} <= drains
-    assert not drains & {"D1", "D2"}
+    assert len(layout.units) == 24
+    assert bottom.cell == top.cell
+    assert top.place.x - bottom.place.x > 0 and top.place.y == bottom.place.y
     assert check(Case(instances=True, internal=("D1", "D2"), groups=PLACED), tmp_path / "checked").passed()
 
 
@@ -74,8 +76,8 @@ def test_placed_cell_without_a_name_fails(tmp_path):
         instance.delete_property(61)
     layout.write(str(path))
 
-    with pytest.raises(ToolError, match="has no instance name"):
-        LayoutReading(path)
+    with pytest.raises(ToolError, match="without an instance name"):
+        LayoutRecord(path)
 
 
 def test_missing_cell_schematic_fails(tmp_path):

@@ -6,28 +6,41 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "check"))
 
 from drawn_cases import Case, check, write_case  # noqa: E402
-from taycell.checks import Failure  # noqa: E402
-from taycell.checks.groups import matched_groups  # noqa: E402
-from taycell.checks.netlists import SchematicDevice, Transistor  # noqa: E402
 
 BAD_INPUTS = [
     ("missing_gds", Case(gds="missing"), "no layout "),
     ("garbled_gds", Case(gds="garbled"), "KLayout cannot read "),
     ("missing_extraction", Case(extracted="missing"), "no netlist "),
     ("truncated_extraction", Case(extracted="truncated"), "has no .ends"),
-    ("extraction_disagrees", Case(extracted="disagree"), "the layout disagrees with Magic's extraction"),
+    ("garbled_device_card", Case(extracted="garbled"), "line 4 of "),
     ("no_matched_group", Case(marks=False), "the schematic names no matched group"),
-    ("unit_not_drawn", Case(undrawn_units=1),
-     "the layout has 4 devices with the model, size and nets of M1, and the schematic has 5 units"),
+    ("mark_with_a_space", Case(mark_text="pa ir"), "has 'ir' among its attributes, which is no key=value"),
+    ("quoted_mark_with_a_space", Case(mark_text='"pa ir"'), "marks M1_1 matched='pa ir', which is not one word"),
 ]
 
 
 @pytest.mark.parametrize("case, reason", [bad[1:] for bad in BAD_INPUTS], ids=[bad[0] for bad in BAD_INPUTS])
-def test_bad_input_fails_both_checks(tmp_path, case, reason):
+def test_bad_input_fails_every_column(tmp_path, case, reason):
     result = check(case, tmp_path)
 
-    assert reason in result.centroid_reason
-    assert reason in result.structure_reason
+    for found in (result.centroid_reason, result.structure_reason, result.balance_reason):
+        assert reason in found, found
+    assert (result.centroid, result.rows, result.balance) == ("-", "-", "-")
+    assert not result.passed()
+
+
+def test_garbled_card_names_its_file_and_line(tmp_path):
+    result = check(Case(extracted="garbled"), tmp_path)
+
+    assert result.balance_reason.startswith(f"line 4 of {tmp_path / 'extracted' / 'tc_check.spice'} gives w ")
+
+
+def test_unit_the_layout_does_not_place_fails(tmp_path):
+    result = check(Case(undrawn_units=1), tmp_path)
+
+    assert result.centroid_reason == ("group pair has unit XM1_5 of the schematic, which the layout does not "
+                                      "place")
+    assert result.structure_reason == "the layout places no unit M1_5 of the schematic"
     assert not result.passed()
 
 
@@ -54,12 +67,3 @@ def test_unknown_cell_is_a_usage_error(taycell, cases):
 
     assert done.returncode == 2
     assert done.stderr.startswith("taycell: cell: tc_nocell "), done.stderr
-
-
-def test_devices_that_cannot_be_told_apart_fail():
-    unit = Transistor("XM1_1", "sky130_fd_pr__nfet_g5v0d10v5", 5, 1, "D", "G", "S", "VSS")
-    twin = Transistor("XM2_1", "sky130_fd_pr__nfet_g5v0d10v5", 5, 1, "S", "G", "D", "VSS")
-    schematic = [SchematicDevice("M1", [unit], "pair"), SchematicDevice("M2", [twin], "pair")]
-
-    with pytest.raises(Failure, match="M1 and M2 have the same model, size and nets"):
-        matched_groups(schematic, [])

@@ -69,16 +69,39 @@ def test_structure_fault_fails(tmp_path, case, reason):
     assert not result.passed()
 
 
-# the array's pitch is 6 um, and a neighbour may stand 1.5 pitches away
-@pytest.mark.parametrize("channel, passes", [(2900, True), (3100, False)], ids=["8.9um", "9.1um"])
-def test_channel_between_columns_is_limited(tmp_path, channel, passes):
+# the array's pitch is 6 um; a column moved off it fails as off the pitch, and past 1.5 pitches its
+# neighbours count as missing too
+@pytest.mark.parametrize("channel, reason", [
+    (5, "unit C1_2 lies 5 nm off the pitch of row 1 (6.000 um)"),
+    (2900, "unit C1_2 lies 2900 nm off the pitch of row 1 (6.000 um)"),
+    (3100, "C2 has a unit at 8.000, 8.000 um with nothing on its right"),
+], ids=["5nm", "8.9um", "9.1um"])
+def test_column_off_the_pitch_fails(tmp_path, channel, reason):
     result = check(CapacitorCase(channel_nm=channel), tmp_path)
 
-    if passes:
-        assert result.structure_reason == ""
-    else:
-        assert result.structure_reason.startswith("C2 has a unit at 8.000, 8.000 um with nothing on its right"), \
-            result.structure_reason
+    assert result.structure_reason.startswith(reason), result.structure_reason
+
+
+def test_middle_dummy_of_a_resistor_row_passes(tmp_path):
+    result = check(ResistorCase(rows=("AB.BA",)), tmp_path)
+
+    assert (result.rows, result.dummies, result.structure_reason) == ("1", "3", "")
+
+
+MIDDLE_DUMMY_FAULTS = [
+    ("left_out_of_the_layout", ResistorCase(rows=("AB.BA",), undrawn=("RD_2",)),
+     "row 1 has 1 empty place on its pitch between R2_1 and R2_2, with no unit, dummy or tap column"),
+    ("left_out_of_both_views", ResistorCase(rows=("AB BA",)),
+     "row 1 has 1 empty place on its pitch between R2_1 and R2_2, with no unit, dummy or tap column"),
+]
+
+
+@pytest.mark.parametrize("case, reason", [fault[1:] for fault in MIDDLE_DUMMY_FAULTS],
+                         ids=[fault[0] for fault in MIDDLE_DUMMY_FAULTS])
+def test_missing_middle_dummy_fails(tmp_path, case, reason):
+    result = check(case, tmp_path)
+
+    assert result.structure_reason.startswith(reason), result.structure_reason
 
 
 def capacitor(name, units, top, bottom, matched="cap"):

@@ -7,16 +7,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "check"))
 
 from drawn_cases import Case, Group, check  # noqa: E402
 
+# a ring side is 600 nm wide with its cuts in the middle, so a cut's edge lies 215 nm from the side's edge;
+# a stretch of g nm between two cuts leaves a point sqrt((g / 2)^2 + 215^2) from the nearest, which passes
+# 1.0 um at g = 1953 nm
 FAULTS = [
     ("one_end_dummy", Case(groups=[Group(drop_right_dummy=True)]), "no tied-off dummy at the right end of row 1"),
+    ("dummy_one_step_out", Case(groups=[Group(right_dummy_shift_nm=5)]),
+     "unit MD_2 lies 5 nm off the pitch of row 1 (3.000 um)"),
     ("dummy_two_steps_out", Case(groups=[Group(right_dummy_shift_nm=10)]),
-     "no tied-off dummy at the right end of row 1"),
+     "unit MD_2 lies 10 nm off the pitch of row 1 (3.000 um)"),
     ("long_dummy", Case(groups=[Group(left_dummy_l_nm=2000)]),
-     "dummy of W/L 2/2 at the left end of row 1 differs from the units' 2/1"),
+     "dummy ML_1 of W/L 2/2 at the left end of row 1 differs from the units' 2/1"),
     ("ring_gap", Case(groups=[Group(ring_gap=True)]), "no closed tap ring around group pair"),
-    ("ring_without_cuts", Case(groups=[Group(ring_cuts=False)]), "ring around group pair has a side without contacts"),
-    ("cuts_stop_for_2500nm", Case(groups=[Group(cut_gap_nm=2500)]),
-     "ring around group pair has a side without contacts"),
+    ("ring_without_cuts", Case(groups=[Group(ring_cuts=False)]),
+     "tap ring of group pair, with its bars and columns, has a stretch without contacts"),
+    ("bar_without_cuts", Case(groups=[Group(bar_cuts=False)]),
+     "tap ring of group pair, with its bars and columns, has a stretch without contacts"),
+    ("cuts_stop_for_1955nm", Case(groups=[Group(cut_gap_nm=1955)]),
+     "tap ring of group pair, with its bars and columns, has a stretch without contacts"),
     ("ring_on_other_net", Case(polarity="p", groups=[Group(ring_net="VNW", ring_own_well=True)]),
      "ring around group pair is on net VNW, the group's body is VDD"),
     ("n_ring_around_nfets", Case(groups=[Group(rings=("other",))]),
@@ -28,6 +36,16 @@ FAULTS = [
     ("body_on_source_ring_on_vdd",
      Case(polarity="p", body="source", groups=[Group(ring_net="VDD", ring_own_well=True)]),
      "ring around group pair is on net VDD, the group's body is S"),
+    ("end_unit_one_step_along", Case(groups=[Group(shift={"M1_1": (5, 0)})]),
+     "unit M1_1 lies 5 nm off the pitch of row 1 (3.000 um)"),
+    ("end_unit_one_step_back", Case(groups=[Group(shift={"M1_1": (-5, 0)})]),
+     "unit M1_1 lies -5 nm off the pitch of row 1 (3.000 um)"),
+    ("inner_unit_one_step_along", Case(groups=[Group(shift={"M2_1": (5, 0)})]),
+     "unit M2_1 lies 5 nm off the pitch of row 1 (3.000 um)"),
+    ("inner_unit_one_step_across", Case(groups=[Group(shift={"M2_1": (0, 5)})]),
+     "unit M2_1 lies 5 nm off the line of row 1"),
+    ("last_unit_one_step_down", Case(groups=[Group(shift={"M1_4": (0, -5)})]),
+     "unit M1_4 lies -5 nm off the line of row 2"),
 ]
 
 
@@ -53,9 +71,8 @@ def test_pfet_pair_with_its_body_on_source_passes(tmp_path):
     assert result.passed()
 
 
-# cuts 1.8 um apart leave every point of the ring's edge within 1.0 um of one
 PASSING = {"tap_column": Group(tap_column=2), "one_unit_rows": Group(rows=("A", "B")),
-              "cuts_stop_for_1800nm": Group(cut_gap_nm=1800), "dummy_one_step_out": Group(right_dummy_shift_nm=5)}
+           "cuts_stop_for_1950nm": Group(cut_gap_nm=1950), "unit_back_on_its_pitch": Group(shift={"M1_2": (0, 0)})}
 
 
 @pytest.mark.parametrize("group", PASSING.values(), ids=PASSING.keys())
@@ -71,3 +88,17 @@ def test_fault_fails(tmp_path, case, reason):
 
     assert result.structure_reason.startswith(reason), result.structure_reason
     assert not result.passed()
+
+
+def test_dropped_dummy_is_named(tmp_path):
+    result = check(Case(groups=[Group(drop_right_dummy=True)]), tmp_path)
+
+    assert "(and 1 more)" in result.structure_reason
+    assert result.rows == "2"
+
+
+def test_unit_off_its_line_stays_in_its_row(tmp_path):
+    result = check(Case(groups=[Group(shift={"M2_1": (0, 10)})]), tmp_path)
+
+    assert result.rows == "2"
+    assert result.structure_reason.startswith("unit M2_1 lies 10 nm off the line of row 1")

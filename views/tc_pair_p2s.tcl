@@ -260,6 +260,7 @@ tc_pin D1 metal3 -3.800 0.380 -3.000 14.620
 tc_pin S metal3 -5.200 0.380 -4.400 14.620
 tc_pin G2 metal3 11.460 0.380 12.260 14.620
 tc_pin D2 metal3 12.860 0.380 13.660 14.620
+tc_label S metal1 -0.600 -0.600 0.000 15.600
 
 select top cell
 gds datestamp 0

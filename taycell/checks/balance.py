@@ -162,21 +162,26 @@ def grow(start, candidates):
     return Exchange(swap, pairs)
 
 
+def twins(members):
+    """Pairs of devices of one group with equal unit counts, whose exchange may pair their nets."""
+    return [(first, second) for first, second in combinations(members, 2) if len(first.units) == len(second.units)]
+
+
+def unpaired_groups(schematic):
+    """Marks of the groups with no two devices of equal unit counts, which have no paired nets to compare."""
+    return [mark for mark in matched_marks(schematic)
+            if not twins([device for device in schematic if device.matched == mark])]
+
+
 def matched_exchanges(schematic):
     """Exchanges of nets that start from two devices of a matched group with equal unit counts and are
-    symmetries of the schematic, each once. A group that takes part in none fails."""
-    marks = matched_marks(schematic)
+    symmetries of the schematic, each once. A group with such devices that takes part in none fails; a group
+    with none has no paired nets and takes part in none."""
+    marks = [mark for mark in matched_marks(schematic) if mark not in unpaired_groups(schematic)]
 
     candidates, refused = [], {mark: [] for mark in marks}
     for mark in marks:
-        members = [device for device in schematic if device.matched == mark]
-        twins = [(first, second) for first, second in combinations(members, 2)
-                 if len(first.units) == len(second.units)]
-        if not twins:
-            counts = ", ".join(f"{device.name} {len(device.units)}" for device in members)
-            raise Failure(f"group {mark} has no two devices with the same number of units ({counts}), "
-                          f"so no nets to compare")
-        for pair in twins:
+        for pair in twins([device for device in schematic if device.matched == mark]):
             swap, reason = exchange(*pair)
             if swap is None:
                 refused[mark].append(reason)
@@ -209,10 +214,15 @@ def matched_exchanges(schematic):
 
 
 def worst_difference(schematic, extraction, path, exchanges=None):
-    """The comparison nearest to or furthest past its limit, over every exchanged pair of nets.
+    """The comparison nearest to or furthest past its limit, over every exchanged pair of nets, or None
+    where there is no exchange.
 
     Schematic nets are found in the extraction by net_key and shown by their flattened schematic names.
     """
+    if exchanges is None:
+        exchanges = matched_exchanges(schematic)
+    if not exchanges:
+        return None
     if not extraction.capacitors:
         raise Failure(f"{path} lists no wiring capacitors")
     shown = {net_key(net): net for net in extraction.nets()}
@@ -227,8 +237,6 @@ def worst_difference(schematic, extraction, path, exchanges=None):
         totals[first] += value
         totals[second] += value
 
-    if exchanges is None:
-        exchanges = matched_exchanges(schematic)
     named = {net_key(net) for net in extraction.nets()}
     compared = []
     for symmetry in exchanges:

@@ -1,6 +1,5 @@
-"""Matched groups of the schematic, tied to the layout units that carry their nets."""
+"""Matched groups of the schematic, with the placed units that carry their names."""
 
-from collections import Counter
 from dataclasses import dataclass
 
 from taycell.checks import Failure
@@ -11,6 +10,7 @@ class Group:
     name: str
     devices: list
     units: dict
+    missing: list
 
     @property
     def family(self):
@@ -39,35 +39,19 @@ def matched_marks(schematic):
     return marks
 
 
-def matched_groups(schematic, layout):
-    """Groups in schematic order, each device with the layout units that match its own.
-
-    A layout unit belongs to a schematic unit when model, size and nets agree, with source and drain, or the
-    two ends of a resistor, as an unordered pair. Unlabelled nets are unknown, so a unit on one never matches.
-    """
-    marks = matched_marks(schematic)
-
-    for device in (device for device in schematic if device.matched):
-        signatures = {unit.signature() for unit in device.units}
-        twins = [other.name for other in schematic
-                 if other is not device and signatures & {unit.signature() for unit in other.units}]
-        if twins:
-            raise Failure(f"{device.name} and {twins[0]} have the same model, size and nets, so the layout cannot "
-                          f"tell their units apart")
-
-    unknown = sum(1 for item in layout if None in item.unit.terminals().values())
+def matched_groups(record):
+    """Groups in schematic order, each device with the placed units of its own unit names."""
     groups = []
-    for mark in marks:
-        members = [device for device in schematic if device.matched == mark]
-        units = {}
+    for mark in matched_marks(record.schematic):
+        members = [device for device in record.schematic if device.matched == mark]
+        units, missing = {}, []
         for device in members:
-            wanted = Counter(unit.signature() for unit in device.units)
-            found = [item for item in layout if item.unit.signature() in wanted]
-            have = Counter(item.unit.signature() for item in found)
-            if have != wanted:
-                hint = f" ({unknown} layout units have an unlabelled terminal net)" if unknown else ""
-                raise Failure(f"the layout has {len(found)} devices with the model, size and nets of {device.name}, "
-                              f"and the schematic has {len(device.units)} units{hint}")
-            units[device.name] = found
-        groups.append(Group(mark, members, units))
+            units[device.name] = []
+            for unit in device.units:
+                placed = record.unit_of(unit)
+                if placed is None:
+                    missing.append(unit.name)
+                else:
+                    units[device.name].append(placed)
+        groups.append(Group(mark, members, units, missing))
     return groups

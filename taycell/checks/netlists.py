@@ -10,7 +10,7 @@ from taycell.kit import DEVICES
 
 _UNIT = re.compile(r"^X(?P<device>\w+)_(?P<unit>\d+)$", re.IGNORECASE)
 _COMPONENT = re.compile(r"^C \{(?P<symbol>[^}]*)\} \S+ \S+ \S+ \S+ \{(?P<attributes>[^}]*)\}", re.MULTILINE)
-_ATTRIBUTE = re.compile(r"(?:^|\s)(?P<key>name|matched)=(?P<value>[^\s\"']+)")
+_MARK = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 # SPICE reads a trailing F after the scale (2.1fF) as a unit, and a lone F (2.1F) as femto
@@ -395,7 +395,8 @@ def read_extracted(path, cell):
 
 
 def read_marks(path):
-    """Matched mark of every unit instance of an xschem schematic, by instance name."""
+    """Matched mark of every unit instance of an xschem schematic, by instance name. Attributes are read
+    whole: a word that is not key=value, or a mark that is not one word, is refused with its line."""
     if not path.is_file():
         raise ToolError(f"no schematic {path}")
     text = path.read_text(errors="replace")
@@ -405,10 +406,22 @@ def read_marks(path):
     for found in _COMPONENT.finditer(text):
         if found["symbol"].endswith(("ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym")):
             continue
-        attributes = dict((match["key"], match["value"]) for match in _ATTRIBUTE.finditer(found["attributes"]))
+        line = text.count("\n", 0, found.start()) + 1
+        try:
+            words = shlex.split(found["attributes"])
+        except ValueError as exc:
+            raise ToolError(f"line {line} of {path} has attributes that cannot be read: {exc}") from exc
+        loose = [word for word in words if "=" not in word]
+        if loose:
+            raise ToolError(f"line {line} of {path} has {loose[0]!r} among its attributes, which is no key=value")
+        attributes = dict(word.split("=", 1) for word in words)
         if "name" not in attributes:
-            raise ToolError(f"{path} has a {found['symbol']} without a name")
-        marks[attributes["name"]] = attributes.get("matched", "")
+            raise ToolError(f"line {line} of {path} places {found['symbol']} without a name")
+        mark = attributes.get("matched", "")
+        if mark and not _MARK.match(mark):
+            raise ToolError(f"line {line} of {path} marks {attributes['name']} matched={mark!r}, which is not one "
+                            f"word")
+        marks[attributes["name"]] = mark
     return marks
 
 

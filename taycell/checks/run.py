@@ -1,32 +1,24 @@
-"""The check command: read each cell's views, run the three checks and print their tables."""
+"""The check command: read each cell's inputs once, run the three checks and print their tables."""
 
-from collections import Counter
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from taycell.checks import Failure
-from taycell.checks.balance import matched_exchanges, worst_difference
+from taycell.checks.balance import matched_exchanges, unpaired_groups, worst_difference
 from taycell.checks.centroid import largest_spread
-from taycell.checks.extraction import LayoutReading
 from taycell.checks.groups import matched_groups
-from taycell.checks.netlists import flat_name, net_key, read_extracted, read_extraction, read_schematic
+from taycell.checks.netlists import flat_name
+from taycell.checks.record import Folders, read_record
 from taycell.checks.structure import check_ring, check_rows, check_surround, size_text
 from taycell.errors import ToolError
 from taycell.kit import DEVICES
 from taycell.layout import GRID_NM
 
+__all__ = ["Folders", "check_cell", "check_cells"]
+
 TAP_OF_POLARITY = {"n": "p", "p": "n"}
 SHOWN_PAIRS = 6
-
-
-@dataclass(frozen=True)
-class Folders:
-    gds: Path
-    extracted: Path
-    views: Path
-    spice: Path
 
 
 @dataclass
@@ -47,45 +39,8 @@ class Result:
     def passed(self):
         return not self.centroid_reason and not self.structure_reason and not self.balance_reason
 
-
-def keyed(unit):
-    return unit.moved(net_key)
-
-
-def agree(reading, extracted, path):
-    """The layout reading and Magic's extraction hold the same units, by model, size and labelled nets.
-
-    signoff names the extracted nets after the schematic, so the reading must already use the schematic's
-    names for the ports of placed cells. Nets are compared flattened and in lower case.
-    """
-    known = {net_key(name) for name in reading.labels()}
-    examples = {}
-
-    def counted(units):
-        found = Counter()
-        for unit in units:
-            signature = keyed(unit).signature(known)
-            found[signature] += 1
-            examples.setdefault(signature, keyed(unit))
-        return found
-
-    ours = counted(item.unit for item in reading.devices)
-    theirs = counted(extracted)
-    if ours == theirs:
-        return
-
-    def describe(signatures):
-        return examples[min(signatures, key=str)].text(known)
-
-    only_ours, only_theirs = ours - theirs, theirs - ours
-    parts = []
-    if only_ours:
-        parts.append(f"the layout has {sum(only_ours.values())} device(s) that {path} lacks, "
-                     f"first {describe(only_ours)}")
-    if only_theirs:
-        parts.append(f"{path} has {sum(only_theirs.values())} device(s) that the layout reading lacks, "
-                     f"first {describe(only_theirs)}")
-    raise Failure("the layout disagrees with Magic's extraction: " + "; ".join(parts))
+    def fail_all(self, reason):
+        self.centroid_reason = self.structure_reason = self.balance_reason = reason
 
 
 def tap_kind(group):
@@ -111,35 +66,41 @@ def dummy_net(group, size, schematic):
     return nets[0]
 
 
-def structure(group, reading, schematic):
-    """Rows and tap ring of one group, or the dummies all round a capacitor array: (rows, dummies, what was
-    checked, reasons)."""
+def size_of(unit):
+    return (unit.unit.model, *unit.unit.size)
+
+
+def structure(group, record):
+    """Rows, end dummies and tap ring of one group, or the rows and the dummies all round a capacitor array:
+    (rows, dummies, what was checked, reasons)."""
     sizes = group.sizes()
     if len(sizes) != 1:
         listed = ", ".join(f"{model} {size_text((w, l))}" for model, w, l in sizes)
         return 0, [], "-", [f"group {group.name} mixes unit sizes {listed}"]
-    model, *size = sizes[0]
-    size = tuple(size)
+    size = sizes[0]
     units = group.layout_units()
     chosen = {id(unit) for unit in units}
-    others = [item for item in reading.devices if id(item) not in chosen]
+    others = [unit for unit in record.units.values()
+              if id(unit) not in chosen and unit.unit.family == group.family]
+    layout = record.layout
 
     if group.family == "cap":
-        net = dummy_net(group, size, schematic)
-        report = check_surround(group.units, [item for item in others if item.unit.family == "cap"], size, net,
-                                reading.dbu_nm)
-        return report.rows, report.dummies, "dummies all round", report.reasons
+        net = dummy_net(group, size[1:], record.schematic)
+        rows = check_rows(units, others, size_of, lambda unit: unit.unit.tied_to(net), size, db.Region(),
+                          layout.dbu_nm)
+        report = check_surround(group.units, others, size[1:], net, layout.dbu_nm)
+        return rows.rows, report.dummies, "dummies all round", report.reasons + rows.reasons
 
     bodies = sorted({device.first.b for device in group.devices})
     if len(bodies) != 1:
         return 0, [], "-", [f"group {group.name} mixes body nets {', '.join(bodies)}"]
-    tied = [item for item in others if item.unit.model == model and item.unit.tied_to(group.body)]
-    report = check_rows(units, tied, size, lambda item: item.unit.size)
-    areas = db.Region()
-    for item in units + report.dummies:
-        areas += item.area
     kind = tap_kind(group)
-    reasons = report.reasons + check_ring(group.name, kind, group.body, areas, reading)
+    report = check_rows(units, others, size_of, lambda unit: unit.unit.tied_to(group.body), size,
+                        layout.taps[kind], layout.dbu_nm)
+    areas = db.Region()
+    for unit in units + report.dummies:
+        areas += unit.area
+    reasons = report.reasons + check_ring(group.name, kind, group.body, areas, record)
     return report.rows, report.dummies, f"end dummies, {kind} ring", reasons
 
 
@@ -151,16 +112,21 @@ def compared_text(exchange, schematic):
     return f"{pairs[0]}, {pairs[1]}, ..., {pairs[-1]} ({len(pairs)} pairs)"
 
 
-def check_balance(cell, folders, result):
-    """Wiring balance from the schematic and Magic's extraction alone, so a missing layout leaves it running."""
-    extracted_path = folders.extracted / f"{cell}.spice"
+def check_balance(record, result):
+    """Wiring balance of every exchange of matched nets; a cell whose groups have no two equal devices has no
+    paired nets, which passes."""
     try:
-        schematic = read_schematic(folders.views / f"{cell}.sch", folders.spice / f"{cell}.spice", cell)
-        exchanges = matched_exchanges(schematic)
-        result.balance_compared = ", ".join(compared_text(found, schematic) for found in exchanges)
-        worst = worst_difference(schematic, read_extraction(extracted_path, cell), extracted_path, exchanges)
-    except (Failure, ToolError, OSError, UnicodeError) as exc:
+        exchanges = matched_exchanges(record.schematic)
+        alone = unpaired_groups(record.schematic)
+        shown = [compared_text(found, record.schematic) for found in exchanges]
+        shown += [f"none in group {mark}" for mark in alone]
+        result.balance_compared = ", ".join(shown)
+        worst = worst_difference(record.schematic, record.extraction, record.extraction_path, exchanges)
+    except (Failure, ToolError) as exc:
         result.balance_reason = str(exc)
+        return
+    if worst is None:
+        result.balance_nets = "no paired nets"
         return
     result.balance = f"{worst.difference:.2f} fF"
     result.balance_percent = f"{worst.percent:.1f} %"
@@ -169,46 +135,58 @@ def check_balance(cell, folders, result):
         result.balance_reason = f"wiring differs: {worst.values()} (limit {worst.limit:.2f} fF)"
 
 
-def check_cell(cell, folders):
-    result = Result(cell)
-    check_balance(cell, folders, result)
+def check_centroid(groups, result):
+    missing = [(group.name, name) for group in groups for name in group.missing]
+    if missing:
+        group, name = missing[0]
+        more = f" (and {len(missing) - 1} more)" if len(missing) > 1 else ""
+        result.centroid_reason = f"group {group} has unit {name} of the schematic, which the layout does not place{more}"
+        return
     try:
-        reading = LayoutReading(folders.gds / f"{cell}.gds")
-        schematic = read_schematic(folders.views / f"{cell}.sch", folders.spice / f"{cell}.spice", cell)
-        reading.use_aliases(schematic.aliases)
-        extracted_path = folders.extracted / f"{cell}.spice"
-        agree(reading, read_extracted(extracted_path, cell), extracted_path)
-        groups = matched_groups(schematic, reading.devices)
-    except (Failure, ToolError, OSError, RuntimeError, UnicodeError) as exc:
-        result.centroid_reason = result.structure_reason = str(exc)
-        return result
-
-    try:
-        worst = largest_spread({group.name: {name: [item.place for item in found]
+        worst = largest_spread({group.name: {name: [unit.place for unit in found]
                                              for name, found in group.units.items()} for group in groups})
-        result.centroid = f"{worst.distance:.1f} nm"
-        if not worst.passed():
-            result.centroid_reason = (f"centroids differ by {worst.distance:.1f} nm in group {worst.group} "
-                                      f"({worst.first} and {worst.second}), more than the {GRID_NM} nm grid")
     except Failure as exc:
         result.centroid_reason = str(exc)
+        return
+    result.centroid = f"{worst.distance:.1f} nm"
+    if not worst.passed():
+        result.centroid_reason = (f"centroids differ by {worst.distance:.1f} nm in group {worst.group} "
+                                  f"({worst.first} and {worst.second}), more than the {GRID_NM} nm grid")
 
+
+def check_structure(record, groups, result):
     rows, dummies, checked, reasons = 0, 0, [], []
     try:
         for group in groups:
-            found_rows, found_dummies, found_checked, found_reasons = structure(group, reading, schematic)
+            found_rows, found_dummies, found_checked, found_reasons = structure(group, record)
             rows += found_rows
             dummies += len(found_dummies)
             if found_checked not in checked:
                 checked.append(found_checked)
             reasons += found_reasons
-    except (Failure, RuntimeError) as exc:
+    except Failure as exc:
         reasons.append(str(exc))
+    reasons += [f"the layout places no unit {name} of the schematic" for name in record.unplaced]
+    reasons += [f"the layout places {name}, which is no unit of the schematic" for name in record.strangers]
     result.rows, result.dummies = str(rows), str(dummies)
     result.checked = "; ".join(checked) or "-"
     if reasons:
         more = f" (and {len(reasons) - 1} more)" if len(reasons) > 1 else ""
         result.structure_reason = reasons[0] + more
+
+
+def check_cell(cell, folders):
+    """One row of the three tables. An input that is missing, unreadable or garbled fails every column."""
+    result = Result(cell)
+    try:
+        record = read_record(cell, folders)
+        groups = matched_groups(record)
+    except (Failure, ToolError, OSError, RuntimeError, UnicodeError) as exc:
+        result.fail_all(str(exc))
+        return result
+    check_centroid(groups, result)
+    check_structure(record, groups, result)
+    check_balance(record, result)
     return result
 
 

@@ -1,13 +1,12 @@
 import math
+from collections import Counter
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from taycell.checks.centroid import SLACK_NM
-from taycell.layout import GRID_NM
+from taycell.checks import Failure
 
 CONTACT_REACH_NM = 1000
-SAMPLE_STEP_NM = 250
 REACH_PITCHES = 1.5
 
 
@@ -22,58 +21,165 @@ def size_text(size):
     return f"{size[0]:g}/{size[1]:g}"
 
 
+def um_text(value_nm):
+    return f"{value_nm / 1000:.3f}"
+
+
+# rows, their line and pitch
+
+def middle_y(unit):
+    return (unit.frame[1] + unit.frame[3]) / 2
+
+
+def height(unit):
+    return unit.frame[3] - unit.frame[1]
+
+
 def rows_of(units):
-    """Units grouped by the y of their centroids, bottom row first, each row ordered by x."""
+    """Units grouped into rows by the middle of their frames, bottom row first, each row ordered by x. A unit
+    belongs to a row when its middle lies within half a unit's height of the row's first unit, so that a
+    unit moved off its row's line is still read as part of it."""
     rows = []
-    for unit in sorted(units, key=lambda item: item.place.y):
-        if rows and abs(unit.place.y - rows[-1][0].place.y) <= GRID_NM + SLACK_NM:
+    for unit in sorted(units, key=middle_y):
+        if rows and abs(middle_y(unit) - middle_y(rows[-1][0])) < height(rows[-1][0]) / 2:
             rows[-1].append(unit)
         else:
             rows.append([unit])
-    return [sorted(row, key=lambda item: item.place.x) for row in rows]
+    return [sorted(row, key=lambda item: item.frame[0]) for row in rows]
 
 
-def check_rows(units, tied, size, size_of):
-    """Every row of `units` must end in a dummy from `tied` on both sides, of `size` and beside its unit.
+def most_common(values):
+    """The most common value, the least of those that are equally common."""
+    counts = Counter(values)
+    top = max(counts.values())
+    return min(value for value, count in counts.items() if count == top)
 
-    A row may hold tap columns, so the pitch that a dummy is held to is the smallest one between two
-    neighbouring units of its row.
-    """
+
+def signed(offset, pitch):
+    """An offset from a lattice of `pitch`, as the nearest signed distance."""
+    offset %= pitch
+    return offset - pitch if offset > pitch / 2 else offset
+
+
+@dataclass
+class Row:
+    """One row of a group: its number, the group's units in it, and every placed unit on its line from the
+    dummy beside the first unit to the dummy beside the last."""
+
+    number: int
+    units: list
+    run: list = field(default_factory=list)
+    line: tuple = ()
+    pitch: int = 0
+
+
+def column_between(first, second, line, taps):
+    """Whether a tap column crosses the whole row between two units."""
+    if second.frame[0] <= first.frame[2]:
+        return False
+    box = db.Region(db.Box(first.frame[2], line[0], second.frame[0], line[1]))
+    for piece in (taps & box).each_merged():
+        found = piece.bbox()
+        if found.bottom <= line[0] and found.top >= line[1]:
+            return True
+    return False
+
+
+def check_row(row, others, taps, dbu_nm, reasons):
+    """Line, pitch and holes of one row, and the run of units from one end dummy to the other."""
+    lines = Counter((unit.frame[1], unit.frame[3]) for unit in row.units)
+    row.line = most_common(lines.elements())
+    for unit in row.units:
+        if (unit.frame[1], unit.frame[3]) != row.line:
+            reasons.append(f"unit {unit.name} lies {(unit.frame[1] - row.line[0]) * dbu_nm:g} nm off the line "
+                           f"of row {row.number}")
+
+    middle = (row.line[0] + row.line[1]) / 2
+    band = [unit for unit in others if abs(middle_y(unit) - middle) < (row.line[1] - row.line[0]) / 2]
+    members = sorted(row.units + band, key=lambda unit: unit.frame[0])
+    first = members.index(row.units[0])
+    last = members.index(row.units[-1])
+    near = members[max(first - 1, 0):last + 2]
+    gaps = [right.frame[0] - left.frame[0] for left, right in zip(near, near[1:])]
+    if not gaps:
+        row.run = list(row.units)
+        return
+    for left, right in zip(members, members[1:]):
+        if right.frame[0] == left.frame[0]:
+            reasons.append(f"units {left.name} and {right.name} stand on one place in row {row.number}")
+    row.pitch = most_common(gaps)
+    if row.pitch <= 0:
+        row.run = list(row.units)
+        return
+
+    # the units beside the ends belong to the row when they stand on its pitch, or near it, or past a column
+    def beside(outer, inner):
+        gap = abs(inner.frame[0] - outer.frame[0])
+        left, right = sorted((outer, inner), key=lambda unit: unit.frame[0])
+        return gap < 1.5 * row.pitch or column_between(left, right, row.line, taps)
+
+    start = first - 1 if first > 0 and beside(members[first - 1], members[first]) else first
+    end = last + 1 if last + 1 < len(members) and beside(members[last + 1], members[last]) else last
+    row.run = members[start:end + 1]
+
+    # segments between tap columns, each on a lattice of the row's pitch
+    segments = [[row.run[0]]]
+    for left, right in zip(row.run, row.run[1:]):
+        if right.frame[0] - left.frame[0] > row.pitch and column_between(left, right, row.line, taps):
+            segments.append([right])
+        else:
+            segments[-1].append(right)
+    for segment in segments:
+        residues = Counter(unit.frame[0] % row.pitch for unit in segment)
+        top = max(residues.values())
+        lattice = segment[0].frame[0] % row.pitch
+        if residues[lattice] < top:
+            lattice = most_common(residues.elements())
+        on = []
+        for unit in segment:
+            offset = signed(unit.frame[0] - lattice, row.pitch)
+            if offset:
+                reasons.append(f"unit {unit.name} lies {offset * dbu_nm:g} nm off the pitch of row {row.number} "
+                               f"({um_text(row.pitch * dbu_nm)} um)")
+            else:
+                on.append(unit)
+        for left, right in zip(on, on[1:]):
+            places = (right.frame[0] - left.frame[0]) // row.pitch - 1
+            if places > 0:
+                reasons.append(f"row {row.number} has {places} empty place{'s' if places > 1 else ''} on its "
+                               f"pitch between {left.name} and {right.name}, with no unit, dummy or tap column")
+
+
+def check_rows(units, others, size_of, tied, size, taps, dbu_nm):
+    """Every row of `units` lies on one line and one pitch, with no empty place, and ends in a tied-off dummy
+    of `size` on both sides. `others` are the other placed units that may stand in a row, `tied` tells a
+    dummy, and `taps` holds the tap columns that may break a row."""
     report = RowReport()
-    rows = rows_of(units)
+    rows = [Row(number, found) for number, found in enumerate(rows_of(units), 1)]
     report.rows = len(rows)
-    for number, row in enumerate(rows, 1):
-        y = row[0].place.y
-        beside = [item for item in tied if abs(item.place.y - y) <= GRID_NM + SLACK_NM]
-        left = max((item for item in beside if item.place.x < row[0].place.x),
-                   key=lambda item: item.place.x, default=None)
-        right = min((item for item in beside if item.place.x > row[-1].place.x),
-                    key=lambda item: item.place.x, default=None)
-        ends = {
-            "left": (left, row[0].place.x - left.place.x if left else None),
-            "right": (right, right.place.x - row[-1].place.x if right else None),
-        }
-        gaps = [second.place.x - first.place.x for first, second in zip(row, row[1:])]
-
-        for side, other in (("left", "right"), ("right", "left")):
-            dummy, distance = ends[side]
-            if dummy is None:
-                report.reasons.append(f"no tied-off dummy at the {side} end of row {number}")
-                continue
-            if size_of(dummy) != size:
-                report.reasons.append(f"dummy of W/L {size_text(size_of(dummy))} at the {side} end of row {number} "
-                                      f"differs from the units' {size_text(size)}")
-                continue
-            # a row of one unit holds each dummy to the distance of the dummy on its other side
-            limit = min(gaps) if gaps else ends[other][1]
-            if limit is None or distance > limit + GRID_NM + SLACK_NM:
-                report.reasons.append(f"no tied-off dummy at the {side} end of row {number}: the nearest is "
-                                      f"{distance / 1000:.3f} um from its unit, the row pitch is "
-                                      f"{'unknown' if limit is None else f'{limit / 1000:.3f} um'}")
-                continue
-            report.dummies.append(dummy)
+    for row in rows:
+        placing = []
+        check_row(row, others, taps, dbu_nm, placing)
+        chosen = {id(unit) for unit in row.units}
+        ends = {"left": row.run[0], "right": row.run[-1]}
+        for side, unit in ends.items():
+            if id(unit) in chosen:
+                report.reasons.append(f"no tied-off dummy at the {side} end of row {row.number}")
+            elif not tied(unit):
+                report.reasons.append(f"{unit.name} at the {side} end of row {row.number} is not a tied-off dummy")
+            elif size_of(unit) != size:
+                report.reasons.append(f"dummy {unit.name} of W/L {size_text(size_of(unit)[1:])} at the {side} end "
+                                      f"of row {row.number} differs from the units' {size_text(size[1:])}")
+            else:
+                report.dummies.append(unit)
+        for unit in row.run[1:-1]:
+            if id(unit) not in chosen and tied(unit) and size_of(unit) == size:
+                report.dummies.append(unit)
+        report.reasons += placing
     return report
 
+
+# dummies all round a capacitor array
 
 SIDES = {
     (-1, 0): "left", (1, 0): "right", (0, 1): "top", (0, -1): "bottom",
@@ -121,20 +227,18 @@ def check_surround(units, others, size, net, dbu_nm):
     """Every unit of a capacitor group has a neighbour on all eight sides, of the group or a dummy of `size`
     with both plates on `net`, so no unit of the group lies on the array's edge.
 
-    `units` maps each capacitor of the group to its layout units, and `others` holds every other capacitor
+    `units` maps each capacitor of the group to its placed units, and `others` holds every other capacitor
     unit of the layout. A neighbour may stand up to one and a half times the array's pitch away, so that a
-    wider channel between two columns is allowed and a missing unit is not. Rows counts the rows that hold
-    units of the group.
+    wider channel between two columns is allowed and a missing unit is not.
     """
     report = RowReport()
     group = [unit for found in units.values() for unit in found]
     owner = {id(unit): name for name, found in units.items() for unit in found}
-    report.rows = len(rows_of(group))
     reach = [pitch * REACH_PITCHES if pitch else None
              for pitch in pitches(group + [item for item in others if item.unit.size == size], dbu_nm)]
     chosen = set()
     for unit in sorted(group, key=lambda item: (item.place.y, item.place.x)):
-        where = f"{owner[id(unit)]} has a unit at {unit.place.x / 1000:.3f}, {unit.place.y / 1000:.3f} um"
+        where = f"{owner[id(unit)]} has a unit at {um_text(unit.place.x)}, {um_text(unit.place.y)} um"
         for direction, side in SIDES.items():
             found = neighbour(unit, direction, group + others, reach, dbu_nm)
             if found is None:
@@ -154,43 +258,52 @@ def check_surround(units, others, size, net, dbu_nm):
     return report
 
 
-def enclosing_polygons(polygons, gates):
-    """Tap polygons whose outer contour holds every gate, none of which lies on the tap, innermost first."""
+# tap rings and their contacts
+
+def enclosing_polygons(polygons, areas):
+    """Tap polygons whose outer contour holds every active area, none of which lies on the tap, innermost
+    first."""
     found = []
     for polygon in polygons:
         hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
-        if (gates - hull).is_empty() and (gates & db.Region(polygon)).is_empty():
+        if (areas - hull).is_empty() and (areas & db.Region(polygon)).is_empty():
             found.append((hull.area(), polygon))
     return [polygon for _, polygon in sorted(found, key=lambda pair: pair[0])]
 
 
-def distance_to_box(x, y, box):
-    return math.hypot(max(box.left - x, 0, x - box.right), max(box.bottom - y, 0, y - box.top))
+def contours(polygon):
+    yield list(polygon.each_point_hull())
+    for index in range(polygon.holes()):
+        yield list(polygon.each_point_hole(index))
 
 
-def contour_points(polygon, step):
-    """Points along the outer contour, at most `step` apart, corners included."""
-    hull = list(polygon.each_point_hull())
-    for first, second in zip(hull, hull[1:] + hull[:1]):
-        pieces = max(1, math.ceil(first.distance(second) / step))
-        for index in range(pieces + 1):
-            yield (first.x + (second.x - first.x) * index / pieces, first.y + (second.y - first.y) * index / pieces)
-
-
-def uncontacted_point(polygon, cuts, dbu_nm):
-    """The first point of the outer contour with no cut within reach, or None."""
-    reach = CONTACT_REACH_NM / dbu_nm
-    buckets = {}
-    for cut in cuts:
-        box = cut.bbox()
-        for column in range(math.floor(box.left / reach), math.floor(box.right / reach) + 1):
-            for row in range(math.floor(box.bottom / reach), math.floor(box.top / reach) + 1):
-                buckets.setdefault((column, row), []).append(box)
-    for x, y in contour_points(polygon, SAMPLE_STEP_NM / dbu_nm):
-        column, row = math.floor(x / reach), math.floor(y / reach)
-        near = (box for dx in (-1, 0, 1) for dy in (-1, 0, 1) for box in buckets.get((column + dx, row + dy), ()))
-        if not any(distance_to_box(x, y, box) <= reach for box in near):
-            return x * dbu_nm, y * dbu_nm
+def uncontacted_point(polygon, cuts, reach):
+    """The first point of any contour of a tap polygon (its outside and every hole) that lies further than
+    `reach` from every contact cut, or None. Distances are exact, to the nearest point of each cut."""
+    boxes = [cut.bbox() for cut in cuts]
+    for contour in contours(polygon):
+        for first, second in zip(contour, contour[1:] + contour[:1]):
+            if first.x != second.x and first.y != second.y:
+                raise Failure(f"a tap edge from {first} to {second} is neither horizontal nor vertical")
+            along_x = first.y == second.y
+            low, high = sorted((first.x, second.x) if along_x else (first.y, second.y))
+            level = first.y if along_x else first.x
+            covered = []
+            for box in boxes:
+                across = max(box.bottom - level, 0, level - box.top) if along_x else \
+                    max(box.left - level, 0, level - box.right)
+                if across > reach:
+                    continue
+                half = math.sqrt(reach * reach - across * across)
+                start, stop = (box.left, box.right) if along_x else (box.bottom, box.top)
+                covered.append((start - half, stop + half))
+            cursor = low
+            for start, stop in sorted(covered):
+                if start > cursor:
+                    break
+                cursor = max(cursor, stop)
+            if cursor < high:
+                return (cursor, level) if along_x else (level, cursor)
     return None
 
 
@@ -198,14 +311,26 @@ def ring_text(kind):
     return "an n ring" if kind == "n" else "a p ring"
 
 
-def check_ring(group, kind, body, gates, reading):
-    """The group sits in a hole of one tap polygon of its well type, contacted all round and on its body net.
+def ring_net(record, ring):
+    """The net that the li and metal1 labels on a ring name, the least deep of them where a placed cell's
+    label and the top cell's both lie on it, or None."""
+    names = {record.net(text) for text in record.layout.labels_on(ring)}
+    if not names:
+        return None
+    depth = min(name.count("/") for name in names)
+    return ",".join(sorted(name for name in names if name.count("/") == depth))
+
+
+def check_ring(group, kind, body, areas, record):
+    """The group sits in a hole of one tap polygon of its well type, which with every tap bar and column
+    inside it is contacted along its whole length, and which carries the label of the group's body net.
 
     A second ring of the other type may stand outside it, never inside.
     """
+    layout = record.layout
     other = "p" if kind == "n" else "n"
-    rings = enclosing_polygons(reading.tap_polygons(kind), gates)
-    outer = enclosing_polygons(reading.tap_polygons(other), gates)
+    rings = enclosing_polygons(layout.tap_polygons(kind), areas)
+    outer = enclosing_polygons(layout.tap_polygons(other), areas)
     if not rings and not outer:
         return [f"no closed tap ring around group {group}"]
     if not rings:
@@ -216,12 +341,20 @@ def check_ring(group, kind, body, gates, reading):
     inside = [polygon for polygon in outer if (db.Region(polygon) - hull).is_empty()]
     if inside:
         return [f"{ring_text(other)} lies inside the {kind} ring of group {group}, which must be the innermost"]
+
     reasons = []
-    point = uncontacted_point(ring, reading.cuts_in(ring), reading.dbu_nm)
-    if point is not None:
-        reasons.append(f"ring around group {group} has a side without contacts (no cut within "
-                       f"{CONTACT_REACH_NM / 1000:.1f} um of {point[0] / 1000:.3f}, {point[1] / 1000:.3f} um)")
-    net = reading.net_of_tap(kind, ring)
+    reach = CONTACT_REACH_NM / layout.dbu_nm
+    pieces = [ring] + [polygon for polygon in layout.tap_polygons(kind)
+                       if polygon != ring and (db.Region(polygon) - hull).is_empty()]
+    for piece in pieces:
+        point = uncontacted_point(piece, layout.cuts_in(piece), reach)
+        if point is not None:
+            reasons.append(f"tap ring of group {group}, with its bars and columns, has a stretch without contacts "
+                           f"(no cut within "
+                           f"{CONTACT_REACH_NM / 1000:.1f} um of {um_text(point[0] * layout.dbu_nm)}, "
+                           f"{um_text(point[1] * layout.dbu_nm)} um)")
+            break
+    net = ring_net(record, ring)
     if net != body:
         reasons.append(f"ring around group {group} is on net {net or 'with no label'}, the group's body is {body}")
     return reasons

@@ -93,9 +93,13 @@ def rail_ports(rail, kind, ring):
 
 
 def pin_rings(layout, rail, kind, ring, outer, edge, width):
-    """Pins on the left side of each ring; a ring on S is joined to the S straps and needs none."""
-    if rail != "S":
-        layout.pin(rail, "metal1", (outer[0], outer[1], outer[0] + width, outer[3]))
+    """Pins on the left side of each ring. A ring on S is joined to the S straps and takes a plain label, which
+    names its net for the structure check."""
+    side = (outer[0], outer[1], outer[0] + width, outer[3])
+    if rail == "S":
+        layout.label(rail, "metal1", side)
+    else:
+        layout.pin(rail, "metal1", side)
     if ring == "double":
         layout.pin(RING_NET[OTHER[kind]], "metal1", (edge[0], edge[1], edge[0] + width, edge[3]))
 

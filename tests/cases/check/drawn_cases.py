@@ -34,8 +34,9 @@ GROUP_SPACE_NM = 4000
 class Group:
     """Two rows (ABBA over BAAB) with end dummies, a tap bar and a contacted ring, clean by default.
 
-    Each option plants one fault or variation. Offsets move the first unit of M1 or M2 in x (nm), and a tap
-    column, when asked for, is placed after that many units of every row. Rings are listed from the inside
+    Each option plants one fault or variation. Offsets move the first unit of M1 or M2 in x (nm), `shift`
+    moves any unit named in it by (dx, dy) nm, and a tap column, when asked for, is placed after that many
+    units of every row. A left dummy of another length is the one unit of a dummy device ML. Rings are listed from the inside
     out, "own" of the group's well type and "other" of the opposite one, each further ring 2 um outside the
     last and on the other rail. The prefix names the group's nets, or the instance when the case places
     cells.
@@ -54,6 +55,8 @@ class Group:
     tap_column: int = 0
     cut_gap_nm: int = 0
     rings: tuple = ("own",)
+    shift: dict = field(default_factory=dict)
+    bar_cuts: bool = True
 
 
 @dataclass
@@ -67,6 +70,7 @@ class Case:
     polarity: str = "n"
     groups: list = field(default_factory=lambda: [Group()])
     marks: bool = True
+    mark_text: str = ""
     undrawn_units: int = 0
     gds: str = "good"
     extracted: str = "good"
@@ -87,6 +91,9 @@ class Drawn:
 
 
 class Drawing:
+    """A top cell with its units placed as cells of their own, named by GDS property 61 as Magic names the
+    cells that its generators draw."""
+
     def __init__(self, name):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
@@ -94,6 +101,8 @@ class Drawing:
         self.cell = self.top
         self.devices = []
         self.labels = []
+        self.numbers = {}
+        self.unit_cells = {}
 
     def box(self, layer, x1, y1, x2, y2):
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.Box(x1, y1, x2, y2))
@@ -105,24 +114,38 @@ class Drawing:
         self.cell.shapes(self.layout.layer(*LAYERS["li_label"])).insert(db.Text(net, db.Trans(db.Vector(x, y))))
         self.labels.append((net, x, y))
 
-    def contact(self, net, x1, y1, x2, y2):
-        """A licon cut under an li pad that carries the net's label."""
-        cx, cy = (x1 + x2) // 2, (y1 + y2) // 2
-        self.box("licon", cx - CUT_NM // 2, cy - CUT_NM // 2, cx + CUT_NM // 2, cy + CUT_NM // 2)
-        self.box("li", x1, y1, x2, y2)
-        self.label(net, cx, cy)
+    def number(self, device):
+        """NAME_1, NAME_2, ... in the order in which a device's units are placed."""
+        self.numbers[device] = self.numbers.get(device, 0) + 1
+        return f"{device}_{self.numbers[device]}"
+
+    def place(self, name, key, draw, x, y):
+        """One unit, from a cell that `draw` fills the first time `key` is asked for."""
+        cell = self.unit_cells.get(key)
+        if cell is None:
+            cell = self.layout.create_cell(f"sky130_fd_pr__{key}")
+            outer, self.cell = self.cell, cell
+            draw()
+            self.cell = outer
+            self.unit_cells[key] = cell
+        placed = self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(x, y))))
+        placed.set_property(61, name)
 
     def transistor(self, polarity, name, x, y, d, g, s, b, l_nm):
-        """Diffusion from x to x + 2 * SOURCE_NM + l_nm and y to y + W_NM, source on the left."""
-        right = x + 2 * SOURCE_NM + l_nm
+        """Diffusion from x to x + 2 * SOURCE_NM + l_nm and y to y + W_NM, gate in the middle. Returns the
+        unit's name."""
+        right = 2 * SOURCE_NM + l_nm
         implant = "nsdm" if polarity == "n" else "psdm"
-        self.box("diff", x, y, right, y + W_NM)
-        self.box(implant, x - 130, y - 130, right + 130, y + W_NM + 130)
-        self.box("poly", x + SOURCE_NM, y - 300, x + SOURCE_NM + l_nm, y + W_NM + 700)
-        self.contact(s, x + 100, y + 200, x + SOURCE_NM - 100, y + W_NM - 200)
-        self.contact(d, right - SOURCE_NM + 100, y + 200, right - 100, y + W_NM - 200)
-        self.contact(g, x + SOURCE_NM + 100, y + W_NM + 250, x + SOURCE_NM + l_nm - 100, y + W_NM + 600)
-        self.devices.append(Drawn(name, d, g, s, b, l_nm))
+
+        def draw():
+            self.box("diff", 0, 0, right, W_NM)
+            self.box(implant, -130, -130, right + 130, W_NM + 130)
+            self.box("poly", SOURCE_NM, -300, SOURCE_NM + l_nm, W_NM + 700)
+
+        unit = self.number(name)
+        self.place(unit, f"{polarity}fet_{l_nm}", draw, x, y)
+        self.devices.append(Drawn(unit, d, g, s, b, l_nm))
+        return unit
 
     def tap(self, polarity, net, x1, y1, x2, y2, cuts=True):
         """A straight piece of tap for devices of `polarity`, contacted unless asked not to be."""
@@ -191,7 +214,9 @@ def draw_group(drawing, case, group, origin_x):
         y = row_y[row_index]
         x = origin_x + CLEAR_NM + 1000
         dummy_l = group.left_dummy_l_nm if row_index == 0 else L_NM
-        drawing.transistor(polarity, f"{p}MD", x, y, body, body, body, body, dummy_l)
+        dummy = f"{p}MD" if dummy_l == L_NM else f"{p}ML"
+        x -= dummy_l - L_NM
+        drawing.transistor(polarity, dummy, x, y, body, body, body, body, dummy_l)
         x += 2 * SOURCE_NM + dummy_l + GAP_NM
         for index, letter in enumerate(letters):
             if group.tap_column and index == group.tap_column:
@@ -202,12 +227,15 @@ def draw_group(drawing, case, group, origin_x):
             device = "M1" if letter == "A" else "M2"
             side = device[1]
             shift = group.offset.get(device, 0) if count[letter] == 1 else 0
-            drawing.transistor(polarity, f"{p}{device}", x + shift, y, f"{p}D{side}", f"{p}G{side}", f"{p}S", body,
-                               L_NM)
+            dx, dy = group.shift.get(f"{device}_{count[letter]}", (0, 0))
+            drawing.transistor(polarity, f"{p}{device}", x + shift + dx, y + dy, f"{p}D{side}", f"{p}G{side}",
+                               f"{p}S", body, L_NM)
             x += PITCH_NM
         if not (group.drop_right_dummy and row_index == 0):
             shift = group.right_dummy_shift_nm if row_index == 0 else 0
             drawing.transistor(polarity, f"{p}MD", x + shift, y, body, body, body, body, L_NM)
+        else:
+            drawing.numbers[f"{p}MD"] += 1
 
     # wells and bar
     own_first = group.rings[0] == "own"
@@ -222,7 +250,7 @@ def draw_group(drawing, case, group, origin_x):
         well_ring(drawing, outer, inner)
     bar_left, bar_right = ((inner[0] + 600, inner[2] - 600) if group.ring_own_well or not own_first
                            else (outer[0], outer[2]))
-    drawing.tap(polarity, body, bar_left, bar_y, bar_right, bar_y + BAR_NM)
+    drawing.tap(polarity, body, bar_left, bar_y, bar_right, bar_y + BAR_NM, cuts=group.bar_cuts)
 
     # rings from the inside out
     ring_inner, ring_outer = inner, outer
@@ -300,7 +328,7 @@ def draw(case):
             key = repr(replace(group, prefix=""))
             if key not in cells:
                 cell = drawing.layout.create_cell(f"{case.name}_pair{len(cells)}")
-                drawing.cell, drawing.devices, drawing.labels = cell, [], []
+                drawing.cell, drawing.devices, drawing.labels, drawing.numbers = cell, [], [], {}
                 right = draw_group(drawing, case, replace(group, prefix=""), 0)
                 cells[key] = (cell, right, drawing.devices, drawing.labels)
                 drawing.cell = drawing.top
@@ -324,7 +352,7 @@ def draw(case):
 
 
 def schematic_units(case, groups):
-    """Schematic devices as (unit name, d, g, s, b, matched), in schematic order."""
+    """Schematic devices as (unit name, d, g, s, b, matched, L in nm), in schematic order."""
     units = []
     for group in groups:
         p = group.prefix
@@ -333,9 +361,13 @@ def schematic_units(case, groups):
         mark = f"{p}pair" if case.marks else ""
         for side in "12":
             for index in range(1, per_side + 1 + (case.undrawn_units if side == "1" else 0)):
-                units.append((f"{p}M{side}_{index}", f"{p}D{side}", f"{p}G{side}", f"{p}S", body, mark))
-        for index in range(1, 2 * len(group.rows) + 1):
-            units.append((f"{p}MD_{index}", body, body, body, body, ""))
+                units.append((f"{p}M{side}_{index}", f"{p}D{side}", f"{p}G{side}", f"{p}S", body, mark, L_NM))
+        dummies = 2 * len(group.rows)
+        if group.left_dummy_l_nm != L_NM:
+            units.append((f"{p}ML_1", body, body, body, body, "", group.left_dummy_l_nm))
+            dummies -= 1
+        for index in range(1, dummies + 1):
+            units.append((f"{p}MD_{index}", body, body, body, body, "", L_NM))
     return units
 
 
@@ -347,10 +379,11 @@ def schematic_text(case, port_names, units, placed=()):
     lines = [GENERATOR, "v {xschem version=3.4.5 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     for index, port in enumerate(port_names):
         lines.append(f"C {{iopin.sym}} -200 {index * 40} 0 0 {{name=p{index + 1} lab={port}}}")
-    for index, (unit, *_, mark) in enumerate(units):
-        attributes = f"name={unit}\nL=1\nW=2\nnf=1\nmult=1\nmodel={MODEL[case.polarity][14:]}\nspiceprefix=X"
+    for index, (unit, *_, mark, l_nm) in enumerate(units):
+        attributes = (f"name={unit}\nL={l_nm / 1000:g}\nW=2\nnf=1\nmult=1\nmodel={MODEL[case.polarity][14:]}\n"
+                      f"spiceprefix=X")
         if mark:
-            attributes += f"\nmatched={mark}"
+            attributes += f"\nmatched={case.mark_text or mark}"
         lines.append(f"C {{{SYMBOL[case.polarity]}}} {index * 160} 0 0 0 {{{attributes}\n}}")
     for index, instance in enumerate(placed):
         lines.append(f"C {{{pair_cell(case)}.sym}} {index * 400} 400 0 0 {{name={instance}}}")
@@ -359,8 +392,8 @@ def schematic_text(case, port_names, units, placed=()):
 
 def unit_cards(case, units):
     lines = []
-    for unit, d, g, s, b, _ in units:
-        lines.append(f"X{unit} {d} {g} {s} {b} {MODEL[case.polarity]} L=1 W=2 nf=1 "
+    for unit, d, g, s, b, _, l_nm in units:
+        lines.append(f"X{unit} {d} {g} {s} {b} {MODEL[case.polarity]} L={l_nm / 1000:g} W=2 nf=1 "
                      f"ad='int((nf+1)/2) * W/nf * 0.29'")
         lines.append("+ sa=0 sb=0 sd=0 mult=1 m=1")
     return lines
@@ -386,11 +419,10 @@ def extracted_text(case, drawing):
     rail, model = RAIL[case.polarity], MODEL[case.polarity]
     lines = [f"{GENERATOR}, extracted by Magic", f".subckt {case.name} {' '.join(ports(case))}"]
     for index, device in enumerate(drawing.devices):
-        gate = device.g
-        if case.extracted == "disagree" and index == 1:
-            gate = rail
-        lines.append(f"X{index} {device.d} {gate} {device.s} {device.b} {model} ad=0.6 pd=4.4 as=0.6 ps=4.4 "
+        lines.append(f"X{index} {device.d} {device.g} {device.s} {device.b} {model} ad=0.6 pd=4.4 as=0.6 ps=4.4 "
                      f"w={W_NM / 1000:g} l={device.l_nm / 1000:g}")
+    if case.extracted == "garbled":
+        lines[3] = lines[3].replace(" w=", " w=two")
     lines.append(f"Cw0 {ports(case)[0]} {drawing.devices[0].b} 1.5e-16")
     if case.extracted != "truncated":
         lines.append(f".ends {case.name}")

@@ -2,9 +2,8 @@
 
 from dataclasses import dataclass, field
 
-import klayout.db as db
 
-from drawn_cases import GENERATOR, LAYERS, Drawing, Group, draw_ring, grown
+from drawn_cases import GENERATOR, Drawing, Group, draw_ring, grown
 
 RESISTOR = "sky130_fd_pr__res_high_po_0p69"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
@@ -26,9 +25,10 @@ VIA_NM = 200
 
 @dataclass
 class ResistorCase:
-    """R1 and R2 in series strings of equal units, laid in rows from the pattern (A for R1, B for R2), with a
-    tied-off dummy at both ends of every row and a contacted p ring on VSS. Offsets move the first unit of
-    R1 or R2 in x (nm), and the other options each plant one fault."""
+    """R1 and R2 in series strings of equal units, laid in rows from the pattern (A for R1, B for R2, a dot
+    for a dummy inside the row, a space for a place that neither view fills), with a tied-off dummy at both ends of every row and a contacted p ring on
+    VSS. Offsets move the first unit of R1 or R2 in x (nm), `undrawn` names units of the schematic that
+    the layout leaves out, and the other options each plant one fault."""
 
     name: str = "tc_check"
     rows: tuple = ("ABBA",)
@@ -36,6 +36,7 @@ class ResistorCase:
     drop_right_dummy: bool = False
     ring: bool = True
     card: str = ""
+    undrawn: tuple = ()
 
 
 @dataclass
@@ -57,15 +58,17 @@ def resistor_nodes(device, count):
     return [f"{device}P"] + [f"{device}_{index}" for index in range(1, count)] + [f"{device}M"]
 
 
-def draw_resistor(drawing, x, y, p, m):
-    """A unit with its body from y to y + BODY_L_NM, P on the lower head and M on the upper one."""
-    top = y + BODY_L_NM
-    drawing.box("poly", x, y - HEAD_NM, x + BODY_W_NM, top + HEAD_NM)
-    drawing.box("poly_res", x, y, x + BODY_W_NM, top)
-    drawing.box("rpm", x - 290, y - HEAD_NM - 200, x + BODY_W_NM + 290, top + HEAD_NM + 200)
-    drawing.box("psdm", x - 110, y - HEAD_NM - 110, x + BODY_W_NM + 110, top + HEAD_NM + 110)
-    for net, low in ((p, y - HEAD_NM + 80), (m, top + 80)):
-        drawing.contact(net, x, low, x + BODY_W_NM, low + HEAD_NM - 160)
+def draw_resistor(drawing, name, x, y):
+    """A unit with its body from y to y + BODY_L_NM between two heads."""
+
+    def draw():
+        drawing.box("poly", 0, -HEAD_NM, BODY_W_NM, BODY_L_NM + HEAD_NM)
+        drawing.box("poly_res", 0, 0, BODY_W_NM, BODY_L_NM)
+        drawing.box("rpm", -290, -HEAD_NM - 200, BODY_W_NM + 290, BODY_L_NM + HEAD_NM + 200)
+        drawing.box("psdm", -110, -HEAD_NM - 110, BODY_W_NM + 110, BODY_L_NM + HEAD_NM + 110)
+
+    if name not in drawing.skipped:
+        drawing.place(name, "res_high_po_0p69", draw, x, y)
 
 
 def resistor_units(case):
@@ -75,11 +78,13 @@ def resistor_units(case):
     for letter, device in (("A", "R1"), ("B", "R2")):
         nodes = resistor_nodes(device, letters.count(letter))
         units += [(f"{device}_{index}", nodes[index - 1], nodes[index], "res") for index in range(1, len(nodes))]
-    return units + [(f"RD_{index}", "VSS", "VSS", "") for index in range(1, 2 * len(case.rows) + 1)]
+    dummies = 2 * len(case.rows) + letters.count(".")
+    return units + [(f"RD_{index}", "VSS", "VSS", "") for index in range(1, dummies + 1)]
 
 
 def draw_resistors(case):
     drawing = Drawing(case.name)
+    drawing.skipped = set(case.undrawn)
     schematic = {name: (p, m) for name, p, m, _ in resistor_units(case)}
     placed = {"R1": 0, "R2": 0}
     dummy = 0
@@ -90,17 +95,21 @@ def draw_resistors(case):
         slots = ["D"] + list(letters) + ([] if case.drop_right_dummy and row == 0 else ["D"])
         for column, letter in enumerate(slots):
             x = CLEAR_NM + column * RESISTOR_PITCH_NM
-            if letter == "D":
+            if letter == " ":
+                continue
+            if letter in "D.":
                 dummy += 1
-                draw_resistor(drawing, x, y, "VSS", "VSS")
+                draw_resistor(drawing, f"RD_{dummy}", x, y)
                 drawing.devices.append((f"RD_{dummy}", "VSS", "VSS"))
                 continue
             device = "R1" if letter == "A" else "R2"
             placed[device] += 1
             shift = case.offset.get(device, 0) if placed[device] == 1 else 0
             p, m = schematic[f"{device}_{placed[device]}"]
-            draw_resistor(drawing, x + shift, y, p, m)
+            draw_resistor(drawing, f"{device}_{placed[device]}", x + shift, y)
             drawing.devices.append((f"{device}_{placed[device]}", p, m))
+        if case.drop_right_dummy and row == 0:
+            dummy += 1
 
     inner = (0, 0, width + 2 * CLEAR_NM, len(case.rows) * row_height + CLEAR_NM)
     if case.ring:
@@ -111,21 +120,22 @@ def draw_resistors(case):
     return drawing
 
 
-def draw_capacitor(drawing, x, y, top, bottom):
-    """A unit with its plate from x, y, the top plate labelled on metal4 and the bottom one on metal3."""
-    drawing.box("capm", x, y, x + PLATE_NM, y + PLATE_NM)
-    drawing.box("met4", x, y, x + PLATE_NM, y + PLATE_NM)
-    side = x + PLATE_NM + 2 * BOTTOM_MARGIN_NM
-    drawing.box("met3", x - BOTTOM_MARGIN_NM, y - BOTTOM_MARGIN_NM, side + VIA_NM + BOTTOM_MARGIN_NM // 2,
-                y + PLATE_NM + BOTTOM_MARGIN_NM)
-    for step in range(4):
-        cut = x + 500 + step * 800
-        drawing.box("via3", cut, y + 500, cut + VIA_NM, y + 500 + VIA_NM)
-    drawing.box("via3", side, y + 1000, side + VIA_NM, y + 1000 + VIA_NM)
-    drawing.box("met4", side - 100, y, side + VIA_NM + 100, y + PLATE_NM)
-    for layer, net, at in (("met4_label", top, x + PLATE_NM // 2), ("met3_label", bottom, x - BOTTOM_MARGIN_NM // 2)):
-        drawing.cell.shapes(drawing.layout.layer(*LAYERS[layer])).insert(
-            db.Text(net, db.Trans(db.Vector(at, y + PLATE_NM // 2))))
+def draw_capacitor(drawing, name, x, y):
+    """A unit with its plate from x, y over a larger metal3 bottom plate."""
+
+    def draw():
+        drawing.box("capm", 0, 0, PLATE_NM, PLATE_NM)
+        drawing.box("met4", 0, 0, PLATE_NM, PLATE_NM)
+        side = PLATE_NM + 2 * BOTTOM_MARGIN_NM
+        drawing.box("met3", -BOTTOM_MARGIN_NM, -BOTTOM_MARGIN_NM, side + VIA_NM + BOTTOM_MARGIN_NM // 2,
+                    PLATE_NM + BOTTOM_MARGIN_NM)
+        for step in range(4):
+            cut = 500 + step * 800
+            drawing.box("via3", cut, 500, cut + VIA_NM, 500 + VIA_NM)
+        drawing.box("via3", side, 1000, side + VIA_NM, 1000 + VIA_NM)
+        drawing.box("met4", side - 100, 0, side + VIA_NM + 100, PLATE_NM)
+
+    drawing.place(name, "cap_mim_m3_1", draw, x, y)
 
 
 def capacitor_grid(case):
@@ -165,13 +175,13 @@ def draw_capacitors(case):
             x = column * CAPACITOR_PITCH_NM + (case.channel_nm if column >= 2 else 0)
             if letter == "D":
                 dummy += 1
-                draw_capacitor(drawing, x, y, case.dummy_net, case.dummy_net)
+                draw_capacitor(drawing, f"CD_{dummy}", x, y)
                 drawing.devices.append((f"CD_{dummy}", case.dummy_net, case.dummy_net))
             elif letter:
                 device = "C1" if letter == "A" else "C2"
                 placed[device] += 1
                 shift = case.offset.get(device, 0) if placed[device] == 1 else 0
-                draw_capacitor(drawing, x + shift, y, f"{device}T", f"{device}B")
+                draw_capacitor(drawing, f"{device}_{placed[device]}", x + shift, y)
                 drawing.devices.append((f"{device}_{placed[device]}", f"{device}T", f"{device}B"))
     return drawing
 

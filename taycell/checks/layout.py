@@ -1,0 +1,181 @@
+"""Placed unit cells, taps, contact cuts and labels of a built GDS, read with KLayout."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from taycell.errors import ToolError
+
+# sky130A layers as Magic writes them
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "poly_res": (66, 13), "nsdm": (93, 44), "psdm": (94, 20), "capm": (89, 44),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+
+# layers that cover a tap, so that a label on them names the tap's net
+TAP_LABELS = ("li", "met1")
+
+# Magic's generators name their cells after the kit device
+UNIT_PREFIX = "sky130_fd_pr__"
+
+
+@dataclass(frozen=True)
+class Place:
+    """Area centroid of one unit's active area (gate, resistor body or capacitor plate), in nm."""
+
+    x: float
+    y: float
+    area: float
+
+
+@dataclass(frozen=True)
+class PlacedUnit:
+    """One generator cell placed in the layout: its instance path (XB/M1_1), its cell, the box of the whole
+    cell as placed (frame) and the active area, in database units, and the area's centroid in nm."""
+
+    path: str
+    cell: str
+    frame: tuple
+    place: Place
+    area: db.Region
+
+
+@dataclass(frozen=True)
+class Label:
+    text: str
+    layer: str
+    x: int
+    y: int
+
+
+def active_region(cell, layout):
+    """Gate (poly over diffusion), resistor body (poly under the res marker) or MIM plate of one unit cell,
+    in the cell's own coordinates."""
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+    bodies = region("poly") & region("poly_res")
+    if not bodies.is_empty():
+        return bodies
+    gates = region("poly") & region("diff")
+    if not gates.is_empty():
+        return gates
+    return region("capm")
+
+
+def area_centroid(polygon):
+    """Area and centroid of a polygon with holes, by the shoelace sums of its contours."""
+    area = cx = cy = 0.0
+    contours = [list(polygon.each_point_hull())] + [list(polygon.each_point_hole(index))
+                                                    for index in range(polygon.holes())]
+    for contour in contours:
+        for first, second in zip(contour, contour[1:] + contour[:1]):
+            cross = first.x * second.y - second.x * first.y
+            area += cross
+            cx += (first.x + second.x) * cross
+            cy += (first.y + second.y) * cross
+    return abs(area) / 2, cx / (3 * area) if area else 0.0, cy / (3 * area) if area else 0.0
+
+
+def region_place(region, dbu_nm):
+    area = cx = cy = 0.0
+    for polygon in region.each_merged():
+        piece, x, y = area_centroid(polygon)
+        area += piece
+        cx += piece * x
+        cy += piece * y
+    if area == 0:
+        return None
+    return Place(cx / area * dbu_nm, cy / area * dbu_nm, area * dbu_nm * dbu_nm)
+
+
+class LayoutRecord:
+    """The placed units of one top cell, by instance path, with its taps, contact cuts and labels."""
+
+    def __init__(self, path):
+        if not path.is_file():
+            raise ToolError(f"no layout {path}")
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as exc:
+            raise ToolError(f"KLayout cannot read {path}: {str(exc).splitlines()[0]}") from exc
+        tops = self.layout.top_cells()
+        if len(tops) != 1:
+            raise ToolError(f"{path} has {len(tops)} top cells, not one")
+        self.path = path
+        self.top = tops[0]
+        self.dbu_nm = self.layout.dbu * 1000
+        self._active = {}
+        self.units = {}
+        self._walk(self.top, db.ICplxTrans(), "")
+        self.labels = self._labels()
+
+        def region(name):
+            return db.Region(self.top.begin_shapes_rec(self.layout.layer(*LAYERS[name])))
+
+        nwell, tap = region("nwell"), region("tap")
+        self.taps = {"p": (tap & region("psdm")) - nwell, "n": tap & region("nsdm") & nwell}
+        self.cuts = region("licon")
+
+    def _instance_name(self, instance, parent):
+        name = instance.property(61)
+        if not name:
+            raise ToolError(f"{self.path} places {instance.cell.name} in {parent} without an instance name "
+                            f"(GDS property 61)")
+        if instance.is_regular_array() and instance.size() > 1:
+            raise ToolError(f"{self.path} places {name} of {instance.cell.name} as an array, which the checks "
+                            f"do not name")
+        return str(name)
+
+    def _walk(self, cell, trans, prefix):
+        """Every generator cell under `cell` is a unit; every other placed cell is walked into."""
+        for instance in cell.each_inst():
+            name = prefix + self._instance_name(instance, cell.name)
+            child = instance.cell
+            placed = trans * instance.cplx_trans
+            if not child.name.startswith(UNIT_PREFIX):
+                self._walk(child, placed, name + "/")
+                continue
+            if name in self.units:
+                raise ToolError(f"{self.path} names two placed units {name}")
+            self.units[name] = self._unit(name, child, placed)
+
+    def _unit(self, name, cell, trans):
+        if cell.cell_index() not in self._active:
+            self._active[cell.cell_index()] = active_region(cell, self.layout)
+        area = self._active[cell.cell_index()].transformed(trans)
+        place = region_place(area, self.dbu_nm)
+        if place is None:
+            raise ToolError(f"{self.path}: unit {name} ({cell.name}) has no gate, resistor body or MIM plate")
+        box = cell.bbox().transformed(trans)
+        frame = (box.left, box.bottom, box.right, box.top)
+        return PlacedUnit(name, cell.name, frame, place, area)
+
+    def _labels(self):
+        """Every label, a placed cell's with its instance path before the text (XB/D1)."""
+        found = []
+        for layer, pair in LABELS.items():
+            shapes = db.RecursiveShapeIterator(self.layout, self.top, self.layout.layer(*pair))
+            shapes.shape_flags = db.Shapes.STexts
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shape.is_text():
+                    path = [self._instance_name(element.inst(), "a placed cell") for element in shapes.path()]
+                    point = shapes.trans() * db.Point(shape.text.trans.disp)
+                    found.append(Label("/".join(path + [shape.text_string]), layer, point.x, point.y))
+                shapes.next()
+        return found
+
+    def tap_polygons(self, kind):
+        return list(self.taps[kind].merged().each())
+
+    def cuts_in(self, polygon):
+        return list(self.cuts.inside(db.Region(polygon)).each())
+
+    def labels_on(self, polygon):
+        """Texts of the li and metal1 labels that lie on a polygon."""
+        return sorted({label.text for label in self.labels
+                       if label.layer in TAP_LABELS and polygon.inside(db.Point(label.x, label.y))})
