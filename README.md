@@ -38,15 +38,17 @@ make         # installs the package (pip install -e .) and builds every view, GD
 make test    # make, then signoff run on every configuration, make check, then pytest
 ```
 
-`make check` runs our own layout checks on every gallery cell, after `signoff extract` has written Magic's extraction of each one to build/extracted. They read the built GDS with KLayout and take the matched groups from the schematic (the units of one device, and devices with the same `matched` mark).
+`make check` runs our own layout checks on every gallery cell, after `signoff extract` has written Magic's extraction of each one to build/extracted. Each cell's three inputs are read once: the built GDS, the schematic's netlist with the `matched` marks of its .sch, and Magic's extraction. The checks do no extraction of their own. A unit is found in the GDS as the generator cell that the layout placed under the unit's name (M1_3, or XB/M1_3 inside a placed cell), and its gate, resistor body or MIM plate is read from that cell. The matched groups come from the schematic (the units of one device, and devices with the same mark). A missing, unreadable or garbled input fails every column of the cell's row, with the file and, for a netlist, the line.
 
 | check | fails when |
 |---|---|
-| centroid | the area centroids of two matched devices (gates, resistor bodies, MIM plates) lie more than the 5 nm layout grid apart |
-| structure | a row of a matched group of transistors or resistors does not end in a tied-off dummy of the same size at both ends, or the group is not enclosed by a closed tap ring of its well type, contacted along its whole length and on its body net; a capacitor unit of a group lacks a neighbour on any side (a unit or a dummy on VSS) |
-| wiring balance | two matched nets (D1 and D2, the outputs of a mirror, the nodes of two mirrored resistors, the plates of two capacitors) differ in extracted capacitance to any other net, or in total, by more than 5 % or 0.5 fF, whichever is larger; matched nets are those that an exchange of two equal devices pairs, where the exchange maps the schematic onto itself |
+| centroid | the area centroids of two matched devices (gates, resistor bodies, MIM plates) lie more than the 5 nm layout grid apart, or a unit of the schematic is not placed |
+| structure | a unit of a row lies off the row's line or pitch by any amount, a place on the pitch between two units holds no unit, dummy or tap column, or a row does not end in a tied-off dummy of the same size at both ends; the group is not enclosed by a closed tap ring of its well type, which with every tap bar and column inside it has a contact cut within 1.0 um of every point of its edges, and which carries the label of the body net; a capacitor unit of a group lacks a neighbour on any side (a unit or a dummy on VSS); the layout places a unit that the schematic lacks, or lacks one that it has |
+| wiring balance | two matched nets (D1 and D2, the outputs of a mirror, the nodes of two mirrored resistors, the plates of two capacitors) differ in extracted capacitance to any other net, or in total, by more than 5 % or 0.5 fF, whichever is larger; matched nets are those that an exchange of two equal devices pairs, where the exchange maps the schematic onto itself, and a group with no two devices of equal unit count (a mirror with one output of another size) has none, which passes |
 
 Each prints a table with one row per cell, and `taycell check` exits non-zero when a cell fails or an input is missing or unreadable. `python3 -m taycell corners build/signoff/primitives/spec/values.csv` lists the least and greatest figure of every row with its corner.
+
+Because units are found by name, the checks trust that the layout wires each unit as its name says. LVS compares only the connections, so a layout that exchanged the wiring of two units of equal size and kept their names would pass both. This is a listed miss (tests/test_check_gallery.py).
 
 CI runs `.ci/run`, which installs what the build uses, calls `make test` and prints signoff/pending.
 
