@@ -3,7 +3,7 @@ from fractions import Fraction
 import pytest
 
 from taycell.errors import ParameterError
-from taycell.primitives.capacitors import Capacitor, CapacitorArray
+from taycell.primitives.capacitors import Capacitor, CapacitorArray, bus_plan
 from taycell.primitives.string import (DUMMY, MAX_ROW_UNITS, PARTNER, Resistor, ResistorString, assign_grid_tracks,
                                       assign_tracks, chains, grid_pattern)
 
@@ -100,6 +100,34 @@ def test_array_schematic_has_one_unit_per_instance_with_the_kit_pins():
     assert {tuple(device.pins()) for device in cell.devices} == {("c0", "c1")}
     assert sum(device.units for device in cell.devices if not device.dummy) == 8
     assert next(device for device in cell.devices if device.dummy).units == 2 * 10 + 2 * 1
+
+
+def shared_halves(array, plan):
+    """Channel halves that do not hold exactly the top and bottom plates of one capacitor."""
+    whole = [{("metal4", capacitor.top), ("metal3", capacitor.bottom)} for capacitor in array.capacitors]
+    return sorted(place for place, plates in plan.items() if plates not in whole)
+
+
+@pytest.mark.parametrize("units, rows", [(4, 1), (16, 4), (12, 3)])
+def test_array_keeps_each_capacitor_on_its_own_half_channel(units, rows):
+    array = pair_array(units, units, rows)
+    plan = bus_plan(array)
+
+    assert shared_halves(array, plan) == []
+    assert set(plan) == {(row, "low") for row in range(1, rows + 1)} | {(row, "high") for row in range(rows)}
+    exchange = {"C1T": "C2T", "C1B": "C2B", "C2T": "C1T", "C2B": "C1B"}
+    for (channel, half), plates in plan.items():
+        turned = (rows - channel, "high" if half == "low" else "low")
+        assert plan[turned] == {(layer, exchange[net]) for layer, net in plates}
+
+
+def test_old_bus_plan_is_caught():
+    # the first capacitor's top plates ran up and its bottom plates down, the second's the other way
+    array = pair_array(4, 4)
+    old = {(0, "high"): {("metal3", "C1B"), ("metal4", "C2T")}, (1, "low"): {("metal4", "C1T"), ("metal3", "C2B")}}
+
+    assert shared_halves(array, old) == [(0, "high"), (1, "low")]
+    assert shared_halves(array, {(1, "low"): {("metal4", "C1T")}}) == [(1, "low")]
 
 
 # the difference amplifier's string of the gallery: R4, R3 to LA or LB, R3 to HA or HB, in mirrored pairs

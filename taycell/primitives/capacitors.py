@@ -37,8 +37,8 @@ class Capacitor:
 class CapacitorArray:
     """cap_mim_m3_1 units of one size in a grid: one capacitor, or two in a common centroid that reads the
     same turned half a turn with the two exchanged, inside a ring of dummy units whose plates are on VSS.
-    Top plates run on metal4 and bottom plates on metal3 in the channels between rows, and join on metal5
-    straps beside the array, so nothing else crosses it."""
+    Top plates run on metal4 over bottom plates on metal3 in the channels between rows, each capacitor on
+    its own half of a channel, and join on metal5 straps beside the array, so nothing else crosses it."""
 
     name: str
     w_um: float = key("w", "positive")
@@ -94,6 +94,28 @@ class CapacitorArray:
         return layout
 
 
+def plate_runs(array, capacitor):
+    """Layer, net and way into the channels of each plate of a capacitor."""
+    # Both plates of a capacitor run the same way. A top-plate bus then lies over its own bottom-plate bus
+    # and never over the other capacitor's, which goes to another node of the amplifier.
+    way = "up" if capacitor is array.capacitors[0] else "down"
+    return (("metal4", capacitor.top, way), ("metal3", capacitor.bottom, way))
+
+
+def bus_plan(array):
+    """The (layer, net) plates on each half of every channel, keyed by (channel, half). Channel k lies above
+    row k of the grid, whose rows 0 and rows + 1 hold dummies. A plate running up takes the low half of the
+    channel above its row, and one running down the high half of the channel below."""
+    plan = {}
+    for row in range(1, array.rows + 1):
+        for letter in array.pattern():
+            capacitor = array.capacitors[LETTERS.index(letter)]
+            for layer, net, way in plate_runs(array, capacitor):
+                place = (row, "low") if way == "up" else (row - 1, "high")
+                plan.setdefault(place, set()).add((layer, net))
+    return plan
+
+
 def draw_array(array, probe, layout):
     """Units on a grid with channels between the rows, a ring of dummies, buses and metal5 straps."""
     unit = probe.device(array.device, array.w_um, array.l_um)
@@ -105,10 +127,6 @@ def draw_array(array, probe, layout):
     width = (columns - 1) * pitch_x + unit.width
     params = array.kind.generator(array.w_um, array.l_um)
     first, second = (array.capacitors + (None,))[:2]
-
-    # the capacitor turned half a turn into the other runs its plates the other way
-    def directions(capacitor):
-        return ("up", "down") if capacitor is first else ("down", "up")
 
     buses = {}
 
@@ -157,8 +175,7 @@ def draw_array(array, probe, layout):
                         "left" if outward < 0 else "right")
                 continue
 
-            top_way, bottom_way = directions(capacitor)
-            for layer, net, way in (("metal4", capacitor.top, top_way), ("metal3", capacitor.bottom, bottom_way)):
+            for layer, net, way in plate_runs(array, capacitor):
                 # low track near the row below the channel, high track near the row above
                 if way == "up":
                     track = y + unit.height + BUS_CLEAR_NM + BUS_NM // 2
@@ -170,7 +187,9 @@ def draw_array(array, probe, layout):
                 layout.rect(layer, stub[0], min(start, track), stub[1], max(start, track))
                 bus(net, layer, track, stub[0], stub[1])
 
-    # straps: the first capacitor and VSS to the left, the second and VSS to the right
+    # straps: the first capacitor and VSS to the left, the second and VSS to the right. A capacitor's top
+    # strap must stay inside its bottom strap, because the metal4 top-plate bus shares a track with the
+    # bottom-plate bus and would run into the metal4 pad of that bus's via stack.
     left = [RAIL, first.top, first.bottom]
     right = [RAIL] + ([second.top, second.bottom] if second else [])
     strap_x = {}
