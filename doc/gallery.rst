@@ -454,8 +454,41 @@ The common-centroid check finds every resistor's centroid 0.0 nm from the others
 Capacitor arrays
 ----------------
 
-An array places cap_mim_m3_1 units in a grid inside a ring of dummy units whose plates are on VSS. The core rows are alike, and with two capacitors each row reads the same turned left to right with the two exchanged (``ABBABAAB``), so the whole array reads the same turned half a turn with them exchanged. The first capacitor's top plates run up and its bottom plates down into the channels between rows, and the second's the other way, so that in each channel a metal4 top-plate bus lies over the other capacitor's metal3 bottom-plate bus and no stub crosses a bus of its own layer. The buses join on metal5 straps beside the array (the first capacitor on the left, the second on the right, VSS on both sides), so nothing else crosses the array. The units of the right half are drawn turned left to right, because the generator brings the bottom plate up on one side. capm.11 keeps unrelated metal3 1.34 um from a MIM plate, which sets the 1.2 um gaps between units and between a row and its buses.
+An array places cap_mim_m3_1 units in a grid inside a ring of dummy units whose plates are on VSS. The core rows are alike, and with two capacitors each row reads the same turned left to right with the two exchanged (``ABBABAAB``), so the whole array reads the same turned half a turn with them exchanged. Each channel between rows has a low and a high half. Both plates of the first capacitor run up into the low half of the channel above their row, and both plates of the second run down into the high half of the channel below, so every half holds the metal4 top-plate bus of one capacitor over the metal3 bottom-plate bus of the same capacitor, and no stub crosses a bus of its own layer. The buses join on metal5 straps beside the array (the first capacitor on the left, the second on the right, VSS on both sides), so nothing else crosses the array. The units of the right half are drawn turned left to right, because the generator brings the bottom plate up on one side. capm.11 keeps unrelated metal3 1.34 um from a MIM plate, which sets the 1.2 um gaps between units and between a row and its buses.
+
+Up to commit 7386a4f the first capacitor's top plates ran up and its bottom plates down, and the second's the other way, so each half of a channel held the top-plate bus of one capacitor over the bottom-plate bus of the other. That put 60.3 fF between C1T and C2B (and between C2T and C1B) in tc_cap_comp, and the two capacitors go to different nodes of the post amplifier. The table gives Magic's extraction (``signoff extract signoff/primitives.toml tc_cap_comp tc_cap_pair2``) on 7386a4f and on a52a692, the commit that moved each capacitor onto its own half.
+
+.. list-table:: Extracted couplings between the plates (fF)
+   :header-rows: 1
+
+   * - nets
+     - tc_cap_comp before
+     - tc_cap_comp after
+     - tc_cap_pair2 before
+     - tc_cap_pair2 after
+   * - C1T to C2B, C2T to C1B
+     - 60.33
+     - 5.10
+     - 9.18
+     - 0.72
+   * - C1T to C2T
+     - 45.73
+     - 45.73
+     - 1.91
+     - 1.91
+   * - C1B to C2B
+     - 60.45
+     - 60.45
+     - 4.30
+     - 4.30
+   * - C1T to C1B, C2T to C2B (outside the plates)
+     - 174.6
+     - 231.0
+     - 14.0
+     - 22.9
+
+What is left between the two capacitors is the side coupling of the two halves of a channel, whose buses lie 0.6 um apart on both layers, and the change leaves it as it was. A top-plate bus now lies over its own bottom-plate bus instead, which adds 56 fF to each capacitor of tc_cap_comp and the same to both, so the ratio is unchanged. The channels next to the dummy rows hold one half each and could be 1.8 um lower, which has not been done.
 
 By Magic's generator C = carea W L + cperi 2 (W + L), with carea = 2.00 fF/um2 and cperi = 0.19 fF/um. The kit's model has no perimeter term and takes ca (W + dw)(L + dw) with ca = 2.00 fF/um2 and dw = 0.15 um at tt (2.23 fF/um2 and 0.245 um high, 1.78 fF/um2 and 0.055 um low). 3.5 pF from 16 units needs 218.75 fF a unit, which the model gives at W = L = 10.31 um (3.501 pF). Its mismatch term, 0.0047 N(0,1) / sqrt((W + dw)(L + dw)), gives 0.045 % a unit and 0.016 % for C1/C2.
 
-``signoff run`` on the commit that added the passives gives C1 = C2 = 3.676 pF at tt on the extracted netlist (the buses and stubs add 5 % to the 3.501 pF of the plates), 4.150 pF at ss_hot and 3.234 pF at ff_cold, a ratio error of 0 at every corner, and a Monte Carlo sigma of C1/C2 of 0.0161 % against 0.016 % by hand (limit 0.03 %). tc_cap_comp covers 14,832 um2 with its straps, about twice the 7,000 um2 that the plan allows for the MIM of the post amplifier (DR-11): the 1.2 um unit gaps and the channels cost more than the plan's dummy ring did. Narrow dummy strips or shared channels would bring it down, and the area row of the post amplifier (stretch) will show it.
+``signoff run signoff/primitives.toml -j 2`` on commit a52a692 gives C1 = C2 = 3.732 pF at tt on the extracted netlist (the buses and stubs add 6.6 % to the 3.501 pF of the plates), 4.206 pF at ss_hot and 3.291 pF at ff_cold. The run on the commit that added the passives, with the old bus plan, gave 3.676 pF, 4.150 pF and 3.234 pF. C1/C2 - 1 is 0 at every corner in both arrays, since each array reads the same turned half a turn with the two exchanged and the extraction carries no wire resistance, and the Monte Carlo sigma of C1/C2 in tc_cap_comp is 0.0158 % against 0.016 % by hand (limit 0.03 %). tc_cap_pair2 gives C1 = C2 = 0.235 pF at tt. The wiring balance check (``make check`` on a52a692) finds the capacitances of matched plates to any other net at most 0.29 fF apart in tc_cap_comp and 0.08 fF in tc_cap_pair2. tc_cap_comp covers 14,832 um2 with its straps, as before the change, about twice the 7,000 um2 that the plan allows for the MIM of the post amplifier (DR-11): the 1.2 um unit gaps and the channels cost more than the plan's dummy ring did. Narrow dummy strips or shared channels would bring it down, and the area row of the post amplifier (stretch) will show it.
