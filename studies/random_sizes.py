@@ -1,7 +1,7 @@
-"""Random legal sizes of the primitives, built in a copy of the project and judged by signoff's drc and lvs
+"""Random legal sizes of the primitives (pairs and rings, or mirrors and strings), built in a copy of the project and judged by signoff's drc and lvs
 and by taycell check. A score, not a gate: run outside CI.
 
-    python3 studies/random_sizes.py RUN_FOLDER [--count N] [--seed S]
+    python3 studies/random_sizes.py RUN_FOLDER [--count N] [--seed S] [--kinds pairs|mirrors]
 """
 
 import argparse
@@ -12,29 +12,76 @@ import sys
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO))
+
+from taycell import gallery  # noqa: E402
+from taycell.errors import ParameterError  # noqa: E402
 
 
-def draw(rng, count):
-    """Gallery tables of `count` random pairs and rings, within each primitive's legal range."""
+def draw_pair_or_ring(rng, index):
+    device = rng.choice(["nfet_g5v0d10v5", "pfet_g5v0d10v5"])
+    if index % 2:
+        return {"name": f"tc_rand_pair{index}", "primitive": "pair", "device": device,
+                "w": round(rng.uniform(4.5, 60), 2), "l": round(rng.uniform(0.5, 8), 2),
+                "units": rng.choice([2, 4, 6, 8, 12, 16])}
+    return {"name": f"tc_rand_ring{index}", "primitive": "ring", "kind": rng.choice("pn"),
+            "inner_w": round(rng.uniform(12, 80), 2), "inner_h": round(rng.uniform(17, 80), 2)}
+
+
+def draw_mirror_or_string(rng, index):
+    if index % 2:
+        ratio, units = rng.choice([([1, 2, 2], 2), ([1, 1, 1], 4), ([1, 2], 1), ([1, 2], 2), ([1, 4], 1)])
+        return {"name": f"tc_rand_mirror{index}", "primitive": "mirror",
+                "device": rng.choice(["nfet_g5v0d10v5", "pfet_g5v0d10v5"]),
+                "w": round(rng.uniform(4.5, 40), 2), "l": round(rng.uniform(0.5, 6), 2),
+                "cascode_w": round(rng.uniform(8, 40), 2), "cascode_l": round(rng.uniform(0.5, 2), 2),
+                "ratio": ratio, "units": units}
+    pair = rng.choice([4, 8])
+    resistors = [{"name": "R1", "units": pair, "start": "A1", "end": "A2"},
+                 {"name": "R2", "units": pair, "start": "B1", "end": "B2"}]
+    odd = rng.choice([0, 3, 5, 7])
+    if odd:
+        resistors.append({"name": "R3", "units": odd, "start": "C1", "end": "C2"})
+    return {"name": f"tc_rand_string{index}", "primitive": "string",
+            "device": rng.choice(["res_high_po_0p69", "res_high_po_1p41"]), "l": round(rng.uniform(2, 20), 2),
+            "resistors": resistors}
+
+
+DRAWS = {"pairs": draw_pair_or_ring, "mirrors": draw_mirror_or_string}
+
+
+def draw(rng, count, kinds="pairs"):
+    """Gallery tables of `count` random cells, within each primitive's legal range: pairs and rings, or
+    mirrors and strings. A draw that the primitive refuses is drawn again."""
     cells = []
     for index in range(count):
-        device = rng.choice(["nfet_g5v0d10v5", "pfet_g5v0d10v5"])
-        if index % 2:
-            cells.append({"name": f"tc_rand_pair{index}", "primitive": "pair", "device": device,
-                          "w": round(rng.uniform(4.5, 60), 2), "l": round(rng.uniform(0.5, 8), 2),
-                          "units": rng.choice([2, 4, 6, 8, 12, 16])})
-        else:
-            cells.append({"name": f"tc_rand_ring{index}", "primitive": "ring", "kind": rng.choice("pn"),
-                          "inner_w": round(rng.uniform(12, 80), 2), "inner_h": round(rng.uniform(17, 80), 2)})
+        while True:
+            cell = DRAWS[kinds](rng, index)
+            try:
+                gallery.primitive(cell)
+            except ParameterError:
+                continue
+            cells.append(cell)
+            break
     return cells
+
+
+def value(found):
+    if isinstance(found, dict):
+        return "{" + ", ".join(f"{key} = {value(item)}" for key, item in found.items()) + "}"
+    if isinstance(found, list):
+        return "[" + ", ".join(value(item) for item in found) + "]"
+    if isinstance(found, str):
+        return f'"{found}"'
+    return repr(found)
 
 
 def toml(cells):
     lines = ['kit = "sky130"', ""]
     for cell in cells:
         lines.append("[[cell]]")
-        for key, value in cell.items():
-            lines.append(f"{key} = {value!r}".replace("'", '"'))
+        for key, item in cell.items():
+            lines.append(f"{key} = {value(item)}")
         lines.append("")
     return "\n".join(lines)
 
@@ -44,6 +91,7 @@ def main(argv=None):
     parser.add_argument("run")
     parser.add_argument("--count", type=int, default=12)
     parser.add_argument("--seed", type=int, default=2026)
+    parser.add_argument("--kinds", choices=sorted(DRAWS), default="pairs")
     args = parser.parse_args(argv)
 
     run = Path(args.run).resolve()
@@ -57,7 +105,7 @@ def main(argv=None):
         shutil.copy2(REPO / name, target)
     (run / "shared").symlink_to(REPO.parent / "shared")
 
-    cells = draw(random.Random(args.seed), args.count)
+    cells = draw(random.Random(args.seed), args.count, args.kinds)
     (project / "gallery.toml").write_text(toml(cells))
     names = [cell["name"] for cell in cells]
     config = project / "signoff" / "random.toml"
