@@ -23,11 +23,6 @@ RESISTORS = {kind.model: kind for kind in DEVICES.values() if kind.family == "re
 CAPACITORS = {kind.model: kind for kind in DEVICES.values() if kind.family == "cap"}
 
 
-def masked(net, known):
-    """A net as a signature shows it, ? when it is unlabelled or not among the known names."""
-    return net if net and (known is None or net in known) else "?"
-
-
 class Unit:
     """What the three kinds of unit share. The terminals are fields named as the kit's pins."""
 
@@ -63,13 +58,12 @@ class Transistor(Unit):
     def terminals(self):
         return {"d": self.d, "g": self.g, "s": self.s, "b": self.b}
 
-    def signature(self, known=None):
+    def signature(self):
         """Model, size and nets, with source and drain as an unordered pair."""
-        source_drain = tuple(sorted((masked(self.s, known), masked(self.d, known))))
-        return (self.model, *self.size, masked(self.g, known), source_drain, masked(self.b, known))
+        return (self.model, *self.size, self.g, tuple(sorted((self.s, self.d))), self.b)
 
-    def text(self, known=None):
-        _, w, l, gate, (source, drain), body = self.signature(known)
+    def text(self):
+        _, w, l, gate, (source, drain), body = self.signature()
         return f"{self.model} {w:g}/{l:g} g {gate} s/d {source} {drain} b {body}"
 
 
@@ -90,13 +84,12 @@ class Resistor(Unit):
     def terminals(self):
         return {"p": self.p, "m": self.m, "b": self.b}
 
-    def signature(self, known=None):
+    def signature(self):
         """Model, size and nets, with the heads as an unordered pair."""
-        heads = tuple(sorted((masked(self.p, known), masked(self.m, known))))
-        return (self.model, *self.size, heads, masked(self.b, known))
+        return (self.model, *self.size, tuple(sorted((self.p, self.m))), self.b)
 
-    def text(self, known=None):
-        _, w, l, (first, second), body = self.signature(known)
+    def text(self):
+        _, w, l, (first, second), body = self.signature()
         return f"{self.model} {w:g}/{l:g} ends {first} {second} b {body}"
 
 
@@ -121,11 +114,11 @@ class MimCapacitor(Unit):
     def terminals(self):
         return {"c0": self.c0, "c1": self.c1}
 
-    def signature(self, known=None):
-        return (self.model, *self.size, masked(self.c0, known), masked(self.c1, known))
+    def signature(self):
+        return (self.model, *self.size, self.c0, self.c1)
 
-    def text(self, known=None):
-        _, w, l, top, bottom = self.signature(known)
+    def text(self):
+        _, w, l, top, bottom = self.signature()
         return f"{self.model} {w:g}/{l:g} top {top} bottom {bottom}"
 
 
@@ -387,11 +380,6 @@ def read_extraction(path, cell):
     if not devices:
         raise ToolError(f"{path} holds no devices in {cell}")
     return Extraction(devices, capacitors)
-
-
-def read_extracted(path, cell):
-    """Units of Magic's flat extraction."""
-    return read_extraction(path, cell).devices
 
 
 def read_marks(path):
