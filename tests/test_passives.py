@@ -5,7 +5,8 @@ import pytest
 from taycell.errors import ParameterError
 from taycell.primitives.capacitors import Capacitor, CapacitorArray
 from taycell.primitives.string import (DUMMY, MAX_ROW_UNITS, PARTNER, Resistor, ResistorString, assign_grid_tracks,
-                                      assign_tracks, chains, grid_pattern)
+                                      assign_tracks, assign_twisted_tracks, chains, grid_pattern, partners, placements,
+                                      strap_sides)
 
 
 def pair_string(first, second, device="res_high_po_0p69", l_um=10):
@@ -190,3 +191,108 @@ def test_tracks_beside_a_jog_are_kept_empty():
     tracks, jogs = assign_grid_tracks({"a": (0, 6000), "b": (4000, 10000), "c": (4500, 5500)}, 10000)
 
     assert tracks["c"] not in {tracks["a"] - 1, tracks["a"], tracks["a"] + 1, tracks["a"] + 2}
+
+
+def row_string(counts, rows=1):
+    return ResistorString(name="tc_case_row", device="res_high_po_0p69", l_um=4, rows=rows, resistors=tuple(
+        Resistor(f"R{index + 1}", units, f"S{index + 1}", f"E{index + 1}") for index, units in enumerate(counts)))
+
+
+def placed_dummies(string):
+    return sorted(name for name, _, _ in placements(string) if name.startswith("RD_"))
+
+
+@pytest.mark.parametrize("counts, rows", [([4, 4], 1), ([4, 4, 7], 1), ([8, 8], 3), (DIFFERENCE, 7)])
+def test_schematic_counts_the_dummies_that_the_layout_places(counts, rows):
+    string = row_string(counts, rows)
+    dummy = next(device for device in string.cell().devices if device.dummy)
+
+    assert placed_dummies(string) == sorted(dummy.unit_names())
+    units = [name for name, _, _ in placements(string) if not name.startswith("RD_")]
+    assert sorted(units) == sorted(unit for device in string.cell().devices if not device.dummy
+                                   for unit in device.unit_names())
+
+
+def test_layout_places_dummies_at_row_ends_and_down_the_middle():
+    string = row_string([8, 8], rows=3)
+    places = {(row, column): name for name, row, column in placements(string)}
+    columns = 1 + max(column for _, column in places)
+    middle = columns // 2
+
+    for row in range(3):
+        for column in (0, middle, columns - 1):
+            assert places[row, column].startswith("RD_")
+    one_row = placements(row_string([4, 4, 7]))
+    assert [one_row[0][0], one_row[-1][0]] == ["RD_1", "RD_2"]
+
+
+def test_schematic_dummies_do_not_follow_the_pattern_letters(monkeypatch):
+    # the layout's pattern marking its empty places otherwise must not move the schematic's count
+    string = row_string([8, 8], rows=3)
+    before = string.dummies()
+    monkeypatch.setattr(ResistorString, "pattern", lambda self: [row.replace(DUMMY, "-") for row in
+                                                                 grid_pattern([8, 8], 3)])
+    assert string.dummies() == before == len(placed_dummies(string))
+
+
+def joint_spans(order):
+    """(side, (low, high)) of each joint of a chain, the first at the bottom heads."""
+    return {("bottom" if index % 2 == 0 else "top", (min(a, b), max(a, b)))
+            for index, (a, b) in enumerate(zip(order, order[1:]))}
+
+
+@pytest.mark.parametrize("counts", [[4, 4, 7], [4, 4, 8], [8, 8, 5], [4, 4, 2, 6], [4, 4, 3]])
+def test_chains_read_the_same_turned_with_pairs_exchanged(counts):
+    string = row_string(counts)
+    row = string.pattern()
+    last = len(row) - 1
+    order = chains(row, string.resistors)
+    partner = partners(string.resistors)
+
+    for index, resistor in enumerate(string.resistors):
+        if partner[index] is not None:
+            image = order[string.resistors[partner[index]].name]
+            assert joint_spans(image) == {(side, (last - b, last - a))
+                                          for side, (a, b) in joint_spans(order[resistor.name])}
+            continue
+        # a resistor of its own, in ranks of its columns; an odd one has its bottom joints half a unit left
+        rank = {column: place for place, column in enumerate(sorted(order[resistor.name]))}
+        ranks = [rank[column] for column in order[resistor.name]]
+        top = len(ranks) - 1
+        turned = {(side, (top - b, top - a)) for side, (a, b) in joint_spans(ranks)}
+        if resistor.units % 2:
+            turned = {(side, (a - 1, b - 1) if side == "bottom" else (a, b)) for side, (a, b) in turned}
+        assert turned == joint_spans(ranks)
+
+
+@pytest.mark.parametrize("counts", [[4, 4], [4, 4, 7], [8, 8, 4, 4, 5], [4, 4, 2, 6]])
+def test_strap_sides_read_the_same_turned_with_pairs_exchanged(counts):
+    string = row_string(counts)
+    places = strap_sides(string.resistors)
+    partner = partners(string.resistors)
+    image = {}
+    for index, resistor in enumerate(string.resistors):
+        other = string.resistors[index if partner[index] is None else partner[index]]
+        image.update({resistor.start: other.start, resistor.end: other.end})
+    turn = {"left": "right", "right": "left"}
+
+    for net, (sides, column) in places.items():
+        assert places[image[net]] == (tuple(sorted(turn[side] for side in sides)), column)
+    alone = [resistor for index, resistor in enumerate(string.resistors) if partner[index] is None]
+    assert all(places[resistor.end][0] == ("left", "right") for resistor in alone)
+
+
+def test_mirror_images_across_the_middle_twist_on_two_tracks():
+    # a runs from the left past the middle of a 10 um row, b is its mirror image, c sits on the middle
+    tracks, twists = assign_twisted_tracks({"a": (0, 6000), "b": (4000, 10000), "c": (4500, 5500)}, 10000)
+
+    assert tracks["a"] == tracks["b"]
+    assert twists == {"a": 1, "b": -1}
+    assert tracks["c"] not in {tracks["a"], tracks["a"] + 1}
+
+
+def test_unpaired_segments_take_the_tracks_nearest_the_row():
+    tracks, _ = assign_twisted_tracks({"a": (0, 6000), "b": (4000, 10000), "c": (4500, 5500)}, 10000, first={"c"})
+
+    assert tracks["c"] == 0
+    assert tracks["a"] == tracks["b"] == 1

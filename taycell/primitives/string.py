@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass
 
 from taycell.cell import Cell, Device, Port
@@ -32,19 +33,69 @@ class Resistor:
     end: str
 
 
+def partners(resistors):
+    """Index of each resistor's mirrored partner, or None: neighbours 0 and 1, 2 and 3, ... of equal units."""
+    found = [None] * len(resistors)
+    for first in range(0, len(resistors) - 1, 2):
+        if resistors[first].units == resistors[first + 1].units:
+            found[first], found[first + 1] = first + 1, first
+    return found
+
+
 def chains(letters, resistors):
-    """Column of each unit of every resistor, in the order of its series chain. A chain runs out through
-    every other unit and back through the rest, so that both its ends lie at the same end of the row; the
-    second of two mirrored resistors takes the mirror image of its partner's chain."""
+    """Column of each unit of every resistor, in the order of its series chain. The first of two mirrored
+    resistors runs out through every other unit and back through the rest, so that both its ends lie at the
+    same end of the row, and its partner takes the mirror image. A resistor without a partner takes a chain
+    that the turn maps onto itself instead."""
     order = {}
     last = len(letters) - 1
+    partner = partners(resistors)
     for index, resistor in enumerate(resistors):
-        if index % 2 and resistors[index - 1].units == resistor.units:
-            order[resistor.name] = [last - column for column in order[resistors[index - 1].name]]
-            continue
         columns = [column for column, letter in enumerate(letters) if letter == LETTERS[index]]
-        order[resistor.name] = columns[0::2] + columns[1::2][::-1]
+        if partner[index] is None:
+            order[resistor.name] = symmetric_chain(columns, last)
+        elif partner[index] < index:
+            order[resistor.name] = [last - column for column in order[resistors[partner[index]].name]]
+        else:
+            order[resistor.name] = columns[0::2] + columns[1::2][::-1]
     return order
+
+
+def symmetric_chain(columns, last):
+    """Chain through `columns`, a set that the turn (column c to last - c) maps onto itself, whose joints
+    the turn maps onto joints at the same heads.
+
+    An even count runs from left to right, so that the turn reverses the chain. An odd count cannot be
+    exact, because its two ends lie at different heads: it starts at the middle unit and steps outwards,
+    crossing from each unit to its mirror image at the top heads, so that every top joint is its own mirror
+    image and every bottom joint lies half a column left of its own."""
+    columns = sorted(columns)
+    if len(columns) % 2 == 0:
+        return columns
+    middle = len(columns) // 2
+    order = [columns[middle]]
+    for step in range(1, middle + 1):
+        order += [columns[middle - step], columns[middle + step]]
+    return order
+
+
+def strap_sides(resistors):
+    """Sides and strap column, counted outward from the ring, of each net at a resistor's end: a mirrored
+    pair's first resistor on the left and its partner on the right at the same columns, and a resistor
+    without a partner on both sides, so that its ends see the same surroundings as the turn leaves them."""
+    partner = partners(resistors)
+    places, column = {}, 0
+    for index, resistor in enumerate(resistors):
+        if partner[index] is not None and partner[index] < index:
+            first = resistors[partner[index]]
+            places[resistor.start] = (("right",), places[first.start][1])
+            places[resistor.end] = (("right",), places[first.end][1])
+            continue
+        sides = ("left",) if partner[index] is not None else ("left", "right")
+        for net in (resistor.start, resistor.end):
+            places[net] = (sides, column)
+            column += 1
+    return places
 
 
 def track_free(taken, track, spans):
@@ -53,10 +104,10 @@ def track_free(taken, track, spans):
                    for used, b, b2 in taken for a, a2 in spans)
 
 
-def mirrored(segments, width, tracks):
-    """Each segment without a track yet, from the left, with its mirror image about the row's middle that
-    has no track yet either, or None."""
-    for key, (x1, x2) in sorted(segments.items(), key=lambda item: (item[1][0], item[1][1], item[0])):
+def mirrored(segments, width, tracks, first=()):
+    """Each segment without a track yet, those of `first` and then the rest from the left, with its mirror
+    image about the row's middle that has no track yet either, or None."""
+    for key, (x1, x2) in sorted(segments.items(), key=lambda item: (item[0] not in first, *item[1], item[0])):
         if key in tracks:
             continue
         mirror = next((other for other, span in segments.items()
@@ -82,6 +133,42 @@ def assign_tracks(segments, width):
                 taken.append((track, *segments[name]))
                 tracks[name] = track
     return tracks
+
+
+def assign_twisted_tracks(segments, width, first=()):
+    """Tracks as assign_tracks gives them, and the twisted segments, as (tracks, twists).
+
+    A segment and its mirror image that meet across the row's middle share two tracks and cross over at
+    the middle: the one that starts further left runs on its track up to the middle and on the next track
+    after it (twists[key] = 1), and its mirror image the other way round (twists[key] = -1). Each then has
+    the other's neighbours turned left to right, and no track beside them needs to be kept empty. Segments
+    of `first` take the tracks nearest the row."""
+    taken, tracks, twists = [], {}, {}
+    middle = width // 2
+
+    for key, (x1, x2), mirror in mirrored(segments, width, tracks, first):
+        if mirror is not None and x1 < middle < x2 and not (x2 + TRACK_PITCH_NM <= width - x2
+                                                             or width - x1 + TRACK_PITCH_NM <= x1):
+            left, right = (key, mirror) if x1 < width - x2 else (mirror, key)
+            a, b = segments[left]
+            parts = [(0, a, width - a), (1, width - b, b)]
+            track = 0
+            while not all(track_free(taken, track + step, [(low, high)]) for step, low, high in parts):
+                track += 1
+            taken.extend((track + step, low, high) for step, low, high in parts)
+            tracks[left] = tracks[right] = track
+            twists[left], twists[right] = 1, -1
+            continue
+        together = mirror is not None and (x2 + TRACK_PITCH_NM <= width - x2 or width - x1 + TRACK_PITCH_NM <= x1)
+        for names in [[key, mirror]] if together else [[key]] + ([[mirror]] if mirror else []):
+            spans = [segments[name] for name in names]
+            track = 0
+            while not track_free(taken, track, spans):
+                track += 1
+            for name in names:
+                taken.append((track, *segments[name]))
+                tracks[name] = track
+    return tracks, twists
 
 
 def _slots(width, half_rows):
@@ -218,7 +305,7 @@ def assign_grid_tracks(segments, width):
 class ResistorString:
     """res_high_po units of one size in a row, each resistor's units in series and sharing the row's middle,
     with a tied-off dummy at both ends of the row, inside a p tap ring on VSS. Two neighbours of equal length
-    in the list are mirrored into each other."""
+    in the list are mirrored into each other, and a resistor without a partner is strapped on both sides."""
 
     name: str
     device: str = key("device", "text")
@@ -256,9 +343,12 @@ class ResistorString:
         return grid_pattern(counts, self.rows)
 
     def dummies(self):
+        """Dummy units of the schematic, by their own rule rather than the layout's: the two ends of a row,
+        or every place of a grid that holds no unit."""
         if self.rows == 1:
             return 2
-        return sum(row.count(DUMMY) for row in self.pattern())
+        columns = len(self.pattern()[0])
+        return self.rows * columns - sum(resistor.units for resistor in self.resistors)
 
     def nodes(self, resistor):
         """The nets along a resistor's chain, from its start to its end."""
@@ -291,8 +381,30 @@ class ResistorString:
         return layout
 
 
+def placements(string):
+    """(instance, row, column) of every unit that the layout places, bottom row first: a dummy at both ends
+    of every row, and in a grid at every place that holds no unit, which takes in the middle column."""
+    letters = string.pattern()
+    grid = [letters] if string.rows == 1 else letters
+    names = {LETTERS[index]: resistor.name for index, resistor in enumerate(string.resistors)}
+    numbers = {resistor.name: iter(range(1, resistor.units + 1)) for resistor in string.resistors}
+    dummies = itertools.count(1)
+    found = []
+    for row, line in enumerate(grid):
+        if string.rows == 1:
+            line = DUMMY + line + DUMMY
+        for column, letter in enumerate(line):
+            if letter in names:
+                found.append((f"{names[letter]}_{next(numbers[names[letter]])}", row, column))
+            else:
+                found.append((f"RD_{next(dummies)}", row, column))
+    return found
+
+
 def draw_string(string, probe, layout):
-    """Units in one row, series joints on metal2 above and below the row, ends on metal3 straps."""
+    """Units in one row, series joints on metal2 above and below the row, ends on metal3 straps. A row of
+    more than one mirrored pair twists the runs of a pair that cross the middle, so that a third resistor's
+    nets see both of them alike."""
     rules = probe.rules()
     unit, pitch = probe.resistor(string.device, string.kind.min_w_um, string.l_um)
     letters = string.pattern()
@@ -302,6 +414,7 @@ def draw_string(string, probe, layout):
 
     # joints: each resistor's chain turns at the bottom heads first, then the top ones
     top, bottom = {}, {}
+    stubs = {}
     heads = {}
     order = chains(letters, string.resistors)
     for resistor in string.resistors:
@@ -309,27 +422,33 @@ def draw_string(string, probe, layout):
         places = [(column + 1) * pitch + unit.width // 2 for column in order[resistor.name]]
         for side, node, span in joints(places, nodes):
             (top if side == "top" else bottom)[node] = span
+            stubs[node] = span
         heads[resistor.start] = ("top", places[0])
         heads[resistor.end] = (end_side(resistor.units), places[-1])
 
-    # ends run to straps outside the ring: the first resistor of a mirrored pair to the left, its partner right
-    strap_x, left_index, right_index = {}, 0, 0
-    for number, resistor in enumerate(string.resistors):
-        right_side = number % 2 and string.resistors[number - 1].units == resistor.units
-        for net in (resistor.start, resistor.end):
-            side, x = heads[net]
-            if right_side:
-                strap_x[net] = row_width + RING_CLEAR_NM + ring_width + STRAP_CLEAR_NM + STRAP_NM // 2 \
-                    + right_index * STRAP_PITCH_NM
-                right_index += 1
-            else:
-                strap_x[net] = -RING_CLEAR_NM - ring_width - STRAP_CLEAR_NM - STRAP_NM // 2 \
-                    - left_index * STRAP_PITCH_NM
-                left_index += 1
-            (top if side == "top" else bottom)[net] = (min(x, strap_x[net]), max(x, strap_x[net]))
+    # ends run to straps outside the ring
+    strap_x = {}
+    ring_edge = {"left": -RING_CLEAR_NM - ring_width, "right": row_width + RING_CLEAR_NM + ring_width}
+    for net, (sides, column) in strap_sides(string.resistors).items():
+        offset = STRAP_CLEAR_NM + STRAP_NM // 2 + column * STRAP_PITCH_NM
+        strap_x[net] = [ring_edge[side] + (offset if side == "right" else -offset) for side in sides]
+        side, x = heads[net]
+        reach = strap_x[net] + [x]
+        (top if side == "top" else bottom)[net] = (min(reach), max(reach))
+        stubs[net] = (x,)
 
-    tracks = {side: assign_tracks(segments, row_width) for side, segments in (("top", top), ("bottom", bottom))}
-    depth = {side: max(found.values(), default=-1) + 1 for side, found in tracks.items()}
+    # a resistor of its own takes the tracks nearest the row, which keeps its stubs beside the pairs' short
+    partner = partners(string.resistors)
+    alone = {node for index, resistor in enumerate(string.resistors) if partner[index] is None
+             for node in string.nodes(resistor)}
+    if len(string.resistors) == 2 and not alone:
+        routed = {side: (assign_tracks(segments, row_width), {})
+                  for side, segments in (("top", top), ("bottom", bottom))}
+    else:
+        routed = {side: assign_twisted_tracks(segments, row_width, alone)
+                  for side, segments in (("top", top), ("bottom", bottom))}
+    depth = {side: max([track + (net in twists) for net, track in tracks.items()], default=-1) + 1
+             for side, (tracks, twists) in routed.items()}
     channel = {side: RING_CLEAR_NM + count * TRACK_PITCH_NM for side, count in depth.items()}
     row_y = channel["bottom"]
     inner = (-RING_CLEAR_NM, 0, row_width + RING_CLEAR_NM, row_y + unit.height + channel["top"])
@@ -337,44 +456,92 @@ def draw_string(string, probe, layout):
 
     # units, dummies tied to the ring beside them
     params = string.kind.generator(string.kind.min_w_um, string.l_um)
-    numbers = {resistor.name: iter(range(1, resistor.units + 1)) for resistor in string.resistors}
-    for column, letter in enumerate("D" + letters + "D"):
+    for name, _, column in placements(string):
         x = column * pitch
-        if letter == "D":
-            name = f"RD_{1 if column == 0 else 2}"
-            layout.unit(name, string.kind.model, params, x, row_y)
+        layout.unit(name, string.kind.model, params, x, row_y)
+        if name.startswith("RD_"):
             ring_side = (inner[0], x + unit.top[0]) if column == 0 else (x + unit.top[2], inner[2])
             for head in (unit.top, unit.bottom):
                 layout.rect("metal1", ring_side[0], row_y + head[1], ring_side[1], row_y + head[3])
-            continue
-        resistor = string.resistors[LETTERS.index(letter)]
-        layout.unit(f"{resistor.name}_{next(numbers[resistor.name])}", string.kind.model, params, x, row_y)
 
     # joints and end runs on metal2, reached from the heads by metal1 so that no track is crossed on metal2
-    half = TRACK_NM // 2
+    reach = {}
     for side, segments in (("top", top), ("bottom", bottom)):
         head = unit.top if side == "top" else unit.bottom
-        for net, (x1, x2) in segments.items():
-            y = track_y(side, tracks[side][net], row_y, unit.height)
-            rect = (x1 - VIA_END_NM, y - half, x2 + VIA_END_NM, y + half)
-            layout.rect("metal2", *rect)
-            for x in (x1, x2):
-                if x != strap_x.get(net):
-                    head_stub(layout, rules, side, head, row_y, x, y)
-            if net not in strap_x:
+        tracks, twists = routed[side]
+        for net, span in segments.items():
+            if net in twists:
+                ends, rect = draw_twist(layout, rules, side, tracks[net], twists[net], span, row_y, unit.height,
+                                        row_width // 2)
+            else:
+                ends, rect = draw_run(layout, side, tracks[net], None, span, row_y, unit.height)
+            for x in stubs[net]:
+                head_stub(layout, rules, side, head, row_y, x, ends.get(x, (rect[1] + rect[3]) // 2))
+            if net in strap_x:
+                reach[net] = [ends[x] for x in strap_x[net]]
+            else:
                 layout.label(net, "metal2", rect)
 
-    # straps
+    # straps, the pin on the first of a net's two
     low = outer[1] + ring_width
     high = outer[3] - ring_width
-    for net, x in strap_x.items():
-        side = "top" if net in top else "bottom"
-        via2(layout, rules, x, track_y(side, tracks[side][net], row_y, unit.height))
-        strap = (x - STRAP_NM // 2, low, x + STRAP_NM // 2, high)
-        layout.rect("metal3", *strap)
-        layout.pin(net, "metal3", strap)
+    for net, xs in strap_x.items():
+        for number, (x, y) in enumerate(zip(xs, reach[net])):
+            via2(layout, rules, x, y)
+            strap = (x - STRAP_NM // 2, low, x + STRAP_NM // 2, high)
+            layout.rect("metal3", *strap)
+            (layout.pin if number == 0 else layout.label)(net, "metal3", strap)
     layout.pin(RAIL, "metal1", (outer[0], outer[1], outer[0] + ring_width, outer[3]))
     return outer
+
+
+def draw_run(layout, side, track, jog, span, row_y, height):
+    """Metal2 of a joint or end run on its track, leaving it for the next track over `jog` (x1, x2) where
+    it has one. Returns the y of the run at each of its two ends, and its main rectangle."""
+    x1, x2 = span
+    half = TRACK_NM // 2
+    y = track_y(side, track, row_y, height)
+    ends = {x1: y, x2: y}
+    if jog:
+        j1, j2 = jog
+        turn, inner = (j2, x1) if j1 == x1 else (j1, x2)
+        y_jog = track_y(side, track + 1, row_y, height)
+        ends[inner] = y_jog
+        low, high = sorted((turn, inner))
+        layout.rect("metal2", *((low - VIA_END_NM, y_jog - half, high + half, y_jog + half) if inner == low
+                                else (low - half, y_jog - half, high + VIA_END_NM, y_jog + half)))
+        layout.rect("metal2", turn - half, min(y, y_jog) - half, turn + half, max(y, y_jog) + half)
+        main = (turn - half, x2 + VIA_END_NM) if inner == x1 else (x1 - VIA_END_NM, turn + half)
+    else:
+        main = (x1 - VIA_END_NM, x2 + VIA_END_NM)
+    rect = (main[0], y - half, main[1], y + half)
+    layout.rect("metal2", *rect)
+    return ends, rect
+
+
+def draw_twist(layout, rules, side, track, twist, span, row_y, height, middle):
+    """Metal2 of a twisted run (see assign_twisted_tracks), crossing over at `middle`: the run that climbs
+    to the next track does so on metal2, and its mirror image crosses it on a metal3 bridge from a track
+    pitch before the middle to a track pitch after it. Returns the y at each end and the left part."""
+    x1, x2 = span
+    half = TRACK_NM // 2
+    y_left = track_y(side, track + (twist < 0), row_y, height)
+    y_right = track_y(side, track + (twist > 0), row_y, height)
+    if twist > 0:
+        left = (x1 - VIA_END_NM, y_left - half, middle + half, y_left + half)
+        layout.rect("metal2", *left)
+        layout.rect("metal2", middle - half, min(y_left, y_right) - half, middle + half, max(y_left, y_right) + half)
+        layout.rect("metal2", middle - half, y_right - half, x2 + VIA_END_NM, y_right + half)
+    else:
+        before, after = middle - TRACK_PITCH_NM, middle + TRACK_PITCH_NM
+        left = (x1 - VIA_END_NM, y_left - half, before + VIA_END_NM, y_left + half)
+        layout.rect("metal2", *left)
+        layout.rect("metal2", after - VIA_END_NM, y_right - half, x2 + VIA_END_NM, y_right + half)
+        via2(layout, rules, before, y_left)
+        via2(layout, rules, after, y_right)
+        layout.rect("metal3", before - half, min(y_left, y_right) - half, before + half, max(y_left, y_right) + half)
+        layout.rect("metal3", before - half, y_right - half, after + half, y_right + half)
+    return {x1: y_left, x2: y_right}, left
 
 
 def joints(places, nodes):
@@ -453,7 +620,6 @@ def draw_grid(string, probe, layout):
     ring_width = int(round(string.ring_width_um * 1000))
     columns = len(grid[0])
     row_width = (columns - 1) * pitch + unit.width
-    half = TRACK_NM // 2
 
     pieces = piece_chains(string, grid)
     sides = ["left" if index % 2 == 0 else "right" for index in range(len(string.resistors))]
@@ -501,23 +667,15 @@ def draw_grid(string, probe, layout):
 
     # units and their dummies; the dummies at a row's ends are tied to the ring beside them by metal1
     params = string.kind.generator(string.kind.min_w_um, string.l_um)
-    numbers = {resistor.name: iter(range(1, resistor.units + 1)) for resistor in string.resistors}
-    dummies = iter(range(1, string.dummies() + 1))
     middle = columns // 2
-    for row, letters in enumerate(grid):
-        y = ys[row]
-        for column, letter in enumerate(letters):
-            x = column * pitch
-            if letter == DUMMY:
-                layout.unit(f"RD_{next(dummies)}", string.kind.model, params, x, y)
-                continue
-            resistor = string.resistors[LETTERS.index(letter)]
-            layout.unit(f"{resistor.name}_{next(numbers[resistor.name])}", string.kind.model, params, x, y)
-        first = len(letters) - len(letters.lstrip(DUMMY))
-        last = len(letters.rstrip(DUMMY)) - 1
+    placed = placements(string)
+    for name, row, column in placed:
+        layout.unit(name, string.kind.model, params, column * pitch, ys[row])
+    for row, y in enumerate(ys):
+        held = [column for name, found, column in placed if found == row and not name.startswith("RD_")]
         for head in (unit.top, unit.bottom):
-            layout.rect("metal1", inner[0], y + head[1], (first - 1) * pitch + head[2], y + head[3])
-            layout.rect("metal1", (last + 1) * pitch + head[0], y + head[1], inner[2], y + head[3])
+            layout.rect("metal1", inner[0], y + head[1], (min(held) - 1) * pitch + head[2], y + head[3])
+            layout.rect("metal1", (max(held) + 1) * pitch + head[0], y + head[1], inner[2], y + head[3])
 
     # the middle column's dummies: via1 and via2 on each head, and on the ring's top and bottom
     pad = rules["via2_width"] + 2 * VIA_END_NM
@@ -537,24 +695,9 @@ def draw_grid(string, probe, layout):
         for side, segments in found.items():
             head = unit.top if side == "top" else unit.bottom
             tracks, jogs = routed[row][side]
-            for key, (x1, x2) in segments.items():
+            for key, span in segments.items():
                 net = key[0]
-                y = track_y(side, tracks[key], y0, unit.height)
-                ends = {x1: y, x2: y}
-                if key in jogs:
-                    j1, j2 = jogs[key]
-                    turn, inner = (j2, x1) if j1 == x1 else (j1, x2)
-                    y_jog = track_y(side, tracks[key] + 1, y0, unit.height)
-                    ends[inner] = y_jog
-                    low, high = sorted((turn, inner))
-                    layout.rect("metal2", *((low - VIA_END_NM, y_jog - half, high + half, y_jog + half) if inner == low
-                                            else (low - half, y_jog - half, high + VIA_END_NM, y_jog + half)))
-                    layout.rect("metal2", turn - half, min(y, y_jog) - half, turn + half, max(y, y_jog) + half)
-                    main = (turn - half, x2 + VIA_END_NM) if inner == x1 else (x1 - VIA_END_NM, turn + half)
-                else:
-                    main = (x1 - VIA_END_NM, x2 + VIA_END_NM)
-                rect = (main[0], y - half, main[1], y + half)
-                layout.rect("metal2", *rect)
+                ends, rect = draw_run(layout, side, tracks[key], jogs.get(key), span, y0, unit.height)
                 for x, y_end in ends.items():
                     if x == strap_x.get(net):
                         reach.setdefault(net, []).append(y_end)
