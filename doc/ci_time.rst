@@ -27,6 +27,8 @@ CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every i
 
 The gallery sign-off holds 20 cells, the pair, mirror, resistor and capacitor benches at seven corners, fourteen Monte Carlo rows of 40 samples at tt, and seven planted faults. In this run its spec check took 312 s and its faults 178 s; each of the seven faults rebuilds the gallery in a copy, and five of them run our own checks on it. The post amplifier and receiver configurations do not exist yet, so their corners, Monte Carlo and faults are not counted here. With the gallery at about 9 minutes, the 45-minute plan leaves about 35 minutes for them.
 
+Commit ce18296 added tc_res_three as a 21st cell. On that commit the gallery sign-off took 553 s and a Magic build of tc_res_three 0.8 s to 1.1 s (three runs). These were measured in a worktree on two cores of a machine shared with other jobs (``taskset -c 4,5``), not on a fresh clone, so they do not compare directly with the table. The whole CI was not run again.
+
 Each primitive is built by one Magic run of its script, against the plan's 5 s (``python3 -m taycell gds CELL``, one Magic process, in the same clone). A unit like one drawn before is now placed from the generator's cell rather than drawn again, which took tc_res_diff's 749 units from 49 s (measured the same way before the change) to 1.4 s:
 
 .. list-table:: Magic build time of each gallery cell

@@ -383,6 +383,45 @@ The dark current of the photodiode cancels only as far as R1 matches R2. At 125 
 
 Note that the plan's spread of res_high_po (15.6 % high at the high corner and 22.8 % at 125 C) does not come out of the kit's models against tt: the kit's own hh corner gives +13.8 % at 27 C and +20.7 % at 125 C, and the gallery's ss_hot corner +18.8 %, because the ss transistor parameters also widen the poly by 11 nm. The plan's figures match 370 ohm/sq against Magic's 319.8 ohm/sq, so the receiver's sizing has about 3 % in hand at ss_hot.
 
+Three resistors in one row
+--------------------------
+
+tc_res_three holds a mirrored pair, R1 and R2 of 4 units each, and a third resistor R3 of 7 units, all of 0.69 x 4 um. The row places R3 in the middle (``ABBACCCCCCCBAAB``). The wiring balance check compares R1's nets with R2's under the exchange of the two, and that exchange maps every net of R3 onto itself, so each node of R1 must see R3's nets just as the matching node of R2 does. The first layout failed here, because R3's ends ran to straps on the left only and its chain was not symmetric. ``python3 -m taycell check`` on the commit before ce18296, with tc_res_three added, found A2 2.44 fF from C1 and B2 none. Turning the row left to right with R1 and R2 exchanged must therefore leave R3's wiring where it was, and a row of three or more resistors is now wired by three rules:
+
+- A resistor without a partner has its ends strapped on both sides, like a shared net. Each end runs on one track across the whole row, from a strap left of the ring to one at the mirrored place on the right. The pair's straps keep their places, R1's on the left and R2's on the right at the same distances from the ring.
+- Its chain maps onto itself under the turn. An even count runs from left to right, so the turn reverses it. An odd count starts at the middle unit and steps outwards, each unit joined to its mirror image at the top heads. Its bottom joints lie half a unit left of their mirror images, because a chain of an odd count starts and ends at different heads.
+- A run of R1 that crosses the middle meets its mirror image of R2, so the two need two tracks. They share both and cross over at the middle, so each has the other's neighbours turned left to right. The run that climbs to the outer track does so on metal2, and the other passes it on a short metal3 bridge. We tried the grid's jog first, in a trial that is not kept. It left the jogging run one track nearer to R3's nets and to the ring than its partner, and the two were 0.55 fF apart to VSS and 0.41 fF apart to C2. R3's runs take the tracks nearest the row, so that its stubs beside the pair's units stay short.
+
+A row of one mirrored pair keeps its plain router, and the views of tc_res_pair, tc_res_pair2 and tc_res_diff are unchanged.
+
+The rest is in the contact heads. A resistor with a chain cannot hold the same net at both of its outer units, so R1's unit on one side and R2's on the other have different nodes of R3 beside them. That costs about 0.35 fF at every size we tried, against the check's 0.5 fF floor. ``signoff run signoff/primitives.toml`` on commit ce18296 signs off the gallery with tc_res_three, and on the same commit ``signoff extract`` with ``python3 -m taycell check`` on every gallery cell finds tc_res_three's worst pair 0.35 fF apart (R1_3 to R3_5 0.36 fF, R2_3 to R3_5 0.02 fF). Five more sizes were built from the same commit outside the gallery. They passed DRC, LVS and extraction (``signoff run --only drc,lvs,pex`` on a scratch configuration), and the same check gave these worst differences:
+
+.. list-table:: Wiring balance of strings of one row with a resistor of their own (not in the gallery)
+   :header-rows: 1
+
+   * - resistors (units)
+     - unit W x L (um)
+     - worst difference
+   * - 4, 4, 8
+     - 0.69 x 4
+     - 0.36 fF
+   * - 4, 4, 3
+     - 0.69 x 4
+     - 0.35 fF
+   * - 4, 4, 2, 6
+     - 0.69 x 4
+     - 0.36 fF
+   * - 8, 8, 5
+     - 0.69 x 20
+     - 0.35 fF
+   * - 16, 16, 9
+     - 1.41 x 10
+     - 0.33 fF
+
+Two mirrored pairs in one row do not pass. With 8, 8, 4, 4 and 5 units the check found A2 and B2 2.87 fF apart to C1. The check takes the exchange of R1 and R2 on its own, with the second pair's nets held in place, while the turn of the row exchanges both pairs at once, so R1's units lie beside R3's and R2's beside R4's. Two pairs that share a net form one exchange, as in tc_res_diff, but a string of one row whose resistors share a net has not been tried. Four resistors of equal units fail for the same reason, since the check then pairs every two of them.
+
+The dummies of a string come from the layout's own placement: one at both ends of every row, and in a grid one at every place that holds no unit, which takes in the middle column. The schematic counts its own by a rule of the string's size (2 for one row, rows times columns less the units for a grid) and never reads the pattern's dummy marks, so a dummy missing from one view leaves the two views different.
+
 The difference amplifier's string
 ---------------------------------
 

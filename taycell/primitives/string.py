@@ -403,7 +403,7 @@ def placements(string):
 
 def draw_string(string, probe, layout):
     """Units in one row, series joints on metal2 above and below the row, ends on metal3 straps. A row of
-    more than one mirrored pair twists the runs of a pair that cross the middle, so that a third resistor's
+    three or more resistors twists the runs of a pair that cross the middle, so that a third resistor's
     nets see both of them alike."""
     rules = probe.rules()
     unit, pitch = probe.resistor(string.device, string.kind.min_w_um, string.l_um)

@@ -19,7 +19,7 @@ The primitives built so far:
 | guard ring | closed mvpsubdiff ring on VSS, or mvnsubdiff ring in an HV nwell on VDD, contacted on li and metal1, around the smallest matched pair (AB over BA with tied-off end dummies) in the middle of its inner box | tc_ring_p, tc_ring_n, tc_ring_n40 |
 | input pair | two groups in a 2D common centroid (ABBA over BAAB) in two rows, a tied-off dummy at each row end, a tap bar between the rows and a guard ring around the group | tc_pair_n8, tc_pair_p16, tc_pair_p12, tc_pair_n2, tc_pair_p2 |
 | cascode mirror | a reference and outputs in a ratio list (1:2:2), each a mirror unit under a cascode, with a common-centroid mirror row and cascode row, end dummies, a tap bar between the rows and a guard ring | tc_mirror_n, tc_mirror_p, tc_mirror_n1, tc_mirror_p1 |
-| resistor string | res_high_po units of one length in a row, or in an odd number of rows, each resistor's units in series and sharing the middle, two equal resistors mirrored into each other, a tied-off dummy at both ends of every row (and down the middle of a grid) and a p tap ring on VSS | tc_res_pair, tc_res_pair2, tc_res_diff |
+| resistor string | res_high_po units of one length in a row, or in an odd number of rows, each resistor's units in series and sharing the middle, two equal resistors mirrored into each other, a resistor without a partner strapped on both sides, a tied-off dummy at both ends of every row (and down the middle of a grid) and a p tap ring on VSS | tc_res_pair, tc_res_pair2, tc_res_three, tc_res_diff |
 | capacitor array | cap_mim_m3_1 units in a grid, two capacitors in a common centroid that reads the same turned half a turn with the two exchanged, a ring of dummy units on VSS, plates on metal3 and metal4 buses and metal5 straps beside the array | tc_cap_comp, tc_cap_pair2 |
 | well tile | two placed instances of the signed-off cell tc_pair_p2, one above the other at the 2.0 um HV nwell spacing, rings joined on metal1 | tc_tile_nwell |
 
