@@ -287,9 +287,10 @@ Planted cases of our own checks
 The centroid, structure and wiring balance checks exist because LVS cannot
 see what they check. Each planted case below is a ``[[fault]]`` of the gallery
 configuration, run by ``make check`` in a patched copy. We also ran
-``signoff run signoff/primitives.toml --only drc,lvs`` on each patched copy,
-and both passed on all nine gallery cells every time (dropped_end_dummy and
-old_track_order were run again on the rewired pairs).
+``signoff run signoff/primitives.toml --only drc,lvs`` on each patched copy.
+Both passed on every gallery cell for the first five cases (dropped_end_dummy
+and old_track_order were run again on the rewired pairs). For uncontacted_bar
+lvs passed on all 20 cells and drc failed on tc_pair_p16 alone.
 
 .. list-table:: Planted cases and what else sees them
    :header-rows: 1
@@ -324,3 +325,10 @@ old_track_order were run again on the rewired pairs).
        0.41 fF for their images)
      - pass on all 20 gallery cells (``--only drc,lvs`` on the patched
        copy), because the connections are unchanged
+   * - uncontacted_bar
+     - the tap bar between the two rows of every pair and ring is bare tap,
+       without contacts, li or metal1
+     - structure, on every pair, ring and the tile (``make check`` on the
+       patched copy: no cut within 1.0 um of a point of the bar's edge)
+     - lvs passes on all 20 cells; drc fails on tc_pair_p16 only (Magic's
+       LU.3 in 20 places)

@@ -287,3 +287,42 @@ def test_command_prints_the_third_table_and_fails_on_wiring(taycell, cases, tmp_
     assert len(rows) == 3
     assert rows[0].endswith("pass") and rows[1].endswith("pass")
     assert "FAIL wiring differs: D1 to S 28.30 fF, D2 to S 22.20 fF" in rows[2]
+
+
+# two pairs of one group turned about one centre: M1 lies beside M3 and M2 beside M4, 1 fF each
+TWO_PAIRS = [device("M1", 2, "D1", "G1", "S"), device("M2", 2, "D2", "G2", "S"),
+             device("M3", 4, "D3", "G3", "S"), device("M4", 4, "D4", "G4", "S"),
+             device("MD", 2, "VSS", "VSS", "VSS", matched="")]
+TWO_PAIRS_TEXT = BALANCED.read_text().replace(".ends tc_balance", """\
+X6 D3 G3 S VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
+X7 D4 G4 S VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
+Cw15 D1 D3 1e-15
+Cw16 D2 D4 1e-15
+Cw17 D3 VSS 2e-15
+Cw18 D4 VSS 2e-15
+.ends tc_balance""")
+
+
+def test_pairs_of_one_group_are_exchanged_together(tmp_path):
+    exchanges = matched_exchanges(TWO_PAIRS)
+    found = worst(tmp_path, schematic=TWO_PAIRS, text=TWO_PAIRS_TEXT)
+
+    assert [exchange.text(TWO_PAIRS) for exchange in exchanges] == ["D1/D2, G1/G2, D3/D4, G3/G4"]
+    assert found.passed()
+    assert found.difference == pytest.approx(0)
+
+
+@pytest.mark.parametrize("nets", ["D1 D3", "D2 D4"])
+def test_pairs_exchanged_together_still_see_a_difference(tmp_path, nets):
+    found = worst(tmp_path, {nets: "1.6e-15"}, schematic=TWO_PAIRS, text=TWO_PAIRS_TEXT)
+
+    assert found.where() in ("D1 to D3, D2 to D4", "D3 to D1, D4 to D2")
+    assert found.difference == pytest.approx(0.6)
+    assert not found.passed()
+
+
+def test_pairs_of_two_groups_are_not_exchanged_together():
+    schematic = [device("M1", 2, "D1", "G1", "S"), device("M2", 2, "D2", "G2", "S"),
+                 device("M3", 4, "D3", "G3", "S", matched="other"), device("M4", 4, "D4", "G4", "S", matched="other")]
+
+    assert [exchange.text(schematic) for exchange in matched_exchanges(schematic)] == ["D1/D2, G1/G2", "D3/D4, G3/G4"]

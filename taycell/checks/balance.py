@@ -173,6 +173,33 @@ def unpaired_groups(schematic):
             if not twins([device for device in schematic if device.matched == mark])]
 
 
+def combined(schematic, exchanges):
+    """Exchanges of one group that share no net, joined into one where the join is a symmetry too.
+
+    A group laid out about one centre exchanges all its pairs at once when it is turned, so the first
+    resistor of one pair may sit beside the first of another while their partners sit side by side. Compared
+    one pair at a time, that reads as a difference that the layout does not have.
+    """
+    joined, done = [], set()
+    for index, first in enumerate(exchanges):
+        if index in done:
+            continue
+        marks = {device.matched for device, _ in first.pairs}
+        swap, pairs = dict(first.swap), list(first.pairs)
+        for other_index in range(index + 1, len(exchanges)):
+            other = exchanges[other_index]
+            if other_index in done or {device.matched for device, _ in other.pairs} != marks:
+                continue
+            if set(other.swap) & set(swap):
+                continue
+            trial = {**swap, **other.swap}
+            if lacking(schematic, trial) is None:
+                swap, pairs = trial, pairs + list(other.pairs)
+                done.add(other_index)
+        joined.append(Exchange(swap, pairs))
+    return joined
+
+
 def matched_exchanges(schematic):
     """Exchanges of nets that start from two devices of a matched group with equal unit counts and are
     symmetries of the schematic, each once. A group with such devices that takes part in none fails; a group
@@ -204,6 +231,7 @@ def matched_exchanges(schematic):
         for mark in {first.matched for first, _ in grown.pairs}:
             refused[mark].append(reason)
 
+    found = combined(schematic, found)
     for mark in marks:
         if not any(first.matched == mark for symmetry in found for first, _ in symmetry.pairs):
             reasons = refused[mark]
