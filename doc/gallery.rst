@@ -418,7 +418,7 @@ The rest is in the contact heads. A resistor with a chain cannot hold the same n
      - 1.41 x 10
      - 0.33 fF
 
-Two mirrored pairs in one row do not pass. With 8, 8, 4, 4 and 5 units the check found A2 and B2 2.87 fF apart to C1. The check takes the exchange of R1 and R2 on its own, with the second pair's nets held in place, while the turn of the row exchanges both pairs at once, so R1's units lie beside R3's and R2's beside R4's. Two pairs that share a net form one exchange, as in tc_res_diff, but a string of one row whose resistors share a net has not been tried. Four resistors of equal units fail for the same reason, since the check then pairs every two of them.
+Two mirrored pairs in one row first failed the check. With 8, 8, 4, 4 and 5 units (0.69 x 4 um) it found A2 and B2 2.87 fF apart to C1, because it took the exchange of R1 and R2 on its own, with the second pair's nets held in place, while the turn of the row exchanges both pairs at once, so R1's units lie beside R3's and R2's beside R4's. The check now joins the exchanges of one group that share no net into one, where the joined exchange is a symmetry of the schematic too. Built from commit a1a6ddd outside the gallery, the same string passes DRC and LVS (``signoff run --only drc,lvs`` on a scratch configuration) and the check with its worst pair 0.35 fF apart. Four resistors of equal units still fail, since the check then pairs every two of them and the schematic does not say which two the layout mirrors. A string of one row whose resistors share a net has not been tried.
 
 The dummies of a string come from the layout's own placement: one at both ends of every row, and in a grid one at every place that holds no unit, which takes in the middle column. The schematic counts its own by a rule of the string's size (2 for one row, rows times columns less the units for a grid) and never reads the pattern's dummy marks, so a dummy missing from one view leaves the two views different.
 
