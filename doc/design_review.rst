@@ -332,3 +332,118 @@ lvs passed on all 20 cells and drc failed on tc_pair_p16 alone.
        patched copy: no cut within 1.0 um of a point of the bar's edge)
      - lvs passes on all 20 cells; drc fails on tc_pair_p16 only (Magic's
        LU.3 in 20 places)
+
+Layout faults that the checks missed
+------------------------------------
+
+Small mutations were planted one at a time in a copy of the landed gallery,
+and a draw of random legal sizes was built and judged in another copy. The
+cases below passed ``make check`` then. The checks now read each cell's three
+inputs once (the GDS with its placed generator cells, the schematic with its
+marks, and Magic's extraction from ``signoff extract``). They find a unit by
+the name under which the layout placed its generator cell, and they no longer
+extract the layout with KLayout or compare that with Magic's extraction, which
+is signoff's work. Every case below is now caught by ``make check`` or mended
+in the layout, and the last column names the test or run that shows it.
+
+.. list-table:: Layout faults of the first checks
+   :header-rows: 1
+   :widths: 24 28 24 24
+
+   * - Case
+     - Why it passed
+     - Now
+     - Covered by
+   * - all 86 contacts of the tap bar between the rows of tc_pair_n8 removed
+     - only the ring's outer edge was sampled for contacts
+     - every edge of the ring polygon, its holes included, and every tap
+       piece inside it must have a cut within 1.0 um of each point, worked
+       out exactly from the cut boxes
+     - the fault uncontacted_bar (``make check`` fails on every pair, ring
+       and the tile); tests/test_check_structure.py, case bar_without_cuts
+   * - an end unit of tc_pair_n8 moved 10 nm or 20 nm along its row
+     - its device centroid moved 1.2 nm and 2.5 nm, under the 5 nm grid
+     - every unit of a row must lie on the row's pitch, and one off it by any
+       amount is named
+     - tests/test_check_structure.py, cases end_unit_one_step_along and
+       end_unit_one_step_back (5 nm each way)
+   * - an inner unit moved 10 nm along its row, or 10 nm across it
+     - reported as a missing end dummy, and the move across split the cell
+       into three rows
+     - a unit belongs to the row whose line lies within half a unit's height,
+       and it is named as off the row's pitch or off its line
+     - tests/test_check_structure.py, cases inner_unit_one_step_along,
+       inner_unit_one_step_across and last_unit_one_step_down, and
+       test_unit_off_its_line_stays_in_its_row
+   * - the middle dummy column of tc_res_diff left out of the layout reading
+     - only the dummies at the ends of a row were looked for
+     - a place on the row's pitch between two units that holds no unit, dummy
+       or tap column fails, and so does a unit of the schematic that the
+       layout does not place
+     - tests/test_check_passive.py, test_missing_middle_dummy_fails (left out
+       of the layout, and left out of both views)
+   * - a gap of five ring contacts passed and six failed
+     - the reach was sampled every 250 nm, and the tests bracketed it at
+       1800 nm and 2500 nm
+     - the distance from each point of an edge to the nearest cut is exact, so
+       a gap of 1953 nm between two cut edges is the limit on a 0.6 um ring
+     - tests/test_check_structure.py, cuts_stop_for_1950nm passes and
+       cuts_stop_for_1955nm fails
+   * - a garbled device card of the extraction, or an unreadable GDS
+     - the balance column still printed a pass, and only the cell failed
+     - a missing, unreadable or garbled input fails every column of the
+       cell's row, with the file and, for a netlist, the line
+     - tests/test_check_inputs.py, test_bad_input_fails_every_column and
+       test_garbled_card_names_its_file_and_line
+   * - a mark written ``matched=pa ir``
+     - read as ``pa``
+     - the attributes are read whole, and a word that is not key=value or a
+       mark that is not one word is refused with its line
+     - tests/test_check_inputs.py, cases mark_with_a_space and
+       quoted_mark_with_a_space
+   * - the string's dummies and the mirror's pins
+     - the schematic counted the string's dummies from the pattern that the
+       layout draws, and the mirror's layout took its pins from the
+       schematic's port list, so one mistake would leave both views alike
+     - the layout places dummies and pins from its own placement code, and
+       the schematic counts its dummies by a rule of the string's size
+     - tests/test_passives.py (dummy counts of both views) and
+       tests/test_mirror.py (pins from the drawing code)
+   * - a cascode mirror with tap columns (W above about 25.8 um) 250 nm off
+       its common centroid
+     - the tap columns were not placed symmetrically about the row's middle
+     - MIRROR_COLUMNS_FIX
+     - MIRROR_COLUMNS_COVER
+   * - a string of 4, 4 and 7 units in one row failing wiring balance
+       (6.7 fF from R3's start to R1's end, none to R2's)
+     - the unpaired resistor's ends ran to straps on one side only
+     - a resistor without a partner is strapped on both sides and its chain
+       reads the same turned; a pair's runs that cross the middle swap
+       tracks there
+     - the gallery cell tc_res_three (worst pair 0.35 fF in ``make check``)
+       and the wiring tests of tests/test_passives.py
+   * - every mirror with one output (ratio [1, 2] or [1, 4]) failing balance
+       for want of two equal devices
+     - a group with no two devices of equal unit count was a failure
+     - such a group reports that it has no paired nets, which passes, and the
+       pairs of every other group are still compared
+     - tests/test_check_balance.py, test_mirror_with_one_output_has_no_paired_nets
+       and test_mirror_with_one_output_passes_its_column; the gallery cell
+       MIRROR_ONE_OUTPUT
+   * - the capacitor array's top-plate bus of C1 over the bottom-plate bus of
+       C2 (60.3 fF from C1T to C2B in tc_cap_comp)
+     - each channel half held a top plate of one capacitor over the bottom
+       plate of the other
+     - both plates of a capacitor run in its own half of a channel: C1T to
+       C2B is 5.1 fF in tc_cap_comp (``signoff extract`` on a52a692)
+     - tests/test_passives.py, the bus plan tests
+
+One weakness stays, as a listed miss. Units are found by their names, so the
+checks trust that the layout wires each unit as its name says. The patch
+tests/faults/wiring_against_names.patch makes the first two units of every
+pair exchange their drain and gate wiring and keep their names. On the patched
+copy signoff's drc and lvs pass on tc_pair_n2, tc_pair_n8 and tc_pair_p16,
+because the connections are unchanged. The wiring balance check fails
+tc_pair_n2 (D1 and D2 to VSS 4.64 and 3.39 fF), and every check passes
+tc_pair_n8 and tc_pair_p16, whose common centroid is broken. The test of
+tests/test_check_gallery.py keeps tc_pair_n8 as an expected failure.

@@ -48,7 +48,7 @@ make test    # make, then signoff run on every configuration, make check, then p
 
 Each prints a table with one row per cell, and `taycell check` exits non-zero when a cell fails or an input is missing or unreadable. `python3 -m taycell corners build/signoff/primitives/spec/values.csv` lists the least and greatest figure of every row with its corner.
 
-Because units are found by name, the checks trust that the layout wires each unit as its name says. LVS compares only the connections, so a layout that exchanged the wiring of two units of equal size and kept their names would pass both. This is a listed miss (tests/test_check_gallery.py).
+Because units are found by name, the checks trust that the layout wires each unit as its name says. LVS compares only the connections, so a layout that exchanged the wiring of two units of equal size and kept their names passes LVS, and on tc_pair_n8 every check of ours too. This is a listed miss (tests/test_check_gallery.py).
 
 CI runs `.ci/run`, which installs what the build uses, calls `make test` and prints signoff/pending.
 
