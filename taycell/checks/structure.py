@@ -97,8 +97,8 @@ def check_row(row, others, taps, dbu_nm, reasons):
     middle = (row.line[0] + row.line[1]) / 2
     band = [unit for unit in others if abs(middle_y(unit) - middle) < (row.line[1] - row.line[0]) / 2]
     members = sorted(row.units + band, key=lambda unit: unit.frame[0])
-    first = members.index(row.units[0])
-    last = members.index(row.units[-1])
+    places = [id(unit) for unit in members]
+    first, last = places.index(id(row.units[0])), places.index(id(row.units[-1]))
     near = members[max(first - 1, 0):last + 2]
     gaps = [right.frame[0] - left.frame[0] for left, right in zip(near, near[1:])]
     if not gaps:
