@@ -2,8 +2,10 @@ from fractions import Fraction
 
 import pytest
 
+from taycell.cell import Cell
 from taycell.errors import ParameterError
 from taycell.primitives.mirror import CascodeMirror, body_tracks, mirror_row
+from taycell.probe import Geometry
 
 SIZES = dict(device="nfet_g5v0d10v5", w_um=8, l_um=4, cascode_w_um=8, cascode_l_um=1)
 
@@ -87,3 +89,48 @@ def test_tracks_read_the_same_with_the_outputs_exchanged_and_turned_over():
     swap = str.maketrans("12", "21")
     for row in body_tracks(2):
         assert [net.translate(swap) for net in reversed(row)] == row
+
+
+class DrawnUnits:
+    """Rules and unit geometry as Magic gave them for the 8/4 and 8/1 um nfets, so that a mirror can be drawn
+    without Magic."""
+
+    RULES = {"diff_space": 300, "nwell_tap_surround": 330, "nwell_ptap_space": 130, "ptap_ntap_space": 760,
+             "via1_width": 260, "via2_width": 280}
+
+    def rules(self):
+        return dict(self.RULES)
+
+    def device(self, kind, w_um, l_um):
+        width = {4: 4580, 1: 1580}[l_um]
+        return Geometry(cellname=f"unit_l{l_um}", width=width, height=8880, source=(30, 440, 260, 8440),
+                        drain=(width - 260, 440, width - 30, 8440), gate_top=(310, 8600, width - 310, 8830),
+                        gate_bottom=(310, 50, width - 310, 280), diff=(0, 440, width, 8440))
+
+
+def pins_and_labels(mirror):
+    layout = mirror.draw(DrawnUnits())
+    return ({pin.net for pin in layout.pins if pin.port}, {pin.net for pin in layout.pins if not pin.port})
+
+
+@pytest.mark.parametrize("ratio, outputs", [((1, 2, 2), ["OUT1", "OUT2"]), ((1, 2), ["OUT1"])])
+def test_layout_pins_come_from_the_drawing(ratio, outputs):
+    mirror = CascodeMirror(name="tc_case_mirror", ratio=ratio, units=2, **SIZES)
+    pins, labels = pins_and_labels(mirror)
+
+    assert pins == {"IREF", "VCASC", "VSS", *outputs}
+    assert labels == {f"X{branch}" for branch in range(len(ratio))}
+
+
+def test_port_dropped_from_the_schematic_stays_a_layout_pin(monkeypatch):
+    mirror = CascodeMirror(name="tc_case_mirror", ratio=(1, 2, 2), units=2, **SIZES)
+    drawn = pins_and_labels(mirror)
+    full = CascodeMirror.cell
+
+    def short_of_out2(self):
+        cell = full(self)
+        return Cell(cell.name, [port for port in cell.ports if port.name != "OUT2"], cell.devices, about=cell.about)
+
+    monkeypatch.setattr(CascodeMirror, "cell", short_of_out2)
+    assert "OUT2" not in mirror.cell().port_names()
+    assert pins_and_labels(mirror) == drawn

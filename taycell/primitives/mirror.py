@@ -7,7 +7,7 @@ from taycell.registry import key, primitive
 from taycell.primitives.ring import (MosGroup, RING_NET, check_ring_option, draw_ring, pin_rings, rail_ports, second_ring,
                                      tap_bar)
 from taycell.primitives.rows import (LETTERS, RING_CLEAR_NM, Slot, build_straps, centred, centred_row, finish_tracks,
-                                     place_row, plan_row, route_row, strap_columns)
+                                     mirrored_cuts, place_row, plan_row, route_row, strap_columns)
 
 def check_ratio(ratio):
     if len(ratio) < 2:
@@ -115,11 +115,11 @@ def draw_mirror(mirror, probe, layout):
     units = [probe.device(mirror.device, mirror.w_um, mirror.l_um),
              probe.device(mirror.device, mirror.cascode_w_um, mirror.cascode_l_um)]
     ring_width = int(round(mirror.ring_width_um * 1000))
-    letters = mirror.pattern()
+    row_letters = "D" + mirror.pattern() + "D"
 
     # both rows on one pitch, so that every cascode stands over its mirror unit
     widest = replace(units[0], width=max(unit.width for unit in units), height=max(unit.height for unit in units))
-    plan = plan_row(len(letters) + 2, widest, rules, ring_width)
+    plan = plan_row(len(row_letters), widest, rules, ring_width, cuts=mirrored_cuts(row_letters))
     row_y = [RING_CLEAR_NM, RING_CLEAR_NM + units[0].height + 2 * RING_CLEAR_NM + ring_width]
     inner = (0, 0, plan.width + 2 * RING_CLEAR_NM, row_y[1] + units[1].height + RING_CLEAR_NM)
     outer = draw_ring(layout, rules, mirror.ring_kind, inner, ring_width)
@@ -137,7 +137,6 @@ def draw_mirror(mirror, probe, layout):
         numbers = {branch: iter(range(1, count + 1)) for branch, count in enumerate(mirror.branch_units())}
         dummies = iter(range(1, 3))
         slots = []
-        row_letters = "D" + letters + "D"
         for column, letter in enumerate(row_letters):
             # the right half is turned left to right, so that the row is its own mirror image
             flipped = 2 * column >= len(row_letters)
@@ -167,7 +166,8 @@ def draw_mirror(mirror, probe, layout):
     finish_tracks(layout, rules, [found for _, found in routed], "RAIL", outer, ring_width, (inner[0], inner[2]),
                   straps)
 
-    ports = {port.name for port in mirror.cell().ports}
-    build_straps(layout, rules, straps, [found for _, found in routed], "", ports=ports)
+    # nodes between mirror and cascode carry labels, not pins
+    nodes = [f"X{branch}" for branch in range(len(mirror.ratio))]
+    build_straps(layout, rules, straps, [found for _, found in routed], "", internal=nodes)
     pin_rings(layout, mirror.rail, mirror.ring_kind, mirror.ring, outer, edge, ring_width)
     return edge

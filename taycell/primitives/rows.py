@@ -5,6 +5,7 @@ for the tap bars above and below to reach. Metal2 tracks run across each row, me
 the ring join the rows, and every length is taken from the unit that Magic drew and from its rules.
 """
 
+from collections import Counter
 from dataclasses import dataclass, field
 
 from taycell.errors import ParameterError
@@ -102,28 +103,60 @@ class RowPlan:
     width: int
 
 
-def spread(count, segments):
-    """Split `count` devices into `segments` runs that read the same from either end where they can."""
-    base, extra = divmod(count, segments)
-    sizes = [base] * segments
-    if extra % 2 and segments % 2:
-        sizes[segments // 2] += 1
-        extra -= 1
-    for index in range(extra // 2):
-        sizes[index] += 1
-        sizes[-1 - index] += 1
-    if extra % 2:
-        sizes[extra // 2] += 1
-    return sizes
+def mirrored_cuts(row):
+    """Places between the devices of a row (1 to len(row) - 1) where a tap column leaves every device's
+    centroid in the middle: left of the place, each letter has as many units as the letter it turns into
+    when the row is turned left to right."""
+    image = {}
+    for letter, other in zip(row, reversed(row)):
+        if image.setdefault(letter, other) != other:
+            raise ParameterError("ratio", f"row {row} does not read the same turned left to right")
+    cuts, left = set(), Counter()
+    for place, placed in enumerate(row[:-1], start=1):
+        left[placed] += 1
+        if all(left[letter] == left[other] for letter, other in image.items()):
+            cuts.add(place)
+    return cuts
+
+
+def spread(count, most, cuts=None):
+    """Split `count` devices into runs of at most `most` that read the same from either end, cut only at
+    `cuts` (places between devices, 1 to count - 1) where given. Fewest runs win, then the shortest longest
+    run. Returns the run lengths, or None where no such split exists."""
+    allowed = set(range(1, count)) if cuts is None else {cut for cut in cuts if count - cut in cuts}
+    half = sorted(cut for cut in allowed if 2 * cut <= count)
+
+    # best chain of cuts from the row's start to each cut in the left half
+    best = {0: ((0, 0, 0), ())}
+    for place in half:
+        options = [((columns + 1, max(longest, place - start), squares + (place - start) ** 2), chain + (place,))
+                   for start, ((columns, longest, squares), chain) in best.items() if place - start <= most]
+        if options:
+            best[place] = min(options)
+
+    # the left half mirrored into the right, meeting at a cut in the middle or across a middle run
+    finished = []
+    for end, ((columns, longest, squares), chain) in best.items():
+        middle = count - 2 * end
+        if middle == 0 and end:
+            finished.append(((2 * columns - 1, longest, 2 * squares), chain))
+        elif 0 < middle <= most:
+            finished.append(((2 * columns, max(longest, middle), 2 * squares + middle ** 2), chain))
+    if not finished:
+        return None
+    _, chain = min(finished)
+    places = sorted(set(chain) | {count - cut for cut in chain} | {0, count})
+    return [right - left for left, right in zip(places, places[1:])]
 
 
 def reach_nm():
     return TAP_REACH_NM - REACH_MARGIN_NM
 
 
-def plan_row(count, unit, rules, column_width, clear=RING_CLEAR_NM):
+def plan_row(count, unit, rules, column_width, clear=RING_CLEAR_NM, cuts=None):
     """Place `count` devices at the diffusion pitch, with tap columns where the bars above and below
-    do not reach the middle of a unit. Rows of different units that must line up are planned with the
+    do not reach the middle of a unit. The columns lie symmetric about the row's middle, and only at `cuts`
+    where given (see mirrored_cuts). Rows of different units that must line up are planned with the
     widest and tallest of them."""
     gap = snap_up(rules["diff_space"])
     pitch = unit.width + gap
@@ -135,11 +168,14 @@ def plan_row(count, unit, rules, column_width, clear=RING_CLEAR_NM):
     if most < 1:
         raise ParameterError("l", f"a unit {unit.width / 1000:g} um wide and {unit.height / 1000:g} um tall "
                              f"cannot be tapped within {TAP_REACH_NM / 1000:g} um from either side")
-    segments = -(-count // most)
+    runs = spread(count, most, cuts)
+    if runs is None:
+        raise ParameterError("w", f"units {unit.height / 1000:g} um tall need a tap column at least every {most} "
+                             f"units, and the row of {count} has no places for them that keep it symmetric")
     xs, columns, cursor = [], [], 0
-    for index, size in enumerate(spread(count, segments)):
+    for index, size in enumerate(runs):
         xs += [cursor + step * pitch for step in range(size)]
-        if index < segments - 1:
+        if index < len(runs) - 1:
             left = xs[-1] + unit.width + clear
             columns.append((left, left + column_width))
             cursor = left + column_width + clear
@@ -297,9 +333,9 @@ def strap_columns(outer, left, right):
     return columns
 
 
-def build_straps(layout, rules, columns, rows, prefix, ports=None):
+def build_straps(layout, rules, columns, rows, prefix, internal=()):
     """Metal3 straps, all of one length, joined by via2 to their net's tracks in every row.
-    The first strap of each net carries its pin, or a plain label where the net is not in `ports`."""
+    The first strap of each net carries its pin, or a plain label for a net in `internal`."""
     ys = [y for tracks in rows for y in tracks.y.values()]
     low, high = min(ys) - STRAP_NM // 2, max(ys) + STRAP_NM // 2
     pinned = set()
@@ -311,8 +347,8 @@ def build_straps(layout, rules, columns, rows, prefix, ports=None):
         strap = (x - STRAP_NM // 2, low, x + STRAP_NM // 2, high)
         layout.rect("metal3", *strap)
         if net not in pinned:
-            if ports is None or net in ports:
-                layout.pin(prefix + net, "metal3", strap)
-            else:
+            if net in internal:
                 layout.label(prefix + net, "metal3", strap)
+            else:
+                layout.pin(prefix + net, "metal3", strap)
             pinned.add(net)
