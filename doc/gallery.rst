@@ -279,10 +279,29 @@ The mirror row and the cascode row are each common-centroid over all branches, a
      - 1 : 1 : 1, 4 : 4 : 4 units
      - 8/1
      - 8/1
+   * - tc_mirror_n30
+     - 1 : 2 : 2, 2 : 4 : 4 units
+     - 30/4
+     - 30/1
+   * - tc_mirror_p12
+     - 1 : 2, 2 : 4 units
+     - 8/4
+     - 8/1
 
 The mirror devices were sized so that VDS,sat stays at or below 0.25 V at tt with 5 uA in the reference. By the square law Id = (k'/2)(W/L)Vov^2, with k' = u0 Cox from the kit's model bins for L = 4 um (nhv_model: u0 = 0.0416 m2/Vs and toxe = 11.6 nm, so k' = 124 uA/V2; phv_model: u0 = 0.0203 m2/Vs and toxe = 11.75 nm, so k' = 60 uA/V2), one 8/4 um nfet unit at 5 uA has Vov = 0.20 V and one 20/4 um pfet unit 0.18 V. A sweep of single kit devices at tt (5 uA, VDS = 2.5 V, a scratch run that is not kept) gave BSIM's vdsat as 0.19 V and 0.21 V for these units. With two units in the reference, each unit carries 2.5 uA and Vov falls to 0.14 V and 0.13 V. The pfet cascodes take L = 1 um because they see more than 1 V, where a 2 um pfet loses current to the well (see "Pfet pair length").
 
 ``make check`` on the commit that added the mirrors compares X1 with X2 and OUT1 with OUT2 in every mirror, and finds at most 0.03 fF (1.7 %) between them. Before the right half was turned, the orientation of the stripes left X1 beside the rail and X2 beside IREF once more, and tc_mirror_n1 failed by 0.99 fF (15.7 %).
+
+Wide and one-output mirrors
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+tc_mirror_n30 and tc_mirror_p12 have no bench. tc_mirror_n30 is the 1:2:2 mirror with units of 30/4 um under 30/1 um cascodes, which are 30.88 um tall, so the tap bars above and below a row do not reach the middle of a unit (see "Tap reach"). At the 4.88 um pitch a run between two tap columns holds at most five units. The columns lie symmetric about the middle of the row, and they stand only where each of the two outputs has as many units to the left as the other, so that a column moves the centroids of both outputs by the same amount. In the row ``DBCCBAACBBCD`` (D a dummy) the columns stand after the fifth and the seventh unit, which gives runs of 5, 2 and 5 units. The placer used before cut the row into three runs of four, with the columns inside the blocks BCCB and CBBC, and the check put the centroids of MM1 and MM2 750 nm apart in a scratch build of the same size. An odd count could also leave the columns off the middle, because a row of 11 units cannot be split into two equal runs. The placer now chooses three runs for such a row.
+
+tc_mirror_p12 is a pfet mirror with one output, 1:2 with two units per step (``BABBAB``) of 8/4 um under 8/1 um cascodes, and it needs no columns.
+
+``signoff extract`` and ``python3 -m taycell check`` on the commit that added the two cells give a centroid spread of 0.0 nm for both, and both pass the structure check. tc_mirror_n30 passes wiring balance with 0.00 fF between X1 and X2 and between OUT1 and OUT2. The balance check of that commit fails tc_mirror_p12 with "group mirror has no two devices with the same number of units (MM0 2, MM1 4), so no nets to compare", because a mirror with one output has no matched nets.
+
+A mirror whose reference has an odd count takes the middle unit alone, and that unit is not turned, so its X0 stripe lies on the side of one output only. In a scratch build of 1:4:4 units of 8/4 um, X1 and X2 differed by 0.99 fF (12.8 %) in their capacitance to X0, which fails wiring balance, although the centroids agreed. The gallery has no such size.
 
 Each mirror bench drives 5 uA into IREF, holds the outputs at 2.5 V from their rail, and biases VCASC from a diode-connected kit device that carries one unit's current (1/2 um nfet for the nfet mirrors, 0.5/1 um pfet for tc_mirror_p and 1/4 um pfet for tc_mirror_p1). A diode of a quarter of the cascode's W/L does not work here: at these currents the units are in moderate inversion, and it left the mirror drains at 0.07 to 0.12 V, in triode, with the ratio 1.5 to 1.9 % high. The bench then sweeps each output towards its rail in 5 mV steps, and benches/mirror_figures.py picks the worst output of each figure (its tests hold a case with the worst first and one with it last). The pfet well current cannot be metered at the ports, because the sources and the well share VDD, so the pfet benches sum BSIM's isub over the devices instead.
 
