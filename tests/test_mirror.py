@@ -92,8 +92,8 @@ def test_tracks_read_the_same_with_the_outputs_exchanged_and_turned_over():
 
 
 class DrawnUnits:
-    """Rules and unit geometry as Magic gave them for the 8/4 and 8/1 um nfets, so that a mirror can be drawn
-    without Magic."""
+    """Rules and unit geometry as Magic gives them for nfets of L = 4 and 1 um, so that a mirror can be
+    drawn without Magic."""
 
     RULES = {"diff_space": 300, "nwell_tap_surround": 330, "nwell_ptap_space": 130, "ptap_ntap_space": 760,
              "via1_width": 260, "via2_width": 280}
@@ -103,9 +103,11 @@ class DrawnUnits:
 
     def device(self, kind, w_um, l_um):
         width = {4: 4580, 1: 1580}[l_um]
-        return Geometry(cellname=f"unit_l{l_um}", width=width, height=8880, source=(30, 440, 260, 8440),
-                        drain=(width - 260, 440, width - 30, 8440), gate_top=(310, 8600, width - 310, 8830),
-                        gate_bottom=(310, 50, width - 310, 280), diff=(0, 440, width, 8440))
+        height = int(w_um * 1000) + 880
+        return Geometry(cellname=f"unit_w{w_um}_l{l_um}", width=width, height=height,
+                        source=(30, 440, 260, height - 440), drain=(width - 260, 440, width - 30, height - 440),
+                        gate_top=(310, height - 280, width - 310, height - 50), gate_bottom=(310, 50, width - 310, 280),
+                        diff=(0, 440, width, height - 440))
 
 
 def pins_and_labels(mirror):
@@ -113,9 +115,12 @@ def pins_and_labels(mirror):
     return ({pin.net for pin in layout.pins if pin.port}, {pin.net for pin in layout.pins if not pin.port})
 
 
-@pytest.mark.parametrize("ratio, outputs", [((1, 2, 2), ["OUT1", "OUT2"]), ((1, 2), ["OUT1"])])
+@pytest.mark.parametrize("ratio, outputs", [((1, 2, 2), ["OUT1", "OUT2"]), ((1, 2), ["OUT1"]),
+                                            ((1, 2, 2, 4, 4), ["OUT1", "OUT2", "OUT3", "OUT4"])])
 def test_layout_pins_come_from_the_drawing(ratio, outputs):
-    mirror = CascodeMirror(name="tc_case_mirror", ratio=ratio, units=2, **SIZES)
+    # four outputs need 13 tracks across a row, which a 12 um stripe holds
+    sizes = dict(SIZES, w_um=12, cascode_w_um=12)
+    mirror = CascodeMirror(name="tc_case_mirror", ratio=ratio, units=2, **sizes)
     pins, labels = pins_and_labels(mirror)
 
     assert pins == {"IREF", "VCASC", "VSS", *outputs}
@@ -134,3 +139,12 @@ def test_port_dropped_from_the_schematic_stays_a_layout_pin(monkeypatch):
     monkeypatch.setattr(CascodeMirror, "cell", short_of_out2)
     assert "OUT2" not in mirror.cell().port_names()
     assert pins_and_labels(mirror) == drawn
+
+
+def test_fourth_branch_is_drawn_as_units_not_dummies():
+    mirror = CascodeMirror(name="tc_case_mirror", ratio=(1, 2, 2, 4, 4), units=2,
+                           **dict(SIZES, w_um=12, cascode_w_um=12))
+    names = [unit.name for unit in mirror.draw(DrawnUnits()).units]
+
+    assert len([name for name in names if name.startswith("MM3_")]) == 8
+    assert len([name for name in names if name.startswith(("MDM_", "MDC_"))]) == 4

@@ -115,7 +115,8 @@ def draw_mirror(mirror, probe, layout):
     units = [probe.device(mirror.device, mirror.w_um, mirror.l_um),
              probe.device(mirror.device, mirror.cascode_w_um, mirror.cascode_l_um)]
     ring_width = int(round(mirror.ring_width_um * 1000))
-    row_letters = "D" + mirror.pattern() + "D"
+    # "." marks a dummy, because D is the letter of branch 3
+    row_letters = "." + mirror.pattern() + "."
 
     # both rows on one pitch, so that every cascode stands over its mirror unit
     widest = replace(units[0], width=max(unit.width for unit in units), height=max(unit.height for unit in units))
@@ -140,7 +141,7 @@ def draw_mirror(mirror, probe, layout):
         for column, letter in enumerate(row_letters):
             # the right half is turned left to right, so that the row is its own mirror image
             flipped = 2 * column >= len(row_letters)
-            if letter == "D":
+            if letter == ".":
                 slots.append(Slot(f"{prefix[0]}D{prefix[1]}_{next(dummies)}", "RAIL", "RAIL", "RAIL", dummy=True,
                                   flipped=flipped))
                 continue
