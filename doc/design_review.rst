@@ -411,9 +411,15 @@ in the layout, and the last column names the test or run that shows it.
        tests/test_mirror.py (pins from the drawing code)
    * - a cascode mirror with tap columns (W above about 25.8 um) 250 nm off
        its common centroid
-     - the tap columns were not placed symmetrically about the row's middle
-     - MIRROR_COLUMNS_FIX
-     - MIRROR_COLUMNS_COVER
+     - the runs between tap columns were not split symmetrically for an odd
+       count, and evenly spaced runs put columns inside the blocks that mirror
+       two outputs into each other (a 30/4 um 1:2:2 mirror had MM1 and MM2
+       750 nm apart)
+     - the runs read the same from both ends, and a column stands only where
+       each output has as many units to its left as the output it is
+       exchanged with
+     - the gallery cell tc_mirror_n30 (30/4 um, columns after units 5 and 7,
+       0.0 nm in ``make check``) and tests/test_tap_reach.py
    * - a string of 4, 4 and 7 units in one row failing wiring balance
        (6.7 fF from R3's start to R1's end, none to R2's)
      - the unpaired resistor's ends ran to straps on one side only
@@ -429,7 +435,7 @@ in the layout, and the last column names the test or run that shows it.
        pairs of every other group are still compared
      - tests/test_check_balance.py, test_mirror_with_one_output_has_no_paired_nets
        and test_mirror_with_one_output_passes_its_column; the gallery cell
-       MIRROR_ONE_OUTPUT
+       tc_mirror_p12 (ratio 1:2, "no paired nets" in ``make check``)
    * - the capacitor array's top-plate bus of C1 over the bottom-plate bus of
        C2 (60.3 fF from C1T to C2B in tc_cap_comp)
      - each channel half held a top plate of one capacitor over the bottom

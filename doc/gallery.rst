@@ -295,11 +295,11 @@ The mirror devices were sized so that VDS,sat stays at or below 0.25 V at tt wit
 Wide and one-output mirrors
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-tc_mirror_n30 and tc_mirror_p12 have no bench. tc_mirror_n30 is the 1:2:2 mirror with units of 30/4 um under 30/1 um cascodes, which are 30.88 um tall, so the tap bars above and below a row do not reach the middle of a unit (see "Tap reach"). At the 4.88 um pitch a run between two tap columns holds at most five units. The columns lie symmetric about the middle of the row, and they stand only where each of the two outputs has as many units to the left as the other, so that a column moves the centroids of both outputs by the same amount. In the row ``DBCCBAACBBCD`` (D a dummy) the columns stand after the fifth and the seventh unit, which gives runs of 5, 2 and 5 units. The placer used before cut the row into three runs of four, with the columns inside the blocks BCCB and CBBC, and the check put the centroids of MM1 and MM2 750 nm apart in a scratch build of the same size. An odd count could also leave the columns off the middle, because a row of 11 units cannot be split into two equal runs. The placer now chooses three runs for such a row.
+tc_mirror_n30 and tc_mirror_p12 have no bench. tc_mirror_n30 is the 1:2:2 mirror with units of 30/4 um under 30/1 um cascodes, which are 30.88 um tall, so the tap bars above and below a row do not reach the middle of a unit (see "Tap reach"). At the 4.88 um pitch a run between two tap columns holds at most five units. The columns lie symmetric about the middle of the row, and they stand only where each of the two outputs has as many units to the left as the other, so that a column moves the centroids of both outputs by the same amount. In the row ``.BCCBAACBBC.`` (a dot is a dummy) the columns stand after the fifth and the seventh unit, which gives runs of 5, 2 and 5 units. The placer used before cut the row into three runs of four, with the columns inside the blocks BCCB and CBBC, and the check put the centroids of MM1 and MM2 750 nm apart in a scratch build of the same size. An odd count could also leave the columns off the middle, because a row of 11 units cannot be split into two equal runs. The placer now chooses three runs for such a row.
 
 tc_mirror_p12 is a pfet mirror with one output, 1:2 with two units per step (``BABBAB``) of 8/4 um under 8/1 um cascodes, and it needs no columns.
 
-``signoff extract`` and ``python3 -m taycell check`` on the commit that added the two cells give a centroid spread of 0.0 nm for both, and both pass the structure check. tc_mirror_n30 passes wiring balance with 0.00 fF between X1 and X2 and between OUT1 and OUT2. The balance check of that commit fails tc_mirror_p12 with "group mirror has no two devices with the same number of units (MM0 2, MM1 4), so no nets to compare", because a mirror with one output has no matched nets.
+``signoff extract`` and ``python3 -m taycell check`` on the commit that added the two cells give a centroid spread of 0.0 nm for both, and both pass the structure check. tc_mirror_n30 passes wiring balance with 0.00 fF between X1 and X2 and between OUT1 and OUT2. The balance check of that commit failed tc_mirror_p12 with "group mirror has no two devices with the same number of units (MM0 2, MM1 4), so no nets to compare", because a mirror with one output has no matched nets. The check of commit 5ffdb50, which merged the two cells with the rewritten checks, reports "no paired nets" for both of its groups and passes it (``signoff extract`` and ``python3 -m taycell check`` on all 23 gallery cells, 23 passing).
 
 A mirror whose reference has an odd count takes the middle unit alone, and that unit is not turned, so its X0 stripe lies on the side of one output only. In a scratch build of 1:4:4 units of 8/4 um, X1 and X2 differed by 0.99 fF (12.8 %) in their capacitance to X0, which fails wiring balance, although the centroids agreed. The gallery has no such size.
 
