@@ -68,6 +68,22 @@ def test_bad_ratio_is_refused(ratio):
     assert caught.value.parameter == "ratio"
 
 
+# an odd row puts one unit in the middle; with two outputs mirrored into each other that is refused, and
+# with one output there is nothing to mirror
+@pytest.mark.parametrize("ratio, units", [((1, 4, 4), 1), ((1, 2, 2, 4), 1), ((3, 4, 4), 1)])
+def test_odd_row_with_paired_outputs_is_refused(ratio, units):
+    with pytest.raises(ParameterError) as caught:
+        CascodeMirror(name="tc_case_mirror", ratio=ratio, units=units, **SIZES)
+    assert caught.value.parameter == "units"
+    assert "one unit in its middle" in str(caught.value)
+
+
+@pytest.mark.parametrize("ratio, units", [((1, 4, 4), 2), ((1, 4), 1), ((1, 2), 1), ((2, 4, 4), 1)])
+def test_even_row_or_one_output_is_placed(ratio, units):
+    mirror = CascodeMirror(name="tc_case_mirror", ratio=ratio, units=units, **SIZES)
+    assert len(mirror.pattern()) == sum(mirror.branch_units())
+
+
 def test_units_per_step_make_small_ratios_placeable():
     mirror = CascodeMirror(name="tc_case_mirror", ratio=(1, 2, 2), units=2, **SIZES)
     assert mirror.branch_units() == [2, 4, 4]

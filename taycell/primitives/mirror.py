@@ -20,6 +20,18 @@ def check_ratio(ratio):
         raise ParameterError("ratio", f"{len(ratio)} branches are more than the {len(LETTERS)} this mirror draws")
 
 
+def check_middle(counts):
+    """A row of an odd count has one unit in its middle, whose drain and source stripes cannot read the same
+    turned left to right, so two outputs mirrored into each other would see different wiring beside it
+    (0.99 fF between X1 and X2 to X0 in a 1:4:4 row of 8/4 um units)."""
+    outputs = counts[1:]
+    paired = any(first == second for first, second in zip(outputs[0::2], outputs[1::2]))
+    if paired and sum(counts) % 2:
+        raise ParameterError("units", f"a mirror row of {sum(counts)} units ({', '.join(map(str, counts))}) has "
+                             f"one unit in its middle, beside which its paired outputs would see different "
+                             f"wiring; raise the units to make the count even")
+
+
 def mirror_row(counts):
     """One row for the mirror: outputs 1 and 2 (3 and 4, ...) mirror into each other, the reference does not."""
     return centred_row(counts, first_pair=1)
@@ -65,6 +77,7 @@ class CascodeMirror(MosGroup):
             raise ParameterError("units", f"units per step of the ratio must be a whole number of at least 1, "
                                  f"not {self.units!r}")
         check_ring_option(self.ring)
+        check_middle(self.branch_units())
         self.pattern()
         self.cell()
 

@@ -98,4 +98,4 @@ l = 1
 units = 4
 ```
 
-and add the name to `cells` in signoff/primitives.toml. Then run `make update-views` to write the committed views, `signoff run signoff/primitives.toml` and `make check`. The rebuilt check fails as long as a committed view differs from a fresh build, so commit the views together with the change that made them. A pair needs an even number of units per side (64 at most) and a width that leaves room for the five tracks over its stripes (about 4 um). A mirror's ratio may hold at most one branch with an odd unit count, which goes in the centre of its rows; `units = 2` doubles every branch where it has more. Its cascode row carries nine tracks for two outputs, so the cascode units need about 7 um of width.
+and add the name to `cells` in signoff/primitives.toml. Then run `make update-views` to write the committed views, `signoff run signoff/primitives.toml` and `make check`. The rebuilt check fails as long as a committed view differs from a fresh build, so commit the views together with the change that made them. A pair needs an even number of units per side (64 at most) and a width that leaves room for the five tracks over its stripes (about 4 um). A mirror's ratio may hold at most one branch with an odd unit count, which goes in the centre of its rows, and only where no two outputs are mirrored into each other, because the unit in the middle of an odd row would give them different wiring; `units = 2` doubles every branch where it has more. Its cascode row carries nine tracks for two outputs, so the cascode units need about 7 um of width.
