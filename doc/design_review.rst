@@ -444,6 +444,18 @@ in the layout, and the last column names the test or run that shows it.
        C2B is 5.1 fF in tc_cap_comp (``signoff extract`` on a52a692)
      - tests/test_passives.py, the bus plan tests
 
+The random-size study (``studies/random_sizes.py``, outside CI) was run again
+with the rewritten checks. With seed 2026 it drew 12 pairs and rings on commit
+10098c4 and, with ``--kinds mirrors``, 12 mirrors and one-row strings on commit
+5ffdb50, among them mirrors with tap columns, one-output mirrors and strings
+with a third resistor. All 24 passed signoff's drc and lvs and ``taycell
+check``. A 1:4:4 mirror of 8/4 um units, built on its own, passed drc and lvs
+and failed wiring balance (X1 and X2 to X0 6.72 and 7.71 fF), because the
+reference's one unit stands in the middle of an odd row. The mirror now
+refuses an odd row whose outputs are mirrored into each other
+(tests/test_mirror.py), and the study's draw takes only sizes that the
+primitives accept.
+
 One weakness stays, as a listed miss. Units are found by their names, so the
 checks trust that the layout wires each unit as its name says. The patch
 tests/faults/wiring_against_names.patch makes the first two units of every
