@@ -120,19 +120,23 @@ def assign_tracks(segments, width):
     its mirror image about the row's middle (`width` the row's extent) share a track where they do not meet,
     so that mirrored resistors see the same wiring."""
     taken, tracks = [], {}
-
-    for key, (x1, x2), mirror in mirrored(segments, width, tracks):
-        together = mirror is not None and (x2 + TRACK_PITCH_NM <= width - x2 or width - x1 + TRACK_PITCH_NM <= x1)
-        groups = [[key, mirror]] if together else [[key]] + ([[mirror]] if mirror else [])
-        for names in groups:
-            spans = [segments[name] for name in names]
-            track = 0
-            while not track_free(taken, track, spans):
-                track += 1
-            for name in names:
-                taken.append((track, *segments[name]))
-                tracks[name] = track
+    for key, _, mirror in mirrored(segments, width, tracks):
+        share_track(segments, width, key, mirror, taken, tracks)
     return tracks
+
+
+def share_track(segments, width, key, mirror, taken, tracks):
+    """The lowest free track for a segment and its mirror image, one track for both where they do not meet."""
+    x1, x2 = segments[key]
+    together = mirror is not None and (x2 + TRACK_PITCH_NM <= width - x2 or width - x1 + TRACK_PITCH_NM <= x1)
+    for names in [[key, mirror]] if together else [[key]] + ([[mirror]] if mirror else []):
+        spans = [segments[name] for name in names]
+        track = 0
+        while not track_free(taken, track, spans):
+            track += 1
+        for name in names:
+            taken.append((track, *segments[name]))
+            tracks[name] = track
 
 
 def assign_twisted_tracks(segments, width, first=()):
@@ -159,15 +163,7 @@ def assign_twisted_tracks(segments, width, first=()):
             tracks[left] = tracks[right] = track
             twists[left], twists[right] = 1, -1
             continue
-        together = mirror is not None and (x2 + TRACK_PITCH_NM <= width - x2 or width - x1 + TRACK_PITCH_NM <= x1)
-        for names in [[key, mirror]] if together else [[key]] + ([[mirror]] if mirror else []):
-            spans = [segments[name] for name in names]
-            track = 0
-            while not track_free(taken, track, spans):
-                track += 1
-            for name in names:
-                taken.append((track, *segments[name]))
-                tracks[name] = track
+        share_track(segments, width, key, mirror, taken, tracks)
     return tracks, twists
 
 
