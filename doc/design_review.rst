@@ -145,9 +145,9 @@ not exist yet says so and names the row of signoff/pending that keeps it open.
        one small size of each primitive. CI runs the configurations with the
        cores it has, and the budget is 45 minutes on 2 cores.
      - Partly built. "CI time" holds the measured times of the gallery
-       configuration, the only one that exists, and CI runs .ci/run: 563 s on
-       2 cores with 20 gallery cells, their benches at seven corners, fourteen
-       Monte Carlo rows and seven faults. The time of the post amplifier and
+       configuration, the only one that exists, and CI runs .ci/run: 763 s on
+       2 cores with 23 gallery cells, their benches at seven corners, fourteen
+       Monte Carlo rows and eight faults. The time of the post amplifier and
        receiver runs, their Monte Carlo and the faults not built yet is not
        measured, so the 60-minute limit is shown for the gallery alone. Each
        configuration adds its time when it is built (``postamp:*``,
@@ -290,7 +290,8 @@ configuration, run by ``make check`` in a patched copy. We also ran
 ``signoff run signoff/primitives.toml --only drc,lvs`` on each patched copy.
 Both passed on every gallery cell for the first five cases (dropped_end_dummy
 and old_track_order were run again on the rewired pairs). For uncontacted_bar
-lvs passed on all 20 cells and drc failed on tc_pair_p16 alone.
+lvs passed on all 20 cells that the gallery then held and drc failed on
+tc_pair_p16 alone.
 
 .. list-table:: Planted cases and what else sees them
    :header-rows: 1
@@ -330,7 +331,7 @@ lvs passed on all 20 cells and drc failed on tc_pair_p16 alone.
        without contacts, li or metal1
      - structure, on every pair, ring and the tile (``make check`` on the
        patched copy: no cut within 1.0 um of a point of the bar's edge)
-     - lvs passes on all 20 cells; drc fails on tc_pair_p16 only (Magic's
+     - lvs passes on the 20 cells of that run; drc fails on tc_pair_p16 only (Magic's
        LU.3 in 20 places)
 
 Layout faults that the checks missed
