@@ -27,7 +27,7 @@ VIA_NM = 200
 class ResistorCase:
     """R1 and R2 in series strings of equal units, laid in rows from the pattern (A for R1, B for R2, a dot
     for a dummy inside the row, a space for a place that neither view fills), with a tied-off dummy at both ends of every row and a contacted p ring on
-    VSS. Offsets move the first unit of R1 or R2 in x (nm), `undrawn` names units of the schematic that
+    VSS. Offsets move the first unit of R1 or R2 in x (nm), `undrawn` names dummies of the schematic that
     the layout leaves out, and the other options each plant one fault."""
 
     name: str = "tc_check"
@@ -67,8 +67,7 @@ def draw_resistor(drawing, name, x, y):
         drawing.box("rpm", -290, -HEAD_NM - 200, BODY_W_NM + 290, BODY_L_NM + HEAD_NM + 200)
         drawing.box("psdm", -110, -HEAD_NM - 110, BODY_W_NM + 110, BODY_L_NM + HEAD_NM + 110)
 
-    if name not in drawing.skipped:
-        drawing.place(name, "res_high_po_0p69", draw, x, y)
+    drawing.place(name, "res_high_po_0p69", draw, x, y)
 
 
 def resistor_units(case):
@@ -84,7 +83,6 @@ def resistor_units(case):
 
 def draw_resistors(case):
     drawing = Drawing(case.name)
-    drawing.skipped = set(case.undrawn)
     schematic = {name: (p, m) for name, p, m, _ in resistor_units(case)}
     placed = {"R1": 0, "R2": 0}
     dummy = 0
@@ -99,7 +97,8 @@ def draw_resistors(case):
                 continue
             if letter in "D.":
                 dummy += 1
-                draw_resistor(drawing, f"RD_{dummy}", x, y)
+                if f"RD_{dummy}" not in case.undrawn:
+                    draw_resistor(drawing, f"RD_{dummy}", x, y)
                 drawing.devices.append((f"RD_{dummy}", "VSS", "VSS"))
                 continue
             device = "R1" if letter == "A" else "R2"
