@@ -140,7 +140,8 @@ def check_centroid(groups, result):
     if missing:
         group, name = missing[0]
         more = f" (and {len(missing) - 1} more)" if len(missing) > 1 else ""
-        result.centroid_reason = f"group {group} has unit {name} of the schematic, which the layout does not place{more}"
+        result.centroid_reason = (f"group {group} has unit {name} of the schematic, which the layout does not "
+                                  f"place{more}")
         return
     try:
         worst = largest_spread({group.name: {name: [unit.place for unit in found]

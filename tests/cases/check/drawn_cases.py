@@ -36,10 +36,10 @@ class Group:
 
     Each option plants one fault or variation. Offsets move the first unit of M1 or M2 in x (nm), `shift`
     moves any unit named in it by (dx, dy) nm, and a tap column, when asked for, is placed after that many
-    units of every row. A left dummy of another length is the one unit of a dummy device ML. Rings are listed from the inside
-    out, "own" of the group's well type and "other" of the opposite one, each further ring 2 um outside the
-    last and on the other rail. The prefix names the group's nets, or the instance when the case places
-    cells.
+    units of every row. A left dummy of another length is the one unit of a dummy device ML. Rings are
+    listed from the inside out, "own" of the group's well type and "other" of the opposite one, each
+    further ring 2 um outside the last and on the other rail. The prefix names the group's nets, or the
+    instance when the case places cells.
     """
 
     prefix: str = ""

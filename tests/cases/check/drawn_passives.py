@@ -26,9 +26,10 @@ VIA_NM = 200
 @dataclass
 class ResistorCase:
     """R1 and R2 in series strings of equal units, laid in rows from the pattern (A for R1, B for R2, a dot
-    for a dummy inside the row, a space for a place that neither view fills), with a tied-off dummy at both ends of every row and a contacted p ring on
-    VSS. Offsets move the first unit of R1 or R2 in x (nm), `undrawn` names dummies of the schematic that
-    the layout leaves out, and the other options each plant one fault."""
+    for a dummy inside the row, a space for a place that neither view fills), with a tied-off dummy at both
+    ends of every row and a contacted p ring on VSS. Offsets move the first unit of R1 or R2 in x (nm),
+    `undrawn` names dummies of the schematic that the layout leaves out, and the other options each plant
+    one fault."""
 
     name: str = "tc_check"
     rows: tuple = ("ABBA",)
