@@ -106,7 +106,8 @@ def check(args):
     if unknown:
         raise ParameterError("cell", f"{unknown[0]} is not a cell of {args.gallery}, which has {', '.join(names)}")
     try:
-        from taycell.checks.run import Folders, check_cells
+        from taycell.checks.record import Folders
+        from taycell.checks.run import check_cells
     except ImportError as exc:
         raise ToolError(f"the check needs KLayout's Python module klayout.db: {exc}") from exc
     folders = Folders(Path(args.gds), Path(args.extracted), Path(args.views), Path(args.spice))

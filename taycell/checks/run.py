@@ -9,13 +9,11 @@ from taycell.checks.balance import matched_exchanges, unpaired_groups, worst_dif
 from taycell.checks.centroid import largest_spread
 from taycell.checks.groups import matched_groups
 from taycell.checks.netlists import flat_name
-from taycell.checks.record import Folders, read_record
+from taycell.checks.record import read_record
 from taycell.checks.structure import check_ring, check_rows, check_surround, size_text
 from taycell.errors import ToolError
 from taycell.kit import DEVICES
 from taycell.layout import GRID_NM
-
-__all__ = ["Folders", "check_cell", "check_cells"]
 
 TAP_OF_POLARITY = {"n": "p", "p": "n"}
 SHOWN_PAIRS = 6

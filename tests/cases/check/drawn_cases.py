@@ -460,7 +460,8 @@ def write_case(case, folder):
 
 def check(case, folder):
     """Draw and write one case, then run both checks on it; returns the cell's result row."""
-    from taycell.checks.run import Folders, check_cell
+    from taycell.checks.record import Folders
+    from taycell.checks.run import check_cell
 
     folders = write_case(case, folder)
     return check_cell(case.name, Folders(folders["gds"], folders["extracted"], folders["views"], folders["spice"]))
