@@ -5,6 +5,11 @@ from dataclasses import dataclass
 from taycell.checks import Failure
 
 
+def size_of(unit):
+    """Model, W, L and fingers of a placed unit, as its generator cell draws it."""
+    return (unit.unit.model, *unit.unit.size, unit.fingers)
+
+
 @dataclass
 class Group:
     name: str
@@ -21,8 +26,8 @@ class Group:
         return self.devices[0].first.terminals().get("b")
 
     def sizes(self):
-        """Model, W and L of the group's units, one entry per distinct size."""
-        return sorted({(unit.model, *unit.size) for device in self.devices for unit in device.units})
+        """Model, W, L and fingers of the group's placed units, one entry per distinct size."""
+        return sorted({size_of(unit) for unit in self.layout_units()})
 
     def layout_units(self):
         return [unit for found in self.units.values() for unit in found]
@@ -40,18 +45,14 @@ def matched_marks(schematic):
 
 
 def matched_groups(record):
-    """Groups in schematic order, each device with the placed units of its own unit names."""
+    """Groups in schematic order, each device with the placed units that are wired as its units."""
     groups = []
     for mark in matched_marks(record.schematic):
         members = [device for device in record.schematic if device.matched == mark]
         units, missing = {}, []
         for device in members:
-            units[device.name] = []
-            for unit in device.units:
-                placed = record.unit_of(unit)
-                if placed is None:
-                    missing.append(unit.name)
-                else:
-                    units[device.name].append(placed)
+            units[device.name] = record.placed(device.name)
+            if len(units[device.name]) != len(device.units):
+                missing.append(f"{len(units[device.name])} of the {len(device.units)} units of {device.name}")
         groups.append(Group(mark, members, units, missing))
     return groups

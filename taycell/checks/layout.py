@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from taycell.errors import ToolError
+from taycell.kit import DEVICES
 
 # sky130A layers as Magic writes them
 LAYERS = {
@@ -29,16 +30,53 @@ class Place:
     area: float
 
 
+# orientations as KLayout names them, in words
+ORIENTATIONS = {
+    "r0": "upright", "r90": "turned a quarter left", "r180": "turned half a turn", "r270": "turned a quarter right",
+    "m0": "flipped top to bottom", "m45": "flipped about the rising diagonal", "m90": "flipped left to right",
+    "m135": "flipped about the falling diagonal",
+}
+FLIPPED_LEFT_TO_RIGHT = {"r0": "m90", "m90": "r0", "r180": "m0", "m0": "r180", "r90": "m45", "m45": "r90",
+                         "r270": "m135", "m135": "r270"}
+
+
+@dataclass(frozen=True)
+class Drawn:
+    """What a generator cell draws, read from the cell itself: the kit model, W and L of one finger (a
+    resistor's body width and length, a capacitor's sides) in um, and the number of fingers."""
+
+    model: str
+    family: str
+    polarity: str
+    size: tuple
+    fingers: int
+
+
 @dataclass(frozen=True)
 class PlacedUnit:
     """One generator cell placed in the layout: its instance path (XB/M1_1), its cell, the box of the whole
-    cell as placed (frame) and the active area, in database units, and the area's centroid in nm."""
+    cell as placed (frame) and the active area, in database units, the area's centroid in nm, what the cell
+    draws and the orientation in which it is placed."""
 
     path: str
     cell: str
     frame: tuple
     place: Place
     area: db.Region
+    drawn: Drawn
+    orientation: str
+
+    @property
+    def model(self):
+        return self.drawn.model
+
+    @property
+    def family(self):
+        return self.drawn.family
+
+    @property
+    def size(self):
+        return self.drawn.size
 
 
 @dataclass(frozen=True)
@@ -63,6 +101,43 @@ def active_region(cell, layout):
     if not gates.is_empty():
         return gates
     return region("capm")
+
+
+def kit_kind(cell_name):
+    """The kit device whose model the generator cell's name starts with, the longest where several do."""
+    found = [kind for kind in DEVICES.values() if cell_name.startswith(kind.model + "_")]
+    if not found:
+        return None
+    return max(found, key=lambda kind: len(kind.model))
+
+
+def drawn_size(cell_name, region, dbu_nm):
+    """Model, size and fingers of a generator cell from its active area in its own coordinates. Magic's
+    generators draw a MOS gate with its length along x, a resistor body with its length along y, and a MIM
+    plate of either side first."""
+    kind = kit_kind(cell_name)
+    if kind is None:
+        raise ToolError(f"generator cell {cell_name} draws no device of the kit that the checks know")
+    boxes = [polygon.bbox() for polygon in region.each_merged()]
+    if not boxes:
+        raise ToolError(f"generator cell {cell_name} has no gate, resistor body or MIM plate")
+    sides = {(round(box.width() * dbu_nm / 1000, 3), round(box.height() * dbu_nm / 1000, 3)) for box in boxes}
+    if len(sides) != 1:
+        raise ToolError(f"generator cell {cell_name} draws fingers of {len(sides)} sizes")
+    across, along = sides.pop()
+    if kind.family == "mos":
+        size = (along, across)
+    elif kind.family == "res":
+        size = (across, along)
+    else:
+        size = tuple(sorted((across, along)))
+    return Drawn(kind.model, kind.family, kind.polarity, size, len(boxes))
+
+
+def orientation(trans):
+    """KLayout's name of the rotation and mirror of a placement (r0, m90, ...)."""
+    quarter = round(trans.angle / 90) % 4
+    return str(db.Trans(quarter, trans.is_mirror(), 0, 0)).split()[0]
 
 
 def area_centroid(polygon):
@@ -109,6 +184,7 @@ class LayoutRecord:
         self.top = tops[0]
         self.dbu_nm = self.layout.dbu * 1000
         self._active = {}
+        self._drawn = {}
         self.units = {}
         self._walk(self.top, db.ICplxTrans(), "")
         self.labels = self._labels()
@@ -145,14 +221,16 @@ class LayoutRecord:
 
     def _unit(self, name, cell, trans):
         if cell.cell_index() not in self._active:
-            self._active[cell.cell_index()] = active_region(cell, self.layout)
+            own = active_region(cell, self.layout)
+            self._active[cell.cell_index()] = own
+            self._drawn[cell.cell_index()] = drawn_size(cell.name, own, self.dbu_nm)
         area = self._active[cell.cell_index()].transformed(trans)
         place = region_place(area, self.dbu_nm)
         if place is None:
             raise ToolError(f"{self.path}: unit {name} ({cell.name}) has no gate, resistor body or MIM plate")
         box = cell.bbox().transformed(trans)
         frame = (box.left, box.bottom, box.right, box.top)
-        return PlacedUnit(name, cell.name, frame, place, area)
+        return PlacedUnit(name, cell.name, frame, place, area, self._drawn[cell.cell_index()], orientation(trans))
 
     def _labels(self):
         """Every label, a placed cell's with its instance path before the text (XB/D1)."""

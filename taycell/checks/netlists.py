@@ -201,9 +201,10 @@ class Schematic(list):
     """Devices of a flattened schematic. `aliases` maps the name of each port net inside a placed cell
     (XB/D1) to the net of the cell that places it (B_D1)."""
 
-    def __init__(self, devices=(), aliases=None):
+    def __init__(self, devices=(), aliases=None, ports=()):
         super().__init__(devices)
         self.aliases = dict(aliases or {})
+        self.ports = list(ports)
 
 
 def flat_name(net):
@@ -514,4 +515,4 @@ def read_schematic(schematic_path, netlist_path, cell):
             raise ToolError(f"the units of {device.name} differ in their nets and do not form one series string")
         if device.first.family != "res" and not same:
             raise ToolError(f"the units of {device.name} differ in model, size or nets")
-    return Schematic(devices.values(), aliases)
+    return Schematic(devices.values(), aliases, definitions[cell][0])

@@ -7,7 +7,7 @@ import klayout.db as db
 from taycell.checks import Failure
 from taycell.checks.balance import matched_exchanges, unpaired_groups, worst_difference
 from taycell.checks.centroid import largest_spread
-from taycell.checks.groups import matched_groups
+from taycell.checks.groups import matched_groups, size_of
 from taycell.checks.netlists import flat_name
 from taycell.checks.record import read_record
 from taycell.checks.structure import check_ring, check_rows, check_surround, size_text
@@ -43,7 +43,7 @@ class Result:
 
 def tap_kind(group):
     """The tap ring that a group needs: p for nfets and resistors on the substrate, n for pfets."""
-    models = {model for model, _, _ in group.sizes()}
+    models = {model for model, *_ in group.sizes()}
     if group.family == "res":
         return "p"
     kinds = {kind.polarity for kind in DEVICES.values() if kind.model in models}
@@ -64,16 +64,12 @@ def dummy_net(group, size, schematic):
     return nets[0]
 
 
-def size_of(unit):
-    return (unit.unit.model, *unit.unit.size)
-
-
 def structure(group, record):
     """Rows, end dummies and tap ring of one group, or the rows and the dummies all round a capacitor array:
     (rows, dummies, what was checked, reasons)."""
     sizes = group.sizes()
     if len(sizes) != 1:
-        listed = ", ".join(f"{model} {size_text((w, l))}" for model, w, l in sizes)
+        listed = ", ".join(f"{model} {size_text(size)}" for model, *size in sizes)
         return 0, [], "-", [f"group {group.name} mixes unit sizes {listed}"]
     size = sizes[0]
     units = group.layout_units()
@@ -83,22 +79,22 @@ def structure(group, record):
     layout = record.layout
 
     if group.family == "cap":
-        net = dummy_net(group, size[1:], record.schematic)
-        rows = check_rows(units, others, size_of, lambda unit: unit.unit.tied_to(net), size, db.Region(),
-                          layout.dbu_nm)
-        report = check_surround(group.units, others, size[1:], net, layout.dbu_nm)
+        net = dummy_net(group, size[1:3], record.schematic)
+        rows = check_rows(units, others, lambda unit: unit.unit.tied_to(net), size, db.Region(), layout.dbu_nm)
+        report = check_surround(group.units, others, size, net, layout.dbu_nm)
         return rows.rows, report.dummies, "dummies all round", report.reasons + rows.reasons
 
     bodies = sorted({device.first.b for device in group.devices})
     if len(bodies) != 1:
         return 0, [], "-", [f"group {group.name} mixes body nets {', '.join(bodies)}"]
     kind = tap_kind(group)
-    report = check_rows(units, others, size_of, lambda unit: unit.unit.tied_to(group.body), size,
-                        layout.taps[kind], layout.dbu_nm)
+    report = check_rows(units, others, lambda unit: unit.unit.tied_to(group.body), size, layout.taps[kind],
+                        layout.dbu_nm)
     areas = db.Region()
     for unit in units + report.dummies:
         areas += unit.area
-    reasons = report.reasons + check_ring(group.name, kind, group.body, areas, record)
+    signals = {net for unit in units for terminal, net in unit.unit.terminals().items() if terminal != "b"}
+    reasons = report.reasons + check_ring(group.name, kind, group.body, areas, record, signals - {group.body})
     return report.rows, report.dummies, f"end dummies, {kind} ring", reasons
 
 
@@ -134,12 +130,11 @@ def check_balance(record, result):
 
 
 def check_centroid(groups, result):
-    missing = [(group.name, name) for group in groups for name in group.missing]
+    missing = [(group.name, count) for group in groups for count in group.missing]
     if missing:
-        group, name = missing[0]
+        group, count = missing[0]
         more = f" (and {len(missing) - 1} more)" if len(missing) > 1 else ""
-        result.centroid_reason = (f"group {group} has unit {name} of the schematic, which the layout does not "
-                                  f"place{more}")
+        result.centroid_reason = f"in group {group} the layout wires {count}{more}"
         return
     try:
         worst = largest_spread({group.name: {name: [unit.place for unit in found]
@@ -165,7 +160,7 @@ def check_structure(record, groups, result):
             reasons += found_reasons
     except Failure as exc:
         reasons.append(str(exc))
-    reasons += [f"the layout places no unit {name} of the schematic" for name in record.unplaced]
+    reasons += [f"the layout wires {count} of the schematic" for count in record.unplaced]
     reasons += [f"the layout places {name}, which is no unit of the schematic" for name in record.strangers]
     result.rows, result.dummies = str(rows), str(dummies)
     result.checked = "; ".join(checked) or "-"

@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from taycell.checks import Failure
+from taycell.checks.groups import size_of
+from taycell.checks.layout import FLIPPED_LEFT_TO_RIGHT, ORIENTATIONS
 
 CONTACT_REACH_NM = 1000
 REACH_PITCHES = 1.5
@@ -18,7 +20,9 @@ class RowReport:
 
 
 def size_text(size):
-    return f"{size[0]:g}/{size[1]:g}"
+    """W/L, with the fingers where there are more than one."""
+    fingers = f" in {size[2]} fingers" if len(size) > 2 and size[2] != 1 else ""
+    return f"{size[0]:g}/{size[1]:g}{fingers}"
 
 
 def um_text(value_nm):
@@ -150,10 +154,52 @@ def check_row(row, others, taps, dbu_nm, reasons):
                                f"pitch between {left.name} and {right.name}, with no unit, dummy or tap column")
 
 
-def check_rows(units, others, size_of, tied, size, taps, dbu_nm):
-    """Every row of `units` lies on one line and one pitch, with no empty place, and ends in a tied-off dummy
-    of `size` on both sides. `others` are the other placed units that may stand in a row, `tied` tells a
-    dummy, and `taps` holds the tap columns that may break a row."""
+def turned(orientation):
+    return ORIENTATIONS[orientation]
+
+
+def check_orientation(row, reasons):
+    """The units of each half of a row, dummies included, are drawn in one orientation, and the right half
+    is drawn as the left one or as its mirror image, as a row that reads the same turned left to right is.
+    A unit in the middle of the row may take either half's orientation. Where a half holds as many units
+    of two orientations, its outer unit sets the orientation."""
+    twice_middle = row.run[0].frame[0] + row.run[-1].frame[2]
+    halves = {"left": [], "right": []}
+    middle = []
+    for unit in row.run:
+        twice = unit.frame[0] + unit.frame[2]
+        if twice == twice_middle:
+            middle.append(unit)
+        else:
+            halves["left" if twice < twice_middle else "right"].append(unit)
+
+    drawn = {}
+    for side, units in halves.items():
+        if not units:
+            continue
+        outer = units[0] if side == "left" else units[-1]
+        counts = Counter(unit.orientation for unit in units)
+        leading = [orientation for orientation, count in counts.items() if count == max(counts.values())]
+        drawn[side] = outer.orientation if outer.orientation in leading else min(leading)
+        for unit in units:
+            if unit.orientation != drawn[side]:
+                reasons.append(f"unit {unit.name} in the {side} half of row {row.number} is drawn "
+                               f"{turned(unit.orientation)}, and the other units of that half "
+                               f"{turned(drawn[side])}")
+    if len(drawn) == 2 and drawn["right"] not in (drawn["left"], FLIPPED_LEFT_TO_RIGHT[drawn["left"]]):
+        reasons.append(f"the right half of row {row.number} is drawn {turned(drawn['right'])}, neither as its left "
+                       f"half ({turned(drawn['left'])}) nor as its mirror image")
+    for unit in middle:
+        if drawn and unit.orientation not in drawn.values():
+            reasons.append(f"unit {unit.name} in the middle of row {row.number} is drawn {turned(unit.orientation)}, "
+                           f"as neither half of the row")
+
+
+def check_rows(units, others, tied, size, taps, dbu_nm):
+    """Every row of `units` lies on one line and one pitch, with no empty place, ends in a tied-off dummy
+    of `size` on both sides and is drawn in the orientations of check_orientation. `others` are the other
+    placed units that may stand in a row, `tied` tells a dummy by the nets the layout gives it, and `taps`
+    holds the tap columns that may break a row."""
     report = RowReport()
     rows = [Row(number, found) for number, found in enumerate(rows_of(units), 1)]
     report.rows = len(rows)
@@ -166,15 +212,19 @@ def check_rows(units, others, size_of, tied, size, taps, dbu_nm):
             if id(unit) in chosen:
                 report.reasons.append(f"no tied-off dummy at the {side} end of row {row.number}")
             elif not tied(unit):
-                report.reasons.append(f"{unit.name} at the {side} end of row {row.number} is not a tied-off dummy")
+                report.reasons.append(f"{unit.name} at the {side} end of row {row.number} is not a tied-off dummy: "
+                                      f"the layout wires it as {unit.unit.text()}")
             elif size_of(unit) != size:
-                report.reasons.append(f"dummy {unit.name} of W/L {size_text(size_of(unit)[1:])} at the {side} end "
-                                      f"of row {row.number} differs from the units' {size_text(size[1:])}")
+                report.reasons.append(f"dummy {unit.name} of {unit.unit.model[len('sky130_fd_pr__'):]} "
+                                      f"{size_text(size_of(unit)[1:])} at the {side} end of row {row.number} "
+                                      f"differs from the units' {size[0][len('sky130_fd_pr__'):]} "
+                                      f"{size_text(size[1:])}")
             else:
                 report.dummies.append(unit)
         for unit in row.run[1:-1]:
             if id(unit) not in chosen and tied(unit) and size_of(unit) == size:
                 report.dummies.append(unit)
+        check_orientation(row, placing)
         report.reasons += placing
     return report
 
@@ -235,7 +285,7 @@ def check_surround(units, others, size, net, dbu_nm):
     group = [unit for found in units.values() for unit in found]
     owner = {id(unit): name for name, found in units.items() for unit in found}
     reach = [pitch * REACH_PITCHES if pitch else None
-             for pitch in pitches(group + [item for item in others if item.unit.size == size], dbu_nm)]
+             for pitch in pitches(group + [item for item in others if size_of(item) == size], dbu_nm)]
     chosen = set()
     for unit in sorted(group, key=lambda item: (item.place.y, item.place.x)):
         where = f"{owner[id(unit)]} has a unit at {um_text(unit.place.x)}, {um_text(unit.place.y)} um"
@@ -245,9 +295,9 @@ def check_surround(units, others, size, net, dbu_nm):
                 report.reasons.append(f"{where} with nothing on its {side}, on the edge of the array")
             elif id(found) in owner:
                 continue
-            elif found.unit.size != size:
-                report.reasons.append(f"{where} beside a dummy of W/L {size_text(found.unit.size)} on its {side}, "
-                                      f"and the group's units are {size_text(size)}")
+            elif size_of(found) != size:
+                report.reasons.append(f"{where} beside a dummy of W/L {size_text(size_of(found)[1:])} on its {side}, "
+                                      f"and the group's units are {size_text(size[1:])}")
             elif not found.unit.tied_to(net):
                 report.reasons.append(f"{where} beside a unit on its {side} whose plates are on "
                                       f"{found.unit.c0 or 'no label'} and {found.unit.c1 or 'no label'}, not both "
@@ -321,40 +371,102 @@ def ring_net(record, ring):
     return ",".join(sorted(name for name in names if name.count("/") == depth))
 
 
-def check_ring(group, kind, body, areas, record):
-    """The group sits in a hole of one tap polygon of its well type, which with every tap bar and column
-    inside it is contacted along its whole length, and which carries the label of the group's body net.
+SIDE_NAMES = ("left", "bottom", "right", "top")
 
-    A second ring of the other type may stand outside it, never inside.
+
+def open_sides(polygon, areas):
+    """The sides of a tap polygon's box on which the tap does not run the whole way past the group's areas,
+    so that a ring with a side missing names that side."""
+    box, inner = polygon.bbox(), areas.bbox()
+    strips = {
+        "left": db.Box(box.left, inner.bottom, inner.left, inner.top),
+        "bottom": db.Box(inner.left, box.bottom, inner.right, inner.bottom),
+        "right": db.Box(inner.right, inner.bottom, box.right, inner.top),
+        "top": db.Box(inner.left, inner.top, inner.right, box.top),
+    }
+    tap = db.Region(polygon)
+    found = []
+    for side in SIDE_NAMES:
+        strip = strips[side]
+        across = strip.height() if side in ("left", "right") else strip.width()
+        covered = tap & db.Region(strip)
+        reach = max((piece.bbox().height() if side in ("left", "right") else piece.bbox().width()
+                     for piece in covered.each_merged()), default=0)
+        if strip.empty() or reach < across:
+            found.append(side)
+    return found
+
+
+def open_rings(polygons, areas, closed):
+    """Tap polygons that stand around the group's areas on the outside, their box holding them all, and yet
+    hold them in no hole: rings with a side missing."""
+    found = []
+    for polygon in polygons:
+        if any(polygon == ring for ring in closed):
+            continue
+        if areas.bbox().inside(polygon.bbox()) and (areas & db.Region(polygon)).is_empty():
+            found.append(polygon)
+    return found
+
+
+def check_ring(group, kind, body, areas, record, signals):
+    """Every tap ring around a group is closed and contacted along its whole length, with every tap bar and
+    column inside the innermost, and carries the label of its net. The innermost ring is of the group's
+    well type and on its body net, and every ring outside it is on a port of the cell that none of the
+    group's units has on a gate, source or drain (`signals`).
     """
     layout = record.layout
     other = "p" if kind == "n" else "n"
     rings = enclosing_polygons(layout.tap_polygons(kind), areas)
     outer = enclosing_polygons(layout.tap_polygons(other), areas)
+    reasons = []
+    for found_kind, closed in ((kind, rings), (other, outer)):
+        for polygon in open_rings(layout.tap_polygons(found_kind), areas, closed):
+            box = polygon.bbox()
+            reasons.append(f"{ring_text(found_kind)} around group {group} is open on its "
+                           f"{' and '.join(open_sides(polygon, areas))} side (its box from "
+                           f"{um_text(box.left * layout.dbu_nm)}, {um_text(box.bottom * layout.dbu_nm)} to "
+                           f"{um_text(box.right * layout.dbu_nm)}, {um_text(box.top * layout.dbu_nm)} um)")
     if not rings and not outer:
-        return [f"no closed tap ring around group {group}"]
+        return [f"no closed tap ring around group {group}"] + reasons
     if not rings:
         return [f"every tap ring around group {group} is {ring_text(other)}, and the group needs "
-                f"{ring_text(kind)}"]
+                f"{ring_text(kind)}"] + reasons
     ring = rings[0]
     hull = db.Region(db.Polygon(list(ring.each_point_hull())))
     inside = [polygon for polygon in outer if (db.Region(polygon) - hull).is_empty()]
     if inside:
-        return [f"{ring_text(other)} lies inside the {kind} ring of group {group}, which must be the innermost"]
+        return [f"{ring_text(other)} lies inside the {kind} ring of group {group}, which must be the "
+                f"innermost"] + reasons
 
-    reasons = []
+    # contacts all along every ring, and along the bars and columns inside the innermost
     reach = CONTACT_REACH_NM / layout.dbu_nm
-    pieces = [ring] + [polygon for polygon in layout.tap_polygons(kind)
-                       if polygon != ring and (db.Region(polygon) - hull).is_empty()]
-    for piece in pieces:
+    pieces = [(ring, "tap ring", kind)]
+    pieces += [(polygon, "tap ring", kind) for polygon in layout.tap_polygons(kind)
+               if polygon != ring and (db.Region(polygon) - hull).is_empty()]
+    pieces += [(polygon, "outer ring", kind) for polygon in rings[1:]]
+    pieces += [(polygon, "outer ring", other) for polygon in outer]
+    for piece, what, piece_kind in pieces:
         point = uncontacted_point(piece, layout.cuts_in(piece), reach)
         if point is not None:
-            reasons.append(f"tap ring of group {group}, with its bars and columns, has a stretch without contacts "
-                           f"(no cut within "
-                           f"{CONTACT_REACH_NM / 1000:.1f} um of {um_text(point[0] * layout.dbu_nm)}, "
-                           f"{um_text(point[1] * layout.dbu_nm)} um)")
+            where = "with its bars and columns, " if what == "tap ring" else f"{ring_text(piece_kind)}, "
+            reasons.append(f"{what} of group {group}, {where}has a stretch without contacts "
+                           f"(no cut within {CONTACT_REACH_NM / 1000:.1f} um of "
+                           f"{um_text(point[0] * layout.dbu_nm)}, {um_text(point[1] * layout.dbu_nm)} um)")
             break
+
+    # the net of every ring
     net = ring_net(record, ring)
     if net != body:
         reasons.append(f"ring around group {group} is on net {net or 'with no label'}, the group's body is {body}")
+    ports = {record.net(port) for port in record.schematic.ports}
+    for polygon, polygon_kind in [(found, kind) for found in rings[1:]] + [(found, other) for found in outer]:
+        net = ring_net(record, polygon)
+        if net is None or net not in ports or net in signals:
+            box = polygon.bbox()
+            what = "no label" if net is None else f"net {net}, which is " + (
+                "a net of the group's units" if net in signals else "no port of the cell")
+            reasons.append(f"outer {polygon_kind} ring around group {group} (its box from "
+                           f"{um_text(box.left * layout.dbu_nm)}, {um_text(box.bottom * layout.dbu_nm)} um) carries "
+                           f"{what}")
     return reasons
