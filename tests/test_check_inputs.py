@@ -38,9 +38,8 @@ def test_garbled_card_names_its_file_and_line(tmp_path):
 def test_unit_the_layout_does_not_place_fails(tmp_path):
     result = check(Case(undrawn_units=1), tmp_path)
 
-    assert result.centroid_reason == ("group pair has unit XM1_5 of the schematic, which the layout does not "
-                                      "place")
-    assert result.structure_reason == "the layout places no unit M1_5 of the schematic"
+    assert result.centroid_reason == "in group pair the layout wires 4 of the 5 units of M1"
+    assert result.structure_reason == "the layout wires 4 of the 5 units of M1"
     assert not result.passed()
 
 

@@ -32,6 +32,55 @@ def test_capacitor_array_passes(tmp_path):
     assert result.passed(), result
 
 
+# dummies judged by the nets and size that the layout gives them
+
+@pytest.mark.parametrize("nets", [("R1P", "VSS"), ("VSS", "R1P")])
+def test_resistor_dummy_with_one_end_off_vss_fails(tmp_path, nets):
+    result = check(ResistorCase(dummy_nets={"RD_2": nets}), tmp_path)
+
+    assert result.structure_reason.startswith("RD_2 at the right end of row 1 is not a tied-off dummy"), \
+        result.structure_reason
+
+
+@pytest.mark.parametrize("length_nm", [4995, 5005])
+def test_resistor_dummy_a_grid_step_off_the_unit_length_fails(tmp_path, length_nm):
+    result = check(ResistorCase(dummy_length={"RD_2": length_nm}), tmp_path)
+
+    assert result.structure_reason.startswith(f"dummy RD_2 of res_high_po_0p69 0.69/{length_nm / 1000:g} at the right "
+                                              f"end of row 1 differs from the units' res_high_po_0p69 0.69/5")
+
+
+def test_resistor_dummy_of_the_unit_length_on_vss_passes(tmp_path):
+    result = check(ResistorCase(dummy_length={"RD_2": 5000}, dummy_nets={"RD_2": ("VSS", "VSS")}), tmp_path)
+
+    assert result.passed(), result
+
+
+# CD_5 stands left of the first row of units, and a_1# names a plate that floats
+@pytest.mark.parametrize("nets", [("C1T", "VSS"), ("VSS", "C1B"), ("a_1#", "a_2#")])
+def test_capacitor_dummy_with_a_plate_off_vss_fails(tmp_path, nets):
+    result = check(CapacitorCase(dummy_nets={"CD_5": nets}), tmp_path)
+
+    assert "not both on the dummy net VSS" in result.structure_reason or \
+        "is not a tied-off dummy" in result.structure_reason, result.structure_reason
+    assert not result.passed()
+
+
+@pytest.mark.parametrize("plate_nm", [3995, 4005])
+def test_capacitor_dummy_a_grid_step_off_the_unit_fails(tmp_path, plate_nm):
+    result = check(CapacitorCase(dummy_plate={"CD_5": plate_nm}), tmp_path)
+
+    assert "differs from the units'" in result.structure_reason or \
+        f"beside a dummy of W/L" in result.structure_reason, result.structure_reason
+    assert not result.passed()
+
+
+def test_capacitor_dummy_of_the_unit_size_on_vss_passes(tmp_path):
+    result = check(CapacitorCase(dummy_plate={"CD_5": 4000}, dummy_nets={"CD_5": ("VSS", "VSS")}), tmp_path)
+
+    assert result.passed(), result
+
+
 # two units of each device, so moving the first one moves its centroid by half as much
 OFFSETS = [(case, device, shift, shown, shift == 10)
            for case, devices in ((ResistorCase, ("R1", "R2")), (CapacitorCase, ("C1", "C2")))

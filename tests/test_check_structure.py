@@ -17,7 +17,7 @@ FAULTS = [
     ("dummy_two_steps_out", Case(groups=[Group(right_dummy_shift_nm=10)]),
      "unit MD_2 lies 10 nm off the pitch of row 1 (3.000 um)"),
     ("long_dummy", Case(groups=[Group(left_dummy_l_nm=2000)]),
-     "dummy ML_1 of W/L 2/2 at the left end of row 1 differs from the units' 2/1"),
+     "dummy ML_1 of nfet_g5v0d10v5 2/2 at the left end of row 1 differs from the units' nfet_g5v0d10v5 2/1"),
     ("ring_gap", Case(groups=[Group(ring_gap=True)]), "no closed tap ring around group pair"),
     ("ring_without_cuts", Case(groups=[Group(ring_cuts=False)]),
      "tap ring of group pair, with its bars and columns, has a stretch without contacts"),
@@ -102,3 +102,113 @@ def test_unit_off_its_line_stays_in_its_row(tmp_path):
 
     assert result.rows == "2"
     assert result.structure_reason.startswith("unit M2_1 lies 10 nm off the line of row 1")
+
+
+# dummies judged by the nets and size that the layout gives them
+
+@pytest.mark.parametrize("terminal", ["d", "g", "s"])
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_dummy_with_one_terminal_off_its_tie_net_fails(tmp_path, polarity, terminal):
+    result = check(Case(polarity=polarity, groups=[Group(dummy_nets={terminal: "D1"})]), tmp_path)
+
+    assert result.structure_reason.startswith("MD_2 at the right end of row 1 is not a tied-off dummy: the layout "
+                                              "wires it as"), result.structure_reason
+    assert not result.passed()
+
+
+def test_dummies_on_the_drains_fail(tmp_path):
+    drains = {"d": "D1", "g": "D1", "s": "D1"}
+    result = check(Case(groups=[Group(dummy_nets=drains)]), tmp_path)
+
+    assert result.structure_reason.startswith("MD_2 at the right end of row 1 is not a tied-off dummy")
+
+
+def test_floating_dummy_fails(tmp_path):
+    result = check(Case(groups=[Group(dummy_nets={"d": "a_1#", "g": "a_2#", "s": "a_3#"})]), tmp_path)
+
+    assert result.structure_reason.startswith("MD_2 at the right end of row 1 is not a tied-off dummy: the layout "
+                                              "wires it as sky130_fd_pr__nfet_g5v0d10v5 2/1 g a_2# s/d a_1# a_3#")
+
+
+def test_dummy_on_its_tie_net_passes(tmp_path):
+    result = check(Case(groups=[Group(dummy_nets={"d": "VSS", "g": "VSS", "s": "VSS"})]), tmp_path)
+
+    assert result.passed(), result.structure_reason
+
+
+@pytest.mark.parametrize("w_nm", [1995, 2005])
+def test_dummy_a_grid_step_off_the_unit_width_fails(tmp_path, w_nm):
+    result = check(Case(groups=[Group(right_dummy_w_nm=w_nm)]), tmp_path)
+
+    assert result.structure_reason.startswith(f"dummy MD_2 of nfet_g5v0d10v5 {w_nm / 1000:g}/1 at the right end of "
+                                              f"row 1 differs from the units' nfet_g5v0d10v5 2/1")
+
+
+def test_dummy_of_the_unit_width_passes(tmp_path):
+    result = check(Case(groups=[Group(right_dummy_w_nm=2000)]), tmp_path)
+
+    assert result.passed(), result.structure_reason
+
+
+# every ring of the group, inner and outer
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+@pytest.mark.parametrize("ring, kind", [(0, "a p ring"), (1, "an n ring")])
+def test_ring_with_a_side_missing_fails(tmp_path, ring, kind, side):
+    result = check(Case(groups=[Group(rings=("own", "other"), missing_side=(ring, side))]), tmp_path)
+
+    assert f"{kind} around group pair is open on its {side} side" in result.structure_reason, \
+        result.structure_reason
+    assert not result.passed()
+
+
+@pytest.mark.parametrize("side", ["top", "right"])
+def test_outer_ring_of_a_pfet_pair_with_a_side_missing_fails(tmp_path, side):
+    result = check(Case(polarity="p", groups=[Group(rings=("own", "other"), missing_side=(1, side))]), tmp_path)
+
+    assert result.structure_reason.startswith(f"a p ring around group pair is open on its {side} side")
+
+
+@pytest.mark.parametrize("net, what", [("D1", "net D1, which is a net of the group's units"),
+                                       ("VNW", "net VNW, which is no port of the cell")])
+def test_outer_ring_off_a_supply_port_fails(tmp_path, net, what):
+    result = check(Case(groups=[Group(rings=("own", "other"), outer_net=net)]), tmp_path)
+
+    assert result.structure_reason.startswith("outer n ring around group pair"), result.structure_reason
+    assert result.structure_reason.endswith(what)
+
+
+# units by their wiring and orientation
+
+def test_units_wired_as_each_other_fail(tmp_path):
+    result = check(Case(groups=[Group(exchange=("M1_1", "M2_1"))]), tmp_path)
+
+    assert result.centroid_reason.startswith("centroids differ by"), result.centroid_reason
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_unit_drawn_flipped_fails(tmp_path, polarity):
+    result = check(Case(polarity=polarity, groups=[Group(flip=("M1_1",))]), tmp_path)
+
+    assert result.structure_reason.startswith("unit M1_1 in the left half of row 1 is drawn flipped left to right, "
+                                              "and the other units of that half upright"), result.structure_reason
+
+
+def test_flipped_dummy_beside_an_upright_unit_is_named(tmp_path):
+    # a half of two, the outer one flipped: the outer one sets the half, so the unit is named
+    result = check(Case(groups=[Group(rows=("AB", "BA"), flip=("MD_1",))]), tmp_path)
+
+    assert result.structure_reason.startswith("unit M1_1 in the left half of row 1 is drawn upright, and the other "
+                                              "units of that half flipped left to right"), result.structure_reason
+
+
+def test_flipped_unit_beside_an_upright_dummy_is_named(tmp_path):
+    result = check(Case(groups=[Group(rows=("AB", "BA"), flip=("M1_1",))]), tmp_path)
+
+    assert result.structure_reason.startswith("unit M1_1 in the left half of row 1 is drawn flipped left to right")
+
+
+def test_right_half_drawn_as_the_mirror_image_passes(tmp_path):
+    result = check(Case(groups=[Group(flip=("M2_2", "M1_2", "MD_2"))]), tmp_path)
+
+    assert result.passed(), result.structure_reason

@@ -160,7 +160,7 @@ def check_structure(record, groups, result):
             reasons += found_reasons
     except Failure as exc:
         reasons.append(str(exc))
-    reasons += [f"the layout wires {count} of the schematic" for count in record.unplaced]
+    reasons += [f"the layout wires {count}" for count in record.unplaced]
     reasons += [f"the layout places {name}, which is no unit of the schematic" for name in record.strangers]
     result.rows, result.dummies = str(rows), str(dummies)
     result.checked = "; ".join(checked) or "-"

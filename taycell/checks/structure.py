@@ -427,17 +427,19 @@ def check_ring(group, kind, body, areas, record, signals):
                            f"{' and '.join(open_sides(polygon, areas))} side (its box from "
                            f"{um_text(box.left * layout.dbu_nm)}, {um_text(box.bottom * layout.dbu_nm)} to "
                            f"{um_text(box.right * layout.dbu_nm)}, {um_text(box.top * layout.dbu_nm)} um)")
+    # an open ring is named with the reason it leaves the group without one
+    joined = f", and {reasons[0]}" if reasons else ""
     if not rings and not outer:
-        return [f"no closed tap ring around group {group}"] + reasons
+        return [f"no closed tap ring around group {group}{joined}"] + reasons[1:]
     if not rings:
         return [f"every tap ring around group {group} is {ring_text(other)}, and the group needs "
-                f"{ring_text(kind)}"] + reasons
+                f"{ring_text(kind)}{joined}"] + reasons[1:]
     ring = rings[0]
     hull = db.Region(db.Polygon(list(ring.each_point_hull())))
     inside = [polygon for polygon in outer if (db.Region(polygon) - hull).is_empty()]
     if inside:
-        return [f"{ring_text(other)} lies inside the {kind} ring of group {group}, which must be the "
-                f"innermost"] + reasons
+        return reasons + [f"{ring_text(other)} lies inside the {kind} ring of group {group}, which must be the "
+                          f"innermost"]
 
     # contacts all along every ring, and along the bars and columns inside the innermost
     reach = CONTACT_REACH_NM / layout.dbu_nm

@@ -36,11 +36,25 @@ def inside_point(polygon):
     raise Failure(f"an empty polygon at {polygon.bbox()}")
 
 
+def flattened(layout, top):
+    """A copy of the top cell with every placed cell flattened into it. KLayout traces a hierarchy cell by
+    cell, and a point in a generator cell would then find the net of that cell, which every placement of
+    it shares."""
+    flat = db.Layout()
+    flat.dbu = layout.dbu
+    cell = flat.create_cell(top.name)
+    cell.copy_tree(top)
+    cell.flatten(True)
+    return flat, cell
+
+
 class Conductors:
     """KLayout's connectivity of one flattened top cell: wells, diffusion split by the gates, poly without the
     resistor bodies, the metal stack and the MIM top plate."""
 
     def __init__(self, layout, top):
+        layout, top = flattened(layout, top)
+        self.flat = layout
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         drawn = {name: self.l2n.make_layer(layout.layer(*pair), name) for name, pair in DRAWN.items()}
         self.layers = dict(drawn)
@@ -186,8 +200,9 @@ def name_nets(traced, labels, extraction, path):
     names = dict(labels)
     for ours, theirs in classes.values():
         if len(ours) != len(theirs):
-            raise Failure(f"{len(ours)} unlabelled nets of the layout and {len(theirs)} nets of {path} stand in one "
-                          f"place of the netlist, so the layout's wiring and Magic's extraction differ")
+            raise Failure(f"the layout's wiring and Magic's extraction differ: {len(ours)} unlabelled "
+                          f"net{'s' if len(ours) != 1 else ''} of the layout and {len(theirs)} of {path} stand in "
+                          f"one place of the netlist")
         names.update(zip(sorted(ours), sorted(theirs)))
     return names
 

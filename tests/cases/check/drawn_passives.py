@@ -28,8 +28,8 @@ class ResistorCase:
     """R1 and R2 in series strings of equal units, laid in rows from the pattern (A for R1, B for R2, a dot
     for a dummy inside the row, a space for a place that neither view fills), with a tied-off dummy at both
     ends of every row and a contacted p ring on VSS. Offsets move the first unit of R1 or R2 in x (nm),
-    `undrawn` names dummies of the schematic that the layout leaves out, and the other options each plant
-    one fault."""
+    `undrawn` names dummies of the schematic that the layout leaves out, `dummy_nets` and `dummy_length`
+    give named dummies other nets or another body length, and the other options each plant one fault."""
 
     name: str = "tc_check"
     rows: tuple = ("ABBA",)
@@ -38,13 +38,16 @@ class ResistorCase:
     ring: bool = True
     card: str = ""
     undrawn: tuple = ()
+    dummy_nets: dict = field(default_factory=dict)
+    dummy_length: dict = field(default_factory=dict)
 
 
 @dataclass
 class CapacitorCase:
     """C1 and C2 of equal units in a grid from the pattern (A for C1, B for C2, top row first) with a ring of
-    dummies all round, their plates on VSS. `drop` leaves out the dummy column or row on the sides named, and
-    a channel widens the space after the second column (nm)."""
+    dummies all round, their plates on VSS. `drop` leaves out the dummy column or row on the sides named, a
+    channel widens the space after the second column (nm), and `dummy_nets` and `dummy_plate` give named
+    dummies other plate nets or another plate width."""
 
     name: str = "tc_check"
     pattern: tuple = ("AB", "BA")
@@ -52,6 +55,8 @@ class CapacitorCase:
     drop: tuple = ()
     dummy_net: str = "VSS"
     channel_nm: int = 0
+    dummy_nets: dict = field(default_factory=dict)
+    dummy_plate: dict = field(default_factory=dict)
 
 
 def resistor_nodes(device, count):
@@ -59,16 +64,18 @@ def resistor_nodes(device, count):
     return [f"{device}P"] + [f"{device}_{index}" for index in range(1, count)] + [f"{device}M"]
 
 
-def draw_resistor(drawing, name, x, y):
-    """A unit with its body from y to y + BODY_L_NM between two heads."""
+def draw_resistor(drawing, name, x, y, p, m, length_nm=BODY_L_NM):
+    """A unit with its body from y to y + length_nm between two heads, P at the bottom."""
 
     def draw():
-        drawing.box("poly", 0, -HEAD_NM, BODY_W_NM, BODY_L_NM + HEAD_NM)
-        drawing.box("poly_res", 0, 0, BODY_W_NM, BODY_L_NM)
-        drawing.box("rpm", -290, -HEAD_NM - 200, BODY_W_NM + 290, BODY_L_NM + HEAD_NM + 200)
-        drawing.box("psdm", -110, -HEAD_NM - 110, BODY_W_NM + 110, BODY_L_NM + HEAD_NM + 110)
+        drawing.box("poly", 0, -HEAD_NM, BODY_W_NM, length_nm + HEAD_NM)
+        drawing.box("poly_res", 0, 0, BODY_W_NM, length_nm)
+        drawing.box("rpm", -290, -HEAD_NM - 200, BODY_W_NM + 290, length_nm + HEAD_NM + 200)
+        drawing.box("psdm", -110, -HEAD_NM - 110, BODY_W_NM + 110, length_nm + HEAD_NM + 110)
+        return {"p": drawing.pad("li", BODY_W_NM // 2, -HEAD_NM // 2),
+                "m": drawing.pad("li", BODY_W_NM // 2, length_nm + HEAD_NM // 2)}
 
-    drawing.place(name, "res_high_po_0p69", draw, x, y)
+    drawing.place(name, f"res_high_po_0p69_L{length_nm}", draw, x, y, {"p": p, "m": m})
 
 
 def resistor_units(case):
@@ -98,16 +105,18 @@ def draw_resistors(case):
                 continue
             if letter in "D.":
                 dummy += 1
-                if f"RD_{dummy}" not in case.undrawn:
-                    draw_resistor(drawing, f"RD_{dummy}", x, y)
-                drawing.devices.append((f"RD_{dummy}", "VSS", "VSS"))
+                name = f"RD_{dummy}"
+                p, m = case.dummy_nets.get(name, ("VSS", "VSS"))
+                if name not in case.undrawn:
+                    draw_resistor(drawing, name, x, y, p, m, case.dummy_length.get(name, BODY_L_NM))
+                    drawing.devices.append((name, p, m, case.dummy_length.get(name, BODY_L_NM)))
                 continue
             device = "R1" if letter == "A" else "R2"
             placed[device] += 1
             shift = case.offset.get(device, 0) if placed[device] == 1 else 0
             p, m = schematic[f"{device}_{placed[device]}"]
-            draw_resistor(drawing, f"{device}_{placed[device]}", x + shift, y)
-            drawing.devices.append((f"{device}_{placed[device]}", p, m))
+            draw_resistor(drawing, f"{device}_{placed[device]}", x + shift, y, p, m)
+            drawing.devices.append((f"{device}_{placed[device]}", p, m, BODY_L_NM))
         if case.drop_right_dummy and row == 0:
             dummy += 1
 
@@ -120,12 +129,12 @@ def draw_resistors(case):
     return drawing
 
 
-def draw_capacitor(drawing, name, x, y):
+def draw_capacitor(drawing, name, x, y, top, bottom, plate_nm=PLATE_NM):
     """A unit with its plate from x, y over a larger metal3 bottom plate."""
 
     def draw():
-        drawing.box("capm", 0, 0, PLATE_NM, PLATE_NM)
-        drawing.box("met4", 0, 0, PLATE_NM, PLATE_NM)
+        drawing.box("capm", 0, 0, plate_nm, PLATE_NM)
+        drawing.box("met4", 0, 0, plate_nm, PLATE_NM)
         side = PLATE_NM + 2 * BOTTOM_MARGIN_NM
         drawing.box("met3", -BOTTOM_MARGIN_NM, -BOTTOM_MARGIN_NM, side + VIA_NM + BOTTOM_MARGIN_NM // 2,
                     PLATE_NM + BOTTOM_MARGIN_NM)
@@ -134,8 +143,9 @@ def draw_capacitor(drawing, name, x, y):
             drawing.box("via3", cut, 500, cut + VIA_NM, 500 + VIA_NM)
         drawing.box("via3", side, 1000, side + VIA_NM, 1000 + VIA_NM)
         drawing.box("met4", side - 100, 0, side + VIA_NM + 100, PLATE_NM)
+        return {"c0": ("met4", plate_nm // 2, PLATE_NM // 2), "c1": ("met3", PLATE_NM + 200, PLATE_NM // 2)}
 
-    drawing.place(name, "cap_mim_m3_1", draw, x, y)
+    drawing.place(name, f"cap_mim_m3_1_W{plate_nm}", draw, x, y, {"c0": top, "c1": bottom})
 
 
 def capacitor_grid(case):
@@ -175,14 +185,18 @@ def draw_capacitors(case):
             x = column * CAPACITOR_PITCH_NM + (case.channel_nm if column >= 2 else 0)
             if letter == "D":
                 dummy += 1
-                draw_capacitor(drawing, f"CD_{dummy}", x, y)
-                drawing.devices.append((f"CD_{dummy}", case.dummy_net, case.dummy_net))
+                name = f"CD_{dummy}"
+                top, bottom = case.dummy_nets.get(name, (case.dummy_net, case.dummy_net))
+                plate = case.dummy_plate.get(name, PLATE_NM)
+                draw_capacitor(drawing, name, x, y, top, bottom, plate)
+                drawing.devices.append((name, top, bottom, plate))
             elif letter:
                 device = "C1" if letter == "A" else "C2"
                 placed[device] += 1
                 shift = case.offset.get(device, 0) if placed[device] == 1 else 0
-                draw_capacitor(drawing, f"{device}_{placed[device]}", x + shift, y)
-                drawing.devices.append((f"{device}_{placed[device]}", f"{device}T", f"{device}B"))
+                name = f"{device}_{placed[device]}"
+                draw_capacitor(drawing, name, x + shift, y, f"{device}T", f"{device}B")
+                drawing.devices.append((name, f"{device}T", f"{device}B", PLATE_NM))
     return drawing
 
 
@@ -208,8 +222,8 @@ def resistor_views(case):
     cards = [f"X{name} {m} {p} VSS {RESISTOR} L=5 mult=1 m=1" for name, p, m, _ in units]
     if case.card:
         cards[0] = case.card
-    extracted = [f"X{index} {inner(p)} {inner(m)} VSS {RESISTOR} l=5"
-                 for index, (_, p, m) in enumerate(drawing.devices)]
+    extracted = [f"X{index} {inner(p)} {inner(m)} VSS {RESISTOR} l={length / 1000:g}"
+                 for index, (_, p, m, length) in enumerate(drawing.devices)]
     nodes = [resistor_nodes(device, len([unit for unit in units if unit[0].startswith(device + "_")]))
              for device in ("R1", "R2")]
     wiring = [f"{inner(net)} VSS {(index + 1) * 1e-15:g}" for string in nodes for index, net in enumerate(string)]
@@ -223,8 +237,8 @@ def capacitor_views(case):
     units = capacitor_units(case)
     drawing = draw_capacitors(case)
     cards = [f"X{name} {top} {bottom} {CAPACITOR} W=4 L=4 MF=1 m=1" for name, top, bottom, _ in units]
-    extracted = [f"X{index} {inner(top)} {inner(bottom)} {CAPACITOR} l=4 w=4"
-                 for index, (_, top, bottom) in enumerate(drawing.devices)]
+    extracted = [f"X{index} {inner(top)} {inner(bottom)} {CAPACITOR} l=4 w={plate / 1000:g}"
+                 for index, (_, top, bottom, plate) in enumerate(drawing.devices)]
     wiring = ["C1T VSS 2e-15", "C2T VSS 2e-15", "C1B VSS 4e-15", "C2B VSS 4e-15", "C1T C1B 1e-15",
               "C2T C2B 1e-15"]
     views = schematic_text("sky130_fd_pr/cap_mim_m3_1.sym", "W=4\nL=4\nMF=1\nmodel=cap_mim_m3_1\nspiceprefix=X",
