@@ -42,17 +42,17 @@ Each checkout runs its own Python environment, build/venv, so that no other chec
 
 `make build GALLERY=FILE` builds another gallery. Before building, make has taycell write the gallery's cells and layout dependencies to build/make/, one file per gallery path, and includes that file. When the gallery is missing or cannot be read (not UTF-8, not TOML, no cells, a refused size or net), make stops with the `taycell:` message and leaves build/ as it was.
 
-`make check` runs our own layout checks on every gallery cell, after `signoff extract` has written Magic's extraction of each one to build/extracted. Each cell's three inputs are read once: the built GDS, the schematic's netlist with the `matched` marks of its .sch, and Magic's extraction. The checks do no extraction of their own. A unit is found in the GDS as the generator cell that the layout placed under the unit's name (M1_3, or XB/M1_3 inside a placed cell), and its gate, resistor body or MIM plate is read from that cell. The matched groups come from the schematic (the units of one device, and devices with the same mark). A missing, unreadable or garbled input fails every column of the cell's row, with the file and, for a netlist, the line.
+`make check` runs our own layout checks on every gallery cell, after `signoff extract` has written Magic's extraction of each one to build/extracted. Each cell's three inputs are read once: the built GDS, the schematic's netlist with the `matched` marks of its .sch, and Magic's extraction. Every placed generator cell of the GDS is a unit, and what the checks judge of it comes from the layout alone. Its model, W, L and fingers (a resistor's body width and length, a capacitor's plate) are read from the generator cell, and its orientation from the placement. Its nets come from Magic's extraction, which lists every device with its nets but not its place. To tie the two together, KLayout traces the conductors of the flattened GDS (diffusion split by the gates, poly without the resistor bodies, li, the metal stack and the MIM top plate) and reads the net on each terminal of each unit. A net takes the name of its labels, and a net without a label takes the name of the net that stands in the same place of Magic's netlist. The traced units must then be exactly the devices of Magic's extraction, or every column of the cell fails, so the trace only places the extraction's devices and never stands in for it. A unit belongs to the schematic device whose units have its nets and size, whatever its instance name, and a dummy is judged by the nets and size that the layout gives it. The matched groups come from the schematic (the units of one device, and devices with the same mark). A missing, unreadable or garbled input fails every column of the cell's row, with the file and, for a netlist, the line.
 
 | check | fails when |
 |---|---|
-| centroid | the area centroids of two matched devices (gates, resistor bodies, MIM plates) lie more than the 5 nm layout grid apart, or a unit of the schematic is not placed |
-| structure | a unit of a row lies off the row's line or pitch by any amount, a place on the pitch between two units holds no unit, dummy or tap column, or a row does not end in a tied-off dummy of the same size at both ends; the group is not enclosed by a closed tap ring of its well type, which with every tap bar and column inside it has a contact cut within 1.0 um of every point of its edges, and which carries the label of the body net; a capacitor unit of a group lacks a neighbour on any side (a unit or a dummy on VSS); the layout places a unit that the schematic lacks, or lacks one that it has |
+| centroid | the area centroids of two matched devices (gates, resistor bodies, MIM plates) lie more than the 5 nm layout grid apart, or the layout wires fewer or more units as a device than the schematic has |
+| structure | a unit of a row lies off the row's line or pitch by any amount, a place on the pitch between two units holds no unit, dummy or tap column, or a row does not end at both ends in a dummy whose every terminal the layout wires to the group's tie net and whose model, W, L and fingers equal the units'; the units of one half of a row, dummies included, are not drawn in one orientation, or the right half is drawn neither as the left nor as its mirror image; the group is not enclosed by a closed tap ring of its well type, which with every tap bar and column inside it has a contact cut within 1.0 um of every point of its edges, and which carries the label of the body net; a ring outside it is open on a side, lacks contacts, or carries no label of a port that the group's units do not use on a gate, source or drain; a capacitor unit of a group lacks a neighbour on any side (a unit or a dummy with both plates on VSS); the layout places a unit that the schematic lacks, or lacks one that it has |
 | wiring balance | two matched nets (D1 and D2, the outputs of a mirror, the nodes of two mirrored resistors, the plates of two capacitors) differ in extracted capacitance to any other net, or in total, by more than 5 % or 0.5 fF, whichever is larger; matched nets are those that an exchange of two equal devices pairs, where the exchange maps the schematic onto itself, and a group with no two devices of equal unit count (a mirror with one output of another size) has none, which passes |
 
 Each prints a table with one row per cell, and `taycell check` exits non-zero when a cell fails or an input is missing or unreadable. `build/venv/bin/python -m taycell corners build/signoff/primitives/spec/values.csv` lists the least and greatest figure of every row with its corner.
 
-Because units are found by name, the checks trust that the layout wires each unit as its name says. LVS compares only the connections, so a layout that exchanged the wiring of two units of equal size and kept their names passes LVS, and on tc_pair_n8 every check of ours too. This is a listed miss (tests/test_check_gallery.py).
+Because a unit is tied to its device by its wiring, a layout that exchanges the wiring of two units and keeps their names moves the centroids, and the centroid check fails it (tests/test_check_gallery.py builds tc_pair_n8 with tests/faults/wiring_against_names.patch). LVS cannot see that case, nor a dummy whose terminals all sit on one net, because it drops such a device.
 
 CI runs `.ci/run`, which installs what the build uses, calls `make test` and prints signoff/pending.
 
@@ -86,7 +86,7 @@ CI runs `.ci/run`, which installs what the build uses, calls `make test` and pri
 
 ## Adding a primitive
 
-A primitive is a frozen dataclass in taycell/primitives/ with three methods: `cell()` returns the cell model (ports, and devices of the kit families in taycell/kit.py, each unit its own schematic instance), `draw(probe)` returns the layout, and the constructor refuses what it cannot draw with a `ParameterError` that names the parameter. It is registered by name with `@primitive("name")` from taycell/registry.py, and each field that a gallery file may set is declared with `key(gallery_key, reader, default)`, where the reader is one of those in taycell/gallery.py (text, number, positive, whole, ring_width, inner, ratio, resistors, capacitors). Nothing else lists the primitive: the gallery takes its keys from its fields, and the schematic, symbol and layout script come from the same writers as every other cell. Rows of units are placed with taycell/primitives/rows.py (`centred_row`, `plan_row`, `route_row`, `build_straps`), and rings with taycell/primitives/ring.py, whose `draw_group` puts rows of units of one MOS device into a ring with tap bars, columns, tracks and straps (the pair and the gallery ring use it). Unit sizes and ring widths are checked when a gallery is loaded, against limits that the probe reads from the kit: the generators' default procedures (wmin, lmin, and wmax, lmax where they give them), the MOS model bins of the kit's combined models, and Magic's rules. Units are drawn by Magic's generator, whose geometry `Probe.device` reads back for each family. The checks find a unit by the name under which the layout places it, so a unit is placed as the schematic names it (M1_3 for unit 3 of M1), and a ring carries a label of its net on li or metal1 (`pin_rings` in ring.py puts a pin there, or a plain label on a ring tied to S). Dummies and pins are decided by the drawing code itself, never read from `cell()`, so that a mistake in one view shows as a difference. Give the new primitive a small gallery size and the size a block needs, tests of its refusals, and make sure `taycell check` finds its matched groups.
+A primitive is a frozen dataclass in taycell/primitives/ with three methods: `cell()` returns the cell model (ports, and devices of the kit families in taycell/kit.py, each unit its own schematic instance), `draw(probe)` returns the layout, and the constructor refuses what it cannot draw with a `ParameterError` that names the parameter. It is registered by name with `@primitive("name")` from taycell/registry.py, and each field that a gallery file may set is declared with `key(gallery_key, reader, default)`, where the reader is one of those in taycell/gallery.py (text, number, positive, whole, ring_width, inner, ratio, resistors, capacitors). Nothing else lists the primitive: the gallery takes its keys from its fields, and the schematic, symbol and layout script come from the same writers as every other cell. Rows of units are placed with taycell/primitives/rows.py (`centred_row`, `plan_row`, `route_row`, `build_straps`), and rings with taycell/primitives/ring.py, whose `draw_group` puts rows of units of one MOS device into a ring with tap bars, columns, tracks and straps (the pair and the gallery ring use it). Unit sizes and ring widths are checked when a gallery is loaded, against limits that the probe reads from the kit: the generators' default procedures (wmin, lmin, and wmax, lmax where they give them), the MOS model bins of the kit's combined models, and Magic's rules. Units are drawn by Magic's generator, whose geometry `Probe.device` reads back for each family. The checks tie a unit to its device by its wiring, but messages name it by the instance name under which the layout places it, so a unit is placed as the schematic names it (M1_3 for unit 3 of M1). Every ring carries a label of its net on li or metal1 (`pin_rings` in ring.py puts a pin there, or a plain label on a ring tied to S), and the net of a ring outside the first must be a port of the cell. Each half of a row is drawn in one orientation, and the right half as the left or as its mirror image (a `flipped` slot). Dummies and pins are decided by the drawing code itself, never read from `cell()`, so that a mistake in one view shows as a difference. Give the new primitive a small gallery size and the size a block needs, tests of its refusals, and make sure `taycell check` finds its matched groups.
 
 ## Adding a size to the gallery
 
