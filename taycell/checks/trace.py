@@ -11,14 +11,13 @@ from collections import Counter, defaultdict
 import klayout.db as db
 
 from taycell.checks import Failure
+from taycell.checks.layout import LAYERS
 from taycell.checks.netlists import MimCapacitor, Resistor, Transistor, net_key
 
-# sky130A drawing layers as Magic writes them
+# the metal stack over the layers that the unit reader uses
 DRAWN = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "poly_res": (66, 13), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
+    **LAYERS, "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
 }
 
 # each cut with the two layers it joins
