@@ -4,6 +4,34 @@ from taycell.errors import ParameterError
 from taycell.kit import device_kind
 
 
+def spice_name(name):
+    """A name as SPICE reads it. SPICE does not tell case apart, so R1 and r1 name one device, and NA and na
+    one net."""
+    return name.casefold()
+
+
+def refuse_repeats(parameter, owner, what, names, after=""):
+    """Refuse two of `names` that SPICE reads as one, as "cell X names resistor R1 twice, as R1 and r1". Every
+    kind of name (cells, ports, resistors, capacitors, units) goes through here."""
+    seen = {}
+    for name in names:
+        first = seen.get(spice_name(name))
+        if first is None:
+            seen[spice_name(name)] = name
+            continue
+        spelled = "" if first == name else f", as {first} and {name} (SPICE does not tell case apart)"
+        raise ParameterError(parameter, f"{owner} names {what} {first} twice{spelled}{after}")
+
+
+def refuse_taken(parameter, owner, what, names, taken, holder):
+    """Refuse a name of `names` that is `taken`, the name that the cell gives its `holder`, or begins as the
+    holder's units do (RD_1 is unit 1 of RD), in any case."""
+    for name in names:
+        if spice_name(name) == spice_name(taken) or spice_name(name).startswith(spice_name(f"{taken}_")):
+            raise ParameterError(parameter, f"{owner} names {what} {name}, but a name that is {taken} or begins "
+                                 f"{taken}_, in any case, belongs to {holder}")
+
+
 @dataclass(frozen=True)
 class Device:
     """One schematic device of a kit family, drawn as `units` equal units. `nets` pairs each pin of the kit
@@ -98,15 +126,11 @@ class Cell:
     instances: list = field(default_factory=list)
 
     def __post_init__(self):
-        seen = {}
-        for port in self.ports:
-            first = seen.get(port.name.casefold())
-            if first is None:
-                seen[port.name.casefold()] = port.name
-                continue
-            spelled = "" if first == port.name else f", as {first} and {port.name} (SPICE does not tell case apart)"
-            raise ParameterError("port", f"cell {self.name} names port {first} twice{spelled}, in its ports "
-                                 f"{', '.join(self.port_names())}")
+        refuse_repeats("port", f"cell {self.name}", "port", self.port_names(),
+                       after=f", in its ports {', '.join(self.port_names())}")
+        # every unit and placed cell is an instance of the schematic, whose names SPICE reads without case
+        refuse_repeats("device", f"cell {self.name}", "instance",
+                       [unit for unit, _ in self.units()] + [instance.name for instance in self.instances])
 
     def port_names(self):
         return [port.name for port in self.ports]

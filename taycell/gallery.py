@@ -6,6 +6,7 @@ from pathlib import Path
 
 from dataclasses import MISSING
 
+from taycell.cell import refuse_repeats
 from taycell.errors import ParameterError
 from taycell.kit import open_kit
 from taycell.magfile import safe_name
@@ -243,8 +244,7 @@ def load(path, build="build"):
     cells = []
     for entry in entries:
         cell = primitive(entry, {other.name: other for other in cells})
-        if any(cell.name == other.name for other in cells):
-            raise ParameterError("name", f"{path} names cell {cell.name} twice")
+        refuse_repeats("name", str(path), "cell", [other.name for other in cells] + [cell.name])
         check_sizes(cell, probe)
         cells.append(cell)
     return kit, cells

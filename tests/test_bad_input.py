@@ -120,7 +120,7 @@ NET_CLASHES = [
     ("plates_one_net_case.toml", "capacitors", "tc_case_array", r"\bnet C1T \(spelled c1t\)"),
     ("plate_on_vss.toml", "capacitors", "tc_case_array", r"C1's bottom plate is on VSS\b"),
     ("plates_shorted.toml", "capacitors", "tc_case_array", r"C1's top plate and C1's bottom plate .*\bnet C1T\b"),
-    ("capacitor_named_twice.toml", "capacitors", "tc_case_array", r"\bC1\b.*\brepeat\b"),
+    ("capacitor_named_twice.toml", "capacitors", "tc_case_array", r"\bnames capacitor C1 twice$"),
     ("port_twice.toml", "port", "tc_case_string", r"\bport VSS twice\b"),
     ("port_twice_case.toml", "port", "tc_case_string", r"\bport NA twice, as NA and na\b"),
     ("resistor_shorted.toml", "resistors", "tc_case_string", r"\bR1 starts and ends on net A\b"),
@@ -138,6 +138,52 @@ def test_net_clash_is_refused(taycell, cases, tmp_path, gallery, parameter, cell
     assert re.search(shown, done.stderr), done.stderr
 
 
+# names that SPICE reads as one, because it does not tell case apart: case, parameter, cell and what the
+# message shows, and beside each a case of two names apart that is accepted
+NAME_CLASHES = [
+    ("resistor_named_twice.toml", "resistors", "tc_case_string", r"\bnames resistor R1 twice$"),
+    ("resistor_named_twice_case.toml", "resistors", "tc_case_string", r"\bnames resistor R1 twice, as R1 and r1\b"),
+    ("resistor_named_as_dummy.toml", "resistors", "tc_case_string", r"\bnames resistor rd\b.*\bis RD\b.*\bdummy"),
+    ("capacitor_named_twice_case.toml", "capacitors", "tc_case_array", r"\bnames capacitor C1 twice, as C1 and c1\b"),
+    ("capacitor_named_as_dummy.toml", "capacitors", "tc_case_array", r"\bnames capacitor cd\b.*\bis CD\b.*\bdummy"),
+    ("port_twice_out_case.toml", "port", "tc_case_string", r"\bnames port OUT twice, as OUT and out\b"),
+]
+
+NAMED_APART = [
+    ("resistors_named_apart.toml", ["tc_case_string"]),
+    ("capacitors_named_apart.toml", ["tc_case_array"]),
+    ("ports_apart.toml", ["tc_case_string"]),
+    ("named_apart.toml", ["tc_case_pair", "tc_case_pair2"]),
+]
+
+
+@pytest.mark.parametrize("gallery, parameter, cell, shown", NAME_CLASHES, ids=[case[0] for case in NAME_CLASHES])
+def test_name_clash_is_refused(taycell, cases, tmp_path, gallery, parameter, cell, shown):
+    out = tmp_path / "views"
+    done = taycell("views", cases / gallery, "--out", out, "--build", tmp_path / "build")
+    check_refused(done, parameter, tmp_path, out)
+    assert done.stderr.count(f"cell {cell}") == 1, done.stderr
+    assert re.search(rf"^taycell: {parameter}: cell {cell} ", done.stderr), done.stderr
+    assert re.search(shown, done.stderr.strip()), done.stderr
+
+
+def test_cells_named_apart_in_case_only_are_refused(taycell, cases, tmp_path):
+    gallery = cases / "named_twice_case.toml"
+    out = tmp_path / "views"
+    done = taycell("views", gallery, "--out", out, "--build", tmp_path / "build")
+    check_refused(done, "name", tmp_path, out)
+    assert re.search(rf"^taycell: name: {re.escape(str(gallery))} names cell tc_case_pair twice, "
+                     rf"as tc_case_pair and TC_CASE_PAIR \(SPICE does not tell case apart\)$", done.stderr.strip()), \
+        done.stderr
+
+
+@pytest.mark.parametrize("gallery, cells", NAMED_APART, ids=[case for case, _ in NAMED_APART])
+def test_names_apart_are_accepted(taycell, cases, gallery, cells):
+    done = taycell("list", cases / gallery)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == cells
+
+
 def test_resistors_may_share_an_end_net(taycell, cases, tmp_path):
     done = taycell("list", cases / "resistors_share_net.toml")
     assert done.returncode == 0, done.stderr
@@ -150,6 +196,15 @@ def test_cell_refuses_a_port_named_twice(names):
         Cell("tc_case", [Port(name, "inout") for name in names])
     assert refused.value.parameter == "port"
     assert f"cell tc_case names port {names[0]} twice" in str(refused.value), str(refused.value)
+
+
+@pytest.mark.parametrize("names", [("M1", "M1"), ("M1", "m1")], ids=["same", "case"])
+def test_cell_refuses_an_instance_named_twice(names):
+    devices = [mos(name, "nfet_g5v0d10v5", 5, 1, d="D", g="G", s="S", b="VSS") for name in names]
+    with pytest.raises(ParameterError) as refused:
+        Cell("tc_case", [Port(net, "inout") for net in ("D", "G", "S", "VSS")], devices)
+    assert refused.value.parameter == "device"
+    assert "cell tc_case names instance M1_1 twice" in str(refused.value), str(refused.value)
 
 
 def test_missing_gallery_is_refused(taycell, tmp_path):

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from taycell.cell import Cell, Device, Port
+from taycell.cell import Cell, Device, Port, refuse_repeats, refuse_taken, spice_name
 from taycell.errors import ParameterError
 from taycell.kit import device_kind
 from taycell.layout import Layout
@@ -8,6 +8,8 @@ from taycell.primitives.rows import LETTERS, centred_row, on_grid
 from taycell.registry import key, primitive
 
 RAIL = "VSS"
+# the device of the dummy units, whose units are CD_1, CD_2, ...
+DUMMIES = "CD"
 # wide enough for via4, the widest cut of the stack (1.18 um)
 BUS_NM = 1200
 # capm.11 keeps unrelated metal3 1.34 um from a MIM plate, which sits 0.2 um inside its own metal3
@@ -69,22 +71,23 @@ class CapacitorArray:
         return device_kind(self.device)
 
     def check_plates(self):
-        """Every plate on a net of its own, and none on the rail of the dummy units. Nets are compared
-        without case, because SPICE reads C1T and c1t as one net."""
+        """Every capacitor on a name of its own and every plate on a net of its own, none on the rail of the
+        dummy units. Names and nets are compared without case, because SPICE reads C1 and c1 as one device
+        and C1T and c1t as one net."""
         names = [capacitor.name for capacitor in self.capacitors]
-        if len(set(names)) != len(names):
-            raise ParameterError("capacitors", f"capacitor names {names} repeat")
+        refuse_repeats("capacitors", f"cell {self.name}", "capacitor", names)
+        refuse_taken("capacitors", f"cell {self.name}", "capacitor", names, DUMMIES, "the array's dummy units")
         plates = {}
         for capacitor in self.capacitors:
             for plate, net in (("top", capacitor.top), ("bottom", capacitor.bottom)):
-                if net.casefold() == RAIL.casefold():
+                if spice_name(net) == spice_name(RAIL):
                     raise ParameterError("capacitors", f"{capacitor.name}'s {plate} plate is on {net}, the rail of "
                                          f"the dummy units")
-                if net.casefold() in plates:
-                    other, spelled = plates[net.casefold()]
+                if spice_name(net) in plates:
+                    other, spelled = plates[spice_name(net)]
                     raise ParameterError("capacitors", f"{other} and {capacitor.name}'s {plate} plate are both on "
                                          f"net {spelled}" + ("" if net == spelled else f" (spelled {net})"))
-                plates[net.casefold()] = (f"{capacitor.name}'s {plate} plate", net)
+                plates[spice_name(net)] = (f"{capacitor.name}'s {plate} plate", net)
 
     def pattern(self):
         """The letters of one row of the core; every row of the core is alike."""
@@ -96,7 +99,7 @@ class CapacitorArray:
                           matched="array")
                    for capacitor in self.capacitors]
         columns = len(self.pattern()) + 2
-        devices.append(Device("CD", self.device, self.w_um, self.l_um, (("c0", RAIL), ("c1", RAIL)),
+        devices.append(Device(DUMMIES, self.device, self.w_um, self.l_um, (("c0", RAIL), ("c1", RAIL)),
                               units=2 * columns + 2 * self.rows, dummy=True))
         ports = [Port(net, "inout") for capacitor in self.capacitors for net in (capacitor.top, capacitor.bottom)]
         ports.append(Port(RAIL, "inout"))
@@ -166,7 +169,7 @@ def draw_array(array, probe, layout):
             edge_row = row in (0, rows - 1)
             edge = edge_row or column in (0, columns - 1)
             capacitor = None if edge else array.capacitors[LETTERS.index(letters[column - 1])]
-            name = f"CD_{next(dummies)}" if edge else f"{capacitor.name}_{next(counts[capacitor.name])}"
+            name = f"{DUMMIES}_{next(dummies)}" if edge else f"{capacitor.name}_{next(counts[capacitor.name])}"
             layout.unit(name, array.kind.model, params, x, y, flipped)
 
             plate = (x + unit.width - unit.top[2], x + unit.width - unit.top[0]) if flipped else \

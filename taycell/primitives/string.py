@@ -1,7 +1,7 @@
 import itertools
 from dataclasses import dataclass
 
-from taycell.cell import Cell, Device, Port
+from taycell.cell import Cell, Device, Port, refuse_repeats, refuse_taken, spice_name
 from taycell.errors import ParameterError
 from taycell.kit import device_kind
 from taycell.layout import Layout
@@ -14,6 +14,8 @@ RAIL = "VSS"
 
 # a dummy unit in a string of several rows
 DUMMY = "."
+# the device of the dummy units, whose units are RD_1, RD_2, ...
+DUMMIES = "RD"
 
 # units in one row of a string of several rows, twice those of a string of one row: the pieces of chain of
 # a row share its two channels, which would grow deeper than the row is tall
@@ -317,8 +319,8 @@ class ResistorString:
         if not self.resistors:
             raise ParameterError("resistors", "a string needs at least one resistor")
         names = [resistor.name for resistor in self.resistors]
-        if len(set(names)) != len(names):
-            raise ParameterError("resistors", f"resistor names {names} repeat")
+        refuse_repeats("resistors", f"cell {self.name}", "resistor", names)
+        refuse_taken("resistors", f"cell {self.name}", "resistor", names, DUMMIES, "the string's dummy units")
         for resistor in self.resistors:
             if isinstance(resistor.units, bool) or not isinstance(resistor.units, int) or resistor.units < 1:
                 raise ParameterError("resistors", f"{resistor.name} needs a whole number of units of at least 1, "
@@ -334,15 +336,15 @@ class ResistorString:
         inside = {}
         for resistor in self.resistors:
             for net in self.nodes(resistor)[1:-1]:
-                inside[net.casefold()] = resistor.name
+                inside[spice_name(net)] = resistor.name
         for resistor in self.resistors:
-            if resistor.start.casefold() == resistor.end.casefold():
+            if spice_name(resistor.start) == spice_name(resistor.end):
                 spelled = "" if resistor.start == resistor.end else f" (spelled {resistor.end} at its end)"
                 raise ParameterError("resistors", f"{resistor.name} starts and ends on net {resistor.start}{spelled}")
             for net in (resistor.start, resistor.end):
-                if net.casefold() in inside:
+                if spice_name(net) in inside:
                     raise ParameterError("resistors", f"{resistor.name} ends on net {net}, a node inside the chain "
-                                         f"of {inside[net.casefold()]}")
+                                         f"of {inside[spice_name(net)]}")
 
     @property
     def kind(self):
@@ -378,7 +380,7 @@ class ResistorString:
                 devices.append(Device(resistor.name, self.device, width, self.l_um,
                                       (("P", nodes[index]), ("M", nodes[index + 1]), ("B", RAIL)),
                                       matched="string", number=index + 1))
-        devices.append(Device("RD", self.device, width, self.l_um, (("P", RAIL), ("M", RAIL), ("B", RAIL)),
+        devices.append(Device(DUMMIES, self.device, width, self.l_um, (("P", RAIL), ("M", RAIL), ("B", RAIL)),
                               units=self.dummies(), dummy=True))
         ends = dict.fromkeys(net for resistor in self.resistors for net in (resistor.start, resistor.end))
         ports = [Port(net, "inout") for net in ends]
@@ -411,7 +413,7 @@ def placements(string):
             if letter in names:
                 found.append((f"{names[letter]}_{next(numbers[names[letter]])}", row, column))
             else:
-                found.append((f"RD_{next(dummies)}", row, column))
+                found.append((f"{DUMMIES}_{next(dummies)}", row, column))
     return found
 
 
@@ -473,7 +475,7 @@ def draw_string(string, probe, layout):
     for name, _, column in placements(string):
         x = column * pitch
         layout.unit(name, string.kind.model, params, x, row_y)
-        if name.startswith("RD_"):
+        if name.startswith(f"{DUMMIES}_"):
             ring_side = (inner[0], x + unit.top[0]) if column == 0 else (x + unit.top[2], inner[2])
             for head in (unit.top, unit.bottom):
                 layout.rect("metal1", ring_side[0], row_y + head[1], ring_side[1], row_y + head[3])
@@ -686,7 +688,7 @@ def draw_grid(string, probe, layout):
     for name, row, column in placed:
         layout.unit(name, string.kind.model, params, column * pitch, ys[row])
     for row, y in enumerate(ys):
-        held = [column for name, found, column in placed if found == row and not name.startswith("RD_")]
+        held = [column for name, found, column in placed if found == row and not name.startswith(f"{DUMMIES}_")]
         for head in (unit.top, unit.bottom):
             layout.rect("metal1", inner[0], y + head[1], (min(held) - 1) * pitch + head[2], y + head[3])
             layout.rect("metal1", (max(held) + 1) * pitch + head[0], y + head[1], inner[2], y + head[3])

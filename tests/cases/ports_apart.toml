@@ -1,0 +1,9 @@
+# Ports OUT and IN, beside port_twice_out_case.toml
+kit = "sky130"
+
+[[cell]]
+name = "tc_case_string"
+primitive = "string"
+device = "res_high_po_0p69"
+l = 10
+resistors = [{name = "R1", units = 4, start = "OUT", end = "R1M"}, {name = "R2", units = 4, start = "IN", end = "R2M"}]

@@ -1,0 +1,9 @@
+# Two resistors whose names differ only in case, which SPICE reads as one name
+kit = "sky130"
+
+[[cell]]
+name = "tc_case_string"
+primitive = "string"
+device = "res_high_po_0p69"
+l = 10
+resistors = [{name = "R1", units = 4, start = "R1P", end = "R1M"}, {name = "r1", units = 4, start = "R2P", end = "R2M"}]
