@@ -86,7 +86,7 @@ CI runs `.ci/run`, which installs what the build uses, calls `make test` and pri
 
 ## Adding a primitive
 
-A primitive is a frozen dataclass in taycell/primitives/ with three methods: `cell()` returns the cell model (ports, and devices of the kit families in taycell/kit.py, each unit its own schematic instance), `draw(probe)` returns the layout, and the constructor refuses what it cannot draw with a `ParameterError` that names the parameter. It is registered by name with `@primitive("name")` from taycell/registry.py, and each field that a gallery file may set is declared with `key(gallery_key, reader, default)`, where the reader is one of those in taycell/gallery.py (text, number, positive, whole, ring_width, inner, ratio, resistors, capacitors). Nothing else lists the primitive: the gallery takes its keys from its fields, and the schematic, symbol and layout script come from the same writers as every other cell. Rows of units are placed with taycell/primitives/rows.py (`centred_row`, `plan_row`, `route_row`, `build_straps`), and rings with taycell/primitives/ring.py, whose `draw_group` puts rows of units of one MOS device into a ring with tap bars, columns, tracks and straps (the pair and the gallery ring use it). Unit sizes and ring widths are checked when a gallery is loaded, against limits that the probe reads from the kit: the generators' default procedures (wmin, lmin, and wmax, lmax where they give them), the MOS model bins of the kit's combined models, and Magic's rules. Units are drawn by Magic's generator, whose geometry `Probe.device` reads back for each family. The checks find a unit by the name under which the layout places it, so a unit is placed as the schematic names it (M1_3 for unit 3 of M1), and a ring carries a label of its net on li or metal1 (`pin_rings` in ring.py puts a pin there, or a plain label on a ring tied to S). Dummies and pins are decided by the drawing code itself, never read from `cell()`, so that a mistake in one view shows as a difference. Give the new primitive a small gallery size and the size a block needs, tests of its refusals, and make sure `taycell check` finds its matched groups.
+A primitive is a frozen dataclass in taycell/primitives/ with three methods: `cell()` returns the cell model (ports, and devices of the kit families in taycell/kit.py, each unit its own schematic instance), `draw(probe)` returns the layout, and the constructor refuses what it cannot draw with a `ParameterError` that names the parameter. It is registered by name with `@primitive("name")` from taycell/registry.py, and each field that a gallery file may set is declared with `key(gallery_key, reader, default)`, where the reader is one of those in taycell/gallery.py (text, number, positive, whole, ring_width, inner, ratio, resistors, capacitors). Nothing else lists the primitive: the gallery takes its keys from its fields, and the schematic, symbol and layout script come from the same writers as every other cell. Rows of units are placed with taycell/primitives/rows.py (`centred_row`, `plan_row`, `route_row`, `build_straps`), and rings with taycell/primitives/ring.py, whose `draw_group` puts rows of units of one MOS device into a ring with tap bars, columns, tracks and straps (the pair and the gallery ring use it). Unit sizes and ring widths are checked when a gallery is loaded, against limits that the probe reads from the kit: the generators' default procedures (wmin, lmin, and wmax, lmax where they give them), the MOS model bins of the kit's combined models, and Magic's rules. Units are drawn by Magic's generator, whose geometry `Probe.device` reads back for each family. The checks find a unit by the name under which the layout places it, so a unit is placed as the schematic names it (M1_3 for unit 3 of M1), and a ring carries a label of its net on li or metal1 (`pin_rings` in ring.py puts a pin there, or a plain label on a ring tied to S). Dummies and pins are decided by the drawing code itself, never read from `cell()`, so that a mistake in one view shows as a difference. Names that a gallery gives (cells, ports, resistors, capacitors) are compared as SPICE reads them, without case, by `refuse_repeats` in taycell/cell.py, and a cell model refuses two ports or two instances of its schematic that SPICE would read as one. Give the new primitive a small gallery size and the size a block needs, tests of its refusals, and make sure `taycell check` finds its matched groups.
 
 ## Adding a size to the gallery
 
@@ -104,4 +104,4 @@ units = 4
 
 and add the name to `cells` in signoff/primitives.toml. Then run `make update-views` to write the committed views, `signoff run signoff/primitives.toml` and `make check`. The rebuilt check fails as long as a committed view differs from a fresh build, so commit the views together with the change that made them. A pair needs an even number of units per side (64 at most) and a width that leaves room for the five tracks over its stripes (about 4 um). A mirror's ratio may hold at most one branch with an odd unit count, which goes in the centre of its rows, and only where no two outputs are mirrored into each other, because the unit in the middle of an odd row would give them different wiring; `units = 2` doubles every branch where it has more. Its mirror row carries seven tracks and its cascode row nine for two outputs, so the units need about 7 um of width.
 
-A string or an array takes its nets from the gallery, which refuses nets that would join what must stay apart. Every plate of an array needs a net of its own, and none may be VSS, which holds the dummy units. A resistor must end on another net than it starts on, and never on a node inside a chain (R1_2 is the node after unit 2 of R1), but resistors may share an end net, as R4A, R3LA and R3HA of tc_res_diff do at NA. No cell may name a port twice, and because SPICE does not tell case apart, VSS and vss count as one name. A resistor that ends on VSS is refused for this reason, since VSS is already the port of the string's ring.
+A string or an array takes its nets from the gallery, which refuses nets that would join what must stay apart. Every plate of an array needs a net of its own, and none may be VSS, which holds the dummy units. A resistor must end on another net than it starts on, and never on a node inside a chain (R1_2 is the node after unit 2 of R1), but resistors may share an end net, as R4A, R3LA and R3HA of tc_res_diff do at NA. No cell may name a port twice, no string or array a resistor or capacitor twice, and no gallery a cell twice, and because SPICE does not tell case apart, VSS and vss count as one name, as do R1 and r1, and tc_a and TC_A. A resistor that ends on VSS is refused for this reason, since VSS is already the port of the string's ring. The dummy units of a string are RD_1, RD_2, ... and those of an array CD_1, CD_2, ..., so a resistor may not be named RD or begin RD_, nor a capacitor CD or CD_, in any case.
