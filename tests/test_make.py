@@ -11,11 +11,12 @@ MAKE_SECONDS = 300
 COPIED = ["Makefile", "pyproject.toml", "gallery.toml"]
 
 
-@pytest.fixture
-def project(repo, cases, tmp_path):
+@pytest.fixture(scope="session")
+def made_project(repo, cases, tmp_path_factory):
     """A copy of the tracked files that make reads, run with this Python and a fresh installed stamp, so that
-    make builds no venv; build/ holds the included makefile of gallery.toml, as after a good build."""
-    folder = tmp_path / "project"
+    make builds no venv; build/ holds the included makefile of gallery.toml and the probe of its cells, as
+    after a good build."""
+    folder = tmp_path_factory.mktemp("made") / "project"
     shutil.copytree(repo / "taycell", folder / "taycell", ignore=shutil.ignore_patterns("__pycache__"))
     for name in COPIED:
         shutil.copy2(repo / name, folder)
@@ -27,6 +28,14 @@ def project(repo, cases, tmp_path):
 
     done = make(folder, "-n", "build")
     assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
+@pytest.fixture
+def project(made_project, tmp_path):
+    """A copy of the made project for one test, with every file's times kept, so that make sees the same."""
+    folder = tmp_path / "project"
+    shutil.copytree(made_project, folder, symlinks=True)
     return folder
 
 
