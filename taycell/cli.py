@@ -25,10 +25,7 @@ def views(args):
         model = cell.cell()
         written[f"{cell.name}.sym"] = symbol(model, generator)
         written[f"{cell.name}.sch"] = schematic(model, generator, kit)
-        try:
-            written[f"{cell.name}.tcl"] = cell.draw(probe).tcl(generator)
-        except ParameterError as error:
-            raise ParameterError(error.parameter, f"cell {cell.name}: {str(error).partition(': ')[2]}") from error
+        written[f"{cell.name}.tcl"] = gallery.draw(cell, probe).tcl(generator)
     out = Path(args.out)
     for name, text in written.items():
         atomic_write(out / name, text)

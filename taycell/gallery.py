@@ -15,7 +15,7 @@ from taycell.primitives.capacitors import Capacitor
 from taycell.primitives.pair import InputPair
 from taycell.primitives.ring import check_width, min_ring_width
 from taycell.primitives.string import Resistor
-from taycell.probe import Probe
+from taycell.probe import staged
 from taycell.registry import PRIMITIVES, gallery_fields
 
 
@@ -206,7 +206,8 @@ def check_sizes(cell, probe):
 
 def load(path, build="build"):
     """The kit and the cells of a gallery file. Sizes are checked against the kit's values, which the probe
-    under `build` reads from Magic."""
+    under `build` reads from Magic, and every cell is drawn once, so that a gallery that is accepted can be
+    built. Nothing is written under `build` when the gallery is refused."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text(encoding="utf-8"))
@@ -240,11 +241,25 @@ def load(path, build="build"):
     if not entries:
         raise ParameterError("cell", f"{path} lists no cells")
 
-    probe = Probe(kit, Path(build) / "probe")
+    # what the probe finds reaches build/probe only once every cell is accepted, so that a refused gallery
+    # leaves build/ as it was
     cells = []
-    for entry in entries:
-        cell = primitive(entry, {other.name: other for other in cells})
-        refuse_repeats("name", str(path), "cell", [other.name for other in cells] + [cell.name])
-        check_sizes(cell, probe)
-        cells.append(cell)
+    with staged(kit, Path(build) / "probe") as probe:
+        for entry in entries:
+            cell = primitive(entry, {other.name: other for other in cells})
+            refuse_repeats("name", str(path), "cell", [other.name for other in cells] + [cell.name])
+            check_sizes(cell, probe)
+            cells.append(cell)
+        # sizes that only the layout refuses, such as a pair too narrow for its tracks, once every cell's
+        # sizes have passed
+        for cell in cells:
+            draw(cell, probe)
     return kit, cells
+
+
+def draw(cell, probe):
+    """The cell's layout, naming the cell in any refusal."""
+    try:
+        return cell.draw(probe)
+    except ParameterError as error:
+        raise ParameterError(error.parameter, f"cell {cell.name}: {_detail(error)}") from error

@@ -2,6 +2,9 @@
 
 import json
 import re
+import shutil
+import tempfile
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -211,27 +214,50 @@ PARSERS = {"mos": (Geometry, _parse_mos), "res": (ResistorGeometry, _parse_res),
 
 
 class Probe:
-    """Cache of device geometry and rule values under build/probe."""
+    """Cache of device geometry and rule values under build/probe. A probe with a `scratch` folder reads the
+    cache but writes what it finds, with the Magic runs that found it, to the scratch folder, and `keep`
+    moves them into the cache."""
 
-    def __init__(self, kit, folder):
+    def __init__(self, kit, folder, scratch=None):
         self.kit = kit
         self.folder = Path(folder)
+        self.scratch = None if scratch is None else Path(scratch)
         self._rules = None
 
+    @property
+    def _written(self):
+        return self.folder if self.scratch is None else self.scratch
+
     def _stored(self, key):
-        cache = self.folder / f"{key}.json"
-        if cache.is_file():
-            stored = json.loads(cache.read_text())
-            if stored.get("version") == PROBE_VERSION:
-                return stored["value"]
+        for folder in dict.fromkeys((self._written, self.folder)):
+            cache = folder / f"{key}.json"
+            if cache.is_file():
+                stored = json.loads(cache.read_text())
+                if stored.get("version") == PROBE_VERSION:
+                    return stored["value"]
         return None
 
     def _store(self, key, value):
-        atomic_write(self.folder / f"{key}.json", json.dumps({"version": PROBE_VERSION, "value": value}, indent=1))
+        atomic_write(self._written / f"{key}.json", json.dumps({"version": PROBE_VERSION, "value": value}, indent=1))
+
+    def keep(self):
+        """Move what was found in the scratch folder into the cache: the runs first, then the results that the
+        cache reads, each replaced whole, so that a move cut short leaves no result without its run."""
+        if self.scratch is None:
+            return
+        for run in sorted(path for path in self.scratch.iterdir() if path.is_dir()):
+            target = self.folder / run.name
+            if target.exists():
+                shutil.rmtree(target)
+            self.folder.mkdir(parents=True, exist_ok=True)
+            shutil.move(str(run), str(target))
+        for result in sorted(self.scratch.glob("*.json")):
+            atomic_write(self.folder / result.name, result.read_text())
+            result.unlink()
 
     def _run(self, key, text):
         """One Magic run of `text` in its own folder; returns the folder and Magic's output."""
-        run = self.folder / key
+        run = self._written / key
         script = run / "probe.tcl"
         atomic_write(script, text)
         for old in run.glob("*.mag"):
@@ -306,3 +332,23 @@ class Probe:
         kind = device_kind(kind_name)
         bins = self.model_bins(kind) if kind.family == "mos" else None
         return limits(kind, self.defaults(kind.model), bins)
+
+
+@contextmanager
+def staged(kit, folder):
+    """A probe whose findings reach the cache under `folder` only when the block ends without an error, so
+    that a refused gallery leaves the cache, and the build folder that holds it, as they were. A ToolError
+    keeps the scratch folder, whose magic.out its message may name; any other error removes it."""
+    scratch = Path(tempfile.mkdtemp(prefix="taycell-probe-"))
+    probe = Probe(kit, folder, scratch)
+    try:
+        yield probe
+        probe.keep()
+    except ToolError:
+        if not any(scratch.iterdir()):
+            scratch.rmdir()
+        raise
+    except BaseException:
+        shutil.rmtree(scratch, ignore_errors=True)
+        raise
+    shutil.rmtree(scratch, ignore_errors=True)

@@ -1,3 +1,4 @@
+import os
 import re
 
 import pytest
@@ -10,6 +11,8 @@ from taycell.probe import Probe
 # gallery file and the parameter its error must name
 BAD_GALLERIES = [
     ("narrow_w.toml", "w"),
+    ("narrow_mirror_w.toml", "w"),
+    ("narrow_pair_tracks.toml", "w"),
     ("short_l.toml", "l"),
     ("zero_units.toml", "units"),
     ("odd_units.toml", "units"),
@@ -102,6 +105,8 @@ def check_refused(done, parameter, tmp_path, out):
     assert done.stderr.startswith(f"taycell: {parameter}: "), done.stderr
     assert "Traceback" not in done.stderr, done.stderr
     assert files_under(out) == []
+    # the probe keeps nothing of a refused gallery
+    assert not (tmp_path / "build").exists()
     assert sorted(tmp_path.rglob("*.part")) == []
 
 
@@ -219,6 +224,22 @@ def test_gallery_folder_is_refused(taycell, tmp_path):
     out = tmp_path / "views"
     done = taycell("views", folder, "--out", out, "--build", tmp_path / "build")
     check_refused(done, "gallery", tmp_path, out)
+
+
+@pytest.mark.parametrize("gallery, status", [("good_pair.toml", 0), ("narrow_pair_tracks.toml", 2)],
+                         ids=["accepted", "refused"])
+def test_probe_keeps_what_it_found_only_for_an_accepted_gallery(taycell, cases, tmp_path, gallery, status):
+    scratch = tmp_path / "tmp"
+    scratch.mkdir()
+    done = taycell("list", cases / gallery, "--build", tmp_path / "build", env=dict(os.environ, TMPDIR=str(scratch)))
+
+    assert done.returncode == status, done.stderr
+    assert list(scratch.iterdir()) == []
+    found = files_under(tmp_path / "build")
+    if status:
+        assert found == []
+    else:
+        assert "probe/rules.json" in found and "probe/nfet_g5v0d10v5_w5_l1.json" in found, found
 
 
 def test_good_gallery_writes_three_views(taycell, cases, tmp_path):

@@ -20,7 +20,7 @@ def made_project(repo, cases, tmp_path_factory):
     shutil.copytree(repo / "taycell", folder / "taycell", ignore=shutil.ignore_patterns("__pycache__"))
     for name in COPIED:
         shutil.copy2(repo / name, folder)
-    for name in ("garbled.toml", "latin1.toml", "good_pair.toml"):
+    for name in ("garbled.toml", "latin1.toml", "good_pair.toml", "narrow_mirror_w.toml", "narrow_pair_tracks.toml"):
         shutil.copy2(cases / name, folder)
     (folder / "empty.toml").write_text("")
     (folder / "build").mkdir()
@@ -72,6 +72,28 @@ def test_build_stops_on_a_gallery_it_cannot_read(project, gallery, reason):
     assert done.returncode != 0, done.stdout + done.stderr
     assert "taycell: " in done.stderr and reason in done.stderr, done.stderr
     assert "Nothing to be done" not in done.stdout + done.stderr
+    assert listing(project / "build") == before
+
+
+# a size that the kit refuses, and one that only the layout refuses, after a good cell; with build/probe
+# removed, the refused gallery would have written the rule values and model bins there as well
+REFUSED_SIZES = [
+    ("narrow_mirror_w.toml", "taycell: w: cell tc_case_mirror: MM0: w = 0.4 um is below"),
+    ("narrow_pair_tracks.toml", "taycell: w: cell tc_case_pair_w2: a stripe of 2 um leaves no room"),
+]
+
+
+@pytest.mark.parametrize("probed", [True, False], ids=["probed", "no_probe"])
+@pytest.mark.parametrize("gallery, reason", REFUSED_SIZES, ids=[case for case, _ in REFUSED_SIZES])
+def test_build_stops_on_a_refused_size_and_leaves_build_as_it_was(project, gallery, reason, probed):
+    if not probed:
+        shutil.rmtree(project / "build" / "probe")
+    before = listing(project / "build")
+    done = make(project, "build", f"GALLERY={gallery}")
+
+    assert done.returncode != 0, done.stdout + done.stderr
+    assert reason in done.stderr, done.stderr
+    assert "Traceback" not in done.stderr, done.stderr
     assert listing(project / "build") == before
 
 
