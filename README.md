@@ -10,7 +10,7 @@ A cell is one Python object that knows its devices, nets, ports and placement. F
 | xschem schematic | views/CELL.sch | SPICE by xschem (build/spice) |
 | Magic script | views/CELL.tcl | GDS by Magic (build/gds) |
 
-The schematic is written from the device list, and the layout from the placement and routing code, so LVS compares two descriptions that were made apart. Every matched device is split into equal unit transistors. Each unit is its own instance in the schematic (never m= on a subcircuit of ours) and is drawn by Magic's own generator (`magic::gencell`, `guard 0`). Before routing, taycell asks Magic to draw each distinct unit once and reads back its bounding box and terminal stripes, so no pitch is guessed. It reads the rule values it needs (spacings, via and contact sizes) and each generator's size limits from Magic in the same way. The results are cached in build/probe.
+The schematic is written from the device list, and the layout from the placement and routing code, so LVS compares two descriptions that were made apart. Every matched device is split into equal unit transistors. Each unit is its own instance in the schematic (never m= on a subcircuit of ours) and is drawn by Magic's own generator (`magic::gencell`, `guard 0`). Before routing, taycell asks Magic to draw each distinct unit once and reads back its bounding box and terminal stripes, so no pitch is guessed. It reads the rule values it needs (spacings, via and contact sizes) and each generator's size limits from Magic in the same way. The results are cached in build/probe. A gallery's results reach build/probe only once the whole gallery has been accepted: until then the probe writes to a scratch folder under the system's temporary folder, which a refusal removes. A Magic failure keeps the scratch folder, because its message names the magic.out there.
 
 The primitives built so far:
 
@@ -40,7 +40,7 @@ make test    # make, then signoff run on every configuration, make check, then p
 
 Each checkout runs its own Python environment, build/venv, so that no other checkout's package is imported. `make` creates it with `python3 -m venv --system-site-packages`, which keeps klayout and pytest of the machine's Python importable, and puts the checkout on the venv's path with a taycell.pth file. Nothing is built or fetched while klayout and pytest are present (the machine's setuptools 65 would need wheel, which the project does not use, to build an editable install). Every command of the Makefile and of CI runs with build/venv/bin/python, and a command typed by hand should too (`build/venv/bin/python -m taycell check tc_pair_n2`, from the checkout's root). `make clean` removes the venv with the rest of build/.
 
-`make build GALLERY=FILE` builds another gallery. Before building, make has taycell write the gallery's cells and layout dependencies to build/make/, one file per gallery path, and includes that file. When the gallery is missing or cannot be read (not UTF-8, not TOML, no cells, a refused size or net), make stops with the `taycell:` message and leaves build/ as it was.
+`make build GALLERY=FILE` builds another gallery. Before building, make has taycell write the gallery's cells and layout dependencies to build/make/, one file per gallery path, and includes that file. When the gallery is missing or cannot be read (not UTF-8, not TOML, no cells, a refused name, size or net), make stops with the `taycell:` message and leaves build/ as it was. A gallery is read only when every cell has also been drawn once, so a size that only the layout refuses (a pair too narrow for its tracks) stops make here too.
 
 `make check` runs our own layout checks on every gallery cell, after `signoff extract` has written Magic's extraction of each one to build/extracted. Each cell's three inputs are read once: the built GDS, the schematic's netlist with the `matched` marks of its .sch, and Magic's extraction. The checks do no extraction of their own. A unit is found in the GDS as the generator cell that the layout placed under the unit's name (M1_3, or XB/M1_3 inside a placed cell), and its gate, resistor body or MIM plate is read from that cell. The matched groups come from the schematic (the units of one device, and devices with the same mark). A missing, unreadable or garbled input fails every column of the cell's row, with the file and, for a netlist, the line.
 
@@ -86,7 +86,7 @@ CI runs `.ci/run`, which installs what the build uses, calls `make test` and pri
 
 ## Adding a primitive
 
-A primitive is a frozen dataclass in taycell/primitives/ with three methods: `cell()` returns the cell model (ports, and devices of the kit families in taycell/kit.py, each unit its own schematic instance), `draw(probe)` returns the layout, and the constructor refuses what it cannot draw with a `ParameterError` that names the parameter. It is registered by name with `@primitive("name")` from taycell/registry.py, and each field that a gallery file may set is declared with `key(gallery_key, reader, default)`, where the reader is one of those in taycell/gallery.py (text, number, positive, whole, ring_width, inner, ratio, resistors, capacitors). Nothing else lists the primitive: the gallery takes its keys from its fields, and the schematic, symbol and layout script come from the same writers as every other cell. Rows of units are placed with taycell/primitives/rows.py (`centred_row`, `plan_row`, `route_row`, `build_straps`), and rings with taycell/primitives/ring.py, whose `draw_group` puts rows of units of one MOS device into a ring with tap bars, columns, tracks and straps (the pair and the gallery ring use it). Unit sizes and ring widths are checked when a gallery is loaded, against limits that the probe reads from the kit: the generators' default procedures (wmin, lmin, and wmax, lmax where they give them), the MOS model bins of the kit's combined models, and Magic's rules. Units are drawn by Magic's generator, whose geometry `Probe.device` reads back for each family. The checks find a unit by the name under which the layout places it, so a unit is placed as the schematic names it (M1_3 for unit 3 of M1), and a ring carries a label of its net on li or metal1 (`pin_rings` in ring.py puts a pin there, or a plain label on a ring tied to S). Dummies and pins are decided by the drawing code itself, never read from `cell()`, so that a mistake in one view shows as a difference. Names that a gallery gives (cells, ports, resistors, capacitors) are compared as SPICE reads them, without case, by `refuse_repeats` in taycell/cell.py, and a cell model refuses two ports or two instances of its schematic that SPICE would read as one. Give the new primitive a small gallery size and the size a block needs, tests of its refusals, and make sure `taycell check` finds its matched groups.
+A primitive is a frozen dataclass in taycell/primitives/ with three methods: `cell()` returns the cell model (ports, and devices of the kit families in taycell/kit.py, each unit its own schematic instance), `draw(probe)` returns the layout, and the constructor refuses what it cannot draw with a `ParameterError` that names the parameter. It is registered by name with `@primitive("name")` from taycell/registry.py, and each field that a gallery file may set is declared with `key(gallery_key, reader, default)`, where the reader is one of those in taycell/gallery.py (text, number, positive, whole, ring_width, inner, ratio, resistors, capacitors). Nothing else lists the primitive: the gallery takes its keys from its fields, and the schematic, symbol and layout script come from the same writers as every other cell. Rows of units are placed with taycell/primitives/rows.py (`centred_row`, `plan_row`, `route_row`, `build_straps`), and rings with taycell/primitives/ring.py, whose `draw_group` puts rows of units of one MOS device into a ring with tap bars, columns, tracks and straps (the pair and the gallery ring use it). Unit sizes and ring widths are checked when a gallery is loaded, and every cell is then drawn once, so that a refusal of `draw` refuses the gallery before anything is built. The sizes are checked against limits that the probe reads from the kit: the generators' default procedures (wmin, lmin, and wmax, lmax where they give them), the MOS model bins of the kit's combined models, and Magic's rules. Units are drawn by Magic's generator, whose geometry `Probe.device` reads back for each family. The checks find a unit by the name under which the layout places it, so a unit is placed as the schematic names it (M1_3 for unit 3 of M1), and a ring carries a label of its net on li or metal1 (`pin_rings` in ring.py puts a pin there, or a plain label on a ring tied to S). Dummies and pins are decided by the drawing code itself, never read from `cell()`, so that a mistake in one view shows as a difference. Names that a gallery gives (cells, ports, resistors, capacitors) are compared as SPICE reads them, without case, by `refuse_repeats` in taycell/cell.py, and a cell model refuses two ports or two instances of its schematic that SPICE would read as one. Give the new primitive a small gallery size and the size a block needs, tests of its refusals, and make sure `taycell check` finds its matched groups.
 
 ## Adding a size to the gallery
 
