@@ -337,18 +337,15 @@ class Probe:
 @contextmanager
 def staged(kit, folder):
     """A probe whose findings reach the cache under `folder` only when the block ends without an error, so
-    that a refused gallery leaves the cache, and the build folder that holds it, as they were. A ToolError
-    keeps the scratch folder, whose magic.out its message may name; any other error removes it."""
+    that a refused gallery leaves the cache, and the build folder that holds it, as they were. The scratch
+    folder is removed, unless the error names a file in it (the magic.out of a failed Magic run)."""
     scratch = Path(tempfile.mkdtemp(prefix="taycell-probe-"))
     probe = Probe(kit, folder, scratch)
     try:
         yield probe
         probe.keep()
-    except ToolError:
-        if not any(scratch.iterdir()):
-            scratch.rmdir()
-        raise
-    except BaseException:
-        shutil.rmtree(scratch, ignore_errors=True)
+    except BaseException as error:
+        if str(scratch) not in str(error):
+            shutil.rmtree(scratch, ignore_errors=True)
         raise
     shutil.rmtree(scratch, ignore_errors=True)

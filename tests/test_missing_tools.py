@@ -43,10 +43,34 @@ def check_missing(done, tool):
 
 def test_views_need_magic(taycell, tmp_path, without_magic):
     out = tmp_path / "views"
-    done = taycell("views", "gallery.toml", "--out", out, "--build", tmp_path / "build", env=without_magic)
+    scratch = tmp_path / "tmp"
+    scratch.mkdir()
+    done = taycell("views", "gallery.toml", "--out", out, "--build", tmp_path / "build",
+                   env=dict(without_magic, TMPDIR=str(scratch)))
 
     check_missing(done, "magic")
     assert not out.exists() or not any(out.iterdir())
+    # the probe's scratch folder goes with the gallery, as the message names nothing in it
+    assert list(scratch.iterdir()) == []
+    assert not (tmp_path / "build").exists()
+
+
+def test_failed_magic_run_keeps_the_output_it_names(taycell, tmp_path):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "magic").write_text("#!/bin/sh\necho planted failure\nexit 1\n")
+    (tools / "magic").chmod(0o755)
+    scratch = tmp_path / "tmp"
+    scratch.mkdir()
+    env = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}", TMPDIR=str(scratch))
+    done = taycell("list", "gallery.toml", "--build", tmp_path / "build", env=env)
+
+    check_missing(done, "Magic")
+    named = re.search(r"see (\S+magic\.out)", done.stderr)
+    assert named, done.stderr
+    assert Path(named.group(1)).read_text().strip() == "planted failure"
+    assert Path(named.group(1)).is_relative_to(scratch)
+    assert not (tmp_path / "build").exists()
 
 
 def test_gds_needs_magic(taycell, tmp_path, gallery_views, without_magic):
