@@ -11,15 +11,16 @@ MAKE_SECONDS = 300
 COPIED = ["Makefile", "pyproject.toml", "gallery.toml"]
 
 
-@pytest.fixture
-def project(repo, cases, tmp_path):
+@pytest.fixture(scope="session")
+def made_project(repo, cases, tmp_path_factory):
     """A copy of the tracked files that make reads, run with this Python and a fresh installed stamp, so that
-    make builds no venv; build/ holds the included makefile of gallery.toml, as after a good build."""
-    folder = tmp_path / "project"
+    make builds no venv; build/ holds the included makefile of gallery.toml and the probe of its cells, as
+    after a good build."""
+    folder = tmp_path_factory.mktemp("made") / "project"
     shutil.copytree(repo / "taycell", folder / "taycell", ignore=shutil.ignore_patterns("__pycache__"))
     for name in COPIED:
         shutil.copy2(repo / name, folder)
-    for name in ("garbled.toml", "latin1.toml", "good_pair.toml"):
+    for name in ("garbled.toml", "latin1.toml", "good_pair.toml", "narrow_mirror_w.toml", "narrow_pair_tracks.toml"):
         shutil.copy2(cases / name, folder)
     (folder / "empty.toml").write_text("")
     (folder / "build").mkdir()
@@ -27,6 +28,14 @@ def project(repo, cases, tmp_path):
 
     done = make(folder, "-n", "build")
     assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
+@pytest.fixture
+def project(made_project, tmp_path):
+    """A copy of the made project for one test, with every file's times kept, so that make sees the same."""
+    folder = tmp_path / "project"
+    shutil.copytree(made_project, folder, symlinks=True)
     return folder
 
 
@@ -63,6 +72,28 @@ def test_build_stops_on_a_gallery_it_cannot_read(project, gallery, reason):
     assert done.returncode != 0, done.stdout + done.stderr
     assert "taycell: " in done.stderr and reason in done.stderr, done.stderr
     assert "Nothing to be done" not in done.stdout + done.stderr
+    assert listing(project / "build") == before
+
+
+# a size that the kit refuses, and one that only the layout refuses, after a good cell; with build/probe
+# removed, the refused gallery would have written the rule values and model bins there as well
+REFUSED_SIZES = [
+    ("narrow_mirror_w.toml", "taycell: w: cell tc_case_mirror: MM0: w = 0.4 um is below"),
+    ("narrow_pair_tracks.toml", "taycell: w: cell tc_case_pair_w2: a stripe of 2 um leaves no room"),
+]
+
+
+@pytest.mark.parametrize("probed", [True, False], ids=["probed", "no_probe"])
+@pytest.mark.parametrize("gallery, reason", REFUSED_SIZES, ids=[case for case, _ in REFUSED_SIZES])
+def test_build_stops_on_a_refused_size_and_leaves_build_as_it_was(project, gallery, reason, probed):
+    if not probed:
+        shutil.rmtree(project / "build" / "probe")
+    before = listing(project / "build")
+    done = make(project, "build", f"GALLERY={gallery}")
+
+    assert done.returncode != 0, done.stdout + done.stderr
+    assert reason in done.stderr, done.stderr
+    assert "Traceback" not in done.stderr, done.stderr
     assert listing(project / "build") == before
 
 
