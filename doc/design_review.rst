@@ -603,12 +603,13 @@ refuses an odd row whose outputs are mirrored into each other
 (tests/test_mirror.py), and the study's draw takes only sizes that the
 primitives accept.
 
-One weakness stays, as a listed miss. Units are found by their names, so the
-checks trust that the layout wires each unit as its name says. The patch
-tests/faults/wiring_against_names.patch makes the first two units of every
-pair exchange their drain and gate wiring and keep their names. On the patched
-copy signoff's drc and lvs pass on tc_pair_n2, tc_pair_n8 and tc_pair_p16,
-because the connections are unchanged. The wiring balance check fails
-tc_pair_n2 (D1 and D2 to VSS 4.64 and 3.39 fF), and every check passes
-tc_pair_n8 and tc_pair_p16, whose common centroid is broken. The test of
-tests/test_check_gallery.py keeps tc_pair_n8 as an expected failure.
+One weakness stayed then, as a listed miss: units were found by their names,
+so the checks trusted that the layout wires each unit as its name says. The
+patch tests/faults/wiring_against_names.patch makes the first two units of
+every pair exchange their drain and gate wiring and keep their names, which
+signoff's drc and lvs cannot see. Since the checks tie each unit to its device
+by the nets the layout wires to it (see "Findings on the landed checks"), the
+centroid check fails every patched pair. Built from the patched copy of
+commit 83b94c0, tc_pair_n8 reads 720.0 nm, tc_pair_p16 280.0 nm and
+tc_pair_n2 1880.0 nm, and tests/test_check_gallery.py now requires the
+failure on tc_pair_n8.
