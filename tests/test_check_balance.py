@@ -177,11 +177,108 @@ def test_inner_nets_are_found_in_any_case(tmp_path):
     assert not found.passed()
 
 
-def test_mirror_with_one_output_of_the_reference_size_fails(tmp_path):
-    reason = ("no exchange of the nets of group mirror is a symmetry of the schematic: MM0/MM1, MC0/MC1 "
-              "(X0/X1, IREF/OUT1) would turn MM0 into 2 units of")
-    with pytest.raises(Failure, match=re.escape(reason)):
-        worst(tmp_path, schematic=mirror([2, 2]), text=BALANCED_MIRROR.read_text())
+ONE_TO_ONE = mirror([2, 2])
+BALANCED_ONE_TO_ONE = BALANCED.parent / "balanced_mirror_1_1.spice"
+
+
+def one_to_one(folder, changes=None):
+    return worst(folder, changes, ONE_TO_ONE, BALANCED_ONE_TO_ONE.read_text())
+
+
+def test_one_to_one_mirror_compares_the_midpoints(tmp_path):
+    # x0 to IREF is 11.8 fF against x1 to OUT1 5.8 fF, which balance only as one neighbour with OUT1 and IREF
+    exchanges = matched_exchanges(ONE_TO_ONE)
+    found = one_to_one(tmp_path)
+
+    assert [(exchange.text(ONE_TO_ONE), exchange.joined) for exchange in exchanges] == [("X0/X1", (("IREF", "OUT1"),))]
+    assert found.passed()
+    assert found.difference == pytest.approx(0)
+
+
+# x0 and x1 have 14.4 fF to IREF and OUT1 together, so 5 % is past the floor
+ONE_TO_ONE_CASES = [
+    ("OUT1 x1", "6.542e-15", "X0 to IREF+OUT1 14.40 fF, X1 to IREF+OUT1 15.14 fF", "4.9", True),
+    ("OUT1 x1", "6.574e-15", "X0 to IREF+OUT1 14.40 fF, X1 to IREF+OUT1 15.17 fF", "5.1", False),
+    ("IREF x0", "1.2542e-14", "X0 to IREF+OUT1 15.14 fF, X1 to IREF+OUT1 14.40 fF", "4.9", True),
+    ("IREF x0", "1.2574e-14", "X0 to IREF+OUT1 15.17 fF, X1 to IREF+OUT1 14.40 fF", "5.1", False),
+]
+
+# both midpoints have 2.4 fF to VCASC
+ONE_TO_ONE_FLOOR_CASES = [
+    ("VCASC x0", "2.89e-15", "0.49", True),
+    ("VCASC x0", "2.91e-15", "0.51", False),
+    ("VCASC x1", "2.89e-15", "0.49", True),
+    ("VCASC x1", "2.91e-15", "0.51", False),
+]
+
+
+@pytest.mark.parametrize("capacitor, value, values, percent, passes", ONE_TO_ONE_CASES,
+                         ids=["output_4.9pc", "output_5.1pc", "reference_4.9pc", "reference_5.1pc"])
+def test_one_to_one_drain_coupling_limit(tmp_path, capacitor, value, values, percent, passes):
+    found = one_to_one(tmp_path, {capacitor: value})
+
+    assert found.where() == "X0, X1 to IREF+OUT1"
+    assert found.values() == values
+    assert f"{found.percent:.1f}" == percent
+    assert found.passed() == passes
+
+
+@pytest.mark.parametrize("capacitor, value, shown, passes", ONE_TO_ONE_FLOOR_CASES,
+                         ids=[f"{case[0].split()[1]}_{case[2]}fF" for case in ONE_TO_ONE_FLOOR_CASES])
+def test_one_to_one_midpoint_floor(tmp_path, capacitor, value, shown, passes):
+    found = one_to_one(tmp_path, {capacitor: value})
+
+    assert found.where() == "X0, X1 to VCASC"
+    assert f"{found.difference:.2f}" == shown
+    assert found.passed() == passes
+
+
+def test_one_to_one_drains_are_not_compared_with_each_other(tmp_path):
+    # OUT1 to VSS at 30 fF against IREF's 19 fF, which holds the gate wiring too
+    found = one_to_one(tmp_path, {"OUT1 VSS": "3e-14"})
+
+    assert found.passed()
+    assert "IREF," not in found.where() and "OUT1," not in found.where()
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({}, ""),
+    ({"OUT1 x1": "6.574e-15"}, "wiring differs: X0 to IREF+OUT1 14.40 fF, X1 to IREF+OUT1 15.17 fF (limit 0.76 fF)"),
+], ids=["balanced", "output_5.1pc"])
+def test_one_to_one_mirror_column(tmp_path, changes, reason):
+    path = netlist(tmp_path, changes, text=BALANCED_ONE_TO_ONE.read_text())
+    record = SimpleNamespace(schematic=ONE_TO_ONE, extraction=read_extraction(path, CELL), extraction_path=path)
+    result = Result("tc_mirror")
+
+    check_balance(record, result)
+
+    assert result.balance_compared == "X0/X1 with IREF+OUT1 as one neighbour"
+    assert result.balance_reason == reason
+
+
+ONE_TO_ONE_BAD = [
+    ("missing", None, ToolError, "no netlist "),
+    ("truncated", lambda text: text[:text.index("Cw7 ")], ToolError, "is truncated"),
+    ("unlabelled_midpoint", lambda text: text.replace("x1", "a_900_n300#"), Failure,
+     "never names net X1 of groups mirror, cascode"),
+    ("unlabelled_output", lambda text: text.replace("OUT1", "a_1700_n300#"), Failure,
+     "never names net OUT1 of groups mirror, cascode"),
+    ("no_capacitors", lambda text: re.sub(r"^Cw.*\n", "", text, flags=re.MULTILINE), Failure,
+     "lists no wiring capacitors"),
+    ("capacitance_garbled", lambda text: text.replace("Cw8 OUT1 x1 5.8e-15", "Cw8 OUT1 x1 5.8e-15x"), ToolError,
+     "is a capacitor without a value in F"),
+]
+
+
+@pytest.mark.parametrize("edit, error, reason", [bad[1:] for bad in ONE_TO_ONE_BAD],
+                         ids=[bad[0] for bad in ONE_TO_ONE_BAD])
+def test_one_to_one_mirror_bad_netlist_fails(tmp_path, edit, error, reason):
+    path = tmp_path / f"{CELL}.spice"
+    if edit is not None:
+        path.write_text(edit(BALANCED_ONE_TO_ONE.read_text()))
+
+    with pytest.raises(error, match=re.escape(reason)):
+        worst_difference(ONE_TO_ONE, read_extraction(path, CELL), path)
 
 
 @pytest.mark.parametrize("units", [[1, 2], [1, 4], [2, 1]], ids=["1_2", "1_4", "2_1"])
@@ -234,9 +331,12 @@ def test_devices_with_other_unit_counts_are_not_paired(tmp_path):
 @pytest.mark.parametrize("schematic, reason", [
     ([device("M1", 2, "D1", "G1", "S", matched=""), device("M2", 2, "D2", "G2", "S", matched="")],
      "the schematic names no matched group"),
+    # a 1:1 mirror without cascodes, which leaves nothing besides the diode pair to compare
     ([device("M1", 2, "G1", "G1", "S"), device("M2", 2, "D2", "G1", "S")],
      "M1 and M2 share net G1 on one terminal and pair it with D2 on d"),
-], ids=["no_group", "shared_and_paired"])
+    ([device("M1", 2, "D1", "D1", "S"), device("M2", 2, "D2", "G2", "S")],
+     "M1 and M2 pair net D1 with both D2 and G2"),
+], ids=["no_group", "shared_and_paired", "one_side_diode"])
 def test_group_without_a_pair_to_compare_fails(tmp_path, schematic, reason):
     with pytest.raises(Failure, match=re.escape(reason)):
         worst(tmp_path, schematic=schematic)

@@ -1,12 +1,12 @@
 """Wiring balance of matched nets, from the capacitors of Magic's extraction."""
 
 from collections import Counter, defaultdict
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from itertools import combinations
 
 from taycell.checks import Failure
 from taycell.checks.groups import matched_marks
-from taycell.checks.netlists import flat_name, net_key
+from taycell.checks.netlists import SchematicDevice, flat_name, net_key
 
 SHARE = 0.05
 FLOOR_FF = 0.5
@@ -91,19 +91,32 @@ def exchange(first, second):
 
 @dataclass
 class Exchange:
-    """Nets exchanged together, and the device pairs whose exchanges make it up."""
+    """Nets exchanged together, and the device pairs whose exchanges make it up. `joined` holds each diode
+    net with the net it is exchanged for, when the exchange is a symmetry only with the diode net's gates
+    set apart."""
 
     swap: dict
     pairs: list
+    joined: tuple = ()
 
     def nets(self, schematic):
-        """Each pair of nets once, the net of the device that comes first in the schematic first."""
+        """Each pair of compared nets once, the net of the device that comes first in the schematic first.
+        A diode net and its partner are not compared."""
+        left_out = {net for pair in self.joined for net in pair}
         found = []
         for device in schematic:
             for _, net in device.pins():
-                if net in self.swap and (self.swap[net], net) not in found and (net, self.swap[net]) not in found:
+                if net not in self.swap or net in left_out:
+                    continue
+                if (self.swap[net], net) not in found and (net, self.swap[net]) not in found:
                     found.append((net, self.swap[net]))
         return found
+
+    def joined_text(self):
+        """The diode nets with their partners, which are compared only as one neighbour, for the table."""
+        if not self.joined:
+            return ""
+        return "".join(f" with {flat_name(net)}+{flat_name(partner)} as one neighbour" for net, partner in self.joined)
 
     def text(self, schematic):
         return ", ".join(f"{flat_name(net)}/{flat_name(partner)}" for net, partner in self.nets(schematic))
@@ -200,12 +213,9 @@ def combined(schematic, exchanges):
     return joined
 
 
-def matched_exchanges(schematic):
-    """Exchanges of nets that start from two devices of a matched group with equal unit counts and are
-    symmetries of the schematic, each once. A group with such devices that takes part in none fails; a group
-    with none has no paired nets and takes part in none."""
-    marks = [mark for mark in matched_marks(schematic) if mark not in unpaired_groups(schematic)]
-
+def search(schematic, marks):
+    """Exchanges grown from the equal device pairs of `marks` that map the schematic onto itself, each once,
+    and the reasons why the others do not, by mark."""
     candidates, refused = [], {mark: [] for mark in marks}
     for mark in marks:
         for pair in twins([device for device in schematic if device.matched == mark]):
@@ -230,10 +240,80 @@ def matched_exchanges(schematic):
                   f"{describe(device, grown.swap)}, which the schematic lacks")
         for mark in {first.matched for first, _ in grown.pairs}:
             refused[mark].append(reason)
+    return found, refused
 
+
+def diode_nets(schematic):
+    """Nets on the gates of matched transistors that are also the drain or source of a matched transistor,
+    as the reference of a mirror is through its cascode."""
+    transistors = [unit for device in schematic if device.matched and device.first.family == "mos"
+                   for unit in device.units]
+    channels = {net for unit in transistors for net in (unit.d, unit.s)}
+    return sorted({unit.g for unit in transistors} & channels)
+
+
+def gate_side(net):
+    # a space is never part of a netlist's net name
+    return f"{net} gates"
+
+
+def gates_apart(schematic, nets):
+    """The schematic with every gate on one of `nets` moved to a net of its own."""
+    def moved(unit):
+        if unit.family == "mos" and unit.g in nets:
+            return replace(unit, g=gate_side(unit.g))
+        return unit
+
+    return [SchematicDevice(device.name, [moved(unit) for unit in device.units], device.matched)
+            for device in schematic]
+
+
+def diode_exchanges(schematic, marks):
+    """Exchanges of the groups `marks` that are symmetries of the schematic once the gates on its diode nets
+    are set apart, and that leave a pair of nets besides the diode pairs to compare.
+
+    A 1:1 mirror is the case: exchanging the reference with the output moves IREF onto OUT1, but IREF also
+    carries every gate. We split IREF into the reference drain, which is exchanged for OUT1, and the gate
+    wiring, which must stay where it is. The extraction gives IREF as one net, so IREF and OUT1 are not
+    compared with each other, and as neighbours of X0 and X1 they are taken together, a sum that the split
+    leaves unchanged. An exchange that would move the gate wiring is refused, because that is a diode
+    connection on one side only, not one that both sides share.
+    """
+    nets = diode_nets(schematic)
+    if not nets:
+        return []
+    found, _ = search(gates_apart(schematic, nets), marks)
+    fixed = {gate_side(net) for net in nets}
+    devices = {device.name: device for device in schematic}
+    kept = []
+    for symmetry in found:
+        joined = tuple((net, symmetry.swap[net]) for net in nets if net in symmetry.swap)
+        if not joined or fixed & set(symmetry.swap):
+            continue
+        pairs = [(devices[first.name], devices[second.name]) for first, second in symmetry.pairs]
+        kept.append(Exchange(symmetry.swap, pairs, joined))
+    return [symmetry for symmetry in kept if symmetry.nets(schematic)]
+
+
+def takes_part(mark, exchanges):
+    return any(first.matched == mark for symmetry in exchanges for first, _ in symmetry.pairs)
+
+
+def matched_exchanges(schematic):
+    """Exchanges of nets that start from two devices of a matched group with equal unit counts and are
+    symmetries of the schematic, each once. A group that takes part in none is tried again with the gates
+    on its diode nets set apart. A group with such devices that still takes part in none fails; a group with
+    none has no paired nets and takes part in none."""
+    marks = [mark for mark in matched_marks(schematic) if mark not in unpaired_groups(schematic)]
+    found, refused = search(schematic, marks)
     found = combined(schematic, found)
+
+    alone = [mark for mark in marks if not takes_part(mark, found)]
+    if alone:
+        found += diode_exchanges(schematic, alone)
+
     for mark in marks:
-        if not any(first.matched == mark for symmetry in found for first, _ in symmetry.pairs):
+        if not takes_part(mark, found):
             reasons = refused[mark]
             more = f" (and {len(reasons) - 1} more)" if len(reasons) > 1 else ""
             raise Failure(f"no exchange of the nets of group {mark} is a symmetry of the schematic: "
@@ -270,14 +350,16 @@ def worst_difference(schematic, extraction, path, exchanges=None):
     for symmetry in exchanges:
         swap = {net_key(net): net_key(partner) for net, partner in symmetry.swap.items()}
         nets = [(net_key(net), net_key(partner)) for net, partner in symmetry.nets(schematic)]
-        for net in (net for pair in nets for net in pair):
+        joined = [(net_key(net), net_key(partner)) for net, partner in symmetry.joined]
+        for net in (net for pair in nets + joined for net in pair):
             if net not in named:
                 raise Failure(f"{path} never names net {shown[net]} of {symmetry.groups()}")
-        compared.append((swap, nets))
+        compared.append((swap, nets, joined))
 
     worst = None
-    for swap, nets in compared:
-        neighbours = sorted(set(totals) | set(swap))
+    for swap, nets, joined in compared:
+        together = {net for pair in joined for net in pair}
+        neighbours = sorted((set(totals) | set(swap)) - together)
         for first, second in nets:
             found = [Difference(shown[first], shown[second], "", "", totals[first], totals[second])]
             for neighbour in neighbours:
@@ -286,6 +368,11 @@ def worst_difference(schematic, extraction, path, exchanges=None):
                 image_of = swap.get(neighbour, neighbour)
                 found.append(Difference(shown[first], shown[second], shown[neighbour], shown[image_of],
                                         coupling[first, neighbour], coupling[second, image_of]))
+            for diode, partner in joined:
+                both = f"{shown[diode]}+{shown[partner]}"
+                found.append(Difference(shown[first], shown[second], both, both,
+                                        coupling[first, diode] + coupling[first, partner],
+                                        coupling[second, diode] + coupling[second, partner]))
             for difference in found:
                 if worst is None or difference.score() > worst.score():
                     worst = difference

@@ -116,7 +116,7 @@ def check_balance(record, result):
     try:
         exchanges = matched_exchanges(record.schematic)
         alone = unpaired_groups(record.schematic)
-        shown = [compared_text(found, record.schematic) for found in exchanges]
+        shown = [compared_text(found, record.schematic) + found.joined_text() for found in exchanges]
         shown += [f"none in group {mark}" for mark in alone]
         result.balance_compared = ", ".join(shown)
         worst = worst_difference(record.schematic, record.extraction, record.extraction_path, exchanges)

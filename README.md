@@ -48,9 +48,13 @@ Each checkout runs its own Python environment, build/venv, so that no other chec
 |---|---|
 | centroid | the area centroids of two matched devices (gates, resistor bodies, MIM plates) lie more than the 5 nm layout grid apart, or a unit of the schematic is not placed |
 | structure | a unit of a row lies off the row's line or pitch by any amount, a place on the pitch between two units holds no unit, dummy or tap column, or a row does not end in a tied-off dummy of the same size at both ends; the group is not enclosed by a closed tap ring of its well type, which with every tap bar and column inside it has a contact cut within 1.0 um of every point of its edges, and which carries the label of the body net; a capacitor unit of a group lacks a neighbour on any side (a unit or a dummy on VSS); the layout places a unit that the schematic lacks, or lacks one that it has |
-| wiring balance | two matched nets (D1 and D2, the outputs of a mirror, the nodes of two mirrored resistors, the plates of two capacitors) differ in extracted capacitance to any other net, or in total, by more than 5 % or 0.5 fF, whichever is larger; matched nets are those that an exchange of two equal devices pairs, where the exchange maps the schematic onto itself, and a group with no two devices of equal unit count (a mirror with one output of another size) has none, which passes |
+| wiring balance | two matched nets (D1 and D2, the outputs of a mirror, the nodes of two mirrored resistors, the plates of two capacitors) differ in extracted capacitance to any other net, or in total, by more than 5 % or 0.5 fF, whichever is larger; matched nets are those that an exchange of two equal devices pairs, where the exchange maps the schematic onto itself (with the gates on a diode net held in place where nothing else does, as for a 1:1 mirror below), and a group with no two devices of equal unit count (a mirror with one output of another size) has none, which passes |
 
 Each prints a table with one row per cell, and `taycell check` exits non-zero when a cell fails or an input is missing or unreadable. `build/venv/bin/python -m taycell corners build/signoff/primitives/spec/values.csv` lists the least and greatest figure of every row with its corner.
+
+A 1:1 mirror with one output has two equal branches, but exchanging them is no symmetry of the schematic, because IREF is both the reference drain (through its cascode) and the gate net of every mirror unit. Where a group takes part in no exchange, the balance check tries again with the gates on each diode net held in place, so that only the drain side of IREF is exchanged for OUT1. A diode net is a net on the gates of matched transistors and on the drain or source of one. Such an exchange compares the midpoints X0 and X1 in total and against every other net, and counts IREF and OUT1 together as one neighbour, because a midpoint's coupling to the two summed does not depend on how IREF divides into drain and gate wiring. IREF and OUT1 are not compared with each other, since the extraction gives IREF as one net. The table lists such a group as `X0/X1 with IREF+OUT1 as one neighbour`. The retry is refused where it would move the gate wiring (a diode connection on one side of a pair) or leave nothing besides the diode pair to compare (a 1:1 mirror without cascodes), and such a group fails as before.
+
+The gallery holds no 1:1 mirror with one output yet, because the mirror primitive does not draw the reference as the image of the output. Its mirror row reads the same turned (ABABBABA for four units a branch), so the reference units stand at both ends beside the dummies, the cascode row runs X0 between two IREF tracks, and X0 has a strap on both sides of the ring. At the sizes of tc_mirror_n1 with `ratio = [1, 1]` the cell passes DRC, LVS, centroid and structure, and fails wiring balance with X0 to S at 10.95 fF against 6.91 fF for X1 (Magic's extraction through `signoff extract` of the layout at commit ccd20ef). This is a listed miss (tests/test_check_gallery.py).
 
 Because units are found by name, the checks trust that the layout wires each unit as its name says. LVS compares only the connections, so a layout that exchanged the wiring of two units of equal size and kept their names passes LVS, and on tc_pair_n8 every check of ours too. This is a listed miss (tests/test_check_gallery.py).
 
@@ -102,6 +106,6 @@ l = 1
 units = 4
 ```
 
-and add the name to `cells` in signoff/primitives.toml. Then run `make update-views` to write the committed views, `signoff run signoff/primitives.toml` and `make check`. The rebuilt check fails as long as a committed view differs from a fresh build, so commit the views together with the change that made them. A pair needs an even number of units per side (64 at most) and a width that leaves room for the five tracks over its stripes (about 4 um). A mirror's ratio may hold at most one branch with an odd unit count, which goes in the centre of its rows, and only where no two outputs are mirrored into each other, because the unit in the middle of an odd row would give them different wiring; `units = 2` doubles every branch where it has more. Its mirror row carries seven tracks and its cascode row nine for two outputs, so the units need about 7 um of width.
+and add the name to `cells` in signoff/primitives.toml. Then run `make update-views` to write the committed views, `signoff run signoff/primitives.toml` and `make check`. The rebuilt check fails as long as a committed view differs from a fresh build, so commit the views together with the change that made them. A pair needs an even number of units per side (64 at most) and a width that leaves room for the five tracks over its stripes (about 4 um). A mirror's ratio may hold at most one branch with an odd unit count, which goes in the centre of its rows, and only where no two outputs are mirrored into each other, because the unit in the middle of an odd row would give them different wiring; `units = 2` doubles every branch where it has more. Its mirror row carries seven tracks and its cascode row nine for two outputs, so the units need about 7 um of width. A 1:1 mirror with one output is accepted but does not pass the wiring balance check yet (see Set-up).
 
 A string or an array takes its nets from the gallery, which refuses nets that would join what must stay apart. Every plate of an array needs a net of its own, and none may be VSS, which holds the dummy units. A resistor must end on another net than it starts on, and never on a node inside a chain (R1_2 is the node after unit 2 of R1), but resistors may share an end net, as R4A, R3LA and R3HA of tc_res_diff do at NA. No cell may name a port twice, and because SPICE does not tell case apart, VSS and vss count as one name. A resistor that ends on VSS is refused for this reason, since VSS is already the port of the string's ring.
