@@ -583,6 +583,17 @@ in the layout, and the last column names the test or run that shows it.
      - tests/test_check_balance.py, test_mirror_with_one_output_has_no_paired_nets
        and test_mirror_with_one_output_passes_its_column; the gallery cell
        tc_mirror_p12 (ratio 1:2, "no paired nets" in ``make check``)
+   * - a 1:1 mirror with one output failing wiring balance (X0 and X1 to S
+       10.95 and 6.91 fF at four 8/1 um units a branch)
+     - the reference was drawn as its own image, at both ends of a row that
+       read the same turned, with X0 between two IREF tracks and strapped on
+       both sides
+     - the reference is drawn as the image of the output (``ABBABAAB``, the
+       cascode tracks RAIL, OUT1, X1, X0, IREF, RAIL and the straps of the two
+       branches placed alike), and two or six units a branch are refused
+     - the gallery cell tc_mirror_n11 (0.01 fF in ``make check``),
+       tests/test_check_gallery.py, test_one_to_one_mirror_passes (nfet and
+       pfet), and tests/test_mirror.py
    * - the capacitor array's top-plate bus of C1 over the bottom-plate bus of
        C2 (60.3 fF from C1T to C2B in tc_cap_comp)
      - each channel half held a top plate of one capacitor over the bottom

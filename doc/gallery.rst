@@ -311,6 +311,10 @@ The metal2 tracks over the mirror row run RAIL, S, X1, X0, X2, S, RAIL from top 
      - 1 : 2, 2 : 4 units
      - 8/4
      - 8/1
+   * - tc_mirror_n11
+     - 1 : 1, 4 : 4 units
+     - 8/1
+     - 8/1
 
 The mirror devices were first sized, at 8/4 um and 20/4 um for the 1:2:2 mirrors, so that VDS,sat stays at or below 0.25 V at tt with 5 uA in the reference. By the square law Id = (k'/2)(W/L)Vov^2, with k' = u0 Cox from the kit's model bins for L = 4 um (nhv_model: u0 = 0.0416 m2/Vs and toxe = 11.6 nm, so k' = 124 uA/V2; phv_model: u0 = 0.0203 m2/Vs and toxe = 11.75 nm, so k' = 60 uA/V2), one 8/4 um nfet unit at 5 uA has Vov = 0.20 V and one 20/4 um pfet unit 0.18 V. A sweep of single kit devices at tt (5 uA, VDS = 2.5 V, a scratch run that is not kept) gave BSIM's vdsat as 0.19 V and 0.21 V for these units. With two units in the reference, each unit carries 2.5 uA and Vov falls to 0.14 V and 0.13 V. The pfet cascodes take L = 1 um because they see more than 1 V, where a 2 um pfet loses current to the well (see "Pfet pair length"). The 1:2:2 mirrors were then scaled to 10/5 um and 25/5 um, with W and L grown together, to give their matching rows room (see "Matching"). The same W/L keeps Vov, gm/Id and the compliance as they were to first order. At the tt operating point of the bench (its deck from the sign-off run on commit d5dfc4d, run again with ngspice's ``show m : gm id vdsat vds``), the units of the new sizes have a gm/Id of 10.6 per V (nfet) and 11.0 per V (pfet), as the old ones had, and the VCASC diode holds the mirror units at a VDS of 0.22 V against a BSIM vdsat of 0.14 V (nfet) and 0.28 V against 0.16 V (pfet).
 
@@ -322,6 +326,8 @@ Wide and one-output mirrors
 tc_mirror_n30 and tc_mirror_p12 have no bench. tc_mirror_n30 is the 1:2:2 mirror with units of 30/4 um under 30/1 um cascodes, which are 30.88 um tall, so the tap bars above and below a row do not reach the middle of a unit (see "Tap reach"). At the 4.88 um pitch a run between two tap columns holds at most five units. The columns lie symmetric about the middle of the row, and they stand only where each of the two outputs has as many units to the left as the other, so that a column moves the centroids of both outputs by the same amount. In the row ``.BCCBAACBBC.`` (a dot is a dummy) the columns stand after the fifth and the seventh unit, which gives runs of 5, 2 and 5 units. The placer used before cut the row into three runs of four, with the columns inside the blocks BCCB and CBBC, and the check put the centroids of MM1 and MM2 750 nm apart in a scratch build of the same size. An odd count could also leave the columns off the middle, because a row of 11 units cannot be split into two equal runs. The placer now chooses three runs for such a row.
 
 tc_mirror_p12 is a pfet mirror with one output, 1:2 with two units per step (``BABBAB``) of 8/4 um under 8/1 um cascodes, and it needs no columns.
+
+tc_mirror_n11 is the 1:1 mirror with one output, four 8/1 um units a branch under 8/1 um cascodes. Its reference is drawn as the image of the output, so its rows read ``ABBABAAB`` and turn half a turn into themselves with the branches exchanged. The tracks over its cascode row run RAIL, OUT1, X1, X0, IREF, RAIL, and the straps of X0 and IREF on the left stand where those of X1 and OUT1 stand on the right. The wiring balance check compares X0 with X1, with IREF and OUT1 as one neighbour. ``make check`` on the commit that added the cell finds 11.18 fF against 11.18 fF from X0 and X1 to IREF and OUT1 (0.006 fF apart), 32.44 fF against 32.43 fF in total, and no more than 0.001 fF apart to S, VSS, VCASC or each other. Before, with the reference at both ends of a row that read the same turned, the cell failed by 4.03 fF (X0 and X1 to S 10.95 and 6.91 fF). A pfet mirror of the same sizes (the case tests/cases/check/mirror_one_to_one_p.toml, built on its own) passes ``signoff run --only drc,lvs``, the centroid and structure checks, and wiring balance at 10.41 fF against 10.40 fF to IREF and OUT1 and 32.32 fF against 32.31 fF in total. Scratch builds of 8 and 16 units a branch, of units of 8/4, 16/1, 20/2 and 30/4 um (the last with a tap column in the middle of each row, in nfet and pfet) and of a 1:1:2 mirror passed drc, lvs and the three checks on the same commit, none with more than 0.01 fF between X0 and X1.
 
 ``signoff extract`` and ``python3 -m taycell check`` on the commit that added the two cells give a centroid spread of 0.0 nm for both, and both pass the structure check. tc_mirror_n30 passes wiring balance with 0.00 fF between X1 and X2 and between OUT1 and OUT2. The balance check of that commit failed tc_mirror_p12 with "group mirror has no two devices with the same number of units (MM0 2, MM1 4), so no nets to compare", because a mirror with one output has no matched nets. The check of commit 5ffdb50, which merged the two cells with the rewritten checks, reports "no paired nets" for both of its groups and passes it (``signoff extract`` and ``python3 -m taycell check`` on all 23 gallery cells, 23 passing).
 

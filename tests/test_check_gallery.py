@@ -75,13 +75,10 @@ def test_wiring_against_the_names_fails(repo, tmp_path, xschem_home):
     assert "centroids differ by" in done.stdout
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the mirror lays out the reference of a 1:1 mirror unlike its output, so X0 "
-                          "has 4.03 fF more than X1 to S")
-def test_one_to_one_mirror_passes(taycell, repo, cases, tmp_path, xschem_home):
-    # build and extraction failures are reported with pytest.fail, so that only the check's verdict is the miss
-    cell = "tc_mirror_n11"
-    gallery = cases / "check" / "mirror_one_to_one.toml"
+@pytest.mark.parametrize("cell, case", [("tc_mirror_n11", "mirror_one_to_one.toml"),
+                                        ("tc_mirror_p11", "mirror_one_to_one_p.toml")])
+def test_one_to_one_mirror_passes(taycell, repo, cases, tmp_path, xschem_home, cell, case):
+    gallery = cases / "check" / case
     folders = {"gds": tmp_path / "gds", "extracted": tmp_path / "extracted", "views": tmp_path / "views",
                "spice": tmp_path / "spice"}
     steps = [("views", gallery, "--out", folders["views"], "--build", tmp_path / "build")]
@@ -89,17 +86,13 @@ def test_one_to_one_mirror_passes(taycell, repo, cases, tmp_path, xschem_home):
               for command, out in (("gds", "gds"), ("netlist", "spice"))]
     for step in steps:
         done = taycell(*step)
-        if done.returncode != 0:
-            pytest.fail(f"taycell {step[0]} exited {done.returncode}: {done.stderr.strip()}")
-    try:
-        extract(repo, tmp_path, folders, cell)
-    except AssertionError as exc:
-        pytest.fail(str(exc))
+        assert done.returncode == 0, done.stderr
+    extract(repo, tmp_path, folders, cell)
 
     options = [option for name, path in folders.items() for option in (f"--{name}", path)]
     done = taycell("check", cell, "--gallery", gallery, *options)
-    rows = [line for line in done.stdout.splitlines() if line.startswith(cell + " ")]
-    if len(rows) != 3 or not rows[0].endswith("pass") or not rows[1].endswith("pass"):
-        pytest.fail(done.stdout + done.stderr)
 
-    assert rows[2].endswith("pass"), rows[2]
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = [line for line in done.stdout.splitlines() if line.startswith(cell + " ")]
+    assert len(rows) == 3 and all(row.endswith("pass") for row in rows), done.stdout
+    assert "X0/X1 with IREF+OUT1 as one neighbour" in rows[2]

@@ -4,7 +4,7 @@ import pytest
 
 from taycell.cell import Cell
 from taycell.errors import ParameterError
-from taycell.primitives.mirror import CascodeMirror, body_tracks, mirror_row
+from taycell.primitives.mirror import CascodeMirror, body_tracks, mirror_row, reference_image
 from taycell.probe import Geometry
 
 SIZES = dict(device="nfet_g5v0d10v5", w_um=8, l_um=4, cascode_w_um=8, cascode_l_um=1)
@@ -33,6 +33,31 @@ def test_equal_outputs_trade_places_when_the_row_is_turned(counts, letters, exch
     assert row[::-1].translate(str.maketrans(letters, exchanged)) == row
 
 
+@pytest.mark.parametrize("counts, partner", [([4, 4], 1), ([8, 8], 1), ([4, 4, 8], 1), ([8, 4, 8], 2),
+                                             ([8, 8, 4], 1)])
+def test_reference_is_the_image_of_its_unpaired_output(counts, partner):
+    row = mirror_row(counts)
+    letters = "A" + "BCDE"[partner - 1]
+
+    assert reference_image(counts) == partner
+    assert row[::-1].translate(str.maketrans(letters, letters[::-1])) == row
+    assert set(centres(row).values()) == {Fraction(len(row) - 1, 2)}
+
+
+def test_one_to_one_row():
+    assert mirror_row([4, 4]) == "ABBABAAB"
+
+
+# the reference of a row turned over lands on itself, with only paired outputs exchanged
+@pytest.mark.parametrize("counts, paired", [([4, 8, 8, 4], "BC"), ([4, 4, 4], "BC"), ([8, 4, 4, 8], "BC"),
+                                            ([2, 4], ""), ([4, 8, 2], "")])
+def test_reference_stays_its_own_image_beside_paired_or_unequal_outputs(counts, paired):
+    row = mirror_row(counts)
+
+    assert reference_image(counts) is None
+    assert row[::-1].translate(str.maketrans(paired, paired[::-1])) == row
+
+
 def test_largest_row_is_placed_and_the_next_is_refused():
     assert len(mirror_row([32, 16, 16])) == 64
     with pytest.raises(ParameterError) as caught:
@@ -40,14 +65,14 @@ def test_largest_row_is_placed_and_the_next_is_refused():
     assert caught.value.parameter == "ratio"
 
 
-@pytest.mark.parametrize("counts", [[1, 1], [1, 2, 3], [3, 4, 5], [1, 4, 4, 3]])
+@pytest.mark.parametrize("counts", [[1, 3], [1, 2, 3], [3, 4, 5], [1, 4, 4, 3]])
 def test_two_odd_branches_cannot_share_one_centre(counts):
     with pytest.raises(ParameterError) as caught:
         mirror_row(counts)
     assert caught.value.parameter == "ratio"
 
 
-@pytest.mark.parametrize("counts", [[1, 2, 2], [2, 2, 2], [2, 6, 6], [1, 1, 1]])
+@pytest.mark.parametrize("counts", [[1, 2, 2], [2, 2, 2], [2, 6, 6], [1, 1, 1], [1, 1], [2, 2], [6, 6], [2, 2, 4]])
 def test_equal_outputs_short_of_four_units_are_refused(counts):
     with pytest.raises(ParameterError) as caught:
         mirror_row(counts)
@@ -70,7 +95,7 @@ def test_bad_ratio_is_refused(ratio):
 
 # an odd row puts one unit in the middle; with two outputs mirrored into each other that is refused, and
 # with one output there is nothing to mirror
-@pytest.mark.parametrize("ratio, units", [((1, 4, 4), 1), ((1, 2, 2, 4), 1), ((3, 4, 4), 1)])
+@pytest.mark.parametrize("ratio, units", [((1, 4, 4), 1), ((1, 2, 2, 4), 1), ((3, 4, 4), 1), ((4, 4, 1), 1)])
 def test_odd_row_with_paired_outputs_is_refused(ratio, units):
     with pytest.raises(ParameterError) as caught:
         CascodeMirror(name="tc_case_mirror", ratio=ratio, units=units, **SIZES)
@@ -109,9 +134,16 @@ def test_tracks_read_the_same_with_the_outputs_exchanged_and_turned_over(outputs
         assert [net.translate(swap) for net in reversed(row)] == row
 
 
-@pytest.mark.parametrize("outputs", [1, 2, 4])
-def test_sources_run_inside_the_rail_tracks_of_the_mirror_row_only(outputs):
-    mirror, cascode = body_tracks(outputs)
+@pytest.mark.parametrize("outputs, partner", [(1, 1), (2, 1), (2, 2), (3, 2)])
+def test_tracks_read_the_same_with_the_reference_and_its_image_exchanged_and_turned_over(outputs, partner):
+    swap = {"X0": f"X{partner}", f"X{partner}": "X0", "IREF": f"OUT{partner}", f"OUT{partner}": "IREF"}
+    for row in body_tracks(outputs, partner):
+        assert [swap.get(net, net) for net in reversed(row)] == row
+
+
+@pytest.mark.parametrize("outputs, partner", [(1, None), (2, None), (4, None), (1, 1), (2, 1)])
+def test_sources_run_inside_the_rail_tracks_of_the_mirror_row_only(outputs, partner):
+    mirror, cascode = body_tracks(outputs, partner)
 
     assert mirror[:2] == mirror[-2:][::-1] == ["RAIL", "S"]
     assert mirror.count("S") == 2
@@ -152,12 +184,13 @@ def pins_and_labels(mirror):
     return ({pin.net for pin in layout.pins if pin.port}, {pin.net for pin in layout.pins if not pin.port})
 
 
-@pytest.mark.parametrize("ratio, outputs", [((1, 2, 2), ["OUT1", "OUT2"]), ((1, 2), ["OUT1"]),
-                                            ((1, 2, 2, 4, 4), ["OUT1", "OUT2", "OUT3", "OUT4"])])
-def test_layout_pins_come_from_the_drawing(ratio, outputs):
+@pytest.mark.parametrize("ratio, units, outputs", [((1, 2, 2), 2, ["OUT1", "OUT2"]), ((1, 2), 2, ["OUT1"]),
+                                                   ((1, 2, 2, 4, 4), 2, ["OUT1", "OUT2", "OUT3", "OUT4"]),
+                                                   ((1, 1), 4, ["OUT1"])])
+def test_layout_pins_come_from_the_drawing(ratio, units, outputs):
     # four outputs need 13 tracks across a row, which a 12 um stripe holds
     sizes = dict(SIZES, w_um=12, cascode_w_um=12)
-    mirror = CascodeMirror(name="tc_case_mirror", ratio=ratio, units=2, **sizes)
+    mirror = CascodeMirror(name="tc_case_mirror", ratio=ratio, units=units, **sizes)
     pins, labels = pins_and_labels(mirror)
 
     assert pins == {"IREF", "VCASC", "S", "VSS", *outputs}
@@ -185,3 +218,37 @@ def test_fourth_branch_is_drawn_as_units_not_dummies():
 
     assert len([name for name in names if name.startswith("MM3_")]) == 8
     assert len([name for name in names if name.startswith(("MDM_", "MDC_"))]) == 4
+
+
+def straps_by_side(layout):
+    """Metal3 outside the ring, as (distance from the ring, y1, y2) on each side."""
+    taps = [shape.rect for shape in layout.shapes if shape.layer == "mvpsubdiff"]
+    left, right = min(rect[0] for rect in taps), max(rect[2] for rect in taps)
+    straps = [shape.rect for shape in layout.shapes if shape.layer == "metal3"]
+    return ({(left - rect[2], rect[1], rect[3]) for rect in straps if rect[2] < left},
+            {(rect[0] - right, rect[1], rect[3]) for rect in straps if rect[0] > right})
+
+
+@pytest.mark.parametrize("ratio", [(1, 1), (1, 1, 2)])
+def test_straps_of_the_reference_and_its_image_are_placed_alike(ratio):
+    mirror = CascodeMirror(name="tc_case_mirror", ratio=ratio, units=4, **dict(SIZES, w_um=10, cascode_w_um=10))
+    layout = mirror.draw(DrawnUnits())
+    left, right = straps_by_side(layout)
+    taps = [shape.rect for shape in layout.shapes if shape.layer == "mvpsubdiff"]
+    edges = (min(rect[0] for rect in taps), max(rect[2] for rect in taps))
+    named = {}
+    for pin in layout.pins:
+        if pin.layer == "metal3":
+            named[pin.net] = edges[0] - pin.rect[2] if pin.rect[2] < edges[0] else pin.rect[0] - edges[1]
+
+    assert left == right
+    assert named["X0"] == named["X1"]
+    assert named["IREF"] == named["OUT1"]
+
+
+def test_one_to_one_draws_the_reference_apart_from_a_one_to_two():
+    # the reference of 1:2 stays its own image: X0 strapped on both sides, X1 and OUT1 on the left only
+    mirror = CascodeMirror(name="tc_case_mirror", ratio=(1, 2), units=2, **SIZES)
+    left, right = straps_by_side(mirror.draw(DrawnUnits()))
+
+    assert len(left) == len(right) + 2

@@ -20,28 +20,67 @@ def check_ratio(ratio):
         raise ParameterError("ratio", f"{len(ratio)} branches are more than the {len(LETTERS)} this mirror draws")
 
 
+def paired_outputs(counts):
+    outputs = counts[1:]
+    return any(first == second for first, second in zip(outputs[0::2], outputs[1::2]))
+
+
+def reference_image(counts):
+    """The output whose image the reference is drawn as, or None: the output of the reference's count, where
+    no two outputs are mirrored into each other. Where outputs pair, the reference stays in the middle as its
+    own image, because a half turn that exchanged it with an output as well would leave X1 beside X0 where
+    X2 is beside that output's X."""
+    if paired_outputs(counts):
+        return None
+    return next((branch for branch in range(1, len(counts)) if counts[branch] == counts[0]), None)
+
+
 def check_middle(counts):
     """A row of an odd count has one unit in its middle, whose drain and source stripes cannot read the same
     turned left to right, so two outputs mirrored into each other would see different wiring beside it
-    (0.99 fF between X1 and X2 to X0 in a 1:4:4 row of 8/4 um units)."""
-    outputs = counts[1:]
-    paired = any(first == second for first, second in zip(outputs[0::2], outputs[1::2]))
-    if paired and sum(counts) % 2:
-        raise ParameterError("units", f"a mirror row of {sum(counts)} units ({', '.join(map(str, counts))}) has "
-                             f"one unit in its middle, beside which its paired outputs would see different "
-                             f"wiring; raise the units to make the count even")
+    (0.99 fF between X1 and X2 to X0 in a 1:4:4 row of 8/4 um units), as would a reference drawn as the
+    image of its output."""
+    if sum(counts) % 2 == 0:
+        return
+    partner = reference_image(counts)
+    if paired_outputs(counts):
+        exchanged = "its paired outputs"
+    elif partner is not None:
+        exchanged = f"the reference and output {partner}"
+    else:
+        return
+    raise ParameterError("units", f"a mirror row of {sum(counts)} units ({', '.join(map(str, counts))}) has "
+                         f"one unit in its middle, beside which {exchanged} would see different "
+                         f"wiring; raise the units to make the count even")
 
 
 def mirror_row(counts):
-    """One row for the mirror: outputs 1 and 2 (3 and 4, ...) mirror into each other, the reference does not."""
-    return centred_row(counts, first_pair=1)
+    """One row for the mirror: outputs 1 and 2 (3 and 4, ...) mirror into each other, and the reference
+    into the output of its count where no outputs pair."""
+    partner = reference_image(counts)
+    if partner is None:
+        return centred_row(counts, first_pair=1)
+    return centred_row(counts, first_pair=1, pairs=[(0, partner)])
 
 
-def body_tracks(outputs):
+def body_tracks(outputs, partner=None):
     """Tracks over the stripes of the mirror row and of the cascode row, top to bottom. Odd outputs sit
     above the reference and even ones below it, in mirrored order, so that outputs 1 and 2 see the same
     neighbours when they are exchanged and the row is turned upside down. The mirror units' sources take
-    an S track inside each rail track, and the rail tracks serve the dummies alone."""
+    an S track inside each rail track, and the rail tracks serve the dummies alone.
+
+    With a `partner` output that the reference is the image of, X0 and IREF sit below the partner's X and
+    OUT, so that the order reads the same turned upside down with the two branches exchanged. Every other
+    output then has its tracks on both sides."""
+    if partner is not None:
+        others = [index for index in range(1, outputs + 1) if index != partner]
+        mirror = ["RAIL", "S"] + [f"X{index}" for index in others] + [f"X{partner}", "X0"]
+        mirror += [f"X{index}" for index in reversed(others)] + ["S", "RAIL"]
+        cascode = ["RAIL"] + [net for index in others for net in (f"OUT{index}", f"X{index}")]
+        cascode += [f"OUT{partner}", f"X{partner}", "X0", "IREF"]
+        cascode += [net for index in reversed(others) for net in (f"X{index}", f"OUT{index}")]
+        return mirror, cascode + ["RAIL"]
+
     upper = [index for index in range(1, outputs + 1) if index % 2]
     lower = [index for index in range(1, outputs + 1) if not index % 2][::-1]
     mirror = ["RAIL", "S"] + [f"X{index}" for index in upper] + ["X0"] + [f"X{index}" for index in lower]
@@ -97,6 +136,9 @@ class CascodeMirror(MosGroup):
     def pattern(self):
         return mirror_row(self.branch_units())
 
+    def partner(self):
+        return reference_image(self.branch_units())
+
     def cell(self):
         rail = self.rail
         mirror = dict(kind=self.device, w_um=self.w_um, l_um=self.l_um, b=rail)
@@ -147,7 +189,8 @@ def draw_mirror(mirror, probe, layout):
         tap_bar(layout, rules, mirror.ring_kind, RING_CLEAR_NM + x1, inner[1], RING_CLEAR_NM + x2, inner[3])
 
     # units and their tracks
-    tracks = body_tracks(mirror.outputs)
+    partner = mirror.partner()
+    tracks = body_tracks(mirror.outputs, partner)
     gates = [("IREF", "IREF"), ("VCASC", "VCASC")]
     routed = []
     for row, (prefix, unit, y) in enumerate(zip(("MM", "MC"), units, row_y)):
@@ -175,10 +218,19 @@ def draw_mirror(mirror, probe, layout):
         routed.append((placed, route_row(layout, rules, unit, placed, tracks[row], gates[row])))
 
     # rail tracks land on the ring, the others run on to their straps, S on both sides
-    left = ["VCASC", "IREF", "X0"]
-    right = ["VCASC", "IREF", "X0"]
-    for index in range(1, mirror.outputs + 1):
-        (left if index % 2 else right).extend([f"X{index}", f"OUT{index}"])
+    if partner is None:
+        left = ["VCASC", "IREF", "X0"]
+        right = ["VCASC", "IREF", "X0"]
+        for index in range(1, mirror.outputs + 1):
+            (left if index % 2 else right).extend([f"X{index}", f"OUT{index}"])
+    else:
+        # the reference's straps on the left are the image of its partner's on the right
+        left = ["VCASC", "IREF", "X0"]
+        right = ["VCASC", f"OUT{partner}", f"X{partner}"]
+        for index in range(1, mirror.outputs + 1):
+            if index != partner:
+                left.extend([f"X{index}", f"OUT{index}"])
+                right.extend([f"X{index}", f"OUT{index}"])
     left.append("S")
     right.append("S")
     straps = strap_columns(edge, left, right)

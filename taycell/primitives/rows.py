@@ -51,7 +51,7 @@ LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
 MAX_UNITS = 64
 
 
-def centred_row(counts, first_pair=0, parameter="ratio"):
+def centred_row(counts, first_pair=0, parameter="ratio", pairs=None):
     """One row of letters (A for device 0, B for device 1, ...) in which the units of every device share the
     middle, and which turned left to right reads the same with each pair of equal neighbours exchanged
     (devices first_pair and first_pair + 1, and so on), so that two equal devices see the same surroundings.
@@ -59,18 +59,22 @@ def centred_row(counts, first_pair=0, parameter="ratio"):
     The left half holds blocks XYYX of each pair, whose two letters then have the same sum of places, and
     half of every other device. The right half is the left half turned round with the paired letters
     exchanged, and a device with an odd count takes the centre.
+
+    Where other devices are to be mirrored into each other, `pairs` lists them as (first, second) in place of
+    the neighbours from first_pair, and every device it leaves out stands alone.
     """
     if sum(counts) > MAX_UNITS:
         raise ParameterError(parameter, f"{sum(counts)} units in a row are more than the {MAX_UNITS} that one "
                              f"common-centroid group of this library holds")
+    if pairs is None:
+        pairs = [(first, first + 1) for first in range(first_pair, len(counts) - 1, 2)
+                 if counts[first] == counts[first + 1]]
     partner = {}
-    for first in range(first_pair, len(counts) - 1, 2):
-        second = first + 1
-        if counts[first] == counts[second]:
-            if counts[first] % 4:
-                raise ParameterError(parameter, f"devices {first} and {second} of {counts} units need a multiple of 4 "
-                                     f"units each to be mirrored into each other; raise the units")
-            partner[first], partner[second] = second, first
+    for first, second in pairs:
+        if counts[first] % 4:
+            raise ParameterError(parameter, f"devices {first} and {second} of {counts} units need a multiple of 4 "
+                                 f"units each to be mirrored into each other; raise the units")
+        partner[first], partner[second] = second, first
     alone = [branch for branch in range(len(counts)) if branch not in partner]
     for index, first in enumerate(alone):
         for second in alone[index + 1:]:
@@ -83,8 +87,8 @@ def centred_row(counts, first_pair=0, parameter="ratio"):
                              f"centre only one of them; raise the units")
 
     pieces = sorted(((step + 0.5) / (counts[first] // 4), first,
-                     LETTERS[first] + 2 * LETTERS[first + 1] + LETTERS[first])
-                    for first in partner if (first - first_pair) % 2 == 0 for step in range(counts[first] // 4))
+                     LETTERS[first] + 2 * LETTERS[second] + LETTERS[first])
+                    for first, second in pairs for step in range(counts[first] // 4))
     singles = sorted(((step + 0.5) / (counts[branch] // 2), branch, LETTERS[branch])
                      for branch in alone for step in range(counts[branch] // 2))
     left = "".join(piece for _, _, piece in pieces) + "".join(piece for _, _, piece in singles)

@@ -18,14 +18,14 @@ The primitives built so far:
 |---|---|---|
 | guard ring | closed mvpsubdiff ring on VSS, or mvnsubdiff ring in an HV nwell on VDD, contacted on li and metal1, around the smallest matched pair (AB over BA with tied-off end dummies) in the middle of its inner box | tc_ring_p, tc_ring_n, tc_ring_n40 |
 | input pair | two groups in a 2D common centroid (ABBA over BAAB) in two rows, a tied-off dummy at each row end, a tap bar between the rows and a guard ring around the group | tc_pair_n8, tc_pair_p16, tc_pair_p12, tc_pair_n2, tc_pair_p2 |
-| cascode mirror | a reference and outputs in a ratio list (1:2:2), each a mirror unit under a cascode, with a common-centroid mirror row and cascode row, end dummies, a tap bar between the rows and a guard ring | tc_mirror_n, tc_mirror_p, tc_mirror_n1, tc_mirror_p1, tc_mirror_n30, tc_mirror_p12 |
+| cascode mirror | a reference and outputs in a ratio list (1:2:2), each a mirror unit under a cascode, with a common-centroid mirror row and cascode row, end dummies, a tap bar between the rows and a guard ring | tc_mirror_n, tc_mirror_p, tc_mirror_n1, tc_mirror_p1, tc_mirror_n30, tc_mirror_p12, tc_mirror_n11 |
 | resistor string | res_high_po units of one length in a row, or in an odd number of rows, each resistor's units in series and sharing the middle, two equal resistors mirrored into each other, a resistor without a partner strapped on both sides, a tied-off dummy at both ends of every row (and down the middle of a grid) and a p tap ring on VSS | tc_res_pair, tc_res_pair2, tc_res_three, tc_res_diff |
 | capacitor array | cap_mim_m3_1 units in a grid, two capacitors in a common centroid that reads the same turned half a turn with the two exchanged, a ring of dummy units on VSS, plates on metal3 and metal4 buses and metal5 straps beside the array | tc_cap_comp, tc_cap_pair2 |
 | well tile | two placed instances of the signed-off cell tc_pair_p2, one above the other at the 2.0 um HV nwell spacing, rings joined on metal1 | tc_tile_nwell |
 
 Inside a pair, metal2 tracks run across the device rows: RAIL, D1, S, D2, RAIL over the source and drain stripes, G2 on the top gate pads and G1 on the bottom ones. The order reads the same with the sides exchanged and the row upside down, so both sides see the same wiring, and the wiring balance check holds them to it. Metal3 straps outside the ring join the two rows (G1, D1, S on the left, G2, D2, S on the right), and the ports are labelled on the straps. The rail tracks land on the ring. The row placer, track router and strap builder are shared in taycell/primitives/rows.py, and the subcircuit's ports follow the cell's port list (D1 D2 G1 G2 S and the rail for a pair, IREF, the outputs, VCASC, S and the rail for a mirror). A mirror's S joins the sources of its mirror units and its rail is the well or substrate with the dummies, so that a bench can meter the well current apart from the sources. A block ties the two together.
 
-Every diffusion must lie within 15 um of a tap of its well (LU.2 and LU.3). Each row of units therefore sits between two tap bars, which are the ring itself or a bar across the ring. Where a unit is so tall that the middle of its diffusion is more than 14 um from both bars (W above about 25.8 um), tap columns are placed between the units so that every diffusion is within 14 um of one, and one more at the end of the row where the ring is wider than its content. The columns lie symmetric about the middle of the row. In a mirror they stand only where each of two equal outputs has as many units to the left, because a column that splits a block BCCB moves one output's units further than the other's. doc/gallery.rst explains the 1 um kept in hand. tc_pair_p12, tc_mirror_n30 and tc_ring_n40 are the gallery's sizes past the reach of a plain ring. A ring whose inner box is larger than its content keeps the content at its lower left corner.
+Every diffusion must lie within 15 um of a tap of its well (LU.2 and LU.3). Each row of units therefore sits between two tap bars, which are the ring itself or a bar across the ring. Where a unit is so tall that the middle of its diffusion is more than 14 um from both bars (W above about 25.8 um), tap columns are placed between the units so that every diffusion is within 14 um of one, and one more at the end of the row where the ring is wider than its content. The columns lie symmetric about the middle of the row. In a mirror they stand only where each of two branches mirrored into each other has as many units to the left, because a column that splits a block BCCB moves one output's units further than the other's. doc/gallery.rst explains the 1 um kept in hand. tc_pair_p12, tc_mirror_n30 and tc_ring_n40 are the gallery's sizes past the reach of a plain ring. A ring whose inner box is larger than its content keeps the content at its lower left corner.
 
 A pair or a mirror can take a second ring of the other type outside its own (`ring = "double"`, tc_pair_n2d), because the blocks sit beside a 900 um photodiode whose carriers diffuse through the substrate. A pfet pair can sit in a well of its own tied to S (`body = "source"`, tc_pair_p2s). A cell can place other gallery cells as Magic subcells: the layout script reads their built GDS and places them with `getcell`, and the schematic holds their xschem symbols, whose pins follow the placed cell's port list.
 
@@ -54,7 +54,7 @@ Each prints a table with one row per cell, and `taycell check` exits non-zero wh
 
 A 1:1 mirror with one output has two equal branches, but exchanging them is no symmetry of the schematic, because IREF is both the reference drain (through its cascode) and the gate net of every mirror unit. Where a group takes part in no exchange, the balance check tries again with the gates on each diode net held in place, so that only the drain side of IREF is exchanged for OUT1. A diode net is a net on the gates of matched transistors and on the drain or source of one. Such an exchange compares the midpoints X0 and X1 in total and against every other net, and counts IREF and OUT1 together as one neighbour, because a midpoint's coupling to the two summed does not depend on how IREF divides into drain and gate wiring. IREF and OUT1 are not compared with each other, since the extraction gives IREF as one net. The table lists such a group as `X0/X1 with IREF+OUT1 as one neighbour`. The retry is refused where it would move the gate wiring (a diode connection on one side of a pair) or leave nothing besides the diode pair to compare (a 1:1 mirror without cascodes), and such a group fails as before.
 
-The gallery holds no 1:1 mirror with one output yet, because the mirror primitive does not draw the reference as the image of the output. Its mirror row reads the same turned (ABABBABA for four units a branch), so the reference units stand at both ends beside the dummies, the cascode row runs X0 between two IREF tracks, and X0 has a strap on both sides of the ring. At the sizes of tc_mirror_n1 with `ratio = [1, 1]` the cell passes DRC, LVS, centroid and structure, and fails wiring balance with X0 to S at 10.95 fF against 6.91 fF for X1 (Magic's extraction through `signoff extract` of the layout at commit ccd20ef). This is a listed miss (tests/test_check_gallery.py).
+A 1:1 mirror with one output (tc_mirror_n11) draws its reference as the image of the output, so that a half turn of either row exchanges the two branches. For four units a branch the mirror row reads ABBABAAB, the tracks over the cascode row run RAIL, OUT1, X1, X0, IREF, RAIL from top to bottom (those over the mirror row already read RAIL, S, X1, X0, S, RAIL), and X0 and IREF have their straps on the left of the ring where X1 and OUT1 have theirs on the right. Every mirror whose reference has as many units as one of its outputs is drawn in this way when no two of its outputs are mirrored into each other, and its other outputs then take tracks and straps on both sides. Where outputs pair, the reference stays in the middle as its own image, because the pair is compared with X0 held in place. `make check` on the commit that added tc_mirror_n11 finds at most 0.01 fF between X0 and X1 (11.18 fF and 11.18 fF to IREF and OUT1 together, 32.44 fF and 32.43 fF in total). The drawing used before read the same turned (ABABBABA), ran X0 between two IREF tracks and strapped it on both sides, and at the same size it failed with X0 to S at 10.95 fF against 6.91 fF for X1.
 
 Because units are found by name, the checks trust that the layout wires each unit as its name says. LVS compares only the connections, so a layout that exchanged the wiring of two units of equal size and kept their names passes LVS, and on tc_pair_n8 every check of ours too. This is a listed miss (tests/test_check_gallery.py).
 
@@ -106,6 +106,6 @@ l = 1
 units = 4
 ```
 
-and add the name to `cells` in signoff/primitives.toml. Then run `make update-views` to write the committed views, `signoff run signoff/primitives.toml` and `make check`. The rebuilt check fails as long as a committed view differs from a fresh build, so commit the views together with the change that made them. A pair needs an even number of units per side (64 at most) and a width that leaves room for the five tracks over its stripes (about 4 um). A mirror's ratio may hold at most one branch with an odd unit count, which goes in the centre of its rows, and only where no two outputs are mirrored into each other, because the unit in the middle of an odd row would give them different wiring; `units = 2` doubles every branch where it has more. Its mirror row carries seven tracks and its cascode row nine for two outputs, so the units need about 7 um of width. A 1:1 mirror with one output is accepted but does not pass the wiring balance check yet (see Set-up).
+and add the name to `cells` in signoff/primitives.toml. Then run `make update-views` to write the committed views, `signoff run signoff/primitives.toml` and `make check`. The rebuilt check fails as long as a committed view differs from a fresh build, so commit the views together with the change that made them. A pair needs an even number of units per side (64 at most) and a width that leaves room for the five tracks over its stripes (about 4 um). A mirror's ratio may hold at most one branch with an odd unit count, which goes in the centre of its rows, and only where no two outputs are mirrored into each other, because the unit in the middle of an odd row would give them different wiring; `units = 2` doubles every branch where it has more. Its mirror row carries seven tracks and its cascode row nine for two outputs, so the units need about 7 um of width. A reference drawn as the image of an output (see Set-up) needs a multiple of four units a branch, as two equal outputs do, because its row is built from blocks ABBA. This is the trade of the 1:1 mirror. Two or six units a branch, which the gallery accepted before and which failed wiring balance, are refused now. No row of two units a branch is common-centroid and reads the same turned with the branches exchanged, and six units would need a pattern that the row placer does not draw.
 
 A string or an array takes its nets from the gallery, which refuses nets that would join what must stay apart. Every plate of an array needs a net of its own, and none may be VSS, which holds the dummy units. A resistor must end on another net than it starts on, and never on a node inside a chain (R1_2 is the node after unit 2 of R1), but resistors may share an end net, as R4A, R3LA and R3HA of tc_res_diff do at NA. No cell may name a port twice, and because SPICE does not tell case apart, VSS and vss count as one name. A resistor that ends on VSS is refused for this reason, since VSS is already the port of the string's ring.
