@@ -73,3 +73,26 @@ def test_wiring_against_the_names_fails(repo, tmp_path, xschem_home):
 
     assert done.returncode == 1, done.stdout
     assert "centroids differ by" in done.stdout
+
+
+@pytest.mark.parametrize("cell, case", [("tc_mirror_n11", "mirror_one_to_one.toml"),
+                                        ("tc_mirror_p11", "mirror_one_to_one_p.toml")])
+def test_one_to_one_mirror_passes(taycell, repo, cases, tmp_path, xschem_home, cell, case):
+    gallery = cases / "check" / case
+    folders = {"gds": tmp_path / "gds", "extracted": tmp_path / "extracted", "views": tmp_path / "views",
+               "spice": tmp_path / "spice"}
+    steps = [("views", gallery, "--out", folders["views"], "--build", tmp_path / "build")]
+    steps += [(command, cell, "--views", folders["views"], "--out", folders[out], "--build", tmp_path / "build")
+              for command, out in (("gds", "gds"), ("netlist", "spice"))]
+    for step in steps:
+        done = taycell(*step)
+        assert done.returncode == 0, done.stderr
+    extract(repo, tmp_path, folders, cell)
+
+    options = [option for name, path in folders.items() for option in (f"--{name}", path)]
+    done = taycell("check", cell, "--gallery", gallery, *options)
+
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = [line for line in done.stdout.splitlines() if line.startswith(cell + " ")]
+    assert len(rows) == 3 and all(row.endswith("pass") for row in rows), done.stdout
+    assert "X0/X1 with IREF+OUT1 as one neighbour" in rows[2]
