@@ -66,8 +66,6 @@ def extract(repo, root, folders, cell):
     assert done.returncode == 0, done.stdout + done.stderr
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: units are found by their instance names, so a layout that "
-                   "exchanges the wiring of two units and keeps their names passes LVS and every check")
 def test_wiring_against_the_names_fails(repo, tmp_path, xschem_home):
     # on tc_pair_n2 the exchange moves enough wiring for the balance check to fail; on tc_pair_n8 it does not
     done = build_and_check(repo, tmp_path, "tc_pair_n8", repo / "tests" / "faults" / "wiring_against_names.patch")
