@@ -612,3 +612,160 @@ because the connections are unchanged. The wiring balance check fails
 tc_pair_n2 (D1 and D2 to VSS 4.64 and 3.39 fF), and every check passes
 tc_pair_n8 and tc_pair_p16, whose common centroid is broken. The test of
 tests/test_check_gallery.py keeps tc_pair_n8 as an expected failure.
+
+Findings on the landed checks
+-----------------------------
+
+Commit 4131a25 made our own checks judge dummies, rings and unit orientation
+from the layout. We planted the cases below to see what the new checks catch.
+Each run was made in a copy of a commit of this branch (``git archive``) with
+the patch from tests/faults applied by ``patch -p1``. In that copy we ran
+``make -j 2 build``, ``make check`` and ``signoff run
+signoff/primitives.toml --only drc,lvs -j 3``. Commits b35606a, 3c5b8f8 and
+bdd02c2 carry the layout and check code of 4131a25 unchanged, and add only
+the patches, a test change and the fault entries. On an unpatched copy of
+b35606a, ``make check`` passed all 23 gallery cells, and drc and lvs passed
+23 of 23. ``make check`` in the unpatched worktree at bdd02c2 passed all 23
+cells too.
+
+The first five cases are ``[[fault]]`` entries of the gallery configuration.
+On a copy of bdd02c2, ``signoff run signoff/primitives.toml --only faults -j
+3`` passed 13 of 13 faults, which includes the eight earlier ones. The other
+four rows are measured mutations that have no entry. The mirrored_unit patch
+flips a unit in every pair, so its run also covers every pair cell,
+tc_tile_nwell and tc_pair_p2s. A message quoted for one cell stands for the
+same message on the other cells named in that row.
+
+floating_cap_dummy and small_end_dummy were first run on b35606a, where
+``make check`` failed them as in the table but drc failed too. The joining
+metal4 of the capacitor dummy lay within 0.3 um of the generator's metal4
+over the bottom plate contacts (met4.2 on both arrays), and the narrow
+dummies of the 5 um pairs, drawn from the bottom of their rows, broke metal1
+spacing (met1.2 on tc_pair_n2, tc_pair_n2d, tc_pair_p2, tc_pair_p2s and
+tc_tile_nwell). In 3c5b8f8 the metal4 runs onto the generator's metal4, and
+the narrow dummies are raised to the middle of their rows.
+
+.. list-table:: Planted cases on the landed checks
+   :header-rows: 1
+   :widths: 14 22 40 8 8 8
+
+   * - Case
+     - Patch
+     - ``make check``
+     - drc
+     - lvs
+     - Run
+   * - dummies_on_drains
+     - the end dummies of every pair tied to D1 in row 1 and to D2 in row 2
+       (gate, source and drain, with the body on the well or substrate)
+     - fails on the seven pairs and tc_tile_nwell (15 of 23 cells pass),
+       structure: "MD_1 at the left end of row 1 is not a tied-off dummy:
+       the layout wires it as sky130_fd_pr__nfet_g5v0d10v5 20/2 g D1 s/d D1
+       D1 b VSS" on tc_pair_n8
+     - pass, 23 of 23
+     - pass, 23 of 23
+     - b35606a
+   * - floating_cap_dummy
+     - in each capacitor array the dummy at the left end of the first row of
+       units has its top plate joined to its bottom plate and is off VSS
+     - fails on tc_cap_pair2 and tc_cap_comp, structure: "C1 has a unit at
+       10.760, 13.500 um beside a unit on its left whose plates are on
+       net_0_10_8_m3 and net_0_10_8_m3, not both on the dummy net VSS" on
+       tc_cap_pair2. Wiring balance also fails tc_cap_comp (C1B to VSS
+       8.76 fF, C2B to VSS 9.61 fF).
+     - pass, 23 of 23
+     - pass, 23 of 23
+     - 3c5b8f8
+   * - small_end_dummy
+     - the end dummies of every pair drawn at 0.8 of the unit width
+     - fails on the seven pairs and tc_tile_nwell, structure: "dummy MD_1
+       of nfet_g5v0d10v5 16/2 at the left end of row 1 differs from the
+       units' nfet_g5v0d10v5 20/2" on tc_pair_n8
+     - pass, 23 of 23
+     - pass, 23 of 23
+     - 3c5b8f8
+   * - open_outer_ring
+     - the outer ring of the double ring has no top side
+     - fails on tc_pair_n2d only, structure: "an n ring around group pair is
+       open on its top side (its box from -1.960, -1.960 to 10.380,
+       16.720 um)"
+     - pass, 23 of 23
+     - pass, 23 of 23
+     - b35606a
+   * - mirrored_unit
+     - M1_1 of every pair drawn flipped left to right
+     - fails on the seven pairs and tc_tile_nwell, structure: "unit M1_1 in
+       the left half of row 1 is drawn flipped left to right, and the other
+       units of that half upright" (XB/M1_1 and XT/M1_1 on the tile).
+       Wiring balance also fails tc_pair_p12, tc_pair_n8, tc_pair_p16,
+       tc_pair_n2 and tc_pair_n2d (D1 to VSS 14.29 fF, D2 to VSS 11.82 fF on
+       tc_pair_n8).
+     - pass, 23 of 23
+     - pass, 23 of 23
+     - b35606a
+   * - floating_rails
+     - the rail tracks of every pair, ring and mirror no longer land on the
+       ring
+     - fails in ``signoff extract``, whose match of tc_pair_p2s fails (port
+       S open), so no cell is judged. With the other 22 cells (see below)
+       the structure check fails all 16 other cells that the patch touches.
+     - pass, 23 of 23
+     - fails on tc_pair_p2s only
+     - b35606a
+   * - half_length_res_dummy
+     - the dummies at both ends of every string row drawn at half the unit
+       length, both heads still tied to the ring
+     - fails on all four strings, structure: "dummy RD_1 of
+       res_high_po_0p69 0.69/5 at the left end of row 1 differs from the
+       units' res_high_po_0p69 0.69/10" on tc_res_pair2
+     - pass, 23 of 23
+     - pass, 23 of 23
+     - b35606a
+   * - open_outer_ring_right
+     - as open_outer_ring, with the right side missing
+     - fails on tc_pair_n2d only, structure: "an n ring around group pair is
+       open on its right side". Wiring balance also fails it (G1 to VDD
+       0.66 fF, G2 to VDD 0.09 fF).
+     - pass, 23 of 23
+     - pass, 23 of 23
+     - b35606a
+   * - wiring_against_names
+     - the first two units of the first row of every pair exchange their
+       drain and gate wiring and keep their names
+     - fails on the seven pairs and tc_tile_nwell, centroid: "centroids
+       differ by 720.0 nm in group pair (M1 and M2)" on tc_pair_n8 and
+       280.0 nm on tc_pair_p16. Structure and wiring balance pass on both of
+       those cells.
+     - pass, 23 of 23
+     - pass, 23 of 23
+     - b35606a
+
+Because floating_rails stops ``make check`` before any cell is judged, we ran
+``make check CELLS="..."`` in the same copy with every gallery cell but
+tc_pair_p2s. It passed 6 of 22 cells, the strings and the arrays, which the
+patch does not touch. The three rings, the other six pairs and the six
+mirrors fail structure with an end dummy whose terminals are all on one
+unlabelled net ("MD_1 at the left end of row 1 is not a tied-off dummy: the
+layout wires it as sky130_fd_pr__nfet_g5v0d10v5 20/2 g net_0_6_1_04 s/d
+net_0_6_1_04 net_0_6_1_04 b VSS" on tc_pair_n8). The earlier review found
+10 of 16 touched cells passing every check, and none does now.
+
+tc_tile_nwell fails all three columns in that run, but with "0 unlabelled
+nets of the layout and 4 nets of build/extracted/tc_tile_nwell.spice stand in
+one place of the netlist", which does not name the dummies. The floating
+nets lie inside the two placed tc_pair_p2 cells and never reach the top
+cell. The trace keys each net by KLayout's cluster id, which is numbered
+within each cell, so such a net takes the label of the top cell's net with
+the same id. XB/MD_1 is read as wired to T_D1 and XB/MD_3 to B_G1. The cell
+still fails, but any net of a placed cell that does not reach the top can be
+read under another net's name.
+
+The wiring_against_names patch had stopped applying when the pair's rows
+moved into the shared group drawer. The expected failure of
+tests/test_check_gallery.py therefore ended at ``patch`` and never reached
+the checks. The patch now edits the slots that ``draw_pair`` hands to the
+drawer. Since the checks tie each unit to its device by its nets, the listed
+miss described under "Layout faults that the checks missed" is caught, and
+test_wiring_against_the_names_fails is now an ordinary test. It passes on
+bdd02c2 (``build/venv/bin/python -m pytest -q tests/test_check_gallery.py``,
+2 passed).
