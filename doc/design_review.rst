@@ -762,23 +762,21 @@ layout wires it as sky130_fd_pr__nfet_g5v0d10v5 20/2 g net_0_6_1_04 s/d
 net_0_6_1_04 net_0_6_1_04 b VSS" on tc_pair_n8). The earlier review found
 10 of 16 touched cells passing every check, and none does now.
 
-tc_tile_nwell fails all three columns in that run, but with "0 unlabelled
-nets of the layout and 4 nets of build/extracted/tc_tile_nwell.spice stand in
-one place of the netlist", which does not name the dummies. The floating
-nets lie inside the two placed tc_pair_p2 cells and never reach the top
-cell. The trace keys each net by KLayout's cluster id, which is numbered
-within each cell, so such a net takes the label of the top cell's net with
-the same id. XB/MD_1 is read as wired to T_D1 and XB/MD_3 to B_G1. The cell
-still fails, but any net of a placed cell that does not reach the top can be
-read under another net's name.
+In the run on b35606a tc_tile_nwell failed all three columns with "0
+unlabelled nets of the layout and 4 nets of build/extracted/tc_tile_nwell.spice
+stand in one place of the netlist", which did not name the dummies. The trace
+then keyed each net by KLayout's cluster id, which KLayout numbers within each
+placed cell, so a net that stays inside a placed pair took the label of a top
+cell net of the same number. The trace now flattens a copy of the layout
+first (commit a0ab01f). The same patch and ``make check`` on every cell but
+tc_pair_p2s, run again on a copy of ad50f11, fail tc_tile_nwell with "XB/MD_1
+at the left end of row 1 is not a tied-off dummy: the layout wires it as
+sky130_fd_pr__pfet_g5v0d10v5 5/1 g net_0_78_1_1 s/d net_0_78_1_1 net_0_78_1_1
+b VDD", and fail the other 16 touched cells (tc_mirror_n11 among them) as
+before, while the strings and arrays pass.
 
 The wiring_against_names patch had stopped applying when the pair's rows
-moved into the shared group drawer. The expected failure of
-tests/test_check_gallery.py therefore ended at ``patch`` and never reached
-the checks. The patch now edits the slots that ``draw_pair`` hands to the
-drawer. Since the checks tie each unit to its device by its nets, the listed
-miss described under "Layout faults that the checks missed" is caught, and
-test_wiring_against_the_names_fails is now an ordinary test. It passes on
-bdd02c2 (``build/venv/bin/python -m pytest -q tests/test_check_gallery.py``,
-2 passed).
-
+moved into the shared group drawer, so the expected failure of
+tests/test_check_gallery.py ended at ``patch`` and never reached the checks.
+The patch now edits the slots that ``draw_pair`` hands to the drawer, and the
+test requires the centroid failure.

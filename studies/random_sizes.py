@@ -16,6 +16,8 @@ sys.path.insert(0, str(REPO))
 
 from taycell import gallery  # noqa: E402
 from taycell.errors import ParameterError  # noqa: E402
+from taycell.kit import open_kit  # noqa: E402
+from taycell.probe import Probe  # noqa: E402
 
 
 def draw_pair_or_ring(rng, index):
@@ -30,7 +32,7 @@ def draw_pair_or_ring(rng, index):
 
 def draw_mirror_or_string(rng, index):
     if index % 2:
-        ratio, units = rng.choice([([1, 2, 2], 2), ([1, 1, 1], 4), ([1, 2], 1), ([1, 2], 2), ([1, 4], 1)])
+        ratio, units = rng.choice([([1, 2, 2], 2), ([1, 1, 1], 4), ([1, 2], 1), ([1, 2], 2), ([1, 4], 1), ([1, 1], 4)])
         return {"name": f"tc_rand_mirror{index}", "primitive": "mirror",
                 "device": rng.choice(["nfet_g5v0d10v5", "pfet_g5v0d10v5"]),
                 "w": round(rng.uniform(4.5, 40), 2), "l": round(rng.uniform(0.5, 6), 2),
@@ -50,15 +52,18 @@ def draw_mirror_or_string(rng, index):
 DRAWS = {"pairs": draw_pair_or_ring, "mirrors": draw_mirror_or_string}
 
 
-def draw(rng, count, kinds="pairs"):
+def draw(rng, count, probe, kinds="pairs"):
     """Gallery tables of `count` random cells, within each primitive's legal range: pairs and rings, or
-    mirrors and strings. A draw that the primitive refuses is drawn again."""
+    mirrors and strings. A draw that the gallery refuses, for its sizes or when its layout is drawn, is
+    drawn again."""
     cells = []
     for index in range(count):
         while True:
             cell = DRAWS[kinds](rng, index)
             try:
-                gallery.primitive(cell)
+                built = gallery.primitive(cell)
+                gallery.check_sizes(built, probe)
+                gallery.draw(built, probe)
             except ParameterError:
                 continue
             cells.append(cell)
@@ -105,7 +110,8 @@ def main(argv=None):
         shutil.copy2(REPO / name, target)
     (run / "shared").symlink_to(REPO.parent / "shared")
 
-    cells = draw(random.Random(args.seed), args.count, args.kinds)
+    probe = Probe(open_kit("sky130"), run / "probe")
+    cells = draw(random.Random(args.seed), args.count, probe, args.kinds)
     (project / "gallery.toml").write_text(toml(cells))
     names = [cell["name"] for cell in cells]
     config = project / "signoff" / "random.toml"
