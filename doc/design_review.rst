@@ -628,8 +628,91 @@ failure on tc_pair_n8.
 Findings on the landed checks
 -----------------------------
 
+The first checks judged a dummy by the nets and size that the schematic
+gives it, and only the innermost ring of a group. LVS drops a device whose
+terminals share one net, so a dummy tied to a drain, left floating or drawn at
+another size was seen by nothing. The checks now judge the drawing from the
+layout alone. Each placed generator cell is tied to its device of Magic's
+extraction by the nets that a trace of the layout's conductors finds on its
+terminals, and the traced units must equal the extraction's devices or the
+cell fails. A dummy's nets come from there and its size from its generator
+cell. Every ring of a group must be closed, contacted and on its net, and each
+half of a row must be drawn in one orientation.
+
+.. list-table:: Findings on the landed checks
+   :header-rows: 1
+   :widths: 6 26 8 28 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LC-1
+     - End dummies of every pair tied to D1 in one row and D2 in the other,
+       dummies left floating when the rail tracks miss the ring, a capacitor
+       dummy with its plates joined and off VSS, and end dummies at 0.8 of the
+       unit width or half the unit length all passed, because the structure
+       check read the dummy's nets and size from the schematic. An outer ring
+       with one side missing passed, because only the innermost ring was
+       judged, and one unit of a pair drawn mirrored passed tc_pair_p2,
+       tc_tile_nwell and tc_pair_p2s, because no check read orientation.
+     - high
+     - Dummy terminals come from the extraction and sizes from the placed
+       generator cells, units are identified by their connections and place,
+       every ring of a group is judged, and each unit's orientation is read
+       from its placement.
+     - The faults dummies_on_drains, floating_cap_dummy, small_end_dummy,
+       open_outer_ring and mirrored_unit of the gallery configuration, each
+       failing ``make check`` with drc and lvs passing; the dummy, ring and
+       orientation cases of tests/test_check_structure.py and
+       tests/test_check_passive.py, and tests/test_check_trace.py.
+
+The issue that reported LC-1 measured the cases below on the landed
+project. Each is now caught, mended or refused.
+
+.. list-table:: Cases measured on the landed checks
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Case
+     - Now
+     - Covered by
+   * - the measured dummy, ring and orientation mutations
+     - caught by ``make check``, with drc and lvs passing (table below)
+     - the five faults above, and the runs in the table below
+   * - the wiring of two units exchanged under their names
+     - caught by the centroid check (720.0 nm on tc_pair_n8)
+     - tests/test_check_gallery.py, test_wiring_against_the_names_fails
+   * - a 1:1 mirror with one output (nfet, 4 units) failing balance, "no
+       exchange of the nets of group mirror is a symmetry of the schematic"
+     - the balance check holds the gates on the diode net IREF in place and
+       compares X0 with X1, with IREF and OUT1 as one neighbour. That
+       showed a real difference in the drawn mirror (X0 to S 10.95 fF against
+       6.91 fF for X1), so the mirror now draws the reference as the output's
+       image (ABBABAAB) and refuses a 1:1 mirror of 2 or 6 units a branch,
+       which no such row can hold. tc_mirror_n11 reads 0.01 fF in ``make
+       check``.
+     - the gallery cell tc_mirror_n11; tests/test_check_gallery.py,
+       test_one_to_one_mirror_passes (nfet and pfet);
+       tests/test_check_balance.py; tests/test_mirror.py
+   * - a string with resistors ``R1`` and ``r1``, or an array with ``C1`` and
+       ``c1``, accepted and then failing LVS
+     - names of cells, ports, resistors and capacitors are compared as SPICE
+       reads them, and a collision is refused naming the cell and both
+       spellings. A resistor or capacitor may not take the dummies' name (RD,
+       CD).
+     - tests/test_bad_input.py, test_name_clash_is_refused and
+       test_cells_named_apart_in_case_only_are_refused
+   * - a refused size (a mirror of w = 0.4 um) leaving probe files in build/
+     - the probe writes to a scratch folder that reaches build/probe only
+       when every cell of the gallery is accepted and drawn
+     - tests/test_make.py,
+       test_build_stops_on_a_refused_size_and_leaves_build_as_it_was, which
+       lists build/ before and after
+
 Commit 4131a25 made our own checks judge dummies, rings and unit orientation
-from the layout. We planted the cases below to see what the new checks catch.
+from the layout. The cases below were planted to see what the new checks catch.
 Each run was made in a copy of a commit of this branch (``git archive``) with
 the patch from tests/faults applied by ``patch -p1``. In that copy we ran
 ``make -j 2 build``, ``make check`` and ``signoff run
