@@ -858,6 +858,15 @@ sky130_fd_pr__pfet_g5v0d10v5 5/1 g net_0_78_1_1 s/d net_0_78_1_1 net_0_78_1_1
 b VDD", and fail the other 16 touched cells (tc_mirror_n11 among them) as
 before, while the strings and arrays pass.
 
+The random-size study (``studies/random_sizes.py``, outside CI) was run again
+with these checks and seed 2027. It drew 14 pairs and rings on commit 1400a8d
+and, with ``--kinds mirrors``, 14 mirrors and strings on commit 5d6a1b1. All
+28 passed signoff's drc and lvs and ``taycell check``. The study now draws a
+cell again when the gallery refuses it while drawing its layout (a mirror too
+short for its tracks stopped the first mirror run), and it can draw 1:1
+mirrors, though this seed drew none. The 1:1 mirror is covered by the gallery
+cell and the tests named above.
+
 The wiring_against_names patch had stopped applying when the pair's rows
 moved into the shared group drawer, so the expected failure of
 tests/test_check_gallery.py ended at ``patch`` and never reached the checks.
