@@ -1,7 +1,7 @@
 CI time
 =======
 
-CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every issue that changes a sign-off run measures it again on 2 cores and updates this page. The times below were measured on a fresh clone of commit e04ccb5 (metered mirror wells, pair drain rows, the resized 1:2:2 mirrors, the venv of the checkout and the kit values read by the probe), with every process pinned to two cores (``taskset -c 0,1``) and an empty HOME. The whole CI was run first, and then each step again on its own in the same clone.
+CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every issue that changes a sign-off run measures it again on 2 cores and updates this page. The times below were measured on a fresh clone of commit d58060b (the checks that read dummies, rings and units from the layout, the 1:1 mirror tc_mirror_n11, five more planted faults, and the gallery that is drawn whole before it is accepted), with every process pinned to two cores (``taskset -c 0,1``) and an empty HOME. The whole CI was run first, and then each step again on its own in the same clone.
 
 .. list-table:: Measured times on 2 cores
    :header-rows: 1
@@ -11,26 +11,26 @@ CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every i
      - seconds
    * - venv of the checkout
      - ``make install``
-     - 4.6
+     - 4.7
    * - build from clean, venv present
      - ``make -j 2 build``
-     - 19.8
+     - 16.6
    * - gallery sign-off
      - ``signoff run signoff/primitives.toml -j 2``
-     - 458.4
+     - 541.0
    * - our own checks
      - ``make check``
-     - 12.6
+     - 14.5
    * - tests
      - ``build/venv/bin/python -m pytest -q``
-     - 75.5
+     - 104.5
    * - whole CI
      - ``bash .ci/run`` with an empty HOME (``make test`` as it reports)
-     - 609
+     - 588
 
-The gallery sign-off holds 23 cells, the pair, mirror, resistor and capacitor benches at seven corners (41 rows), fourteen Monte Carlo rows of 40 samples at tt, and eight planted faults. In the run on its own its spec check took 255 s and its faults 202 s; each fault rebuilds the gallery in a copy, and six of them run our own checks on it. The tests include one that builds tc_pair_n8 from a patched copy and extracts it (the listed miss of the checks), and tests/test_make.py, which runs make on copies of the build files. The whole CI is shorter than the 763 s of the earlier measurement mostly because the spec check ran in 272 s against 327 s, and the tests in 82 s. The post amplifier and receiver configurations do not exist yet, so their corners, Monte Carlo and faults are not counted here. With the gallery at about 10 minutes, the 45-minute plan leaves about 35 minutes for them.
+The gallery sign-off holds 24 cells, the pair, mirror, resistor and capacitor benches at seven corners (41 rows), fourteen Monte Carlo rows of 40 samples at tt, and thirteen planted faults. In the run on its own its spec check took 186 s and its faults 355 s; each fault rebuilds the gallery in a copy, and eleven of them run our own checks on it. In the whole CI the same two took 165 s and 288 s. The tests include two that build a patched or scratch mirror and pair from a copy and extract them, and tests/test_make.py, which makes the project once and runs make on copies of it. The post amplifier and receiver configurations do not exist yet, so their corners, Monte Carlo and faults are not counted here. With the gallery at about 10 minutes, the 45-minute plan leaves about 35 minutes for them.
 
-Each primitive is built by one Magic run of its script, against the plan's 5 s (``build/venv/bin/python -m taycell gds CELL``, one Magic process on one core, in the same clone). A unit like one drawn before is placed from the generator's cell rather than drawn again, which took tc_res_diff's 749 units from 49 s to 1.4 s when it was introduced.
+Each primitive is built by one Magic run of its script, against the plan's 5 s (``build/venv/bin/python -m taycell gds CELL``, one Magic process on one core, in the clone of e04ccb5; tc_mirror_n11 in the clone of d58060b, where tc_pair_n8 took 0.50 s and tc_res_diff 1.06 s). A unit like one drawn before is placed from the generator's cell rather than drawn again, which took tc_res_diff's 749 units from 49 s to 1.4 s when it was introduced.
 
 .. list-table:: Magic build time of each gallery cell
    :header-rows: 1
@@ -67,6 +67,8 @@ Each primitive is built by one Magic run of its script, against the plan's 5 s (
      - 0.54
    * - tc_mirror_p12
      - 0.52
+   * - tc_mirror_n11
+     - 0.48
    * - tc_pair_n2d
      - 0.74
    * - tc_pair_p2s
