@@ -28,7 +28,7 @@ CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every i
      - ``bash .ci/run`` with an empty HOME (``make test`` as it reports)
      - 588
 
-The gallery sign-off holds 24 cells, the pair, mirror, resistor and capacitor benches at seven corners (41 rows), fourteen Monte Carlo rows of 40 samples at tt, and thirteen planted faults. In the run on its own its spec check took 186 s and its faults 355 s; each fault rebuilds the gallery in a copy, and eleven of them run our own checks on it. In the whole CI the same two took 165 s and 288 s. The tests include two that build a patched or scratch mirror and pair from a copy and extract them, and tests/test_make.py, which makes the project once and runs make on copies of it. The post amplifier and receiver configurations do not exist yet, so their corners, Monte Carlo and faults are not counted here. With the gallery at about 10 minutes, the 45-minute plan leaves about 35 minutes for them.
+The gallery sign-off holds 24 cells, the pair, mirror, resistor and capacitor benches at seven corners (41 rows), fourteen Monte Carlo rows of 40 samples at tt, and thirteen planted faults. In the run on its own its spec check took 186 s and its faults 355 s; each fault rebuilds the gallery in a copy, and eleven of them run our own checks on it. In the whole CI the same two took 165 s and 288 s. The tests include four that build a cell and extract it (tc_pair_n2 afresh, tc_pair_n8 from a patched copy, and a 1:1 nfet and pfet mirror from scratch galleries), and tests/test_make.py, which makes the project once and runs make on copies of it. The post amplifier and receiver configurations do not exist yet, so their corners, Monte Carlo and faults are not counted here. With the gallery at about 10 minutes, the 45-minute plan leaves about 35 minutes for them.
 
 Each primitive is built by one Magic run of its script, against the plan's 5 s (``build/venv/bin/python -m taycell gds CELL``, one Magic process on one core, in the clone of e04ccb5; tc_mirror_n11 in the clone of d58060b, where tc_pair_n8 took 0.50 s and tc_res_diff 1.06 s). A unit like one drawn before is placed from the generator's cell rather than drawn again, which took tc_res_diff's 749 units from 49 s to 1.4 s when it was introduced.
 
