@@ -103,6 +103,11 @@ def active_region(cell, layout):
     return region("capm")
 
 
+def tap_kinds(tap, psdm, nsdm, nwell):
+    """Tap regions by the devices they tie: p taps on the substrate for nfets, n taps in an nwell for pfets."""
+    return {"p": (tap & psdm) - nwell, "n": tap & nsdm & nwell}
+
+
 def kit_kind(cell_name):
     """The kit device whose model the generator cell's name starts with, the longest where several do."""
     found = [kind for kind in DEVICES.values() if cell_name.startswith(kind.model + "_")]
@@ -193,7 +198,7 @@ class LayoutRecord:
             return db.Region(self.top.begin_shapes_rec(self.layout.layer(*LAYERS[name])))
 
         nwell, tap = region("nwell"), region("tap")
-        self.taps = {"p": (tap & region("psdm")) - nwell, "n": tap & region("nsdm") & nwell}
+        self.taps = tap_kinds(tap, region("psdm"), region("nsdm"), nwell)
         self.cuts = region("licon")
 
     def _instance_name(self, instance, parent):

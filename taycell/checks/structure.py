@@ -357,6 +357,10 @@ def uncontacted_point(polygon, cuts, reach):
     return None
 
 
+def corner_text(point, dbu_nm):
+    return f"{um_text(point.x * dbu_nm)}, {um_text(point.y * dbu_nm)}"
+
+
 def ring_text(kind):
     return "an n ring" if kind == "n" else "a p ring"
 
@@ -425,8 +429,7 @@ def check_ring(group, kind, body, areas, record, signals):
             box = polygon.bbox()
             reasons.append(f"{ring_text(found_kind)} around group {group} is open on its "
                            f"{' and '.join(open_sides(polygon, areas))} side (its box from "
-                           f"{um_text(box.left * layout.dbu_nm)}, {um_text(box.bottom * layout.dbu_nm)} to "
-                           f"{um_text(box.right * layout.dbu_nm)}, {um_text(box.top * layout.dbu_nm)} um)")
+                           f"{corner_text(box.p1, layout.dbu_nm)} to {corner_text(box.p2, layout.dbu_nm)} um)")
     # an open ring is named with the reason it leaves the group without one
     joined = f", and {reasons[0]}" if reasons else ""
     if not rings and not outer:
@@ -469,6 +472,6 @@ def check_ring(group, kind, body, areas, record, signals):
             what = "no label" if net is None else f"net {net}, which is " + (
                 "a net of the group's units" if net in signals else "no port of the cell")
             reasons.append(f"outer {polygon_kind} ring around group {group} (its box from "
-                           f"{um_text(box.left * layout.dbu_nm)}, {um_text(box.bottom * layout.dbu_nm)} um) carries "
+                           f"{corner_text(box.p1, layout.dbu_nm)} um) carries "
                            f"{what}")
     return reasons

@@ -11,7 +11,7 @@ from collections import Counter, defaultdict
 import klayout.db as db
 
 from taycell.checks import Failure
-from taycell.checks.layout import LAYERS
+from taycell.checks.layout import LAYERS, tap_kinds
 from taycell.checks.netlists import MimCapacitor, Resistor, Transistor, net_key
 
 # the metal stack over the layers that the unit reader uses
@@ -59,12 +59,12 @@ class Conductors:
         self.layers = dict(drawn)
 
         # derived layers
-        nwell, tap = drawn["nwell"], drawn["tap"]
+        taps = tap_kinds(drawn["tap"], drawn["psdm"], drawn["nsdm"], drawn["nwell"])
         derived = {
             "poly_conductor": drawn["poly"] - drawn["poly_res"],
             "sd": drawn["diff"] - drawn["poly"],
-            "ptap": (tap & drawn["psdm"]) - nwell,
-            "ntap": tap & drawn["nsdm"] & nwell,
+            "ptap": taps["p"],
+            "ntap": taps["n"],
             "substrate": db.Region(top.bbox().enlarged(MARGIN_NM)),
             "via3_plate": drawn["via3"] & drawn["capm"],
             "via3_metal": drawn["via3"] - drawn["capm"],
