@@ -94,7 +94,7 @@ def test_block_has_the_prototype_devices_and_nets(taycell, repo, gallery_views, 
 
 def test_flattening_shows_a_moved_wire(repo):
     prototype = (repo / "tests" / "fixtures" / "prototype_postamp.spice").read_text()
-    moved = prototype.replace("XMSU1 PCAS SU VSS", "XMSU1 NCAS SU VSS")
+    moved = prototype.replace("XMSW SWD PCAS SP", "XMSW SWD NCAS SP")
     assert flat_devices(subcircuits(moved), "postamp") != flat_devices(subcircuits(prototype), "postamp")
 
 
@@ -129,7 +129,7 @@ def test_committed_sizes_make_the_block(repo):
 
 
 def lacking(block, earlier):
-    del block["devices"]["MSU4"]
+    del block["devices"]["MNC"]
 
 
 def adding(block, earlier):
@@ -169,7 +169,7 @@ def unlisted(block, earlier):
 
 
 REFUSED = [
-    (lacking, "devices", r"\blacks device\(s\) MSU4\b"),
+    (lacking, "devices", r"\blacks device\(s\) MNC\b"),
     (adding, "devices", r"\bMEXTRA\b"),
     (wrong_polarity, "devices", r"\bMOP\b.*\bpfet_g5v0d10v5\b"),
     (garbled_device, "devices", r"\bMOP\b"),

@@ -117,11 +117,6 @@ def plain_devices(output_units, source_units=1):
         # class-AB output
         "MOP": Unit(p, 10, 1, output_units, VDD),
         "MON": Unit(n, 4, 1, output_units, VDD),
-        # start-up: a weak pull-up that MSU4 holds off once NCAS is up, so that MSU1 lets go of PCAS
-        "MSU1": Unit(n, 1, 1, 1, 1.8),
-        "MSU2": Unit(p, 0.42, 20, 1, VDD),
-        "MSU3": Unit(p, 0.42, 20, 1, VDD),
-        "MSU4": Unit(n, 4, 1, 1, VDD),
     }
 
 
@@ -181,16 +176,6 @@ def triode_resistance(table, corner, w, l, drive):
     gm = point.gm_id * density * w
     threshold = top - 2 / point.gm_id
     return 1 / (gm * (drive - threshold) / (top - threshold))
-
-
-def strong_current(table, corner, w, l, drive, table_l=6):
-    """Saturation current of a long device at a gate drive past the sweep, by the square law from the top
-    of the longest sweep."""
-    top = 2.5
-    density = table.top_density(corner, table_l)
-    point = table.at(corner, table_l, density)
-    threshold = top - 2 / point.gm_id
-    return density * w * (table_l / l) * ((drive - threshold) / (top - threshold)) ** 2
 
 
 def phase_margin(ugf, quadratic, doublets=()):
@@ -260,16 +245,15 @@ def predict(design, corner, nfet, pfet, pdk_root):
     early = diode.gm_gds / diode.gm_id
     quiescent = output_units * stack * (1 + (VDD / 2 - diode.vgs_v) / early)
 
-    # supply: IBIAS, the bias branches, tail, summing and output, and the start-up pull-up
+    # supply: IBIAS, the bias branches, tail, summing and output
     bias = IBIAS + sum(devices[name].units * stack for name in ("MNTREF", "MNPC", "MNPAB"))
     bias += sum(devices[name].units * top_unit for name in ("MPNC", "MPNAB"))
-    startup = strong_current(pfet, where, devices["MSU2"].w, devices["MSU2"].l * 2, VDD)
-    idd = bias + tail + 2 * top_out + quiescent + startup
+    idd = bias + tail + 2 * top_out + quiescent
 
     # with the tail in the nfet pair the branches lose 5 uA each, and MA1's smaller share raises the output
     # current in the ratio of the branch currents (weak inversion)
     high_branch = top_out - tail / 2
-    idd_high_cm = bias + tail + 2 * top_out + quiescent * branch / high_branch + startup
+    idd_high_cm = bias + tail + 2 * top_out + quiescent * branch / high_branch
 
     # input pair (pfet active at mid-supply)
     pair_p = design.pair_p

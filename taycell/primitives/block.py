@@ -49,12 +49,6 @@ POSTAMP_NETS = {
     "MNB2": ("NAB", "NAB", "N1", "VSS"),
     "MOP": ("OUT", "GP", "VDD", "VDD"),
     "MON": ("OUT", "GN", "VSS", "VSS"),
-
-    # start-up: MSU2 and MSU3 pull SU high until NCAS carries current, and MSU1 then lets go of PCAS
-    "MSU1": ("PCAS", "SU", "VSS", "VSS"),
-    "MSU2": ("SU2", "VSS", "VDD", "VDD"),
-    "MSU3": ("SU", "VSS", "SU2", "VDD"),
-    "MSU4": ("SU", "NCAS", "VSS", "VSS"),
 }
 
 # nets of the placed cells' ports, by the block's key for each cell
@@ -70,7 +64,7 @@ RAILS = {"VDD": "VDD", "VSS": "VSS"}
 @dataclass(frozen=True)
 class PostAmplifier:
     """The post amplifier: a complementary input pair into a folded cascode, a class-AB output stage with
-    cascoded Miller compensation, and the bias and start-up devices around them. The pairs, the summing
+    cascoded Miller compensation, and the bias devices around them. The pairs, the summing
     mirrors and the compensation array are placed gallery cells, and every other device is a plain kit
     device of the `devices` table."""
 
