@@ -218,7 +218,16 @@ open.
        discharged, with a fast and a slow ramp and with IBIAS arriving before
        and after VDD. The follower output and the supply current must settle
        at every corner.
-     - Not built yet. Kept open by ``taycell:startup``.
+     - The startup bench runs all four cases at every corner on the schematic,
+       and the rows startup_output (10 mV) and startup_supply (10 %) hold:
+       0.09 mV and 0.0016 % at worst (``signoff run signoff/postamp.toml``
+       on e3a56a3). The bench showed that the start-up path was redundant,
+       because every bias branch is a mirror of IBIAS. With it held off every
+       case settled the same, and it drew 97 uA with the bias current absent,
+       so it was removed (Post amplifier, section Start-up).
+       tests/test_startup_bench.py runs the deck on a stand-in that is live
+       in the operating point and dead in the transient, and both rows fail
+       it.
    * - LR-3
      - The crossings study ran only the shortest bench (supply, whose only
        limit is a maximum current), and a dead amplifier passes it.

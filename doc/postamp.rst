@@ -48,9 +48,12 @@ stack (MPNAB). PCAS and NCAS come from long diodes (MPC 2/4 um, MNC 1/4 um) that
 0.3 V from VDD and the bottom mirror about 0.3 V from VSS, which keeps every cascode in saturation at every
 corner with the output gates one VGS from their rails. The supply bench prints the right folding nodes'
 distance from their rails (fold_top_v 0.27 to 0.40 V, fold_bottom_v 0.29 to 0.44 V over the corners at
-2.5 V, ``signoff sim signoff/postamp.toml supply --schematic``). A start-up path pulls PCAS down through MSU1 while
-NCAS is still low. Its pull-up (MSU2 and MSU3, two 0.42/20 um pfets in series) costs about 2 uA, and MSU4
-turns MSU1 off once NCAS is up.
+2.5 V, ``signoff sim signoff/postamp.toml supply --schematic``).
+
+Every branch of the bias network is a mirror of IBIAS, and PCAS takes its current from IBIAS directly, so
+the bias has no state of zero current while IBIAS flows, and the block needs no start-up path. The first
+schematic had one (MSU1 to MSU4), which the start-up bench showed to be redundant. It was removed (see
+Start-up below).
 
 Every pfet that can see more than 1 V has L of 1 um or less, or 4 um or more, because the kit's combined
 pfet model sends drain current into the well at lengths in between (blocks/devices/well_current.csv).
@@ -213,22 +216,6 @@ output pfet of 130 um gives 3.5 mV at tt, and the high headroom would pass 0.15 
      - nfet
      - 4/1
      - 13
-   * - MSU1
-     - nfet
-     - 1/1
-     - 1
-   * - MSU2
-     - pfet
-     - 0.42/20
-     - 1
-   * - MSU3
-     - pfet
-     - 0.42/20
-     - 1
-   * - MSU4
-     - nfet
-     - 4/1
-     - 1
 
 The placed cells are pa_pair_n and pa_pair_p (the gallery's tc_pair_n8 and tc_pair_p16 sizes), pa_top
 (pfet 1:4:4, 8/6 um under 8/1 um, two units a step), pa_bottom (nfet 1:1, 8/6 um under 8/1 um, eight
@@ -376,3 +363,70 @@ The output pfet faults shrink MOP in the sizing. At 2 um (65 times smaller, past
 analysis prints) the high headroom is 0.198 V at ss_hot and 0.150 V at tt, and the fault is caught, as it
 is at 1.3 um (100 times, 0.299 V at ss_hot). Ten times smaller (13 um) reaches 32 mV from VDD at ss_hot,
 so that shrink is a listed miss.
+
+Start-up
+--------
+
+The startup bench (benches/postamp_startup.sp) starts the unity-gain follower from a discharged circuit.
+The transient runs with ``uic`` and no initial condition, so every node starts at 0 V and no operating
+point is solved first. VDD ramps from 0 V to 5 V in 10 us or in 1 ms, and the 5 uA bias current rises in
+1 us either before the ramp (at 1 us, with VDD starting at 6 us) or 5 us after it. The input is VDD/2, as
+the receiver's buffers see it from their divider, and the load is 20 pF. 20 us after the supply and the
+bias current are both up, the bench compares the output with the input and the supply current with the
+settled current of an operating point solved at 5 V in the same deck. The rows startup_output (10 mV) and
+startup_supply (10 %) hold all four cases at every corner. The bench integrates by Gear's method, because
+with the trapezoidal rule the settled supply current alternated from one time step to the next by up to
+27 % (ss_cold, bias after a 10 us ramp), which the mean of two steps showed to be numerical.
+
+.. list-table:: Start-up, worst of the four cases (signoff run signoff/postamp.toml on e3a56a3)
+   :header-rows: 1
+
+   * - corner
+     - output error mV
+     - supply error %
+   * - tt
+     - 0.001
+     - 0.0014
+   * - tt_cold
+     - 0.012
+     - 0.0015
+   * - tt_hot
+     - 0.055
+     - 0.0003
+   * - ss_cold
+     - 0.014
+     - 0.0016
+   * - ss_hot
+     - 0.028
+     - 0.0001
+   * - ff_cold
+     - 0.008
+     - 0.0014
+   * - ff_hot
+     - 0.090
+     - 0.0002
+
+The output error is the follower's offset at the corner and is the same in all four cases. Read 10 us
+after the supply and the bias current are up in place of 20 us, every case is still within 0.0014 % of the
+settled current (each run's deck run once more by ngspice with the shorter wait).
+
+The first schematic had a start-up path: MSU2 and MSU3 (two 0.42/20 um pfets) pulled a node high until
+NCAS came up and MSU4 pulled it down, and meanwhile MSU1 pulled PCAS towards VSS. The bench was run on it
+three times, and then once more without it. These runs read the figures 100 us after the supply and the
+bias current were up (``signoff sim signoff/postamp.toml startup --schematic --at ramp=10e-6,1e-3 --at
+ibias_first=1,0`` on the schematic of 2bf7033, then ngspice on each run's deck).
+
+1. With the start-up path, every case at every corner settled within 0.09 mV and 0.0003 %.
+2. With MSU1's gate tied to VSS in each run's netlist, so that the path could never act, every case at
+   every corner settled again, with the same figures. Every bias branch is a mirror of IBIAS, so the bias
+   cannot rest at zero current while IBIAS flows.
+3. An operating point of that netlist at tt, started from a nodeset of the dead state (PCAS, TREF and PAB
+   at VDD, NCAS, NAB and OUT at VSS), converged to the live state (115.0 uA, OUT at 2.5 V).
+4. With VDD up and the bias current not yet there, the path held PCAS at 0.27 V and drew 97 uA
+   (ss_cold). A receiver whose reference current is off would draw that in each amplifier.
+
+The start-up path was therefore removed from the sizing and the schematic. That takes 2.1 uA off the supply
+current (112.9 uA at tt), and the startup rows still hold at every corner in all four cases (the table
+above). tests/test_startup_bench.py runs the deck on a stand-in that is live in the operating point and
+dead in the transient. It reads 2.5 V and 95 %, so a bench that never leaves zero cannot pass. The same test
+moves the stand-in's output and current just inside and just past each limit, in both directions.
