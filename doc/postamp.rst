@@ -328,6 +328,304 @@ With the input common mode at 0.5, 3.5 and 4.5 V (the levels rows of the same ru
 77.6 deg (ff_cold, 4.5 V), and the greatest supply current 127 uA (ff_cold, 4.5 V), where the nfet pair
 has the tail and the output current rises as the analysis predicts (121 uA).
 
+Edge gain, CMRR and PSRR
+------------------------
+
+Three benches hold the stretch rows of the output edges, the common-mode rejection and the supply
+rejection. All three run with 100 kOhm to mid-supply in parallel with 20 pF.
+
+- edgegain is openloop with a DC source in series with the servo's inductor. The loop settles with OUT
+  0.15 V below VDD (then 0.15 V above VSS) while INP stays at 2.5 V, and OUT lands within 0.1 mV of
+  the target at every corner. The bench prints the gain at 1 Hz, the unity-gain frequency, and stage1,
+  the gain from the input to the gate of the output device that the edge drives into its linear region
+  (GP at the high edge, GN at the low one). It also prints the gm and gds of one unit of MOP and MON.
+- cmrr is openloop at 1 kHz, run twice. In the common-mode run the servo's capacitor returns to a
+  source that carries the input's AC, so that INN follows INP. cmrr_db is adm_db less acm_db.
+- psrr is the unity-gain follower at 2.5 V with 1 V of AC on VDD and then on VSS, whose DC stays at 0 V.
+  The figures are the supply's AC over the output's, in dB. The bias current is an ideal source from
+  VDD, so the VDD figure leaves out whatever a real bias reference would pass on from its own supply.
+
+.. list-table:: Edge gain, CMRR and PSRR, schematic (``signoff run signoff/postamp.toml`` on commit 3e9e990)
+   :header-rows: 1
+
+   * - corner
+     - high edge dB
+     - low edge dB
+     - UGF at the edges MHz
+     - CMRR dB
+     - PSRR VDD dB
+     - PSRR VSS dB
+   * - tt
+     - 86.9
+     - 100.9
+     - 2.70 / 2.70
+     - 129.0
+     - 71.9
+     - 71.9
+   * - tt_cold
+     - 91.7
+     - 101.4
+     - 3.34 / 3.33
+     - 126.7
+     - 75.4
+     - 75.4
+   * - tt_hot
+     - 77.4
+     - 77.8
+     - 2.09 / 2.10
+     - 108.5
+     - 65.4
+     - 65.3
+   * - ss_cold
+     - 91.9
+     - 98.0
+     - 2.94 / 2.93
+     - 124.4
+     - 75.0
+     - 75.0
+   * - ss_hot
+     - 77.6
+     - 82.6
+     - 1.85 / 1.86
+     - 113.5
+     - 67.1
+     - 67.1
+   * - ff_cold
+     - 91.8
+     - 112.4
+     - 3.82 / 3.81
+     - 133.4
+     - 75.2
+     - 75.3
+   * - ff_hot
+     - 77.4
+     - 74.0
+     - 2.39 / 2.40
+     - 104.5
+     - 63.4
+     - 63.3
+
+The rows are stretch rows and gate nothing. CMRR meets 80 dB at every corner. The edge gains miss at
+the hot corners, by up to 2.6 dB at the high edge and 6.0 dB at the low edge (ff_hot), and PSRR misses
+at every corner, by 4.6 dB (tt_cold) to 16.7 dB (ff_hot). The UGF at the edges is within 3 % of the
+UGF at 2.5 V.
+
+Gain at the edges
+~~~~~~~~~~~~~~~~~
+
+At either edge the output device that sources or sinks the load has 0.15 V across it and is in its
+linear region. It carries the 23.5 uA of the load and also the floor current of the opposite device,
+which the class-AB control holds at about 2.2 uA of channel current a unit (29 uA in all). Its gm/gds
+is therefore low, and lowest hot, where the same current needs a larger overdrive. The gain splits
+into stage1 and the output stage (the rest) as follows.
+
+.. list-table:: Gain at the edges in two parts, dB (same run)
+   :header-rows: 1
+
+   * - corner
+     - MOP gm/gds, high
+     - stage1, high
+     - output, high
+     - MON gm/gds, low
+     - stage1, low
+     - output, low
+   * - tt
+     - 6.8
+     - 69.3
+     - 17.6
+     - 6.5
+     - 82.4
+     - 18.5
+   * - tt_cold
+     - 11.6
+     - 70.1
+     - 21.6
+     - 10.8
+     - 78.7
+     - 22.8
+   * - tt_hot
+     - 3.3
+     - 65.4
+     - 12.0
+     - 3.4
+     - 64.8
+     - 12.9
+   * - ss_cold
+     - 11.6
+     - 70.2
+     - 21.6
+     - 10.6
+     - 75.3
+     - 22.7
+   * - ss_hot
+     - 3.3
+     - 65.7
+     - 11.9
+     - 3.3
+     - 69.8
+     - 12.8
+   * - ff_cold
+     - 11.7
+     - 70.1
+     - 21.6
+     - 10.9
+     - 89.5
+     - 22.8
+   * - ff_hot
+     - 3.4
+     - 65.3
+     - 12.0
+     - 3.4
+     - 60.9
+     - 13.1
+
+The hot misses have two causes. The output stage loses 5.4 to 5.7 dB against tt, because gm/gds of the
+output device halves. stage1 loses 3.6 to 4.0 dB at the high edge, as the first stage does at 2.5 V (the
+gain there without MA2's impact ionization, below, is 4.8 to 7.1 dB lower hot than at tt). Lowering
+the class-AB floor current would take the most current off the device in its linear region, but the
+circuit is left as it is here.
+
+The large spread of stage1 at the low edge (60.9 to 89.5 dB) comes from impact ionization in MA2, the
+nfet of the class-AB control, which has about 3 V between GP and GN. Its substrate current leaves GP,
+falls as GN rises, and so acts as a negative conductance on the high-impedance node. At 2.5 V it cancels
+most of the node's conductance. studies/impact_ionization.py runs a bench again with a copy of the kit's
+nfet_g5v0d10v5 whose alpha0 and alpha1 are zero in every bin, used for the named devices only. With MA2
+on that copy the gain at 2.5 V falls at every corner, by about 16 dB at tt and ss_hot.
+
+.. list-table:: Gain at 2.5 V with and without impact ionization in MA2, dB
+   :header-rows: 1
+
+   * - corner
+     - kit model
+     - MA2 without
+   * - tt
+     - 120.2
+     - 104.3
+   * - tt_cold
+     - 112.3
+     - 107.1
+   * - tt_hot
+     - 105.3
+     - 98.4
+   * - ss_cold
+     - 110.7
+     - 107.6
+   * - ss_hot
+     - 115.6
+     - 99.5
+   * - ff_cold
+     - 115.6
+     - 106.6
+   * - ff_hot
+     - 99.4
+     - 97.2
+
+The dc_gain row keeps its 90 dB either way, but its margin at tt and the hand analysis' agreement at tt
+rest on this cancellation. At the edges it matters less. Without it the high edge reads 75.0 to 91.5 dB
+and the low edge 76.7 to 92.5 dB over the corners, so the hot misses stay.
+
+We checked the edge gain at tt against the gain at 2.5 V scaled by the output stage. The bench run with
+the edge at 2.5 V from each rail gives the operating point at mid-supply, and the ratio
+13 (gm_MOP + gm_MON) / (13 (gds_MOP + gds_MON) + 1/100 kOhm) is 87.5 there, against 10.3 at the high edge
+and 10.2 at the low edge. The gain should therefore fall by 18.5 dB to the high edge and 18.7 dB to the
+low one, if stage1 does not change. With MA2 without impact ionization, that predicts 85.7 dB at the high
+edge against 85.6 dB simulated, and 85.6 dB at the low edge against 86.8 dB. With the kit model as it is,
+the prediction for the high edge is 101.6 dB against 86.9 dB, because the cancellation at GP that lifts
+the gain at 2.5 V is mostly gone at the high edge. At the low edge it stays, and the prediction is
+101.5 dB against 100.9 dB.
+
+CMRR
+~~~~
+
+Without mismatch the common-mode gain comes from the circuit's systematic asymmetry only, so CMRR is
+above 100 dB at every corner. To check the figure's sense and scale, the bench takes a parameter skew
+that drives INN 0.1 % harder than INP in the common-mode run, which must read 60 dB. It reads 60.0 dB at
+tt (adm_db 68.7, acm_db 8.7). With 40 mismatch samples at tt, CMRR runs from 73.7 to 146.4 dB, with a
+median of 86.2 dB. Three samples are under 80 dB (73.7, 75.7 and 79.5 dB) and 25 are under 90 dB. The row
+stays at the nominal corners.
+
+PSRR
+~~~~
+
+The two figures agree to 0.1 dB at every corner. This is expected, because ripple on both supplies at once
+is the same as an opposite common-mode ripple on the input, which the follower rejects. At 1 kHz the
+supply reaches the output by two paths, of similar size at tt:
+
+- The compensation. One capacitor returns to FTR, which follows VDD through PCAS, and the other to FBR,
+  which follows VSS through NCAS. The loop holds OUT where the two capacitors' currents cancel the input
+  pair's, so half of each rail's ripple is divided by the loop gain at 1 kHz. This predicts
+  20 log(2 UGF / 1 kHz), 74.7 dB at tt.
+- MA2's substrate current, which grows with the voltage across it and so with either supply. MF2, its
+  copy in the left branch, does not cancel it.
+
+With MA2 on the copy without impact ionization the figure is the compensation term alone, within 0.4 dB
+at every corner. Taking MF2 off the kit model as well changes it by less than 0.3 dB.
+
+.. list-table:: PSRR from VDD at 1 kHz, dB
+   :header-rows: 1
+
+   * - corner
+     - 20 log(2 UGF / 1 kHz)
+     - MA2 without
+     - kit model
+   * - tt
+     - 74.7
+     - 74.7
+     - 71.9
+   * - tt_cold
+     - 76.5
+     - 76.5
+     - 75.4
+   * - tt_hot
+     - 72.6
+     - 72.3
+     - 65.4
+   * - ss_cold
+     - 75.4
+     - 75.4
+     - 75.0
+   * - ss_hot
+     - 71.5
+     - 71.3
+     - 67.1
+   * - ff_cold
+     - 77.7
+     - 77.7
+     - 75.2
+   * - ff_hot
+     - 73.8
+     - 73.5
+     - 63.4
+
+So the compensation alone keeps PSRR at 1 kHz under 80 dB at every corner. With the capacitors split
+between FTR and FBR, 80 dB needs a UGF of 5 MHz. The substrate current of MA2 costs another 0.4 dB
+(ss_cold) to 10.1 dB (ff_hot). To check the figure's sense, the bench takes a parameter leak that feeds a
+fraction of the supplies' AC into INP, and with 1 % it must read 40 dB within 0.3 dB. It reads 39.8 dB
+from VDD and 40.2 dB from VSS at tt. The two differ in opposite directions because the amplifier's own
+ripple from VDD and from VSS is of opposite sign.
+
+The figures of this section come from these commands, on commit 3e9e990 and after
+``signoff run signoff/postamp.toml`` (OUT is any empty folder):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figures
+     - command
+   * - operating point at mid-supply for the check
+     - ``signoff sim signoff/postamp.toml edgegain --corner tt --schematic --at edge=0.15,2.5``
+   * - without impact ionization in MA2
+     - ``build/venv/bin/python studies/impact_ionization.py build/signoff/postamp/spec/BENCH/CORNER OUT XMA2``
+       for openloop, edgegain and psrr, and on ``build/signoff/postamp.sim.edgegain/spec/edgegain/tt_edge_2.5``
+   * - MF2 as well
+     - the same with ``XMA2 XMF2`` on psrr
+   * - CMRR sense check
+     - ``signoff sim signoff/postamp.toml cmrr --corner tt --schematic --at skew=1e-3``
+   * - CMRR with mismatch
+     - ``signoff sim signoff/postamp.toml cmrr --corner tt --schematic --samples 40``
+   * - PSRR sense check
+     - ``signoff sim signoff/postamp.toml psrr --corner tt --schematic --at leak=1e-2``
+
 Compensation halved
 -------------------
 
