@@ -33,7 +33,10 @@ The right branch ends in the two output gates GP and GN, with the floating class
 MA1 (pfet) and MA2 (nfet), gated by the stacks MPB1 and MPB2 from VDD (PAB) and MNB1 and MNB2 from VSS
 (NAB). The translinear loop VSG(MOP) + VSG(MA1) = VSG(MPB1) + VSG(MPB2) sets the output quiescent current,
 because MA1 runs at the density of MPB2 and one output unit at that of MPB1. The left branch carries the
-floating source MF1 and MF2, a copy of the control, so both branches sit at the same voltages. The output
+floating source MF1 and MF2, a copy of the control, so that the left branch sits near the voltages of
+the right one. They are not equal: in the follower at tt NLT and NLB are at 3.96 V and 1.00 V against
+3.90 V and 0.89 V at GP and GN, and MF1 and MF2 split their current 4.9 to 0.2 uA a unit where MA1 and MA2
+split it 2.5 to 2.7 uA (an operating point of the loopgain bench, run once outside sign-off). The output
 devices MOP (13 units of 10/1 um) and MON (13 units of 4/1 um) drive OUT from rail to rail.
 
 The compensation is cascoded Miller. The array pa_comp holds two 3.5 pF capacitors (8 units of 14.6 um
@@ -510,6 +513,14 @@ on that copy the gain at 2.5 V falls at every corner, by about 16 dB at tt and s
 The dc_gain row keeps its 90 dB either way, but its margin at tt and the hand analysis' agreement at tt
 rest on this cancellation. At the edges it matters less. Without it the high edge reads 75.0 to 91.5 dB
 and the low edge 76.7 to 92.5 dB over the corners, so the hot misses stay.
+
+One mend was tried. MA2, MF2 and MNB2 were made 4/2 um in place of 2/1 um, which keeps their W/L and so
+the class-AB loop, and takes the alpha0/L part of the substrate current down by half. The gain at 2.5 V fell
+to 113.6 dB at tt and 94.3 dB at ff_hot, and at 0.5 V to 90.6 dB at ff_hot, 0.6 dB from the levels row.
+The high edge rose by 2.9 to 6.0 dB and the low edge fell by 2.8 to 11.7 dB, and PSRR from VDD moved by less
+than 1.4 dB (``signoff sim signoff/postamp.toml openloop supply psrr edgegain --schematic`` on the sizes of
+e3a56a3 with that change). The change was not kept. The voltage across MA2 is the distance between the
+output gates, about 3 V, and no length of a 5 V device takes the substrate current away at that voltage.
 
 We checked the edge gain at tt against the gain at 2.5 V scaled by the output stage. The bench run with
 the edge at 2.5 V from each rail gives the operating point at mid-supply, and the ratio
