@@ -517,8 +517,8 @@ and the low edge 76.7 to 92.5 dB over the corners, so the hot misses stay.
 One mend was tried. MA2, MF2 and MNB2 were made 4/2 um in place of 2/1 um, which keeps their W/L and so
 the class-AB loop, and takes the alpha0/L part of the substrate current down by half. The gain at 2.5 V fell
 to 113.6 dB at tt and 94.3 dB at ff_hot, and at 0.5 V to 90.6 dB at ff_hot, 0.6 dB from the levels row.
-The high edge rose by 2.9 to 6.0 dB and the low edge fell by 2.8 to 11.7 dB, and PSRR from VDD moved by less
-than 1.4 dB (``signoff sim signoff/postamp.toml openloop supply psrr edgegain --schematic`` on the sizes of
+Against the table above, the high edge rose by 1.1 to 5.8 dB, the low edge moved by up to 13 dB either way
+and PSRR from VDD fell by 0.5 to 1.3 dB (``signoff sim signoff/postamp.toml openloop supply psrr edgegain --schematic`` on the sizes of
 e3a56a3 with that change). The change was not kept. The voltage across MA2 is the distance between the
 output gates, about 3 V, and no length of a 5 V device takes the substrate current away at that voltage.
 
