@@ -54,7 +54,7 @@ endif
 build: $(GDS) $(SPICE)
 
 # the post amplifier's sizes, which its primitive cells and its schematic read
-$(SIZES): blocks/postamp/sizing.py taycell/devices.py $(wildcard blocks/devices/*.csv) | build/installed
+$(SIZES): blocks/postamp/sizing.py taycell/devices.py taycell/noise.py $(wildcard blocks/devices/*.csv) | build/installed
 	$(PYTHON) blocks/postamp/sizing.py --write $@ > /dev/null
 
 views: build/views/.stamp

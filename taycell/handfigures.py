@@ -27,7 +27,9 @@ class Band:
 
 
 # Every band is narrower than a factor of 2. The headrooms are a few millivolts from the triode resistance,
-# where the edge's 5 mV criterion moves the simulated figure by a third, so they have the widest band.
+# where the edge's 5 mV criterion moves the simulated figure by a third, so they have the widest band. The
+# noise figures are referred to the input by the pair's gm from the tables, which lacks the pair's body
+# bias and reads low as the UGF does, so they take the UGF's band.
 BANDS = (
     Band("dc_gain", "gain_db", 5.0, 5.0, factor=False, unit="dB"),
     Band("unity_gain_frequency", "ugf_hz", 1.5, 1.5, scale=1e-6, unit="MHz"),
@@ -36,6 +38,8 @@ BANDS = (
     Band("swing_low", "headroom_low_v", 1.8, 1.8, scale=1e3, unit="mV"),
     Band("offset_sigma", "offset_v", 1.5, 1.5, scale=1e3, unit="mV"),
     Band("supply_current", "idd_a", 1.25, 1.25, scale=1e6, unit="uA"),
+    Band("noise_density", "noise_density_v_rthz", 1.5, 1.5, scale=1e9, unit="nV/rtHz"),
+    Band("noise_rms", "noise_rms_v", 1.5, 1.5, scale=1e6, unit="uV"),
 )
 
 

@@ -12,6 +12,7 @@ REPORT = ROOT / "build/signoff/postamp"
 
 GAIN = Band("dc_gain", "gain_db", 5.0, 5.0, factor=False, unit="dB")
 SUPPLY = Band("supply_current", "idd_a", 1.25, 1.25, scale=1e6, unit="uA")
+NOISE = next(band for band in BANDS if band.row == "noise_density")
 
 
 def passed(band, predicted, simulated):
@@ -28,7 +29,7 @@ def test_every_band_is_narrower_than_a_factor_of_two():
             assert band.below < 6 and band.above < 6 if band.unit == "dB" else band.above < 30, band.row
 
 
-@pytest.mark.parametrize("band, predicted", [(GAIN, 120.0), (SUPPLY, 110e-6)])
+@pytest.mark.parametrize("band, predicted", [(GAIN, 120.0), (SUPPLY, 110e-6), (NOISE, 136e-9)])
 def test_just_inside_and_outside_above_and_below(band, predicted):
     low, high = limits(band, predicted)
     span = high - low

@@ -99,7 +99,7 @@ def test_committed_sizes_are_the_analysis(sized, tmp_path):
 # worst corner
 
 def figures(corner, width):
-    return sizing.Figures(corner, 0, 0, 0, 0, 0, 0, 0, 0, 0, {}, {}, width)
+    return sizing.Figures(corner, 0, 0, 0, 0, 0, 0, 0, 0, 0, {}, {}, width, 0, 0, {})
 
 
 def test_worst_is_found_first_and_last():
@@ -140,6 +140,39 @@ def test_missing_kit_parameters_fail(tmp_path):
     (tmp_path / sizing.KIT / "parameters_cap_nom.spice").write_text("* nothing here\n")
     with pytest.raises(sizing.SizingError, match="no sw_cap_mim_ca"):
         sizing.mim_constants("nom", tmp_path)
+
+
+# input noise
+
+def test_noise_groups_are_weighted_by_their_gm_over_the_pair(sized):
+    design, results = sized
+    typical = next(figures for figures in results if figures.corner == "tt")
+    gm1 = typical.poles_hz["gm1"]
+    nfet, pfet = sizing.load(sizing.TABLES, sizing.NFET), sizing.load(sizing.TABLES, sizing.PFET)
+    point = pfet.at("tt", 6, 1e-7)
+    groups = sizing.noise_groups(design, os.environ["PDK_ROOT"], gm1, (point, point, point), (2 * gm1, gm1 / 2))
+    assert [(group.name, group.weight) for group in groups] == [("pair", 2), ("top", 8.0), ("bottom", 0.5)]
+    assert [group.units for group in groups] == [16, 8, 8]
+    assert [group.flicker.device for group in groups] == [sizing.PFET, sizing.PFET, sizing.NFET]
+
+
+def test_noise_at_tt_adds_up_and_the_bottom_sinks_lead(sized):
+    _, results = sized
+    typical = next(figures for figures in results if figures.corner == "tt")
+    assert sum(typical.noise_shares.values()) == pytest.approx(1.0)
+    assert max(typical.noise_shares, key=typical.noise_shares.get) == "bottom"
+    # flicker noise dominates the band, so the rms lies well above a flat spectrum at the 1 kHz density
+    assert typical.noise_rms_v > typical.noise_density_v_rthz * math.sqrt(2000 - 1)
+
+
+def test_a_kit_without_its_transistor_models_stops_the_analysis(tmp_path):
+    kit = tmp_path / sizing.KIT
+    kit.mkdir(parents=True)
+    for cap in ("nom", "high", "low"):
+        name = f"parameters_cap_{cap}.spice"
+        (kit / name).write_text((Path(os.environ["PDK_ROOT"]) / sizing.KIT / name).read_text())
+    with pytest.raises(sizing.noise.NoiseError, match="models_fet.spice: cannot read"):
+        sizing.size(tmp_path)
 
 
 # the sinks' saturation at the folding nodes
