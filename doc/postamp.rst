@@ -255,7 +255,8 @@ The table gives the hand analysis and the simulation side by side (prediction / 
 (build/signoff/postamp/spec/values.csv) on commit 9a55e66. The offset sigma at tt is 1.89 mV predicted
 and 1.46 mV simulated (40 mismatch samples). tests/test_handfigures.py holds each simulated figure at tt
 to its band around the prediction (gain within 5 dB, UGF within a factor 1.5, phase margin within 10 deg,
-headrooms within a factor 1.8, offset within 1.5 and supply current within 1.25).
+headrooms within a factor 1.8, offset within 1.5, supply current within 1.25, and the noise figures of
+the next section within 1.5).
 
 .. list-table:: Predicted (hand analysis) and simulated (schematic) figures at 2.5 V common mode
    :header-rows: 1
@@ -327,6 +328,118 @@ With the input common mode at 0.5, 3.5 and 4.5 V (the levels rows of the same ru
 94.0 dB (ff_hot, 0.5 V), the least unity-gain frequency 1.72 MHz (ss_hot, 4.5 V), the least phase margin
 77.6 deg (ff_cold, 4.5 V), and the greatest supply current 127 uA (ff_cold, 4.5 V), where the nfet pair
 has the tail and the output current rises as the analysis predicts (121 uA).
+
+Noise
+-----
+
+The noise bench runs the unity-gain follower at 2.5 V with the load of the other benches, and ngspice's
+.noise refers the noise at OUT to the input source. It prints the density at 1 kHz (vn_1k_v_rthz) and the
+noise integrated from 1 Hz to 2 kHz on a 1 Hz grid (vn_rms_v). A second .noise run at 1 kHz writes every
+device's contribution, and benches/noise_contributions.py lists them by device in the run's post.log. The
+script fails the run when a source is negative or not a number, or when the devices do not add up to the
+total, because the kit gives a fully-on nfet_g5v0d10v5 a negative channel thermal noise and the total
+would then read low. No source was negative at any corner.
+
+.. list-table:: Input-referred noise at 2.5 V, schematic (hand analysis / simulation at tt)
+   :header-rows: 1
+
+   * - corner
+     - nV/rtHz at 1 kHz
+     - uV rms, 1 Hz to 2 kHz
+   * - tt
+     - 136.4 / 109.7
+     - 9.99 / 7.96
+   * - tt_cold
+     - 94.9
+     - 6.92
+   * - tt_hot
+     - 131.4
+     - 9.48
+   * - ss_cold
+     - 95.7
+     - 6.98
+   * - ss_hot
+     - 132.1
+     - 9.53
+   * - ff_cold
+     - 94.2
+     - 6.87
+   * - ff_hot
+     - 130.9
+     - 9.43
+
+The simulated figures are from ``signoff run signoff/postamp.toml`` on commit 7928bb9
+(build/signoff/postamp/spec/values.csv) and the hand figures from ``build/venv/bin/python
+blocks/postamp/sizing.py`` on the same commit. The noise follows the temperature, because the kit's
+flicker noise grows with kT, and hardly moves with the process corner.
+
+The rows noise_density and noise_rms record the figures as stretch rows. Their limits come from the
+receiver's budget of 150 uV rms at its output, of which R1 and R2 take about 70 uV. That leaves 8.2 uV rms
+at the input of each of the three amplifiers, since the buffers' noise reaches the output times 9 and the
+difference amplifier's times 10, or 183 nV/rtHz if the spectrum were flat. The integrated noise misses
+8.2 uV at the three hot corners (9.43 to 9.53 uV). The density passes everywhere, but flicker noise
+dominates this spectrum up to about 16 kHz, so its 1 kHz value lies below the flat-spectrum limit even
+where the integral is over budget. noise_rms is therefore the row to watch.
+
+.. list-table:: Largest contributions at 1 kHz at tt, referred to the input (post.log of the tt run above)
+   :header-rows: 1
+
+   * - device
+     - units
+     - share
+     - flicker / white (1e-16 V^2/Hz)
+   * - bottom sinks of the left branch (pa_bottom MM0)
+     - 8
+     - 44.1 %
+     - 49.7 / 3.4
+   * - bottom sinks of the right branch (pa_bottom MM1)
+     - 8
+     - 44.1 %
+     - 49.7 / 3.4
+   * - top sources of the right branch (pa_top MM2)
+     - 8
+     - 3.3 %
+     - 3.2 / 0.8
+   * - top sources of the left branch (pa_top MM1)
+     - 8
+     - 3.3 %
+     - 3.2 / 0.8
+   * - pfet pair, each side (pa_pair_p M1, M2)
+     - 16
+     - 2.5 %
+     - 2.5 / 0.5
+   * - bottom cascodes, each branch (pa_bottom MC0, MC1)
+     - 8
+     - 0.08 %
+     - 0.10 / 0.0004
+
+Every other device stays below 0.03 %, and flicker noise makes up 92 % of the density at 1 kHz. The
+bottom sinks lead because each branch's sinks have 212 uS against 119 uS for one side of the pair, so
+their gate noise power reaches the input times about 3.2, and because the nfet's NOIA is nearly nine
+times the pfet's. Longer sinks would lower it, since their input-referred flicker noise falls with the
+square of L in strong inversion, at the cost of the saturation voltage that the sizing holds to 0.25 V.
+The top mirror's reference and the tail move both branches alike and cancel at the output. The start-up
+device MSU4 sits in deep triode with its gate on NCAS. It contributes 3e-35 V^2/Hz at tt and at most
+6.5e-31 V^2/Hz (ff_hot), positive at every corner, because its noise reaches the amplifier only through
+the gate of MSU1, which is off.
+
+The hand figure sums the pfet pair, the top sources of pa_top's two outputs and the bottom sinks of
+pa_bottom, each group on both sides. A group's gate noise is the channel thermal noise 4kT gamma / gm
+with gamma of 2/3, plus the flicker noise of the kit's unified model (fnoimod = 1 in every bin of both
+devices, whose KF is 0)::
+
+    S = q^2 kT (NOIA + NOIB N + NOIC N^2) / (1e10 Cox^2 W L f^EF),  N = Cox Vdsat / 2q
+
+taycell/noise.py reads NOIA, NOIB, NOIC, EF, TOXE and EPSROX from the kit's model cards and refuses a
+device whose bins disagree. The gm and Vdsat come from the device tables at each group's current, and a
+source's gate noise counts with (gm / gm1)^2. The integrated figure is the same spectrum integrated in
+closed form. tests/test_handfigures.py holds both simulated figures at tt within a factor 1.5 of the
+prediction. The hand figure is 1.24 times the simulated density and 1.25 times the integral. A factor of
+1.20 of that is the pair's gm, which the tables give as 99.3 uS a side with the source on the well, while
+the simulated pair, whose well sits on VDD above its source, has 119.2 uS (16 units of the bench's
+gm_pair_unit_s). The unity-gain frequency misses by the same 1.20. The rest comes from the pfet's
+carrier terms and from gamma, which the kit's thermal model (tnoimod = 1) puts near 0.4 for the pair and
+near 1.4 for the sinks.
 
 Compensation halved
 -------------------
