@@ -714,10 +714,10 @@ bottom sinks lead because each branch's sinks have 212 uS against 119 uS for one
 their gate noise power reaches the input times about 3.2, and because the nfet's NOIA is nearly nine
 times the pfet's. Longer sinks would lower it, since their input-referred flicker noise falls with the
 square of L in strong inversion, at the cost of the saturation voltage that the sizing holds to 0.25 V.
-The top mirror's reference and the tail move both branches alike and cancel at the output. The start-up
-device MSU4 sits in deep triode with its gate on NCAS. It contributes 3e-35 V^2/Hz at tt and at most
-6.5e-31 V^2/Hz (ff_hot), positive at every corner, because its noise reaches the amplifier only through
-the gate of MSU1, which is off.
+The top mirror's reference and the tail move both branches alike and cancel at the output. Before the
+start-up path was removed, its device MSU4 sat in deep triode with its gate on NCAS, where the kit's
+thermal noise can turn negative. Its contribution was positive at every corner (at most 6.5e-31 V^2/Hz,
+ff_hot, on 7928bb9).
 
 The hand figure sums the pfet pair, the top sources of pa_top's two outputs and the bottom sinks of
 pa_bottom, each group on both sides. A group's gate noise is the channel thermal noise 4kT gamma / gm
