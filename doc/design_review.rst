@@ -53,8 +53,11 @@ open.
        pair_p16_gm). The post amplifier places both pairs with a current
        switch and 7 pF of compensation. Its schematic gives 2.73 MHz at tt
        and 1.89 MHz at ss_hot (unity_gain_frequency, ``signoff run
-       signoff/postamp.toml`` on commit 9a55e66). gm_variation (stretch)
-       needs the icmr bench of the next issue.
+       signoff/postamp.toml`` on commit 9a55e66). The icmr bench gives a gm
+       variation of 13.2 % to 18.3 % over the corners (``signoff sim
+       signoff/postamp.toml icmr --schematic`` on commit e1db3cb), so the
+       stretch row gm_variation misses at five corners. The causes and what
+       15 % would need are in "Post amplifier", section "Common-mode range".
    * - DR-3
      - With the zero of DR-1 in place, halving Cc moves the phase margin by
        only 11 to 13 deg. A design with 72 deg at tt keeps 60.4 deg at ff with

@@ -328,6 +328,240 @@ With the input common mode at 0.5, 3.5 and 4.5 V (the levels rows of the same ru
 77.6 deg (ff_cold, 4.5 V), and the greatest supply current 127 uA (ff_cold, 4.5 V), where the nfet pair
 has the tail and the output current rises as the analysis predicts (121 uA).
 
+Common-mode range
+-----------------
+
+The icmr bench measures the open-loop unity-gain frequency at 21 input common modes, from 0 V to 5 V in
+0.25 V steps, with the load of the openloop bench. Its servo feeds back OUT shifted by the common mode's
+distance from mid-supply (a VCVS ahead of the 1 GOhm and 1 F low-pass into INN), so OUT stays at 2.5 V at
+every point and only the input stage sees the common mode (within 12 uV of mid-supply at tt). Because Cc is
+fixed, the unity-gain frequency follows the input stage's gm, and the gm variation is 100 (largest -
+smallest) / largest unity-gain frequency of the 21 points.
+
+The same deck ramps the common mode from 0 V to 5 V at 1 V/ms with the servo closed hard (1 Ohm, 1 fF) and
+writes the current switch's drain current in 10 mV steps. We use a ramp because a DC sweep of the closed
+loop needs gmin stepping at every point in the kit's compatibility mode. An earlier draft of the deck with
+``dc Vin 0 5 0.01`` in place of the ramp took 109 s at tt against 8 s for the same draft with the ramp, and
+both put the hand-over at 3.6518 V. The switch point (switch_vcm_v) is the common mode at which MSW first
+carries half of its current at 5 V, interpolated between the two 10 mV points around the crossing. The
+switch current is read by its instance name, which works on the schematic only.
+benches/postamp_icmr_figures.py reads both files and prints the figures. It fails the run when a sweep
+misses a point, does not reach 0 V or 5 V, or lets OUT stray more than 10 mV from mid-supply.
+
+The figures below come from ``signoff sim -j 3 signoff/postamp.toml icmr --schematic`` on commit e1db3cb
+(build/signoff/postamp.sim.icmr/spec/values.csv, and the switch current at 3.5 V from each corner's
+switch.txt).
+
+.. list-table:: Gm variation and switch point, schematic
+   :header-rows: 1
+
+   * - corner
+     - gm variation %
+     - largest UGF MHz (at V)
+     - smallest UGF MHz (at V)
+     - switch point V
+     - switch at 3.5 V, % of its current at 5 V
+   * - tt
+     - 16.3
+     - 3.015 (0)
+     - 2.524 (3.5)
+     - 3.652
+     - 5.3
+   * - tt_cold
+     - 14.4
+     - 3.676 (0)
+     - 3.148 (3.5)
+     - 3.579
+     - 14.8
+   * - tt_hot
+     - 18.1
+     - 2.364 (0)
+     - 1.936 (4.0)
+     - 3.772
+     - 1.5
+   * - ss_cold
+     - 13.2
+     - 3.229 (0)
+     - 2.801 (3.25)
+     - 3.531
+     - 33.8
+   * - ss_hot
+     - 18.0
+     - 2.083 (0)
+     - 1.708 (4.0)
+     - 3.721
+     - 3.4
+   * - ff_cold
+     - 15.3
+     - 4.215 (0)
+     - 3.568 (3.5)
+     - 3.627
+     - 5.1
+   * - ff_hot
+     - 18.3
+     - 2.703 (0)
+     - 2.209 (4.25)
+     - 3.823
+     - 0.6
+
+.. list-table:: Unity-gain frequency against input common mode, schematic (same run)
+   :header-rows: 1
+
+   * - common mode V
+     - tt MHz
+     - ff_hot MHz
+   * - 0.00
+     - 3.015
+     - 2.703
+   * - 0.25
+     - 2.993
+     - 2.684
+   * - 0.50
+     - 2.971
+     - 2.664
+   * - 0.75
+     - 2.947
+     - 2.643
+   * - 1.00
+     - 2.921
+     - 2.620
+   * - 1.25
+     - 2.894
+     - 2.596
+   * - 1.50
+     - 2.865
+     - 2.570
+   * - 1.75
+     - 2.834
+     - 2.542
+   * - 2.00
+     - 2.801
+     - 2.512
+   * - 2.25
+     - 2.768
+     - 2.482
+   * - 2.50
+     - 2.732
+     - 2.450
+   * - 2.75
+     - 2.690
+     - 2.414
+   * - 3.00
+     - 2.643
+     - 2.374
+   * - 3.25
+     - 2.588
+     - 2.327
+   * - 3.50
+     - 2.524
+     - 2.270
+   * - 3.75
+     - 2.547
+     - 2.236
+   * - 4.00
+     - 2.526
+     - 2.214
+   * - 4.25
+     - 2.544
+     - 2.209
+   * - 4.50
+     - 2.561
+     - 2.221
+   * - 4.75
+     - 2.578
+     - 2.235
+   * - 5.00
+     - 2.596
+     - 2.250
+
+The stretch row gm_variation (at most 15 %) is met at tt_cold and ss_cold and missed at the other five
+corners, by up to 3.3 points at ff_hot. The sweep shows no dead zone and no collapse. The hand-over costs
+about 2 % of gm at its steepest point (tt, 3.5 V), and the output stays at mid-supply throughout. The
+variation is a slope that runs over the whole pfet range and has three causes, which
+``build/venv/bin/python studies/postamp_icmr_cause.py OUT build/signoff/postamp.sim.icmr/spec/icmr/CORNER ...``
+shows from the operating points of the same runs:
+
+- The pfet pair sits in the well on VDD. At 0 V its sources are at 1.68 V (tt), 3.3 V of reverse bias
+  to the well, which lowers its slope factor, and it runs at 24.1 S/A. At 3.25 V the sources are at
+  4.37 V and its gm/Id is 21.6 S/A, 10 % less.
+- The tail falls from 10.90 uA at 0 V to 10.46 uA at 3.25 V as MTAIL's source-drain voltage shrinks from
+  3.3 V to 0.63 V. Once the switch has the tail, it holds SP at PCAS plus its own VSG (4.70 V at tt),
+  which leaves MTAIL 0.30 V, right at its VDS,sat of 0.29 V. MTAIL is at the edge of saturation there
+  at every corner, and the tail drops to 10.14 uA, 7 % below its value at 0 V.
+- The nfet pair runs at 21.9 to 22.4 S/A from 4 V to 5 V at tt, close to the pfet pair at 2.5 V as the
+  plan sized it, but 7 % to 9 % short of the pfet pair at 0 V. Hot, it falls further behind (16.6 S/A
+  at 4 V against 19.0 S/A for the pfet pair at 0 V, ff_hot), so the smallest UGF moves to 4.0 V or
+  4.25 V.
+
+Per uS of input gm, the nfet pair's path also gives about 2 % less unity-gain frequency than the pfet
+pair's (tt, 4.0 V against 3.25 V), which we have not traced.
+
+.. list-table:: Input stage operating points, schematic (postamp_icmr_cause.py on the runs above)
+   :header-rows: 1
+
+   * - corner
+     - tail uA, 0 V / 5 V
+     - MTAIL VSD / VDS,sat at 5 V
+     - pfet gm/Id S/A, 0 V / 3.25 V
+     - nfet gm/Id S/A, 4 V / 5 V
+     - gm variation % with the pfet bulk on S
+   * - tt
+     - 10.90 / 10.14
+     - 0.302 / 0.293
+     - 24.1 / 21.6
+     - 21.9 / 22.4
+     - 7.9
+   * - tt_cold
+     - 11.01 / 10.10
+     - 0.249 / 0.248
+     - 29.1 / 26.5
+     - 28.1 / 28.7
+     - 9.3
+   * - tt_hot
+     - 10.85 / 10.18
+     - 0.368 / 0.352
+     - 19.0 / 16.9
+     - 16.6 / 16.9
+     - 7.3
+   * - ss_cold
+     - 10.99 / 10.09
+     - 0.251 / 0.250
+     - 28.9 / 26.3
+     - 28.1 / 28.7
+     - 9.6
+   * - ss_hot
+     - 10.82 / 10.17
+     - 0.371 / 0.355
+     - 18.9 / 16.9
+     - 16.6 / 16.9
+     - 7.3
+   * - ff_cold
+     - 11.03 / 10.11
+     - 0.247 / 0.246
+     - 29.3 / 26.6
+     - 28.1 / 28.7
+     - 9.0
+   * - ff_hot
+     - 10.87 / 10.19
+     - 0.364 / 0.349
+     - 19.0 / 17.0
+     - 16.6 / 16.9
+     - 7.5
+
+To meet 15 %, the largest unity-gain frequency may be at most 1.176 times the smallest. At ff_hot that
+needs the largest (0 V) 3.9 % lower or the smallest 4.0 % higher, at tt_hot and ss_hot 3.5 % to 3.8 %, at
+tt 1.5 % and at ff_cold 0.4 %. The study also runs the icmr bench on a copy of the netlist with the
+pfet pair's bulk tied to its source, as the gallery's ``body = "source"`` pair draws it (last column).
+That removes the first cause and gives 7.3 % to 9.6 % at every corner, with the largest UGF moving to
+5 V and the switch point 0.09 V to 0.14 V higher. The schematic leaves out the capacitance of that well
+on SP. The circuit and its sizes are unchanged here.
+
+"taycell architecture" (section "The post amplifier") places the switch reference about 1.5 V below VDD
+and gives no tolerance. The switch point lies 1.18 V to 1.47 V below VDD over the corners, so
+switch_vcm_v is printed and has no row. Note that the 3.5 V point of the levels rows catches the
+transition only at tt and the cold corners, where the switch carries 5 % to 34 % of its current at 5 V.
+At the hot corners it carries at most 3.4 %, so that point still measures the pfet pair alone.
+
 Compensation halved
 -------------------
 
