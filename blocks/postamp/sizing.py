@@ -35,7 +35,7 @@ NOISE_SPOT_HZ = 1e3
 NOISE_BAND_HZ = (1.0, 2e3)
 
 # budget at tt
-BUDGET = dict(bias=20e-6, tail=10e-6, summing=40e-6, output=40e-6)
+BUDGET = dict(bias=20e-6, tail=12.5e-6, summing=40e-6, output=40e-6)
 OFFSET_BUDGET = 2e-3
 PM_TARGET = 65.0
 
@@ -77,7 +77,7 @@ class Design:
     """Every size that the analysis chooses or takes as given."""
 
     pair_n: dict = field(default_factory=lambda: dict(w=20, l=2, units=8))
-    pair_p: dict = field(default_factory=lambda: dict(w=20, l=1, units=16))
+    pair_p: dict = field(default_factory=lambda: dict(w=20, l=1, units=16, body="source"))
     top: dict = field(default_factory=lambda: dict(w=8, l=6, cascode_w=8, cascode_l=1, ratio=[1, 4, 4], units=2))
     bottom: dict = field(default_factory=lambda: dict(w=8, l=6, cascode_w=8, cascode_l=1, ratio=[1, 1], units=4))
     compensation: dict = field(default_factory=lambda: dict(w=14.6, l=14.6, rows=2, units=8))
@@ -100,7 +100,7 @@ def plain_devices(output_units, source_units=1):
         "MSM1": Unit(n, 4, 4, 4, 1.0),
         "MSM2": Unit(n, 4, 4, 4, 4.0),
         # pfet sources on the gate of the top mirror, 2.5 uA a unit
-        "MTAIL": Unit(p, 8, 6, 4 * s, 4.2),
+        "MTAIL": Unit(p, 8, 6, 5 * s, 4.2),
         "MPNC": Unit(p, 8, 6, s, 4.0),
         "MPNAB": Unit(p, 8, 6, s, 3.5),
         # cascode bias diodes
@@ -485,7 +485,8 @@ def sizes_text(design):
              "[[cell]]", 'name = "pa_pair_n"', 'primitive = "pair"', f'device = "{NFET}"',
              f"w = {design.pair_n['w']}", f"l = {design.pair_n['l']}", f"units = {design.pair_n['units']}", "",
              "[[cell]]", 'name = "pa_pair_p"', 'primitive = "pair"', f'device = "{PFET}"',
-             f"w = {design.pair_p['w']}", f"l = {design.pair_p['l']}", f"units = {design.pair_p['units']}", ""]
+             f"w = {design.pair_p['w']}", f"l = {design.pair_p['l']}", f"units = {design.pair_p['units']}",
+             f"body = \"{design.pair_p['body']}\"", ""]
     for name, device, mirror in (("pa_top", PFET, design.top), ("pa_bottom", NFET, design.bottom)):
         lines += ["[[cell]]", f'name = "{name}"', 'primitive = "mirror"', f'device = "{device}"',
                   f"w = {mirror['w']}", f"l = {mirror['l']}", f"cascode_w = {mirror['cascode_w']}",
