@@ -2,7 +2,7 @@ Post amplifier
 ==============
 
 The post amplifier is the rail-to-rail operational amplifier of the receiver paper (section 4.2), built for
-5 V from taycell primitives. It takes a 5 uA bias current, draws about 110 uA at tt and drives 100 kOhm in
+5 V from taycell primitives. It takes a 5 uA bias current, draws about 116 uA at tt and drives 100 kOhm in
 parallel with 20 pF to within a few millivolts of either rail. This page describes the schematic. The
 layout follows in a later issue, so every figure here is a schematic figure.
 
@@ -10,23 +10,25 @@ Circuit
 -------
 
 The input stage is a complementary pair: an nfet pair (pa_pair_n, 8 units of 20/2 um a side) and a pfet
-pair (pa_pair_p, 16 units of 20/1 um a side), both in weak inversion. One 10 uA tail (MTAIL, four 8/6 um
-units on the gate of the top mirror) feeds the pfet pair. The current switch MSW, whose gate sits on the
-top cascode bias PCAS (1.40 to 1.62 V below VDD over the corners, pcas_below_vdd_v of the supply bench),
-takes the tail as the common mode
-rises past about 3.6 V and steers it through the 1:1 mirror MSM1 and MSM2 into the nfet pair. At tt the
-switch carries 0.5 uA of the 10 uA at 3.5 V, 7.2 uA at 3.7 V and all of it from 3.9 V
-(``signoff sim signoff/postamp.toml supply --corner tt --schematic --at vcm=3.0,3.5,3.7,3.9,4.1,4.3``),
-so the 3.5 V level sits at the start of the transition. Near mid-supply only the pfet
-pair is active, and at 4.5 V only the nfet pair, so the gm is that of one pair at 5 uA a side.
+pair (pa_pair_p, 16 units of 20/1 um a side), both in weak inversion. The pfet pair sits in a well of its
+own tied to its source SP (``body = "source"``), so its gm does not change with the common mode through the
+body effect. One 12.5 uA tail (MTAIL, five 8/6 um units on the gate of the top mirror) feeds the pfet pair.
+The current switch MSW, whose gate sits on the top cascode bias PCAS (1.40 to 1.62 V below VDD over the
+corners, pcas_below_vdd_v of the supply bench), takes the tail as the common mode rises past about 3.7 V
+and steers it through the 1:1 mirror MSM1 and MSM2 into the nfet pair. At tt the switch carries 0.02 uA of
+the tail at 3.5 V, 2.8 uA at 3.7 V and 11.8 uA at 3.9 V, and its half-way point lies between 3.62 V (ss_cold)
+and 3.96 V (ff_hot) (switch.txt and switch_vcm_v of the icmr bench, ``signoff run signoff/postamp.toml`` on
+4e9ed51). The levels rows therefore run at 3.5, 3.75 and 4.0 V as well as at 0.5 and 4.5 V. Near
+mid-supply only the pfet pair is active, and at 4.5 V only the nfet pair, so the gm is that of one pair at
+6.25 uA a side.
 
 The pairs fold into a cascoded summing circuit made of two cascode mirrors whose mirror-to-cascode nodes
 are ports (``nodes = "ports"``):
 
 - pa_top, a pfet mirror 1:4:4 of 8/6 um units under 8/1 um cascodes, whose outputs are the two 20 uA top
   sources. The nfet pair's drains fold into its nodes X1 and X2 (FTL, FTR).
-- pa_bottom, a 1:1 nfet mirror of four 8/6 um units a branch under 8/1 um cascodes, whose reference is the
-  left branch. The pfet pair's drains fold into X0 and X1 (FBL, FBR), so each sink carries up to 25 uA.
+- pa_bottom, a 1:1 nfet mirror of eight 8/6 um units a branch under 8/1 um cascodes, whose reference is the
+  left branch. The pfet pair's drains fold into X0 and X1 (FBL, FBR), so each sink carries up to 26 uA.
   The mirror turns the left branch into the right one, which gives the single-ended output.
 
 The right branch ends in the two output gates GP and GN, with the floating class-AB control between them:
@@ -51,7 +53,7 @@ stack (MPNAB). PCAS and NCAS come from long diodes (MPC 2/4 um, MNC 1/4 um) that
 0.3 V from VDD and the bottom mirror about 0.3 V from VSS, which keeps every cascode in saturation at every
 corner with the output gates one VGS from their rails. The supply bench prints the right folding nodes'
 distance from their rails (fold_top_v 0.27 to 0.40 V, fold_bottom_v 0.29 to 0.44 V over the corners at
-2.5 V, ``signoff sim signoff/postamp.toml supply --schematic``).
+2.5 V, supply bench of ``signoff run signoff/postamp.toml`` on 4e9ed51).
 
 Every branch of the bias network is a mirror of IBIAS, and PCAS takes its current from IBIAS directly, so
 the bias has no state of zero current while IBIAS flows, and the block needs no start-up path. The first
@@ -91,8 +93,8 @@ Sizing
 
 blocks/postamp/sizing.py is the hand analysis. It reads the device tables of blocks/devices (gm/Id,
 intrinsic gain, VDS,sat and Cgg of both 5 V devices at L of 0.5 to 6 um and at the seven corners, and the
-kit's Pelgrom coefficients) and the MIM constants of the kit, and sizes the block from the budget of 110 uA
-at tt (bias 20, tail 10, summing 40, output 40). It chooses three things:
+kit's Pelgrom coefficients) and the MIM constants of the kit, and sizes the block from the budget of
+112.5 uA at tt (bias 20, tail 12.5, summing 40, output 40). It chooses three things:
 
 - the output units, as many as the supply budget allows at one 2.5 uA stack unit each (13),
 - the source units of the summing mirrors, the fewest whose offset shares keep the total at tt within
@@ -102,7 +104,7 @@ at tt (bias 20, tail 10, summing 40, output 40). It chooses three things:
 - nothing about Cc, which stays at two capacitors of 8 units of 14.6 um (3.48 pF each at tt).
 
 It refuses a budget whose supply current passes the supply row at any corner or at the 4.5 V common mode
-(where the output current rises with the ratio of the branch currents, 20 to 15 uA), a worst-corner phase
+(where the output current rises with the ratio of the branch currents, 20 to 13.75 uA), a worst-corner phase
 margin under 65 deg, and every pfet that can see more than 1 V with L between 1 and 4 um. It writes
 blocks/postamp/sizes.toml, which the gallery includes and which make regenerates whenever the analysis
 changes, so the schematic now and the layout later read the same sizes.
@@ -117,9 +119,9 @@ the unity-gain frequency. Reading them as two real poles would cost about 9 deg.
 tests/test_sizing.py runs the same small-signal values as a linear circuit in ngspice and holds the
 analysis to its AC phase margin within 2 deg at tt.
 
-The offset counts the pfet pair (0.95 mV), the top sources at 20 uA (1.04 mV) and the bottom sinks at
-25 uA (1.27 mV), each source pair as its current-matching sigma times its current over the pair's gm,
-1.89 mV in all. The headroom is the triode resistance of the output device at full gate drive (the gate
+The offset counts the pfet pair (0.95 mV), the top sources at 20 uA (0.83 mV) and the bottom sinks at
+26.25 uA (1.05 mV), each source pair as its current-matching sigma times its current over the pair's gm,
+1.64 mV in all. The headroom is the triode resistance of the output device at full gate drive (the gate
 within 0.5 V of the far rail) times the load current at the edge (25.9 uA with the feedback resistor). The
 output pfet of 130 um gives 3.5 mV at tt, and the high headroom would pass 0.15 V below 4.73 um at ff_hot,
 27 times smaller.
@@ -158,7 +160,7 @@ output pfet of 130 um gives 3.5 mV at tt, and the high headroom would pass 0.15 
    * - MTAIL
      - pfet
      - 8/6
-     - 4
+     - 5
    * - MPNC
      - pfet
      - 8/6
@@ -220,7 +222,8 @@ output pfet of 130 um gives 3.5 mV at tt, and the high headroom would pass 0.15 
      - 4/1
      - 13
 
-The placed cells are pa_pair_n and pa_pair_p (the gallery's tc_pair_n8 and tc_pair_p16 sizes), pa_top
+The placed cells are pa_pair_n and pa_pair_p (the sizes of the gallery's tc_pair_n8 and tc_pair_p16, and
+pa_pair_p in a well of its own on its source), pa_top
 (pfet 1:4:4, 8/6 um under 8/1 um, two units a step), pa_bottom (nfet 1:1, 8/6 um under 8/1 um, eight
 units a branch) and pa_comp (two capacitors of eight 14.6 um units in two rows). All five are gallery
 cells, signed off in signoff/primitives.toml.
@@ -242,8 +245,8 @@ branch or a collapsed cascode shows.
 
 The table gives the hand analysis and the simulation side by side (prediction / simulation), from
 ``build/venv/bin/python blocks/postamp/sizing.py`` and ``signoff run signoff/postamp.toml``
-(build/signoff/postamp/spec/values.csv) on commit 9a55e66. The offset sigma at tt is 1.89 mV predicted
-and 1.46 mV simulated (40 mismatch samples). tests/test_handfigures.py holds each simulated figure at tt
+(build/signoff/postamp/spec/values.csv) on commit 4e9ed51. The offset sigma at tt is 1.64 mV predicted
+and 1.51 mV simulated (40 mismatch samples). tests/test_handfigures.py holds each simulated figure at tt
 to its band around the prediction (gain within 5 dB, UGF within a factor 1.5, phase margin within 10 deg,
 headrooms within a factor 1.8, offset within 1.5, supply current within 1.25, and the noise figures of
 the next section within 1.5).
@@ -259,65 +262,67 @@ the next section within 1.5).
      - low mV
      - IDD uA
    * - tt
-     - 122.0 / 120.2
-     - 2.27 / 2.73
-     - 84.8 / 82.3
+     - 123.1 / 119.4
+     - 2.82 / 3.02
+     - 83.6 / 81.7
      - 3.5 / 2.3
      - 3.1 / 1.8
-     - 108.8 / 115.0
+     - 109.7 / 115.7
    * - tt_cold
-     - 125.9 / 112.3
-     - 2.85 / 3.36
-     - 84.7 / 82.2
+     - 127.0 / 112.9
+     - 3.53 / 3.79
+     - 83.5 / 81.5
      - 2.5 / 1.8
      - 2.3 / 1.5
-     - 109.3 / 115.6
+     - 109.5 / 115.7
    * - tt_hot
-     - 116.8 / 105.3
-     - 1.73 / 2.14
-     - 85.0 / 82.1
-     - 5.4 / 3.7
-     - 4.9 / 2.8
-     - 108.6 / 115.2
-   * - ss_cold
-     - 126.2 / 110.7
-     - 2.52 / 2.95
-     - 85.4 / 83.5
-     - 2.4 / 1.9
-     - 2.3 / 1.6
-     - 109.0 / 114.7
-   * - ss_hot
-     - 117.0 / 115.6
-     - 1.54 / 1.89
-     - 85.6 / 83.3
-     - 5.4 / 3.7
-     - 4.9 / 2.9
-     - 108.3 / 114.4
-   * - ff_cold
-     - 125.6 / 115.6
-     - 3.24 / 3.85
-     - 83.8 / 80.6
-     - 2.5 / 1.8
-     - 2.3 / 1.5
-     - 109.6 / 116.6
-   * - ff_hot
-     - 116.4 / 99.4
-     - 1.97 / 2.45
-     - 84.2 / 80.5
-     - 5.5 / 3.7
+     - 117.8 / 106.8
+     - 2.16 / 2.32
+     - 83.8 / 81.6
+     - 5.4 / 3.6
      - 4.9 / 2.7
-     - 108.9 / 116.1
-
+     - 110.0 / 116.3
+   * - ss_cold
+     - 127.3 / 111.5
+     - 3.12 / 3.34
+     - 84.3 / 82.9
+     - 2.4 / 1.9
+     - 2.3 / 1.4
+     - 109.3 / 115.0
+   * - ss_hot
+     - 118.1 / 118.9
+     - 1.91 / 2.05
+     - 84.6 / 82.9
+     - 5.4 / 3.6
+     - 4.9 / 2.8
+     - 109.7 / 115.6
+   * - ff_cold
+     - 126.7 / 115.9
+     - 4.02 / 4.32
+     - 82.5 / 79.7
+     - 2.5 / 1.8
+     - 2.3 / 1.3
+     - 109.8 / 116.4
+   * - ff_hot
+     - 117.5 / 100.6
+     - 2.46 / 2.65
+     - 82.9 / 79.9
+     - 5.5 / 3.6
+     - 4.9 / 2.6
+     - 110.3 / 117.0
 
 The analysis holds the figures at tt. Away from tt it misses the gain by up to 17 dB (ff_hot), because the
 tables give the intrinsic gain at 1 V across the device and the summing mirrors run with 0.3 V to 0.5 V
-across them, where the output resistance falls off hot. The simulated gain stays above 99 dB at every
-corner.
+across them, where the output resistance falls off hot. The simulated gain stays above 100 dB at every
+corner. Its agreement at tt leans on the kit's impact ionization in MA2, which lifts the simulated gain by
+about 16 dB there (section Edge gain, CMRR and PSRR), so the gain band of the hand-figure test is met
+partly for a reason that the analysis does not model.
 
-With the input common mode at 0.5, 3.5 and 4.5 V (the levels rows of the same run) the least gain is
-94.0 dB (ff_hot, 0.5 V), the least unity-gain frequency 1.72 MHz (ss_hot, 4.5 V), the least phase margin
-77.6 deg (ff_cold, 4.5 V), and the greatest supply current 127 uA (ff_cold, 4.5 V), where the nfet pair
-has the tail and the output current rises as the analysis predicts (121 uA).
+With the input common mode at 0.5, 3.5, 3.75, 4.0 and 4.5 V (the levels rows of the same run) the least
+gain is 94.9 dB (ff_hot, 0.5 V), the least unity-gain frequency 2.01 MHz (ss_hot, 3.5 V), the least phase
+margin 73.2 deg (ff_cold, 3.75 V, in the switch's transition), and the greatest supply current 130 uA
+(ff_hot, 4.5 V), where the nfet pair has the tail and the output current rises as the analysis predicts
+(127 uA).
 
 Edge gain, CMRR and PSRR
 ------------------------
