@@ -979,51 +979,84 @@ At the hot corners it carries at most 3.4 %, so that point still measures the pf
 Compensation halved
 -------------------
 
-loopgain was run once outside CI on the schematic with 4 units a capacitor (a clone of commit 2cab281
-with tests/faults/halved_compensation.patch applied, ``make build``, then
-``signoff sim signoff/postamp.toml loopgain --corner tt --schematic`` and the same at ff_cold, tt_cold,
-ss_cold and ff_hot). The analysis predicts 78.1 deg at tt and 75.7 deg at ff_cold, its worst corner, with
-Cc/2.
+loopgain was run once outside CI on the schematic with 4 units a capacitor (a clone of commit 4e9ed51 with
+tests/faults/halved_compensation.patch applied, ``make build``, then ``signoff sim signoff/postamp.toml
+loopgain --schematic --at vcm=0.5,2.5,3.5,3.75,4.0,4.5``). The analysis predicts 75.4 deg at tt and
+72.6 deg at ff_cold, its worst corner, with Cc/2 at 2.5 V.
 
-.. list-table:: Phase margin with Cc/2, schematic
+.. list-table:: Phase margin in degrees with Cc/2, schematic
    :header-rows: 1
 
    * - corner
      - 2.5 V
      - 0.5 V
      - 3.5 V
+     - 3.75 V
+     - 4 V
      - 4.5 V
    * - tt
-     - 70.5
-     - 69.8
-     - 67.9
-     - 67.8
-   * - ff_cold
-     - 65.7
-     - 65.4
-     - 63.0
+     - 68.7
+     - 68.8
+     - 66.8
+     - 60.0
      - 62.7
+     - 62.8
    * - tt_cold
-     - 69.8
-     - 69.6
-     - 66.6
-     - 66.5
+     - 67.7
+     - 68.0
+     - 64.9
+     - 59.0
+     - 61.6
+     - 61.2
+   * - tt_hot
+     - 68.9
+     - 69.1
+     - 68.7
+     - 66.0
+     - 61.0
+     - 64.2
+   * - ss_cold
+     - 71.3
+     - 71.6
+     - 68.2
+     - 64.3
+     - 65.4
+     - 65.0
+   * - ss_hot
+     - 72.2
+     - 72.4
+     - 71.7
+     - 68.5
+     - 65.7
+     - 67.6
+   * - ff_cold
+     - 63.2
+     - 63.5
+     - 60.7
+     - 52.8
+     - 56.9
+     - 56.5
    * - ff_hot
-     - 66.2
-     - 65.5
-     - 65.6
-     - 65.3
+     - 64.6
+     - 64.9
+     - 64.6
+     - 61.8
+     - 55.6
+     - 59.8
 
-The least is 62.7 deg (ff_cold, 4.5 V), above the 60 deg row, and the halved_compensation fault of
-signoff/postamp.toml, which runs the phase_margin row, passes at every corner with the same figures. The
-fault is therefore a listed miss in signoff/pending. The second and third poles move with Cc, which is the
-case of BR-1, and Cc is not trimmed to make the fault fail. The analysis is 8 to 10 deg optimistic at Cc/2
-and 2 to 4 deg at Cc. We have not traced which pole it leaves out.
+At 2.5 V the least is 63.2 deg (ff_cold), above the 60 deg row, so the halved_compensation fault of
+signoff/postamp.toml, which runs the phase_margin row, passes at every corner with these figures and stays
+a listed miss in signoff/pending. The second and third poles move with Cc, which is the case of BR-1, and
+Cc is not trimmed to make it fail. In the switch's transition the margin falls further, to 52.8 deg at
+ff_cold and 3.75 V, and the levels_pm row fails at six points. The fault halved_compensation_levels plants
+the same patch and runs levels_pm, which catches it. The analysis is 5.6 to 9.4 deg optimistic at Cc/2 at
+2.5 V and 1.4 to 3.0 deg at Cc. We have not traced which pole it leaves out.
 
 The output pfet faults shrink MOP in the sizing. At 2 um (65 times smaller, past the 4.73 um that the
 analysis prints) the high headroom is 0.198 V at ss_hot and 0.150 V at tt, and the fault is caught, as it
-is at 1.3 um (100 times, 0.299 V at ss_hot). Ten times smaller (13 um) reaches 32 mV from VDD at ss_hot,
-so that shrink is a listed miss.
+is at 1.3 um (100 times, 0.299 V at ss_hot). Ten times smaller (13 um) reaches 30 mV from VDD at ss_hot,
+so that shrink is a listed miss (figures of the fault runs of ``signoff run signoff/postamp.toml`` on
+4e9ed51).
 
 Start-up
 --------
