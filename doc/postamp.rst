@@ -1072,7 +1072,7 @@ startup_supply (10 %) hold all four cases at every corner. The bench integrates 
 with the trapezoidal rule the settled supply current alternated from one time step to the next by up to
 27 % (ss_cold, bias after a 10 us ramp), which the mean of two steps showed to be numerical.
 
-.. list-table:: Start-up, worst of the four cases (signoff run signoff/postamp.toml on e3a56a3)
+.. list-table:: Start-up, worst of the four cases (signoff run signoff/postamp.toml on 4e9ed51)
    :header-rows: 1
 
    * - corner
@@ -1080,29 +1080,29 @@ with the trapezoidal rule the settled supply current alternated from one time st
      - supply error %
    * - tt
      - 0.001
-     - 0.0014
+     - 0.0013
    * - tt_cold
      - 0.012
      - 0.0015
    * - tt_hot
-     - 0.055
-     - 0.0003
+     - 0.047
+     - 0.0013
    * - ss_cold
      - 0.014
-     - 0.0016
+     - 0.0015
    * - ss_hot
-     - 0.028
-     - 0.0001
+     - 0.023
+     - 0.0012
    * - ff_cold
-     - 0.008
+     - 0.009
      - 0.0014
    * - ff_hot
-     - 0.090
-     - 0.0002
+     - 0.079
+     - 0.0013
 
 The output error is the follower's offset at the corner and is the same in all four cases. Read 10 us
-after the supply and the bias current are up in place of 20 us, every case is still within 0.0014 % of the
-settled current (each run's deck run once more by ngspice with the shorter wait).
+after the supply and the bias current are up in place of 20 us, every case was still within 0.0014 % of
+the settled current on e3a56a3 (each run's deck run once more by ngspice with the shorter wait).
 
 The first schematic had a start-up path: MSU2 and MSU3 (two 0.42/20 um pfets) pulled a node high until
 NCAS came up and MSU4 pulled it down, and meanwhile MSU1 pulled PCAS towards VSS. The bench was run on it
@@ -1119,8 +1119,9 @@ ibias_first=1,0`` on the schematic of 2bf7033, then ngspice on each run's deck).
 4. With VDD up and the bias current not yet there, the path held PCAS at 0.27 V and drew 97 uA
    (ss_cold). A receiver whose reference current is off would draw that in each amplifier.
 
-The start-up path was therefore removed from the sizing and the schematic. That takes 2.1 uA off the supply
-current (112.9 uA at tt), and the startup rows still hold at every corner in all four cases (the table
+The start-up path was therefore removed from the sizing and the schematic. That took 2.1 uA off the supply
+current (112.9 uA at tt on e3a56a3), and the startup rows held at every corner in all four cases. They
+hold again on the present design with its 12.5 uA tail and the pfet pair on its own well (the table
 above). tests/test_startup_bench.py runs the deck on a stand-in that is live in the operating point and
 dead in the transient. It reads 2.5 V and 95 %, so a bench that never leaves zero cannot pass. The same test
 moves the stand-in's output and current just inside and just past each limit, in both directions.
