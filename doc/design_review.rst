@@ -34,9 +34,9 @@ open.
      - The post amplifier compensates into the summing cascodes' sources
        (doc/postamp.rst), and sizing.py predicts UGF and phase margin at every
        corner with the output gates, the folding nodes and the load in its
-       pole model. In ``signoff run signoff/postamp.toml`` on commit 9a55e66
-       the schematic holds unity_gain_frequency (1.89 MHz least, ss_hot) and
-       phase_margin (80.5 deg least, ff_hot) at all seven corners, and
+       pole model. In ``signoff run signoff/postamp.toml`` on commit 4e9ed51
+       the schematic holds unity_gain_frequency (2.05 MHz least, ss_hot) and
+       phase_margin (79.7 deg least, ff_cold) at all seven corners, and
        tests/test_handfigures.py holds the tt figures to the prediction. The
        rows on the extracted block wait for the layout (``postamp:spec:*``).
    * - DR-2
@@ -51,13 +51,15 @@ open.
      - The gallery benches of tc_pair_n8 and tc_pair_p16 measure the gm of one
        side at 5 uA on the extracted pairs at all seven corners (pair_n8_gm,
        pair_p16_gm). The post amplifier places both pairs with a current
-       switch and 7 pF of compensation. Its schematic gives 2.73 MHz at tt
-       and 1.89 MHz at ss_hot (unity_gain_frequency, ``signoff run
-       signoff/postamp.toml`` on commit 9a55e66). The icmr bench gives a gm
-       variation of 13.2 % to 18.3 % over the corners (``signoff sim
-       signoff/postamp.toml icmr --schematic`` on commit e1db3cb), so the
-       stretch row gm_variation misses at five corners. The causes and what
-       15 % would need are in "Post amplifier", section "Common-mode range".
+       switch and 7 pF of compensation. With the pfet pair on a well of its
+       own and a 12.5 uA tail its schematic gives 3.02 MHz at tt and
+       2.05 MHz at ss_hot (unity_gain_frequency, ``signoff run
+       signoff/postamp.toml`` on commit 4e9ed51). The icmr bench gave a gm
+       variation of 13.2 % to 18.3 % with the pair's well on VDD (commit
+       e1db3cb), mostly from the pair's body effect. With the well on the
+       pair's source it gives 6.0 % to 8.3 %, and the stretch row
+       gm_variation is met at every corner (same run on 4e9ed51; "Post
+       amplifier", section "Common-mode range").
    * - DR-3
      - With the zero of DR-1 in place, halving Cc moves the phase margin by
        only 11 to 13 deg. A design with 72 deg at tt keeps 60.4 deg at ff with
@@ -69,10 +71,12 @@ open.
        miss in signoff/pending. Cc is never trimmed to make it fail.
      - sizing.py prints the margin at Cc and at Cc/2 at every corner. The
        fault halved_compensation of signoff/postamp.toml halves the units in
-       the sizing and runs loopgain on the schematic. It keeps 70.5 deg at tt
-       and 65.7 deg at ff_cold (commit 9a55e66), so it is a listed miss in
-       signoff/pending (``postamp:faults:halved_compensation``), as BR-1
-       foresaw.
+       the sizing and runs loopgain on the schematic. It keeps 68.7 deg at tt
+       and 63.2 deg at ff_cold at 2.5 V (commit 4e9ed51), so it is a listed
+       miss in signoff/pending (``postamp:faults:halved_compensation``), as
+       BR-1 foresaw. The same patch judged by levels_pm
+       (halved_compensation_levels) is caught, at 52.8 deg (ff_cold, 3.75 V,
+       in the current switch's transition).
    * - DR-4
      - At the swing edge the output pfet runs in triode with about 4 V of gate
        drive. A device of W/L near 2 already sources the 26 uA needed at
@@ -91,9 +95,16 @@ open.
        pfet width at which swing_high reaches 0.15 V. The fault
        shrunk_output_pfet (2 um, 65 times) fails swing_high at 0.198 V
        (ss_hot), and shrunk_output_pfet_100 at 0.299 V. The ten times shrink
-       reaches 32 mV and is a listed miss
-       (``postamp:faults:shrunk_output_pfet_10``). The edgegain bench is not
-       built yet and comes with the next issue.
+       reaches 30 mV and is a listed miss
+       (``postamp:faults:shrunk_output_pfet_10``). The edgegain bench holds
+       OUT 0.15 V from each rail with a shifted servo. The stretch rows
+       gain_at_high_edge and gain_at_low_edge are met at the cold corners and
+       at tt. The high edge misses at the three hot corners, by up to 2.4 dB
+       (77.6 dB, ff_hot), and the low edge at tt_hot and ff_hot, by up to
+       5.0 dB (75.0 dB, ff_hot; ``signoff run signoff/postamp.toml`` on
+       commit 4e9ed51). The output device in its
+       linear region loses half its gm/gds hot ("Post amplifier", section
+       "Edge gain, CMRR and PSRR").
    * - DR-5
      - A 900 um square diode_pw2nd_05v5 leaks 5.7 uA at 125 C and has 564 pF
        at 2.5 V (simulated). With 1.25 MOhm, PD falls to the rail when hot and
@@ -146,9 +157,15 @@ open.
      - The hand noise figure includes the diode capacitance at its bias, R1,
        R2, the gain resistors and each amplifier's input noise from a
        ``.noise`` run of the amplifier alone.
-     - Not built yet. The hand-figure test of vn_rms_v against the receiver's
-       sign-off report comes with the receiver, which ``receiver:*`` keeps
-       open.
+     - The amplifier's part is built. The noise bench runs ``.noise`` on the
+       follower alone and gives 7.46 uV rms from 1 Hz to 2 kHz at tt and at
+       most 9.07 uV (ff_hot), against 8.2 uV that the receiver's budget leaves
+       each amplifier (stretch row noise_rms, ``signoff run
+       signoff/postamp.toml`` on commit 4e9ed51). tests/test_handfigures.py
+       holds the density and the integral at tt within a factor 1.5 of the
+       hand figure from the devices' gm and the kit's flicker parameters. The
+       receiver's hand figure and its test of vn_rms_v come with the
+       receiver, which ``receiver:*`` keeps open.
    * - DR-9
      - Seven corners, a 21-point common-mode sweep, 40 Monte Carlo samples,
        four faults with rebuild and re-extraction and a gallery of about 20
@@ -207,11 +224,13 @@ open.
        project's own rows with the specification's limits of dc_gain,
        unity_gain_frequency and phase_margin.
      - The rows levels_gain, levels_ugf, levels_pm and levels_supply of
-       signoff/postamp.toml run openloop, loopgain and supply at 0.5, 3.5 and
-       4.5 V at every corner on the schematic. On commit 9a55e66 the least
-       gain is 94.0 dB (ff_hot, 0.5 V), the least UGF 1.72 MHz (ss_hot,
-       4.5 V), the least margin 77.6 deg (ff_cold, 4.5 V) and the greatest
-       supply current 127 uA (ff_cold, 4.5 V).
+       signoff/postamp.toml run openloop, loopgain and supply at 0.5, 3.5,
+       3.75, 4.0 and 4.5 V at every corner on the schematic. The icmr bench
+       puts the switch's half-way point at 3.62 to 3.96 V over the corners,
+       so 3.75 V and 4.0 V were added to keep the transition covered when hot.
+       On commit 4e9ed51 the least gain is 94.9 dB (ff_hot, 0.5 V), the least
+       UGF 2.01 MHz (ss_hot, 3.5 V), the least margin 73.2 deg (ff_cold,
+       3.75 V) and the greatest supply current 130 uA (ff_hot, 4.5 V).
    * - LR-2
      - The start-up path is never tested, because every bench starts from a
        solved operating point. A weak or miswired start-up device would leave
@@ -223,8 +242,8 @@ open.
        at every corner.
      - The startup bench runs all four cases at every corner on the schematic,
        and the rows startup_output (10 mV) and startup_supply (10 %) hold:
-       0.09 mV and 0.0016 % at worst (``signoff run signoff/postamp.toml``
-       on e3a56a3). The bench showed that the start-up path was redundant,
+       0.08 mV and 0.0015 % at worst (``signoff run signoff/postamp.toml``
+       on 4e9ed51). The bench showed that the start-up path was redundant,
        because every bias branch is a mirror of IBIAS. With it held off every
        case settled the same, and it drew 97 uA with the bias current absent,
        so it was removed (Post amplifier, section Start-up).
@@ -329,10 +348,12 @@ Review of the block plan
      - sizing.py takes p2 and p3 as the roots of one quadratic, which here
        form a complex pair near 45 MHz. tests/test_sizing.py holds the
        analysis to an ngspice AC run of the same small-signal circuit within
-       2 deg (85.9 deg predicted at tt). The schematic gives 80.5 to 83.5 deg
-       at Cc and 65.7 to 73.4 deg at Cc/2 (the halved_compensation fault of
-       ``signoff run signoff/postamp.toml``, commit 9a55e66), so the fault is
-       listed in signoff/pending with the margin reached.
+       2 deg (85.9 deg predicted at tt). The schematic gives 79.7 to 82.9 deg
+       at Cc and 63.2 to 72.2 deg at Cc/2 at 2.5 V (the halved_compensation
+       fault of ``signoff run signoff/postamp.toml``, commit 4e9ed51), so the
+       fault is listed in signoff/pending with the margin reached. In the
+       switch's transition the margin at Cc/2 falls to 52.8 deg, and the
+       levels_pm row catches it (halved_compensation_levels).
    * - BR-2
      - Both capacitors feed right-hand nodes, so the block's left and right
        folding nodes cannot balance, and the two cascode sources sit in
@@ -350,10 +371,10 @@ Review of the block plan
        current over gm, the sources are sized at their own currents, and the
        levels rows hold the supply current at 0.5, 3.5 and 4.5 V.
      - sizing.py sizes pa_top (8/6 um, 8 units an output) and pa_bottom (8/6
-       um, 8 units a branch) to 1.04 and 1.27 mV, 1.89 mV with the pair. The
-       offset_sigma row gives 1.46 mV at tt over 40 samples on the schematic,
-       and levels_supply 127 uA at most (ff_cold, 4.5 V), both in
-       ``signoff run signoff/postamp.toml`` on commit 9a55e66.
+       um, 8 units a branch) to 0.83 and 1.05 mV, 1.64 mV with the pair (tail
+       12.5 uA). The offset_sigma row gives 1.51 mV at tt over 40 samples on
+       the schematic, and levels_supply 130 uA at most (ff_hot, 4.5 V), both
+       in ``signoff run signoff/postamp.toml`` on commit 4e9ed51.
    * - BR-4
      - tc_cap_comp takes 14,832 um2, so the block comes to about 43,000 um2.
      - low
