@@ -529,6 +529,88 @@ the build and the library code, gave the cases below.
        (``rebuilt`` of ``signoff run signoff/primitives.toml``), and they sign
        off as before.
 
+Findings on the post amplifier's benches
+----------------------------------------
+
+The startup, edgegain, icmr, cmrr, psrr and noise benches, run on the schematic at every corner, gave the
+cases below. Figures name their run. The post amplifier's page has the tables behind them.
+
+.. list-table:: Findings on the post amplifier's benches
+   :header-rows: 1
+   :widths: 14 26 6 26 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PB-1 redundant start-up
+     - The start-up path (MSU1 to MSU4) never acted: with MSU1's gate tied
+       to VSS the follower started in all four ramp cases at every corner,
+       and an operating point from a dead nodeset converged live. While VDD
+       was up and IBIAS not yet there, it pulled PCAS to 0.27 V and drew
+       97 uA (ss_cold).
+     - medium
+     - Removed from the sizing and the schematic, because every bias branch
+       is a mirror of IBIAS and the bias cannot rest at zero current while
+       IBIAS flows (e3a56a3).
+     - startup_output and startup_supply at every corner and ramp case;
+       tests/test_startup_bench.py (a stand-in that is dead in the transient
+       fails both rows).
+   * - PB-2 body effect of the pfet pair
+     - With the pfet pair's well on VDD its gm/Id fell by 10 % from 0 V to
+       3.25 V of common mode, and gm_variation read 13.2 % to 18.3 %, missing
+       15 % at five corners (e1db3cb).
+     - medium
+     - The pfet pair sits in a well of its own on its source, and the tail is
+       12.5 uA to give back the gm that the reverse body bias had given. The
+       variation is 6.0 % to 8.3 % (4e9ed51), the input noise 7.46 uV rms at
+       tt against 7.96 uV before, and the hand analysis, whose tables are
+       measured with the source on the well, now meets the simulated UGF
+       within 7 % at tt.
+     - gm_variation (stretch) of the icmr bench; tests/test_handfigures.py.
+   * - PB-3 levels past the switch
+     - The levels rows ran at 3.5 V, but the switch's half-way point lies at
+       3.62 to 3.96 V, so at the hot corners the 3.5 V level saw the pfet
+       pair alone and the transition was never judged. There the margin is
+       least (73.2 deg, ff_cold, 3.75 V; 52.8 deg with Cc halved).
+     - medium
+     - The levels rows also run at 3.75 V and 4.0 V.
+     - levels_gain, levels_ugf, levels_pm and levels_supply; the fault
+       halved_compensation_levels, caught by levels_pm.
+   * - PB-4 gain from impact ionization
+     - The kit's impact ionization in MA2, which has about 3 V between the
+       output gates, cancels most of the conductance at GP and lifts the gain
+       at 2.5 V by about 16 dB at tt. The hand analysis does not model it, so
+       its gain agrees at tt for a reason it leaves out.
+     - medium
+     - None kept. MA2, MF2 and MNB2 at 4/2 um in place of 2/1 um cost gain
+       (90.6 dB at ff_hot and 0.5 V), and no length takes the substrate
+       current away at 3 V. The dependence is recorded in the post
+       amplifier's page, section Edge gain, CMRR and PSRR.
+     - studies/impact_ionization.py, run outside CI. No row gates it; the
+       dc_gain and levels_gain rows hold 90 dB with and without it at 2.5 V.
+   * - PB-5 supply rejection of the split compensation
+     - One Miller capacitor returns to FTR, which follows VDD through PCAS,
+       and the other to FBR, which follows VSS. That bounds PSRR at 1 kHz
+       near 20 log(2 UGF / 1 kHz), under 80 dB at every corner (63.8 to
+       76.4 dB on 4e9ed51).
+     - low
+     - Not mended. 80 dB at 1 kHz would need a UGF near 5 MHz or a
+       compensation that returns to a quiet node.
+     - psrr_vdd and psrr_vss (stretch), missed at every corner.
+   * - PB-6 noise of the bottom sinks
+     - The bottom sinks give 87 % of the input noise at 1 kHz, because their
+       gm per branch is well above the pair's and the nfet's flicker
+       coefficient is about nine times the pfet's. noise_rms misses the
+       8.2 uV that the receiver's budget leaves at the three hot corners
+       (9.07 uV at most, 4e9ed51).
+     - low
+     - Not mended. Longer sinks lower it in the square of L at a fixed
+       saturation voltage, at four times the area for 6 dB.
+     - noise_density and noise_rms (stretch), and the hand noise figure in
+       tests/test_handfigures.py.
+
 Planted cases of our own checks
 -------------------------------
 
