@@ -38,7 +38,7 @@ The post amplifier (cell postamp) is a schematic so far. Its input pairs, its su
 | OUT | out | rail-to-rail output |
 | IBIAS | in | 5 uA bias current |
 
-blocks/postamp/sizing.py is the block's hand analysis. It reads the device tables of blocks/devices, sizes the summing mirrors, the output stage and the compensation from the budget, prints the predicted figures at every corner and writes blocks/postamp/sizes.toml, which make regenerates when the analysis changes. doc/postamp.rst is the block's datasheet. The hand-figure check (taycell/handfigures.py) runs in pytest, tests/test_handfigures.py, on the report of the last `signoff run signoff/postamp.toml`, which `make test` runs first. It holds each simulated figure at tt to a band around the prediction.
+blocks/postamp/sizing.py is the block's hand analysis. It reads the device tables of blocks/devices, sizes the summing mirrors, the output stage and the compensation from the budget, prints the predicted figures at every corner and writes blocks/postamp/sizes.toml, which make regenerates when the analysis changes. doc/postamp.rst is the block's datasheet. The hand-figure check (taycell/handfigures.py) runs in pytest, tests/test_handfigures.py, on the report of the last `signoff run signoff/postamp.toml`, which `make test` runs first. It holds each simulated figure at tt to a band around the prediction. The block's benches are benches/postamp_*.sp: openloop, loopgain, swing, offset and supply for the binding rows, startup (VDD ramped from a discharged circuit), and edgegain, icmr, cmrr, psrr and noise for the stretch rows. The icmr and noise benches print figures through post scripts (benches/postamp_icmr_figures.py, benches/noise_contributions.py).
 
 The receiver is not built yet. signoff/pending lists every open item.
 
