@@ -643,39 +643,43 @@ would then read low. No source was negative at any corner.
      - nV/rtHz at 1 kHz
      - uV rms, 1 Hz to 2 kHz
    * - tt
-     - 136.4 / 109.7
-     - 9.99 / 7.96
+     - 113.4 / 102.7
+     - 8.30 / 7.46
    * - tt_cold
-     - 94.9
-     - 6.92
+     - 87.2
+     - 6.36
    * - tt_hot
-     - 131.4
-     - 9.48
+     - 125.3
+     - 9.05
    * - ss_cold
-     - 95.7
-     - 6.98
+     - 87.6
+     - 6.39
    * - ss_hot
-     - 132.1
-     - 9.53
+     - 125.5
+     - 9.07
    * - ff_cold
-     - 94.2
-     - 6.87
+     - 86.9
+     - 6.34
    * - ff_hot
-     - 130.9
-     - 9.43
+     - 125.2
+     - 9.03
 
-The simulated figures are from ``signoff run signoff/postamp.toml`` on commit 7928bb9
-(build/signoff/postamp/spec/values.csv) and the hand figures from ``build/venv/bin/python
-blocks/postamp/sizing.py`` on the same commit. The noise follows the temperature, because the kit's
-flicker noise grows with kT, and hardly moves with the process corner.
+The simulated figures are from ``signoff sim -j 3 signoff/postamp.toml noise --schematic`` on commit 4e9ed51
+(build/signoff/postamp.sim.noise/spec), which gives the same values as ``signoff run signoff/postamp.toml``
+on that commit, and the hand figures from ``build/venv/bin/python blocks/postamp/sizing.py`` on the same
+commit. The noise follows the temperature, because the kit's flicker noise grows with kT, and hardly moves
+with the process corner. The density is 4 % to 9 % lower than before the pfet pair had a well of its own
+(109.7 nV/rtHz at tt on 7928bb9), because at tt the pair's gm rose by 10 % and the bottom sinks' by only
+2.5 %.
 
 The rows noise_density and noise_rms record the figures as stretch rows. Their limits come from the
 receiver's budget of 150 uV rms at its output, of which R1 and R2 take about 70 uV. That leaves 8.2 uV rms
 at the input of each of the three amplifiers, since the buffers' noise reaches the output times 9 and the
 difference amplifier's times 10, or 183 nV/rtHz if the spectrum were flat. The integrated noise misses
-8.2 uV at the three hot corners (9.43 to 9.53 uV). The density passes everywhere, but flicker noise
-dominates this spectrum up to about 16 kHz, so its 1 kHz value lies below the flat-spectrum limit even
-where the integral is over budget. noise_rms is therefore the row to watch.
+8.2 uV at the three hot corners, by 0.83 uV (ff_hot, 9.03 uV) to 0.87 uV (ss_hot, 9.07 uV), about 10 %,
+and meets it at the other four. The density passes everywhere, but flicker noise dominates this spectrum
+up to about 17 kHz at tt, so its 1 kHz value lies below the flat-spectrum limit even where the integral is
+over budget. noise_rms is therefore the row to watch.
 
 .. list-table:: Largest contributions at 1 kHz at tt, referred to the input (post.log of the tt run above)
    :header-rows: 1
@@ -686,32 +690,32 @@ where the integral is over budget. noise_rms is therefore the row to watch.
      - flicker / white (1e-16 V^2/Hz)
    * - bottom sinks of the left branch (pa_bottom MM0)
      - 8
-     - 44.1 %
-     - 49.7 / 3.4
+     - 43.8 %
+     - 43.3 / 2.9
    * - bottom sinks of the right branch (pa_bottom MM1)
      - 8
-     - 44.1 %
-     - 49.7 / 3.4
+     - 43.8 %
+     - 43.3 / 2.9
    * - top sources of the right branch (pa_top MM2)
      - 8
-     - 3.3 %
-     - 3.2 / 0.8
+     - 3.1 %
+     - 2.6 / 0.6
    * - top sources of the left branch (pa_top MM1)
      - 8
-     - 3.3 %
-     - 3.2 / 0.8
+     - 3.1 %
+     - 2.6 / 0.6
    * - pfet pair, each side (pa_pair_p M1, M2)
      - 16
-     - 2.5 %
-     - 2.5 / 0.5
+     - 3.0 %
+     - 2.7 / 0.4
    * - bottom cascodes, each branch (pa_bottom MC0, MC1)
      - 8
-     - 0.08 %
+     - 0.10 %
      - 0.10 / 0.0004
 
-Every other device stays below 0.03 %, and flicker noise makes up 92 % of the density at 1 kHz. The
-bottom sinks lead because each branch's sinks have 212 uS against 119 uS for one side of the pair, so
-their gate noise power reaches the input times about 3.2, and because the nfet's NOIA is nearly nine
+Every other device stays below 0.02 %, and flicker noise makes up 92 % of the density at 1 kHz. The
+bottom sinks lead because each branch's sinks have 217 uS against 131 uS for one side of the pair, so
+their gate noise power reaches the input times about 2.7, and because the nfet's NOIA is nearly nine
 times the pfet's. Longer sinks would lower it, since their input-referred flicker noise falls with the
 square of L in strong inversion, at the cost of the saturation voltage that the sizing holds to 0.25 V.
 The top mirror's reference and the tail move both branches alike and cancel at the output. Before the
@@ -730,12 +734,21 @@ taycell/noise.py reads NOIA, NOIB, NOIC, EF, TOXE and EPSROX from the kit's mode
 device whose bins disagree. The gm and Vdsat come from the device tables at each group's current, and a
 source's gate noise counts with (gm / gm1)^2. The integrated figure is the same spectrum integrated in
 closed form. tests/test_handfigures.py holds both simulated figures at tt within a factor 1.5 of the
-prediction. The hand figure is 1.24 times the simulated density and 1.25 times the integral. A factor of
-1.20 of that is the pair's gm, which the tables give as 99.3 uS a side with the source on the well, while
-the simulated pair, whose well sits on VDD above its source, has 119.2 uS (16 units of the bench's
-gm_pair_unit_s). The unity-gain frequency misses by the same 1.20. The rest comes from the pfet's
-carrier terms and from gamma, which the kit's thermal model (tnoimod = 1) puts near 0.4 for the pair and
-near 1.4 for the sinks.
+prediction. The hand figure is 1.10 times the simulated density and 1.11 times the integral.
+
+Most of that is still the pair's gm, but no longer its body bias. The tables are measured with the source
+on the well, as the pair is now drawn, and give 19.74 S/A at the pair's current against 19.77 S/A for the
+simulated pair. The analysis takes the tail at 12.5 uA, though, and the simulated tail carries 13.3 uA
+(2.66 uA a unit). The top mirror's units run 2.3 % above 2.5 uA, and MTAIL, with 1.55 V across it
+against their 0.33 V, carries 3.9 % more than they do. The pair therefore has 131.4 uS a side (16 units of
+the bench's gm_pair_unit_s) against 123.4 uS in the analysis, a factor of 1.065, where the well on VDD
+gave 1.20 on 7928bb9. The unity-gain frequency misses by about the same factor (2.82 MHz against
+3.02 MHz for unity_gain_frequency at tt). The remaining 4 % of the density comes mostly from the flicker
+and thermal terms. Referred to the gate
+with the simulated gm, the hand formula puts each group's flicker noise 10 % (pair and sinks) to 12 % (top
+sources) above the kit's, and the kit's thermal model (tnoimod = 1) gives gamma of 0.36 for the pair and
+1.38 for the sinks in place of 2/3. The gm and currents of the sinks, the top sources and the tail come
+from an operating point of the tt run's deck, run once with ngspice outside sign-off.
 
 Common-mode range
 -----------------
@@ -743,23 +756,24 @@ Common-mode range
 The icmr bench measures the open-loop unity-gain frequency at 21 input common modes, from 0 V to 5 V in
 0.25 V steps, with the load of the openloop bench. Its servo feeds back OUT shifted by the common mode's
 distance from mid-supply (a VCVS ahead of the 1 GOhm and 1 F low-pass into INN), so OUT stays at 2.5 V at
-every point and only the input stage sees the common mode (within 12 uV of mid-supply at tt). Because Cc is
-fixed, the unity-gain frequency follows the input stage's gm, and the gm variation is 100 (largest -
-smallest) / largest unity-gain frequency of the 21 points.
+every point and only the input stage sees the common mode (within 5 uV of mid-supply at tt and 82 uV at
+ff_hot). Because Cc is fixed, the unity-gain frequency follows the input stage's gm, and the gm variation
+is 100 (largest - smallest) / largest unity-gain frequency of the 21 points.
 
 The same deck ramps the common mode from 0 V to 5 V at 1 V/ms with the servo closed hard (1 Ohm, 1 fF) and
 writes the current switch's drain current in 10 mV steps. We use a ramp because a DC sweep of the closed
-loop needs gmin stepping at every point in the kit's compatibility mode. An earlier draft of the deck with
-``dc Vin 0 5 0.01`` in place of the ramp took 109 s at tt against 8 s for the same draft with the ramp, and
-both put the hand-over at 3.6518 V. The switch point (switch_vcm_v) is the common mode at which MSW first
-carries half of its current at 5 V, interpolated between the two 10 mV points around the crossing. The
-switch current is read by its instance name, which works on the schematic only.
+loop needs gmin stepping at every point in the kit's compatibility mode. The tt run's deck on 4e9ed51,
+cut down to this part, took 127 s with ``dc Vcm 0 5 0.01`` in place of the ramp and 1.0 s with the ramp,
+and the two put the switch point at 3.76192 V and 3.76194 V (each deck run once with ngspice outside
+sign-off, and read by the figures script below). The switch point (switch_vcm_v) is the common mode at
+which MSW first carries half of its current at 5 V, interpolated between the two 10 mV points around the
+crossing. The switch current is read by its instance name, which works on the schematic only.
 benches/postamp_icmr_figures.py reads both files and prints the figures. It fails the run when a sweep
 misses a point, does not reach 0 V or 5 V, or lets OUT stray more than 10 mV from mid-supply.
 
-The figures below come from ``signoff sim -j 3 signoff/postamp.toml icmr --schematic`` on commit e1db3cb
-(build/signoff/postamp.sim.icmr/spec/values.csv, and the switch current at 3.5 V from each corner's
-switch.txt).
+The figures below come from ``signoff sim -j 3 signoff/postamp.toml icmr --schematic`` on commit 4e9ed51
+(build/signoff/postamp.sim.icmr/spec/values.csv, and the switch currents at 3.5 V, 3.75 V and 4.0 V from
+each corner's switch.txt). ``signoff run signoff/postamp.toml`` on the same commit gives the same values.
 
 .. list-table:: Gm variation and switch point, schematic
    :header-rows: 1
@@ -769,207 +783,215 @@ switch.txt).
      - largest UGF MHz (at V)
      - smallest UGF MHz (at V)
      - switch point V
-     - switch at 3.5 V, % of its current at 5 V
+     - switch at 3.5 / 3.75 / 4.0 V, % of its current at 5 V
    * - tt
-     - 16.3
-     - 3.015 (0)
-     - 2.524 (3.5)
-     - 3.652
-     - 5.3
+     - 6.6
+     - 3.154 (5)
+     - 2.946 (3.5)
+     - 3.762
+     - 0.1 / 44.2 / 99.3
    * - tt_cold
-     - 14.4
-     - 3.676 (0)
-     - 3.148 (3.5)
-     - 3.579
-     - 14.8
+     - 8.1
+     - 4.006 (5)
+     - 3.682 (3.5)
+     - 3.671
+     - 0.6 / 87.2 / 100.0
    * - tt_hot
-     - 18.1
-     - 2.364 (0)
-     - 1.936 (4.0)
-     - 3.772
-     - 1.5
+     - 6.0
+     - 2.412 (5)
+     - 2.268 (3.75)
+     - 3.907
+     - 0.0 / 6.1 / 80.6
    * - ss_cold
-     - 13.2
-     - 3.229 (0)
-     - 2.801 (3.25)
-     - 3.531
-     - 33.8
+     - 8.3
+     - 3.547 (5)
+     - 3.253 (3.5)
+     - 3.624
+     - 3.2 / 95.9 / 100.0
    * - ss_hot
-     - 18.0
-     - 2.083 (0)
-     - 1.708 (4.0)
-     - 3.721
-     - 3.4
+     - 6.0
+     - 2.136 (5)
+     - 2.007 (3.5)
+     - 3.857
+     - 0.1 / 14.4 / 90.0
    * - ff_cold
-     - 15.3
-     - 4.215 (0)
-     - 3.568 (3.5)
-     - 3.627
-     - 5.1
+     - 7.6
+     - 4.555 (5)
+     - 4.210 (3.5)
+     - 3.718
+     - 0.1 / 68.2 / 99.9
    * - ff_hot
-     - 18.3
-     - 2.703 (0)
-     - 2.209 (4.25)
-     - 3.823
-     - 0.6
+     - 6.3
+     - 2.746 (0)
+     - 2.572 (3.75)
+     - 3.956
+     - 0.0 / 2.3 / 66.1
 
 .. list-table:: Unity-gain frequency against input common mode, schematic (same run)
    :header-rows: 1
 
    * - common mode V
      - tt MHz
-     - ff_hot MHz
+     - ss_cold MHz
    * - 0.00
-     - 3.015
-     - 2.703
+     - 3.153
+     - 3.512
    * - 0.25
-     - 2.993
-     - 2.684
+     - 3.140
+     - 3.495
    * - 0.50
-     - 2.971
-     - 2.664
+     - 3.127
+     - 3.478
    * - 0.75
-     - 2.947
-     - 2.643
+     - 3.113
+     - 3.461
    * - 1.00
-     - 2.921
-     - 2.620
+     - 3.100
+     - 3.444
    * - 1.25
-     - 2.894
-     - 2.596
+     - 3.086
+     - 3.427
    * - 1.50
-     - 2.865
-     - 2.570
+     - 3.072
+     - 3.410
    * - 1.75
-     - 2.834
-     - 2.542
+     - 3.059
+     - 3.393
    * - 2.00
-     - 2.801
-     - 2.512
+     - 3.045
+     - 3.376
    * - 2.25
-     - 2.768
-     - 2.482
+     - 3.031
+     - 3.358
    * - 2.50
-     - 2.732
-     - 2.450
+     - 3.017
+     - 3.341
    * - 2.75
-     - 2.690
-     - 2.414
+     - 3.003
+     - 3.323
    * - 3.00
-     - 2.643
-     - 2.374
+     - 2.988
+     - 3.304
    * - 3.25
-     - 2.588
-     - 2.327
+     - 2.971
+     - 3.282
    * - 3.50
-     - 2.524
-     - 2.270
+     - 2.946
+     - 3.253
    * - 3.75
-     - 2.547
-     - 2.236
+     - 3.082
+     - 3.478
    * - 4.00
-     - 2.526
-     - 2.214
+     - 3.098
+     - 3.476
    * - 4.25
-     - 2.544
-     - 2.209
+     - 3.111
+     - 3.497
    * - 4.50
-     - 2.561
-     - 2.221
+     - 3.128
+     - 3.517
    * - 4.75
-     - 2.578
-     - 2.235
+     - 3.143
+     - 3.534
    * - 5.00
-     - 2.596
-     - 2.250
+     - 3.154
+     - 3.547
 
-The stretch row gm_variation (at most 15 %) is met at tt_cold and ss_cold and missed at the other five
-corners, by up to 3.3 points at ff_hot. The sweep shows no dead zone and no collapse. The hand-over costs
-about 2 % of gm at its steepest point (tt, 3.5 V), and the output stays at mid-supply throughout. The
-variation is a slope that runs over the whole pfet range and has three causes, which
+The stretch row gm_variation (at most 15 %) is met at every corner, from 6.0 % (tt_hot) to 8.3 % (ss_cold,
+the corner in the second table), which leaves 6.7 points in hand. On e1db3cb, with the pair's well on VDD
+and a 10 uA tail, it was met at tt_cold and ss_cold only, with 13.2 % to 18.3 %. The sweep shows no dead
+zone and no collapse, and the output stays at mid-supply throughout. The two ends of the range now agree to
+within 1 % (the largest UGF is at 5 V at six corners and at 0 V at ff_hot), and the smallest lies at 3.5 V,
+or at 3.75 V at tt_hot and ff_hot, where the transition starts later. What is left of the variation is a
+slope over the pfet pair's range, which
 ``build/venv/bin/python studies/postamp_icmr_cause.py OUT build/signoff/postamp.sim.icmr/spec/icmr/CORNER ...``
 shows from the operating points of the same runs:
 
-- The pfet pair sits in the well on VDD. At 0 V its sources are at 1.68 V (tt), 3.3 V of reverse bias
-  to the well, which lowers its slope factor, and it runs at 24.1 S/A. At 3.25 V the sources are at
-  4.37 V and its gm/Id is 21.6 S/A, 10 % less.
-- The tail falls from 10.90 uA at 0 V to 10.46 uA at 3.25 V as MTAIL's source-drain voltage shrinks from
-  3.3 V to 0.63 V. Once the switch has the tail, it holds SP at PCAS plus its own VSG (4.70 V at tt),
-  which leaves MTAIL 0.30 V, right at its VDS,sat of 0.29 V. MTAIL is at the edge of saturation there
-  at every corner, and the tail drops to 10.14 uA, 7 % below its value at 0 V.
-- The nfet pair runs at 21.9 to 22.4 S/A from 4 V to 5 V at tt, close to the pfet pair at 2.5 V as the
-  plan sized it, but 7 % to 9 % short of the pfet pair at 0 V. Hot, it falls further behind (16.6 S/A
-  at 4 V against 19.0 S/A for the pfet pair at 0 V, ff_hot), so the smallest UGF moves to 4.0 V or
-  4.25 V.
+- The tail falls as MTAIL's source-drain voltage shrinks. At tt it carries 13.76 uA at 0 V, with 4.04 V
+  across it, and 13.05 uA at 3.5 V, with 0.56 V, 5.2 % less (4.3 % to 6.3 % over the corners). MTAIL
+  (five 8/6 um units) has no cascode, so its current follows its voltage.
+- The pfet pair's gm/Id falls by 1.0 % to 1.4 % over the same range (19.97 to 19.71 S/A at tt) as its
+  source-drain voltage grows. Its body effect, which took 10 % off its gm/Id between 0 V and 3.25 V on
+  e1db3cb, is gone, because the well now sits on SP.
 
-Per uS of input gm, the nfet pair's path also gives about 2 % less unity-gain frequency than the pfet
-pair's (tt, 4.0 V against 3.25 V), which we have not traced.
+Over the pfet range the unity-gain frequency follows the pair's gm closely: 22.93 kHz per uS at 0 V and
+22.94 kHz per uS at 3.5 V at tt, within 0.3 % of 1 / (2 pi Cc) for the analysis' 6.96 pF. The two causes
+together take 5.7 % to 7.5 % off the unity-gain frequency between 0 V and the smallest point.
+
+At the nfet end the tail is lower still. Once the switch has it, it holds SP at PCAS plus its own VSG
+(4.71 V at tt), which leaves MTAIL just under its VDS,sat at every corner, and the tail is 12.50 to
+12.65 uA. The nfet pair makes up for it with a higher gm/Id (22.24 S/A at 5 V against 19.97 S/A for the
+pfet pair at 0 V, tt), so the input stage has 3.3 % to 5.0 % more gm at 5 V than at 0 V. Per uS of input
+gm, however, the nfet pair's path gives 2.9 % to 4.3 % less unity-gain frequency than the pfet pair's (last
+column), which we have not traced, and the two ends come out within 1 % of each other. The hand-over
+itself costs little. From 3.5 V to 3.75 V the unity-gain frequency rises at five corners and falls by
+0.2 % at tt_hot and 0.8 % at ff_hot, where the switch carries 6 % and 2 % of its full current at 3.75 V
+and the tail falls faster as SP nears VDD.
 
 .. list-table:: Input stage operating points, schematic (postamp_icmr_cause.py on the runs above)
    :header-rows: 1
 
    * - corner
-     - tail uA, 0 V / 5 V
+     - tail uA, 0 V / 3.5 V / 5 V
      - MTAIL VSD / VDS,sat at 5 V
-     - pfet gm/Id S/A, 0 V / 3.25 V
-     - nfet gm/Id S/A, 4 V / 5 V
-     - gm variation % with the pfet bulk on S
+     - pfet gm/Id S/A, 0 V / 3.5 V
+     - nfet gm/Id S/A, 4.5 V / 5 V
+     - UGF per uS of gm, kHz, 0 V / 5 V
    * - tt
-     - 10.90 / 10.14
-     - 0.302 / 0.293
-     - 24.1 / 21.6
-     - 21.9 / 22.4
-     - 7.9
+     - 13.76 / 13.05 / 12.57
+     - 0.288 / 0.293
+     - 19.97 / 19.71
+     - 22.03 / 22.24
+     - 22.93 / 22.14
    * - tt_cold
-     - 11.01 / 10.10
-     - 0.249 / 0.248
-     - 29.1 / 26.5
-     - 28.1 / 28.7
-     - 9.3
+     - 13.91 / 13.06 / 12.51
+     - 0.238 / 0.248
+     - 24.89 / 24.58
+     - 28.24 / 28.52
+     - 22.96 / 22.06
    * - tt_hot
-     - 10.85 / 10.18
-     - 0.368 / 0.352
-     - 19.0 / 16.9
-     - 16.6 / 16.9
-     - 7.3
+     - 13.68 / 13.08 / 12.64
+     - 0.351 / 0.352
+     - 15.32 / 15.16
+     - 16.68 / 16.82
+     - 22.97 / 22.24
    * - ss_cold
-     - 10.99 / 10.09
-     - 0.251 / 0.250
-     - 28.9 / 26.3
-     - 28.1 / 28.7
-     - 9.6
+     - 13.88 / 13.01 / 12.50
+     - 0.240 / 0.250
+     - 24.85 / 24.57
+     - 28.22 / 28.49
+     - 20.35 / 19.57
    * - ss_hot
-     - 10.82 / 10.17
-     - 0.371 / 0.355
-     - 18.9 / 16.9
-     - 16.6 / 16.9
-     - 7.3
+     - 13.64 / 13.05 / 12.63
+     - 0.355 / 0.355
+     - 15.33 / 15.17
+     - 16.67 / 16.81
+     - 20.33 / 19.74
    * - ff_cold
-     - 11.03 / 10.11
-     - 0.247 / 0.246
-     - 29.3 / 26.6
-     - 28.1 / 28.7
-     - 9.0
+     - 13.94 / 13.11 / 12.52
+     - 0.236 / 0.246
+     - 24.94 / 24.60
+     - 28.27 / 28.54
+     - 26.15 / 25.03
    * - ff_hot
-     - 10.87 / 10.19
-     - 0.364 / 0.349
-     - 19.0 / 17.0
-     - 16.6 / 16.9
-     - 7.5
+     - 13.71 / 13.11 / 12.65
+     - 0.348 / 0.349
+     - 15.30 / 15.14
+     - 16.69 / 16.84
+     - 26.16 / 25.23
 
-To meet 15 %, the largest unity-gain frequency may be at most 1.176 times the smallest. At ff_hot that
-needs the largest (0 V) 3.9 % lower or the smallest 4.0 % higher, at tt_hot and ss_hot 3.5 % to 3.8 %, at
-tt 1.5 % and at ff_cold 0.4 %. The study also runs the icmr bench on a copy of the netlist with the
-pfet pair's bulk tied to its source, as the gallery's ``body = "source"`` pair draws it (last column).
-That removes the first cause and gives 7.3 % to 9.6 % at every corner, with the largest UGF moving to
-5 V and the switch point 0.09 V to 0.14 V higher. The schematic leaves out the capacitance of that well
-on SP. The circuit and its sizes are unchanged here.
+The study used to run the icmr bench once more with the pfet pair's bulk tied to its source. The pair is
+drawn that way now, so that rerun was taken out of the study and its tests. On e1db3cb it predicted 7.3 %
+to 9.6 % with the old tail, the largest UGF at 5 V and the switch point 0.09 V to 0.14 V higher. On
+4e9ed51, which also has the larger tail, the switch point is 0.09 V to 0.14 V higher than on e1db3cb. The
+schematic leaves out the capacitance of the pair's well to the substrate, which now hangs on SP.
 
 "taycell architecture" (section "The post amplifier") places the switch reference about 1.5 V below VDD
-and gives no tolerance. The switch point lies 1.18 V to 1.47 V below VDD over the corners, so
-switch_vcm_v is printed and has no row. Note that the 3.5 V point of the levels rows catches the
-transition only at tt and the cold corners, where the switch carries 5 % to 34 % of its current at 5 V.
-At the hot corners it carries at most 3.4 %, so that point still measures the pfet pair alone.
+and gives no tolerance. The switch point lies 1.04 V to 1.38 V below VDD over the corners, so
+switch_vcm_v is printed and has no row. The levels rows run at 3.5 V, 3.75 V and 4.0 V to follow the
+transition. At 3.5 V the switch carries at most 3.2 % of its current at 5 V (ss_cold), so that point
+measures the pfet pair alone at every corner. At 3.75 V it carries 2.3 % (ff_hot) to 95.9 % (ss_cold), and
+at 4.0 V 66 % (ff_hot) to 100 %, so at every corner one of the two points lies in the transition.
 
 Compensation halved
 -------------------

@@ -1,10 +1,12 @@
 """Why the post amplifier's gm moves with the input common mode: operating points of the input stage, and
-the icmr bench again with the pfet pair's bulk on its source.
+the run's unity-gain frequency per uS of input gm.
 
 Run outside CI, after signoff sim signoff/postamp.toml icmr --schematic:
     python3 studies/postamp_icmr_cause.py OUT build/signoff/postamp.sim.icmr/spec/icmr/CORNER ...
-Each run folder gives the corner's models and netlist (run.sp, cells.spice). Decks and logs go to OUT/CORNER.
+Each run folder gives the corner's models and netlist (run.sp, cells.spice) and its sweep (ugf.txt). Decks and
+logs go to OUT/CORNER.
 """
+import importlib.util
 import re
 import shutil
 import subprocess
@@ -44,6 +46,26 @@ def units():
     block = next(cell for cell in sizes["cell"] if cell["primitive"] == "postamp")
     return {"p": cells["pa_pair_p"]["units"], "n": cells["pa_pair_n"]["units"],
             "tail": block["devices"]["MTAIL"]["units"]}
+
+
+def load_figures():
+    spec = importlib.util.spec_from_file_location("postamp_icmr_figures",
+                                                  REPO / "benches" / "postamp_icmr_figures.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_ugf(run):
+    """The run's unity-gain frequency at each common mode of VCMS, from its ugf.txt."""
+    figures = load_figures()
+    path = Path(run) / "ugf.txt"
+    try:
+        rows = figures.read_table(path, ["vcm_v", "ugf_hz", "out_error_v"])
+        figures.check_grid(rows, path, figures.UGF_STEP_V)
+    except figures.RunError as error:
+        raise RuntimeError(str(error)) from None
+    return [ugf for _, ugf, _ in rows]
 
 
 def bench_head(run):
@@ -87,38 +109,15 @@ def operating_points(run, folder):
     return parse_points(ngspice(folder, "points.sp"))
 
 
-def bulk_on_source(cells, pair_units):
-    """The netlist with every unit of pa_pair_p on a bulk tied to S in place of VDD."""
-    start = cells.index(".subckt pa_pair_p")
-    end = cells.index(".ends", start)
-    block, count = re.subn(r"(?m)^(XM\S+ \S+ \S+ S )VDD( sky130_fd_pr__pfet)", r"\1S\2", cells[start:end])
-    if count != 2 * pair_units:
-        raise RuntimeError(f"{count} units of pa_pair_p moved to S, not {2 * pair_units}")
-    return cells[:start] + block + cells[end:]
-
-
-def body_on_source(run, folder):
-    """The icmr bench on the netlist of bulk_on_source, and its figures."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(bulk_on_source((run / "cells.spice").read_text(), units()["p"]))
-    shutil.copy(run / "run.sp", folder / "run.sp")
-    ngspice(folder, "run.sp")
-    result = subprocess.run([sys.executable, str(REPO / "benches" / "postamp_icmr_figures.py"), str(folder)],
-                            capture_output=True, text=True, timeout=60)
-    if result.returncode:
-        raise RuntimeError(f"{folder}: {result.stderr.strip()}")
-    return result.stdout
-
-
-def table(rows, count):
-    print("  vcm     SP     SN  tail uA  tail VSD  VDS,sat  switch uA  gm/Id p  gm/Id n   Gm uS")
-    for row in rows:
+def table(rows, count, ugfs):
+    print("  vcm     SP     SN  tail uA  tail VSD  VDS,sat  switch uA  gm/Id p  gm/Id n   Gm uS  kHz/uS")
+    for row, ugf in zip(rows, ugfs):
         ratio_p = row["gmp_unit"] / row["idp_unit"] if abs(row["idp_unit"]) > 1e-9 else float("nan")
         ratio_n = row["gmn_unit"] / row["idn_unit"] if abs(row["idn_unit"]) > 1e-9 else float("nan")
         gm = count["p"] * row["gmp_unit"] + count["n"] * row["gmn_unit"]
         print(f"{row['vcm']:5.2f} {row['sp']:6.3f} {row['sn']:6.3f} {count['tail'] * row['itail_unit'] * 1e6:8.3f}"
               f" {abs(row['tail_vds']):9.3f} {abs(row['tail_vdsat']):8.3f} {abs(row['iswitch']) * 1e6:10.3f}"
-              f" {ratio_p:8.2f} {ratio_n:8.2f} {gm * 1e6:7.1f}")
+              f" {ratio_p:8.2f} {ratio_n:8.2f} {gm * 1e6:7.1f} {ugf / gm * 1e-9:7.2f}")
 
 
 def main(argv):
@@ -128,10 +127,9 @@ def main(argv):
         corner = run.name
         folder = out / corner
         folder.mkdir(parents=True, exist_ok=True)
+        ugfs = bench_ugf(run)
         print(f"== {corner}")
-        table(operating_points(run, folder), count)
-        print("pfet pair bulk on its source:")
-        print(body_on_source(run, folder / "body_on_source"), end="")
+        table(operating_points(run, folder), count, ugfs)
 
 
 if __name__ == "__main__":

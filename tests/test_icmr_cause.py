@@ -9,26 +9,14 @@ cause = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cause)
 
 
+def sweep(folder, vcms, ugf="3.0e+06"):
+    lines = ["vcm_v ugf_hz out_error_v"] + [f"{vcm:.4f} {ugf} 1e-06" for vcm in vcms]
+    (folder / "ugf.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
 def point(vcm):
     return f"POINT {vcm} " + " ".join(["1.5e-06"] * len(cause.COLUMNS))
-
-
-def test_bulk_moves_in_the_pfet_pair_only(cases):
-    cells = (cases / "icmr_cause" / "pair_p2.spice").read_text()
-    moved = cause.bulk_on_source(cells, 2)
-
-    changed = [(old, new) for old, new in zip(cells.splitlines(), moved.splitlines()) if old != new]
-    assert [new.split()[:5] for _, new in changed] == [
-        ["XM1_1", "D1", "G1", "S", "S"], ["XM1_2", "D1", "G1", "S", "S"],
-        ["XM2_1", "D2", "G2", "S", "S"], ["XM2_2", "D2", "G2", "S", "S"]]
-    assert "XD_1 VDD VDD VDD VDD" in moved
-
-
-@pytest.mark.parametrize("pair_units", [1, 3])
-def test_bulk_on_another_unit_count_fails(cases, pair_units):
-    cells = (cases / "icmr_cause" / "pair_p2.spice").read_text()
-    with pytest.raises(RuntimeError, match=f"4 units of pa_pair_p moved to S, not {2 * pair_units}"):
-        cause.bulk_on_source(cells, pair_units)
 
 
 def test_points_in_order():
@@ -49,3 +37,28 @@ def test_points_in_order():
 def test_bad_points_fail(lines, says):
     with pytest.raises(RuntimeError, match=says):
         cause.parse_points("\n".join(lines))
+
+
+def test_sweep_read_in_order(tmp_path):
+    sweep(tmp_path, cause.VCMS)
+    (tmp_path / "ugf.txt").write_text((tmp_path / "ugf.txt").read_text().replace("0.2500 3.0e+06", "0.2500 2.5e+06"))
+
+    ugfs = cause.bench_ugf(tmp_path)
+
+    assert len(ugfs) == 21
+    assert ugfs[:3] == [3.0e6, 2.5e6, 3.0e6]
+
+
+@pytest.mark.parametrize("vcms, ugf, says", [
+    (cause.VCMS[:-1], "3.0e+06", "from 0 V to 4.75 V"),
+    (cause.VCMS[:10] + cause.VCMS[11:], "3.0e+06", "a step of 0.5 V"),
+    (cause.VCMS, "three", "expected 3 numbers"),
+])
+def test_bad_sweep_fails(tmp_path, vcms, ugf, says):
+    with pytest.raises(RuntimeError, match=says):
+        cause.bench_ugf(sweep(tmp_path, vcms, ugf))
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="cannot read"):
+        cause.bench_ugf(tmp_path)
