@@ -28,8 +28,8 @@ class Band:
 
 # Every band is narrower than a factor of 2. The headrooms are a few millivolts from the triode resistance,
 # where the edge's 5 mV criterion moves the simulated figure by a third, so they have the widest band. The
-# noise figures refer the sources to the input with the pair's gm from the tables, which lacks the pair's
-# body bias and is low by the same factor as the UGF, so they take the UGF's band.
+# noise figures refer the sources to the input with the pair's gm at the analysis' tail current, which is
+# lower than the simulated tail by about the factor that the UGF misses by, so they take the UGF's band.
 BANDS = (
     Band("dc_gain", "gain_db", 5.0, 5.0, factor=False, unit="dB"),
     Band("unity_gain_frequency", "ugf_hz", 1.5, 1.5, scale=1e-6, unit="MHz"),
