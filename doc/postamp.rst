@@ -336,7 +336,7 @@ rejection. All three run with 100 kOhm to mid-supply in parallel with 20 pF.
   The figures are the supply's AC over the output's, in dB. The bias current is an ideal source from
   VDD, so the VDD figure leaves out whatever a real bias reference would pass on from its own supply.
 
-.. list-table:: Edge gain, CMRR and PSRR, schematic (``signoff run signoff/postamp.toml`` on commit 3e9e990)
+.. list-table:: Edge gain, CMRR and PSRR, schematic (``signoff run signoff/postamp.toml`` on commit 4e9ed51)
    :header-rows: 1
 
    * - corner
@@ -347,59 +347,59 @@ rejection. All three run with 100 kOhm to mid-supply in parallel with 20 pF.
      - PSRR VDD dB
      - PSRR VSS dB
    * - tt
-     - 86.9
-     - 100.9
-     - 2.70 / 2.70
-     - 129.0
-     - 71.9
-     - 71.9
+     - 87.5
+     - 104.2
+     - 2.98 / 2.98
+     - 127.6
+     - 72.6
+     - 72.6
    * - tt_cold
-     - 91.7
-     - 101.4
-     - 3.34 / 3.33
-     - 126.7
-     - 75.4
-     - 75.4
+     - 92.6
+     - 101.5
+     - 3.76 / 3.75
+     - 149.4
+     - 76.4
+     - 76.4
    * - tt_hot
-     - 77.4
-     - 77.8
-     - 2.09 / 2.10
-     - 108.5
-     - 65.4
-     - 65.3
+     - 77.7
+     - 79.0
+     - 2.26 / 2.28
+     - 114.6
+     - 65.9
+     - 65.9
    * - ss_cold
-     - 91.9
-     - 98.0
-     - 2.94 / 2.93
-     - 124.4
-     - 75.0
-     - 75.0
+     - 92.8
+     - 98.4
+     - 3.32 / 3.31
+     - 141.6
+     - 76.0
+     - 76.0
    * - ss_hot
-     - 77.6
-     - 82.6
-     - 1.85 / 1.86
-     - 113.5
-     - 67.1
-     - 67.1
+     - 78.0
+     - 84.1
+     - 2.01 / 2.01
+     - 118.2
+     - 67.6
+     - 67.6
    * - ff_cold
-     - 91.8
-     - 112.4
-     - 3.82 / 3.81
-     - 133.4
-     - 75.2
-     - 75.3
+     - 92.6
+     - 110.1
+     - 4.29 / 4.27
+     - 137.1
+     - 76.2
+     - 76.2
    * - ff_hot
-     - 77.4
-     - 74.0
-     - 2.39 / 2.40
-     - 104.5
-     - 63.4
-     - 63.3
+     - 77.6
+     - 75.0
+     - 2.57 / 2.59
+     - 111.4
+     - 63.9
+     - 63.8
 
-The rows are stretch rows and gate nothing. CMRR meets 80 dB at every corner. The edge gains miss at
-the hot corners, by up to 2.6 dB at the high edge and 6.0 dB at the low edge (ff_hot), and PSRR misses
-at every corner, by 4.6 dB (tt_cold) to 16.7 dB (ff_hot). The UGF at the edges is within 3 % of the
-UGF at 2.5 V.
+The rows are stretch rows and gate nothing. CMRR meets 80 dB at every corner. The high edge misses
+80 dB at the three hot corners, by up to 2.4 dB (ff_hot), and the low edge at tt_hot and ff_hot, by up
+to 5.0 dB (ff_hot). PSRR misses at every corner, by 3.6 dB (tt_cold) to 16.2 dB (ff_hot, from VSS). The
+UGF at the edges is within 3 % of the UGF at 2.5 V.
 
 Gain at the edges
 ~~~~~~~~~~~~~~~~~
@@ -422,66 +422,67 @@ into stage1 and the output stage (the rest) as follows.
      - output, low
    * - tt
      - 6.8
-     - 69.3
+     - 69.9
      - 17.6
      - 6.5
-     - 82.4
+     - 85.6
      - 18.5
    * - tt_cold
      - 11.6
-     - 70.1
+     - 71.0
      - 21.6
      - 10.8
      - 78.7
      - 22.8
    * - tt_hot
      - 3.3
-     - 65.4
+     - 65.8
      - 12.0
      - 3.4
-     - 64.8
+     - 66.0
      - 12.9
    * - ss_cold
      - 11.6
-     - 70.2
+     - 71.2
      - 21.6
      - 10.6
-     - 75.3
+     - 75.8
      - 22.7
    * - ss_hot
      - 3.3
-     - 65.7
+     - 66.2
      - 11.9
      - 3.3
-     - 69.8
+     - 71.3
      - 12.8
    * - ff_cold
      - 11.7
-     - 70.1
+     - 70.9
      - 21.6
      - 10.9
-     - 89.5
+     - 87.3
      - 22.8
    * - ff_hot
      - 3.4
-     - 65.3
+     - 65.6
      - 12.0
      - 3.4
-     - 60.9
+     - 61.9
      - 13.1
 
-The hot misses have two causes. The output stage loses 5.4 to 5.7 dB against tt, because gm/gds of the
-output device halves. stage1 loses 3.6 to 4.0 dB at the high edge, as the first stage does at 2.5 V (the
-gain there without MA2's impact ionization, below, is 4.8 to 7.1 dB lower hot than at tt). Lowering
+The hot misses have two causes. The output stage loses 5.5 to 5.7 dB against tt, because gm/gds of the
+output device halves. stage1 loses 3.8 to 4.3 dB at the high edge, as the first stage does at 2.5 V (the
+gain there without MA2's impact ionization, below, is 5.0 to 7.4 dB lower hot than at tt). Lowering
 the class-AB floor current would take the most current off the device in its linear region, but the
 circuit is left as it is here.
 
-The large spread of stage1 at the low edge (60.9 to 89.5 dB) comes from impact ionization in MA2, the
+The large spread of stage1 at the low edge (61.9 to 87.3 dB) comes from impact ionization in MA2, the
 nfet of the class-AB control, which has about 3 V between GP and GN. Its substrate current leaves GP,
 falls as GN rises, and so acts as a negative conductance on the high-impedance node. At 2.5 V it cancels
 most of the node's conductance. studies/impact_ionization.py runs a bench again with a copy of the kit's
 nfet_g5v0d10v5 whose alpha0 and alpha1 are zero in every bin, used for the named devices only. With MA2
-on that copy the gain at 2.5 V falls at every corner, by about 16 dB at tt and ss_hot.
+on that copy the gain at 2.5 V falls at every corner, by 14.6 dB at tt, 19.1 dB at ss_hot and 3.1 to
+8.6 dB at the other corners.
 
 .. list-table:: Gain at 2.5 V with and without impact ionization in MA2, dB
    :header-rows: 1
@@ -490,58 +491,67 @@ on that copy the gain at 2.5 V falls at every corner, by about 16 dB at tt and s
      - kit model
      - MA2 without
    * - tt
-     - 120.2
-     - 104.3
+     - 119.4
+     - 104.8
    * - tt_cold
-     - 112.3
-     - 107.1
+     - 112.9
+     - 107.9
    * - tt_hot
-     - 105.3
-     - 98.4
+     - 106.8
+     - 98.7
    * - ss_cold
-     - 110.7
-     - 107.6
+     - 111.5
+     - 108.4
    * - ss_hot
-     - 115.6
-     - 99.5
+     - 118.9
+     - 99.8
    * - ff_cold
-     - 115.6
-     - 106.6
+     - 115.9
+     - 107.3
    * - ff_hot
-     - 99.4
-     - 97.2
+     - 100.6
+     - 97.4
 
 The dc_gain row keeps its 90 dB either way, but its margin at tt and the hand analysis' agreement at tt
-rest on this cancellation. At the edges it matters less. Without it the high edge reads 75.0 to 91.5 dB
-and the low edge 76.7 to 92.5 dB over the corners, so the hot misses stay.
+rest on this cancellation. At the edges it matters less. Without it the high edge reads 75.3 to 92.4 dB
+and the low edge 76.8 to 93.2 dB over the corners, so the hot misses stay, and the low edge then misses
+at ss_hot as well (79.0 dB).
 
 One mend was tried. MA2, MF2 and MNB2 were made 4/2 um in place of 2/1 um, which keeps their W/L and so
-the class-AB loop, and takes the alpha0/L part of the substrate current down by half. The gain at 2.5 V fell
-to 113.6 dB at tt and 94.3 dB at ff_hot, and at 0.5 V to 90.6 dB at ff_hot, 0.6 dB from the levels row.
-Against the table above, the high edge rose by 1.1 to 5.8 dB, the low edge moved by up to 13 dB either way
-and PSRR from VDD fell by 0.5 to 1.3 dB (``signoff sim signoff/postamp.toml openloop supply psrr edgegain --schematic`` on the sizes of
-e3a56a3 with that change). The change was not kept. The voltage across MA2 is the distance between the
-output gates, about 3 V, and no length of a 5 V device takes the substrate current away at that voltage.
+the class-AB loop, and takes the alpha0/L part of the substrate current down by half. Against the tables
+above, the gain at 2.5 V fell by 4.1 dB at tt (to 115.3 dB) and by 5.3 to 14.5 dB at the hot corners, and
+rose by 3.7 to 14.1 dB at the cold ones. The least gain at 2.5 V was 95.3 dB (ff_hot) and the least levels
+gain 91.3 dB (ff_hot, 0.5 V), 1.3 dB from the row. The high edge rose by 1.1 to 5.5 dB and met 80 dB at
+every corner (80.6 dB at ss_hot). The low edge moved by 13.5 dB down (tt) to 19.3 dB up (tt_cold) and
+missed at all three hot corners, by up to 8.2 dB (ff_hot). PSRR from VDD fell by 0.5 to 1.4 dB (``signoff
+sim signoff/postamp.toml openloop supply psrr edgegain --schematic`` on the sizes of 4e9ed51 with that
+change). The change was not kept, because it moves the hot misses from the high edge to the low one and
+takes most of the levels row's margin. The voltage across MA2 is the distance between the output gates,
+about 3 V, and no length of a 5 V device takes the substrate current away at that voltage.
 
 We checked the edge gain at tt against the gain at 2.5 V scaled by the output stage. The bench run with
 the edge at 2.5 V from each rail gives the operating point at mid-supply, and the ratio
 13 (gm_MOP + gm_MON) / (13 (gds_MOP + gds_MON) + 1/100 kOhm) is 87.5 there, against 10.3 at the high edge
-and 10.2 at the low edge. The gain should therefore fall by 18.5 dB to the high edge and 18.7 dB to the
-low one, if stage1 does not change. With MA2 without impact ionization, that predicts 85.7 dB at the high
-edge against 85.6 dB simulated, and 85.6 dB at the low edge against 86.8 dB. With the kit model as it is,
-the prediction for the high edge is 101.6 dB against 86.9 dB, because the cancellation at GP that lifts
-the gain at 2.5 V is mostly gone at the high edge. At the low edge it stays, and the prediction is
-101.5 dB against 100.9 dB.
+and 10.2 at the low edge. The gain should therefore fall by 18.6 dB to the high edge and 18.7 dB to the
+low one, if stage1 does not change. With MA2 without impact ionization, that predicts 86.3 dB at the high
+edge against 86.3 dB simulated, and 86.2 dB at the low edge against 87.3 dB. With the kit model as it is,
+the prediction for the high edge is 100.9 dB against 87.5 dB, because the cancellation at GP that lifts
+the gain at 2.5 V is mostly gone at the high edge. At the low edge it stays, and is a little stronger
+than at mid-supply: the prediction is 100.8 dB against 104.2 dB, where the copy without impact
+ionization reads 1.1 dB above its prediction.
 
 CMRR
 ~~~~
 
 Without mismatch the common-mode gain comes from the circuit's systematic asymmetry only, so CMRR is
-above 100 dB at every corner. To check the figure's sense and scale, the bench takes a parameter skew
+above 110 dB at every corner. To check the figure's sense and scale, the bench takes a parameter skew
 that drives INN 0.1 % harder than INP in the common-mode run, which must read 60 dB. It reads 60.0 dB at
-tt (adm_db 68.7, acm_db 8.7). With 40 mismatch samples at tt, CMRR runs from 73.7 to 146.4 dB, with a
-median of 86.2 dB. Three samples are under 80 dB (73.7, 75.7 and 79.5 dB) and 25 are under 90 dB. The row
-stays at the nominal corners.
+tt (adm_db 69.5, acm_db 9.5). With 40 mismatch samples at tt, CMRR runs from 87.5 to 138.4 dB, with a
+median of 97.9 dB. No sample is under 80 dB and 6 are under 90 dB. The pfet pair's own well gives most
+of this margin. With the pair's bulk moved from SP to VDD in the same 40 decks, every sample reads 7.4 to
+32.3 dB lower (9.2 dB in the median), from 78.3 to 118.5 dB with four samples under 80 dB. With the well
+on VDD the common mode also moves the pair's source-to-body voltage, and the devices' mismatch turns part
+of it into a differential signal. The row stays at the nominal corners.
 
 PSRR
 ~~~~
@@ -553,12 +563,16 @@ supply reaches the output by two paths, of similar size at tt:
 - The compensation. One capacitor returns to FTR, which follows VDD through PCAS, and the other to FBR,
   which follows VSS through NCAS. The loop holds OUT where the two capacitors' currents cancel the input
   pair's, so half of each rail's ripple is divided by the loop gain at 1 kHz. This predicts
-  20 log(2 UGF / 1 kHz), 74.7 dB at tt.
+  20 log(2 UGF / 1 kHz), 75.6 dB at tt.
 - MA2's substrate current, which grows with the voltage across it and so with either supply. MF2, its
   copy in the left branch, does not cancel it.
 
-With MA2 on the copy without impact ionization the figure is the compensation term alone, within 0.4 dB
-at every corner. Taking MF2 off the kit model as well changes it by less than 0.3 dB.
+With MA2 on the copy without impact ionization the figure is the compensation term alone, 0.1 to 0.3 dB
+below it at every corner. Taking MF2 off the kit model as well changes it by less than 0.3 dB. The two
+paths are in quadrature at 1 kHz. The compensation term lies 90 deg from the supply, because the loop
+gain falls as 1/f there, and MA2's term is in phase with it. At tt the compensation passes 1.68e-4 of the
+VDD ripple to OUT and MA2 another 1.75e-4, and together they give 2.34e-4 (72.6 dB) where their sum would
+be 3.43e-4.
 
 .. list-table:: PSRR from VDD at 1 kHz, dB
    :header-rows: 1
@@ -568,42 +582,42 @@ at every corner. Taking MF2 off the kit model as well changes it by less than 0.
      - MA2 without
      - kit model
    * - tt
-     - 74.7
-     - 74.7
-     - 71.9
-   * - tt_cold
-     - 76.5
-     - 76.5
-     - 75.4
-   * - tt_hot
+     - 75.6
+     - 75.5
      - 72.6
-     - 72.3
-     - 65.4
+   * - tt_cold
+     - 77.6
+     - 77.5
+     - 76.4
+   * - tt_hot
+     - 73.3
+     - 73.0
+     - 65.9
    * - ss_cold
-     - 75.4
-     - 75.4
-     - 75.0
+     - 76.5
+     - 76.4
+     - 76.0
    * - ss_hot
-     - 71.5
-     - 71.3
-     - 67.1
+     - 72.3
+     - 72.0
+     - 67.6
    * - ff_cold
-     - 77.7
-     - 77.7
-     - 75.2
+     - 78.7
+     - 78.6
+     - 76.2
    * - ff_hot
-     - 73.8
-     - 73.5
-     - 63.4
+     - 74.5
+     - 74.2
+     - 63.9
 
 So the compensation alone keeps PSRR at 1 kHz under 80 dB at every corner. With the capacitors split
 between FTR and FBR, 80 dB needs a UGF of 5 MHz. The substrate current of MA2 costs another 0.4 dB
-(ss_cold) to 10.1 dB (ff_hot). To check the figure's sense, the bench takes a parameter leak that feeds a
-fraction of the supplies' AC into INP, and with 1 % it must read 40 dB within 0.3 dB. It reads 39.8 dB
-from VDD and 40.2 dB from VSS at tt. The two differ in opposite directions because the amplifier's own
+(ss_cold) to 10.3 dB (ff_hot). To check the figure's sense, the bench takes a parameter leak that feeds a
+fraction of the supplies' AC into INP, and with 1 % it must read 40 dB within 0.3 dB. It reads 39.9 dB
+from VDD and 40.1 dB from VSS at tt. The two differ in opposite directions because the amplifier's own
 ripple from VDD and from VSS is of opposite sign.
 
-The figures of this section come from these commands, on commit 3e9e990 and after
+The figures of this section come from these commands, on commit 4e9ed51 and after
 ``signoff run signoff/postamp.toml`` (OUT is any empty folder):
 
 .. list-table::
@@ -618,10 +632,16 @@ The figures of this section come from these commands, on commit 3e9e990 and afte
        for openloop, edgegain and psrr, and on ``build/signoff/postamp.sim.edgegain/spec/edgegain/tt_edge_2.5``
    * - MF2 as well
      - the same with ``XMA2 XMF2`` on psrr
+   * - the two paths at tt
+     - the two psrr decks that the study writes at tt (OUT/as_is and OUT/without) run again with ngspice,
+       printing the real and imaginary parts of v(out) / v(vdd)
    * - CMRR sense check
      - ``signoff sim signoff/postamp.toml cmrr --corner tt --schematic --at skew=1e-3``
    * - CMRR with mismatch
      - ``signoff sim signoff/postamp.toml cmrr --corner tt --schematic --samples 40``
+   * - CMRR with the pair's well on VDD
+     - each deck of that run (build/signoff/postamp.sim.cmrr/spec/cmrr/tt_sample_N) run again with ngspice,
+       its cells.spice changed so that the 32 units of pa_pair_p take their bulk from a new port on VDD
    * - PSRR sense check
      - ``signoff sim signoff/postamp.toml psrr --corner tt --schematic --at leak=1e-2``
 
