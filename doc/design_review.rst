@@ -581,15 +581,19 @@ cases below. Figures name their run. The post amplifier's page has the tables be
    * - PB-4 gain from impact ionization
      - The kit's impact ionization in MA2, which has about 3 V between the
        output gates, cancels most of the conductance at GP and lifts the gain
-       at 2.5 V by about 16 dB at tt. The hand analysis does not model it, so
-       its gain agrees at tt for a reason it leaves out.
+       at 2.5 V by 14.6 dB at tt and 19.1 dB at ss_hot. The hand analysis
+       does not model it, so its gain agrees at tt for a reason it leaves out.
      - medium
-     - None kept. MA2, MF2 and MNB2 at 4/2 um in place of 2/1 um cost gain
-       (90.6 dB at ff_hot and 0.5 V), and no length takes the substrate
-       current away at 3 V. The dependence is recorded in the post
-       amplifier's page, section Edge gain, CMRR and PSRR.
-     - studies/impact_ionization.py, run outside CI. No row gates it; the
-       dc_gain and levels_gain rows hold 90 dB with and without it at 2.5 V.
+     - None kept. MA2, MF2 and MNB2 at 4/2 um in place of 2/1 um let the high
+       edge meet 80 dB, but moved the misses to the low edge (71.8 dB,
+       ff_hot) and left the levels gain 1.3 dB from its row (91.3 dB, ff_hot,
+       0.5 V). The voltage across MA2 is the distance between the output
+       gates, so no length takes the substrate current away. The dependence
+       is recorded in the post amplifier's page, section Edge gain, CMRR and
+       PSRR.
+     - studies/impact_ionization.py, run outside CI. No row gates it. At
+       2.5 V dc_gain holds 90 dB with it and without it (97.4 dB least
+       without, ff_hot); the levels rows were not run without it.
    * - PB-5 supply rejection of the split compensation
      - One Miller capacitor returns to FTR, which follows VDD through PCAS,
        and the other to FBR, which follows VSS. That bounds PSRR at 1 kHz

@@ -315,7 +315,7 @@ The analysis holds the figures at tt. Away from tt it misses the gain by up to 1
 tables give the intrinsic gain at 1 V across the device and the summing mirrors run with 0.3 V to 0.5 V
 across them, where the output resistance falls off hot. The simulated gain stays above 100 dB at every
 corner. Its agreement at tt leans on the kit's impact ionization in MA2, which lifts the simulated gain by
-about 16 dB there (section Edge gain, CMRR and PSRR), so the gain band of the hand-figure test is met
+14.6 dB there (section Edge gain, CMRR and PSRR), so the gain band of the hand-figure test is met
 partly for a reason that the analysis does not model.
 
 With the input common mode at 0.5, 3.5, 3.75, 4.0 and 4.5 V (the levels rows of the same run) the least
