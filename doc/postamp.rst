@@ -1018,6 +1018,19 @@ transition. At 3.5 V the switch carries at most 3.2 % of its current at 5 V (ss_
 measures the pfet pair alone at every corner. At 3.75 V it carries 2.3 % (ff_hot) to 95.9 % (ss_cold), and
 at 4.0 V 66 % (ff_hot) to 100 %, so at every corner one of the two points lies in the transition.
 
+The pair's well and the tail were mended in two steps, each run through ``signoff run
+signoff/postamp.toml`` on the schematic (outside CI, into a scratch folder):
+
+1. The pfet pair in a well of its own on SP, with the 10 uA tail. The gm variation fell to 7.3 % to 9.6 %,
+   but the pair lost the gm that the reverse body bias had given it: the least gain fell from 99.4 to
+   98.2 dB, the least unity-gain frequency from 1.89 to 1.65 MHz, the least levels gain to 92.6 dB, and the
+   input noise rose to 8.94 uV rms at tt and 10.9 uV at the hot corners, which would also have taken the
+   receiver's noise past its budget at tt.
+2. The same with the tail at 12.5 uA (five MTAIL units in place of four), which is the design now
+   (4e9ed51). The gm variation is 6.0 % to 8.3 %, the least gain 100.6 dB, the least unity-gain frequency
+   2.05 MHz, and the noise 7.46 uV rms at tt and 9.07 uV at most. The supply current rose by 2.7 uA at tt
+   (115.7 uA), well inside the 150 uA row.
+
 Compensation halved
 -------------------
 
