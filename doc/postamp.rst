@@ -1028,7 +1028,7 @@ signoff/postamp.toml`` on the schematic (outside CI, into a scratch folder):
    receiver's noise past its budget at tt.
 2. The same with the tail at 12.5 uA (five MTAIL units in place of four), which is the design now
    (4e9ed51). The gm variation is 6.0 % to 8.3 %, the least gain 100.6 dB, the least unity-gain frequency
-   2.05 MHz, and the noise 7.46 uV rms at tt and 9.07 uV at most. The supply current rose by 2.7 uA at tt
+   2.05 MHz, and the noise 7.46 uV rms at tt and 9.07 uV at most. The supply current rose by 2.8 uA at tt
    (115.7 uA), well inside the 150 uA row.
 
 Compensation halved
