@@ -1,7 +1,7 @@
 CI time
 =======
 
-CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every issue that changes a sign-off run measures it again on 2 cores and updates this page. The times below were measured on a fresh clone of commit 5c522ac (the post amplifier's schematic, benches, sizing and faults, its five primitive cells in the gallery, and tc_mirror_p1x), with every process pinned to two cores (``taskset -c 0,1``) and an empty HOME. The whole CI was run first, and then each step again on its own in the same clone. The commits after 5c522ac add two printed node voltages to the post amplifier's benches and change documents only.
+CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every issue that changes a sign-off run measures it again on 2 cores and updates this page. The times below were measured on a fresh clone of commit ff27f2a (the post amplifier with its start-up, edge gain, common-mode range, CMRR, PSRR and noise benches, the levels rows at five common modes, and five sizing faults), with every process pinned to two cores (``taskset -c 0,1``) and an empty HOME. The whole CI was run first, and then the post amplifier's sign-off again on its own in the same clone. The other rows are the figures that the whole run printed. The commits after ff27f2a change documents only.
 
 .. list-table:: Measured times on 2 cores
    :header-rows: 1
@@ -9,32 +9,22 @@ CI must finish within 60 minutes, and the plan is 45 minutes on 2 cores. Every i
    * - step
      - command
      - seconds
-   * - build from clean, venv present
-     - ``make -j 2 build``
-     - 23.4
    * - post amplifier sign-off
      - ``signoff run signoff/postamp.toml -j 2``
-     - 145.0
-   * - gallery sign-off
-     - ``signoff run signoff/primitives.toml -j 2``
-     - 531.2
-   * - our own checks
-     - ``make check``
-     - 18.4
+     - 250.8
+   * - gallery sign-off, spec and faults
+     - ``signoff run signoff/primitives.toml -j 2`` within the whole CI
+     - 175 and 324
    * - tests
-     - ``build/venv/bin/python -m pytest -q``
-     - 121.3
+     - ``build/venv/bin/python -m pytest -q`` within the whole CI
+     - 96.4
    * - whole CI
      - ``bash .ci/run`` with an empty HOME (``make test`` as it reports)
-     - 956
+     - 907
 
-The post amplifier's sign-off holds its five benches at seven corners, the levels rows at three more common modes (84 runs in all), one Monte Carlo row of 40 samples and four sizing faults, each of which reruns sizing.py and rebuilds in a copy. On its own its spec check took 63 s and its faults 81 s. The swing bench sweeps the inverting amplifier in a slow transient: as a DC sweep it took several minutes a corner. The gallery sign-off now holds 30 cells (the post amplifier's pa_pair_n, pa_pair_p, pa_top, pa_bottom and pa_comp, and tc_mirror_p1x), the same 41 rows and thirteen planted faults; on its own its spec check took 178 s and its faults 352 s. The whole CI also makes the venv and builds without -j, so it takes longer than the sum of the steps. With the two configurations at about 16 minutes, the 45-minute plan leaves about 29 minutes for the receiver and the layout of the block.
+The post amplifier's sign-off now holds eleven benches at seven corners: openloop, loopgain and supply also at the five levels (0.5, 3.5, 3.75, 4.0 and 4.5 V), startup in four ramp cases, one Monte Carlo row of 40 samples and five sizing faults, each of which reruns sizing.py and rebuilds in a copy. On its own its spec check took 142 s and its faults 108 s, against 63 s and 81 s on 5c522ac. The startup bench is a transient of up to 1.03 ms at each corner and case, and the icmr bench runs 21 AC points and a 5 ms ramp a corner. The gallery sign-off holds the same 30 cells, 41 rows and thirteen planted faults. With the whole CI at about 15 minutes, the 45-minute plan leaves about 30 minutes for the receiver and the layout of the block.
 
-The noise bench adds seven runs at the 2.5 V common mode to the post amplifier's sign-off (91 in all) and
-no fault. On a fresh clone of commit 84e13e9, built with ``make -j 2 build`` and pinned to two cores in
-the same way, ``signoff run signoff/postamp.toml -j 2`` took 145.7 s on its own, its spec check 68 s and its
-faults 77 s, which is within the spread of the earlier measurement. The other steps were not measured
-again.
+The same CI on a fresh clone of 5ec6f21 (the same design and rows) with all eight cores took 459 s for ``make test``.
 
 Each primitive is built by one Magic run of its script, against the plan's 5 s (``build/venv/bin/python -m taycell gds CELL``, one Magic process on one core, in the clone of e04ccb5; tc_mirror_n11 in the clone of d58060b, where tc_pair_n8 took 0.50 s and tc_res_diff 1.06 s; tc_mirror_p1x and the five pa_ cells in the checkout at 5c522ac). A unit like one drawn before is placed from the generator's cell rather than drawn again, which took tc_res_diff's 749 units from 49 s to 1.4 s when it was introduced.
 
