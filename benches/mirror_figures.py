@@ -1,19 +1,17 @@
 """Worst figures over the outputs of a mirror bench run, from its log and compliance sweeps."""
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+# the tests load these scripts by path, so the shared command line is found beside them
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from post_run import RunError, figure_lines, main as run_main  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 BAND = 0.01
 HOLD_V = 2.5
 KCL_BAND = 1e-3
-
-
-class RunError(ValueError):
-    pass
 
 
 def printed(log):
@@ -125,20 +123,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="the run's folder")
-    args = parser.parse_args(argv)
-    if not args.folder:
-        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        found = figures(args.folder)
-    except RunError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    for name, value in found.items():
-        print(f"{name} = {value:.10g}")
-    return 0
+    return run_main(__doc__, lambda folder: figure_lines(figures(folder)), argv)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
 """Every noise source of a noise bench run at its spot frequency, checked and listed by device."""
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+# the tests load these scripts by path, so the shared command line is found beside them
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from post_run import RunError, main as run_main  # noqa: E402
 
 RAW = "contributions.raw"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
@@ -15,10 +17,6 @@ SUM_BAND = 1e-6
 MOS_SOURCES = ("rd", "rs", "rg", "rbps", "rbpd", "rbpb", "rbsb", "rbdb", "id", "1overf", "igs", "igd", "igb",
                "corl")
 RESISTOR_SOURCES = ("thermal", "1overf")
-
-
-class RunError(ValueError):
-    pass
 
 
 def read_raw(path):
@@ -136,21 +134,13 @@ def table(values, grouped):
     return "\n".join(lines)
 
 
+def report(folder):
+    values = read_raw(Path(folder) / RAW)
+    return table(values, by_device(contributions(values)))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="the run's folder")
-    args = parser.parse_args(argv)
-    if not args.folder:
-        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        values = read_raw(Path(args.folder) / RAW)
-        grouped = by_device(contributions(values))
-    except RunError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    print(table(values, grouped))
-    return 0
+    return run_main(__doc__, report, argv)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
 """Gm variation over the input common mode and the current switch's hand-over, from an icmr bench run."""
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+# the tests load these scripts by path, so the shared command line is found beside them
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from post_run import RunError, figure_lines, main as run_main  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VCM_LOW_V = 0.0
@@ -12,10 +14,6 @@ VCM_HIGH_V = 5.0
 UGF_STEP_V = 0.25
 STEP_BAND_V = 1e-6
 OUT_BAND_V = 0.01
-
-
-class RunError(ValueError):
-    pass
 
 
 def read_table(path, columns):
@@ -117,20 +115,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="the run's folder")
-    args = parser.parse_args(argv)
-    if not args.folder:
-        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        found = figures(args.folder)
-    except RunError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    for name, value in found.items():
-        print(f"{name} = {value:.10g}")
-    return 0
+    return run_main(__doc__, lambda folder: figure_lines(figures(folder)), argv)
 
 
 if __name__ == "__main__":
