@@ -580,9 +580,9 @@ cases below. Figures name their run. The post amplifier's page has the tables be
        halved_compensation_levels, caught by levels_pm.
    * - PB-4 gain from impact ionization
      - The kit's impact ionization in MA2, which has about 3 V between the
-       output gates, cancels most of the conductance at GP and lifts the gain
-       at 2.5 V by 14.6 dB at tt and 19.1 dB at ss_hot. The hand analysis
-       does not model it, so its gain agrees at tt for a reason it leaves out.
+       output gates, cancels most of the conductance at GP at tt (14.6 dB of
+       gain at 2.5 V) and more than all of it hot, where the open-loop gain
+       at DC is inverted. The hand analysis does not model it.
      - medium
      - None kept. MA2, MF2 and MNB2 at 4/2 um in place of 2/1 um let the high
        edge meet 80 dB, but moved the misses to the low edge (71.8 dB,

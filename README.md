@@ -33,7 +33,8 @@ The post amplifier (cell postamp) is a schematic so far. Its input pairs, its su
 
 | port | direction | |
 |---|---|---|
-| VDD, VSS | inout | 5 V and 0 V |
+| VDD | inout | 5.0 V (every figure is held at 5.0 V, and no supply tolerance is characterised) |
+| VSS | inout | 0 V |
 | INP, INN | in | inputs |
 | OUT | out | rail-to-rail output |
 | IBIAS | in | 5 uA bias current |
