@@ -593,7 +593,8 @@ cases below. Figures name their run. The post amplifier's page has the tables be
        PSRR.
      - studies/impact_ionization.py, run outside CI. No row gates it. At
        2.5 V dc_gain holds 90 dB with it and without it (97.4 dB least
-       without, ff_hot); the levels rows were not run without it.
+       without, ff_hot); the levels rows were not run without it. No bench
+       reads the gain's sign.
    * - PB-5 supply rejection of the split compensation
      - One Miller capacitor returns to FTR, which follows VDD through PCAS,
        and the other to FBR, which follows VSS. That bounds PSRR at 1 kHz

@@ -314,13 +314,13 @@ the next section within 1.5).
 The analysis holds the figures at tt. Away from tt it misses the gain by up to 17 dB (ff_hot), because the
 tables give the intrinsic gain at 1 V across the device and the summing mirrors run with 0.3 V to 0.5 V
 across them, where the output resistance falls off hot. The simulated gain stays above 100 dB at every
-corner. Its sign does not hold. At the hot corners, and at tt with the output near VSS, the open-loop gain
-at low frequency is inverted (a right-half-plane pole), because the impact ionization of MA2 outweighs the
-conductance of the gain node. Loops with resistive feedback, as in the receiver, are stable and accurate,
-but the block must not be used open loop or behind feedback that rolls off at very low frequency. The
-gain's agreement at tt leans on the kit's impact ionization in MA2, which lifts the simulated gain by 14.6
-dB there (section Edge gain, CMRR and PSRR), so the gain band of the hand-figure test is met partly for a
-reason that the analysis does not model.
+corner. Its sign does not hold. At the hot corners, and at tt with the output near VSS or the input
+common mode at VDD, the open-loop gain at low frequency is inverted (a right-half-plane pole), because
+the impact ionization of MA2 outweighs the conductance of the gain node. Loops with resistive feedback,
+as in the receiver, are stable and accurate, but the block must not be used open loop or behind feedback
+that rolls off at very low frequency. The gain's agreement at tt leans on the kit's impact ionization in
+MA2, which lifts the simulated gain by 14.6 dB there (section Edge gain, CMRR and PSRR), so the gain band
+of the hand-figure test is met partly for a reason that the analysis does not model.
 
 With the input common mode at 0.5, 3.5, 3.75, 4.0 and 4.5 V (the levels rows of the same run) the least
 gain is 94.9 dB (ff_hot, 0.5 V), the least unity-gain frequency 2.01 MHz (ss_hot, 3.5 V), the least phase
@@ -485,13 +485,14 @@ gain there without MA2's impact ionization, below, is 5.0 to 7.4 dB lower hot th
 the class-AB floor current would take the most current off the device in its linear region, but the
 circuit is left as it is here.
 
-The large spread of stage1 at the low edge (61.9 to 87.3 dB) comes from impact ionization in MA2, the nfet
-of the class-AB control, which has about 3 V between GP and GN. Its substrate current leaves GP, falls as
-GN rises, and so acts as a negative conductance on the high-impedance node. At 2.5 V it cancels most of
-the node's conductance at tt, and more than all of it at the hot corners, where the open-loop gain changes
-sign. studies/impact_ionization.py runs a bench again with a copy of the kit's nfet_g5v0d10v5 whose alpha0
-and alpha1 are zero in every bin, used for the named devices only. With MA2 on that copy the gain at 2.5 V
-falls at every corner, by 14.6 dB at tt, 19.1 dB at ss_hot and 3.1 to 8.6 dB at the other corners.
+The large spread of stage1 at the low edge (61.9 to 87.3 dB) comes from impact ionization in MA2, the
+nfet of the class-AB control, which has about 3 V between GP and GN. Its substrate current leaves GP,
+falls as GN rises, and so acts as a negative conductance on the high-impedance node. At 2.5 V it cancels
+most of the node's conductance at tt, and more than all of it at the hot corners, where the open-loop
+gain changes sign. studies/impact_ionization.py runs a bench again with a copy of the kit's
+nfet_g5v0d10v5 whose alpha0 and alpha1 are zero in every bin, used for the named devices only. With MA2
+on that copy the gain at 2.5 V falls at every corner, by 14.6 dB at tt, 19.1 dB at ss_hot and 3.1 to
+8.6 dB at the other corners.
 
 .. list-table:: Gain at 2.5 V with and without impact ionization in MA2, dB
    :header-rows: 1
